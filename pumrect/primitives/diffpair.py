@@ -1,0 +1,76 @@
+"""Common-centroid differential pair with dummies, gate-coupled or source-coupled."""
+
+from __future__ import annotations
+
+import klayout.db as db
+
+from pumrect import tech
+from pumrect.netlist import Built
+from pumrect.primitives import Finger, Row, build_rows, with_dummies
+
+CONNECTIONS = ("gate", "source")
+
+
+def pattern(fingers: int) -> list[str]:
+    """Device order of each row: ABBA in one row for two fingers a device, a cross-quad for more."""
+    if fingers < 2 or fingers % 2:
+        raise tech.LayoutError(f"a common-centroid pair needs an even finger count of 2 or more, not {fingers}")
+    if fingers == 2:
+        return ["ABBA"]
+    first = ("ABBA" * fingers)[:fingers]
+    return [first, first.translate(str.maketrans("AB", "BA"))]
+
+
+def diffpair(
+    kind: str,
+    width_a: float,
+    width_b: float,
+    length: float,
+    fingers: int = 2,
+    connection: str = "gate",
+    dummies: int = 1,
+    name: str | None = None,
+    layout: db.Layout | None = None,
+    kit: str = tech.KIT,
+) -> Built:
+    """Devices A and B, each of fingers fingers of its own finger width, in a guard ring.
+
+    A gate-coupled pair shares the gate (ports DA DB SA SB G B), a source-coupled pair the source
+    (ports DA DB GA GB S B). B is the bulk on the ring.
+    """
+    tech.kit_root(kit)
+    found = tech.check_device(kind, width_a, length, fingers, kit)
+    tech.check_device(kind, width_b, length, fingers, kit)
+    if connection not in CONNECTIONS:
+        raise tech.LayoutError(f"unknown connection '{connection}' ({' or '.join(CONNECTIONS)})")
+    if not isinstance(dummies, int) or dummies < 0:
+        raise tech.LayoutError(f"dummy count {dummies} must be a whole number")
+    rows_pattern = pattern(fingers)
+    widths = {"A": tech.on_grid(width_a, "finger width"), "B": tech.on_grid(width_b, "finger width")}
+    length_nm = tech.on_grid(length, "length")
+
+    bulk = "B"
+    if connection == "gate":
+        ports = ["DA", "DB", "SA", "SB", "G", "B"]
+        pins = ["DA", "SA", "G", "B", "SB", "DB"]
+        nets = {device: ("G", f"S{device}", f"D{device}") for device in "AB"}
+    else:
+        ports = ["DA", "DB", "GA", "GB", "S", "B"]
+        pins = ["DA", "GA", "S", "B", "GB", "DB"]
+        nets = {device: (f"G{device}", "S", f"D{device}") for device in "AB"}
+    name = name or (
+        f"pumrect_pair_{found.name}_{connection}_w{tech.tag(widths['A'])}"
+        + (f"_{tech.tag(widths['B'])}" if widths["A"] != widths["B"] else "")
+        + f"_l{tech.tag(length_nm)}_f{fingers}"
+    )
+
+    rows = []
+    counts = {"A": 0, "B": 0}
+    for order in rows_pattern:
+        fingers_of_row = []
+        for device in order:
+            counts[device] += 1
+            gate, source, drain = nets[device]
+            fingers_of_row.append(Finger(f"M{device}{counts[device]}", widths[device], length_nm, gate, source, drain))
+        rows.append(Row(with_dummies(fingers_of_row, dummies, bulk)))
+    return build_rows(name, kind, rows, ports, bulk, pins, layout, "pumrect.primitives.diffpair")

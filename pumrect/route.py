@@ -1,0 +1,70 @@
+"""Wires, vias and pins on the 5 nm grid."""
+
+from __future__ import annotations
+
+import klayout.db as db
+
+from pumrect import tech
+from pumrect.tech import RULES, Layer
+
+VIA_LAYERS: dict[int, tuple[Layer, Layer, Layer]] = {
+    1: (tech.METAL1, tech.VIA1, tech.METAL2),
+    2: (tech.METAL2, tech.VIA2, tech.METAL3),
+}
+
+
+def check_grid(box: db.Box) -> db.Box:
+    if any(value % tech.GRID for value in (box.left, box.bottom, box.right, box.top)):
+        raise tech.LayoutError(f"box {box} is off the {tech.GRID} nm grid")
+    return box
+
+
+def draw(cell: db.Cell, layer: Layer, box: db.Box) -> db.Box:
+    cell.shapes(cell.layout().layer(*layer)).insert(check_grid(box))
+    return box
+
+
+def centred(x: int, y: int, width: int, height: int) -> db.Box:
+    return db.Box(x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+
+
+def horizontal(cell: db.Cell, layer: Layer, left: int, right: int, y: int, width: int = RULES.metal_width) -> db.Box:
+    return draw(cell, layer, db.Box(min(left, right), y - width // 2, max(left, right), y + width // 2))
+
+
+def vertical(cell: db.Cell, layer: Layer, x: int, bottom: int, top: int, width: int = RULES.metal_width) -> db.Box:
+    return draw(cell, layer, db.Box(x - width // 2, min(bottom, top), x + width // 2, max(bottom, top)))
+
+
+def via(cell: db.Cell, level: int, x: int, y: int, pads: bool = True) -> None:
+    """A via of Via1 or Via2 at (x, y), with square pads on both metals when asked."""
+    lower, cut, upper = VIA_LAYERS[level]
+    draw(cell, cut, centred(x, y, RULES.via, RULES.via))
+    if pads:
+        pad = RULES.via + 2 * RULES.via_enclosure
+        draw(cell, lower, centred(x, y, pad, pad))
+        draw(cell, upper, centred(x, y, pad, pad))
+
+
+def stack(cell: db.Cell, x: int, y: int, top: int = 3) -> None:
+    """Vias from Metal1 up to Metal<top> at (x, y), with pads large enough for the area rules."""
+    for level in range(1, top):
+        via(cell, level, x, y, pads=False)
+    for name in ("Metal1", "Metal2", "Metal3")[:top]:
+        draw(cell, tech.METALS[name][0], centred(x, y, RULES.metal_width, RULES.pin_size))
+
+
+def pin(cell: db.Cell, metal: str, box: db.Box, name: str) -> None:
+    """A labelled pin: the metal, its pin shape and a text at its centre."""
+    drawing, pin_layer, label_layer = tech.METALS[metal]
+    draw(cell, drawing, box)
+    draw(cell, pin_layer, box)
+    centre = box.center()
+    text = db.Text(name, db.Trans(db.Point(tech.snap_down(centre.x), tech.snap_down(centre.y))))
+    cell.shapes(cell.layout().layer(*label_layer)).insert(text)
+
+
+def pin_positions(count: int, centre: int, pitch: int = RULES.pin_pitch) -> list[int]:
+    """count x positions at pitch, centred on centre and on the grid."""
+    first = tech.snap_down(centre - (count - 1) * pitch // 2)
+    return [first + index * pitch for index in range(count)]

@@ -1,0 +1,224 @@
+"""Layers, grid, drawing rules and PCell loading for IHP SG13G2."""
+
+from __future__ import annotations
+
+import json
+import math
+import os
+import sys
+from dataclasses import dataclass
+from functools import cache
+from pathlib import Path
+
+import klayout.db as db
+
+KIT = "ihp-sg13g2"
+TECHNOLOGY = "sg13g2"
+PCELL_LIBRARY = "SG13_dev"
+DBU = 0.001
+GRID = 5
+
+Layer = tuple[int, int]
+
+# Layers as numbered in the kit's sg13g2.map and layers_def.drc
+ACTIV: Layer = (1, 0)
+GATPOLY: Layer = (5, 0)
+CONT: Layer = (6, 0)
+METAL1: Layer = (8, 0)
+METAL1_PIN: Layer = (8, 2)
+METAL1_LABEL: Layer = (8, 25)
+METAL2: Layer = (10, 0)
+METAL2_PIN: Layer = (10, 2)
+METAL2_LABEL: Layer = (10, 25)
+PSD: Layer = (14, 0)
+VIA1: Layer = (19, 0)
+VIA2: Layer = (29, 0)
+METAL3: Layer = (30, 0)
+METAL3_PIN: Layer = (30, 2)
+METAL3_LABEL: Layer = (30, 25)
+NWELL: Layer = (31, 0)
+THICKGATEOX: Layer = (44, 0)
+
+METALS: dict[str, tuple[Layer, Layer, Layer]] = {
+    "Metal1": (METAL1, METAL1_PIN, METAL1_LABEL),
+    "Metal2": (METAL2, METAL2_PIN, METAL2_LABEL),
+    "Metal3": (METAL3, METAL3_PIN, METAL3_LABEL),
+}
+
+
+class LayoutError(ValueError):
+    """An argument that the generator refuses before it draws anything."""
+
+
+@dataclass(frozen=True)
+class Rules:
+    """The distances in nm that the generator draws to, at or above the kit's minimum."""
+
+    # front end
+    activ_space: int = 210
+    cont: int = 160
+    cont_space: int = 180
+    cont_in_activ: int = 70
+    cont_in_poly: int = 70
+    poly_cont_to_activ: int = 140
+    poly_endcap: int = 180
+    psd_over_pactiv: int = 180
+    psd_over_tie: int = 100
+    psd_over_gate: int = 400
+    nwell_over_tie: int = 620
+    nwell_over_pactiv: int = 620
+    tgo_over_activ: int = 270
+
+    # metals and vias, all vias enclosed 50 nm on every side
+    via: int = 190
+    via_space: int = 220
+    via_enclosure: int = 50
+    metal1_width: int = 160
+    metal1_space: int = 180
+    metal1_strap: int = 260
+    metal_width: int = 300
+    metal_space: int = 300
+    track_pitch: int = 600
+    track_min_length: int = 600
+    pin_size: int = 500
+    pin_pitch: int = 1000
+
+    # guard rings
+    ring_activ: int = 300
+    ring_metal: int = 300
+    ring_clearance: int = 1000
+
+
+RULES = Rules()
+
+
+@dataclass(frozen=True)
+class DeviceKind:
+    name: str
+    pcell: str
+    model: str
+    min_width: int
+    max_width: int
+    min_length: int
+
+
+def kit_root(kit: str = KIT) -> Path:
+    if kit != KIT:
+        raise LayoutError(f"pumrect draws for the {KIT} kit only, not for '{kit}'")
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
+    if not root.is_dir():
+        raise LayoutError(f"the {kit} kit is not installed under {root.parent} (set PDK_ROOT)")
+    return root
+
+
+@cache
+def kit_parameters(kit: str = KIT) -> dict[str, str]:
+    path = kit_root(kit) / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+    return json.loads(path.read_text())["techParams"]
+
+
+def to_nm(value: str | float) -> int:
+    """A length in um (a float, or a string such as '0.45u' or '2') as nm."""
+    if isinstance(value, str):
+        text = value.strip().lower()
+        text = text[:-1] if text.endswith("u") else text
+        try:
+            value = float(text)
+        except ValueError:
+            raise LayoutError(f"'{value}' is no length in um") from None
+    return round(value * 1000)
+
+
+def um(nm: int) -> str:
+    """A PCell or SPICE parameter such as '2u' or '0.45u'."""
+    return f"{nm / 1000:g}u"
+
+
+@cache
+def device_kind(kind: str, kit: str = KIT) -> DeviceKind:
+    if kind not in ("nmos", "pmos"):
+        raise LayoutError(f"unknown device kind '{kind}' (nmos or pmos)")
+    pcell = f"{kind}HV"
+    parameters = kit_parameters(kit)
+    return DeviceKind(
+        name=kind,
+        pcell=pcell,
+        model=parameters[f"{pcell}_model"],
+        min_width=to_nm(parameters[f"{pcell}_minW"]),
+        max_width=to_nm(parameters[f"{pcell}_maxW"]),
+        min_length=to_nm(parameters[f"{pcell}_minL"]),
+    )
+
+
+def on_grid(value: float, what: str) -> int:
+    """value in um as nm, refused when it is off the 5 nm grid."""
+    nm = value * 1000
+    if not math.isfinite(nm) or abs(nm - round(nm)) > 1e-6 or round(nm) % GRID:
+        raise LayoutError(f"{what} {value:g} um is off the {GRID} nm grid")
+    return round(nm)
+
+
+def check_device(kind: str, width: float, length: float, fingers: int = 1, kit: str = KIT) -> DeviceKind:
+    """The device kind, once the finger width, length and finger count are known to be legal."""
+    found = device_kind(kind, kit)
+    width_nm = on_grid(width, "finger width")
+    length_nm = on_grid(length, "length")
+    if width_nm < found.min_width:
+        raise LayoutError(f"finger width {width:g} um is below the {found.pcell} minimum of {um(found.min_width)}")
+    if width_nm > found.max_width:
+        raise LayoutError(f"finger width {width:g} um is above the {found.pcell} maximum of {um(found.max_width)}")
+    if length_nm < found.min_length:
+        raise LayoutError(f"length {length:g} um is below the {found.pcell} minimum of {um(found.min_length)}")
+    if not isinstance(fingers, int) or fingers < 1:
+        raise LayoutError(f"finger count {fingers} must be a positive integer")
+    return found
+
+
+@cache
+def pcell_library(kit: str = KIT) -> db.Library:
+    """SG13_dev, registered once in this process from the kit's Python PCells."""
+    found = db.Library.library_by_name(PCELL_LIBRARY)
+    if found is not None:
+        return found
+    python = kit_root(kit) / "libs.tech/klayout/python"
+    for path in (python / "pycell4klayout-api/source/python", python):
+        if str(path) not in sys.path:
+            sys.path.insert(0, str(path))
+    # The kit's PCell code imports pya, which the klayout package has under that name as well.
+    import sg13g2_pycell_lib  # noqa: F401
+
+    found = db.Library.library_by_name(PCELL_LIBRARY)
+    if found is None:
+        raise LayoutError(f"the {kit} kit registered no {PCELL_LIBRARY} library")
+    return found
+
+
+def new_layout(kit: str = KIT) -> db.Layout:
+    kit_root(kit)
+    pcell_library(kit)
+    layout = db.Layout()
+    layout.dbu = DBU
+    layout.technology_name = TECHNOLOGY
+    return layout
+
+
+def pcell(layout: db.Layout, name: str, **parameters: str) -> db.Cell:
+    """A cell of SG13_dev with its parameters given as strings such as '2u'."""
+    pcell_library()
+    cell = layout.create_cell(name, PCELL_LIBRARY, parameters)
+    if cell is None:
+        raise LayoutError(f"{PCELL_LIBRARY} has no PCell {name}")
+    return cell
+
+
+def snap_up(value: int) -> int:
+    return -(-value // GRID) * GRID
+
+
+def snap_down(value: int) -> int:
+    return value // GRID * GRID
+
+
+def tag(nm: int) -> str:
+    """A size for a cell name, such as 2p5 for 2.5 um."""
+    return f"{nm / 1000:g}".replace(".", "p")

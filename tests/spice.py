@@ -1,0 +1,62 @@
+"""Run a bench deck in ngspice with the kit's models, as signoff does for a schematic."""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = MODELS.parent / "osdi"
+
+CORNERS = {
+    "tt": ("tt", 27, "typ"),
+    "ss_cold": ("ss", -40, "wcs"),
+    "ff_hot": ("ff", 125, "bcs"),
+}
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def header(corner: str, vdd: float, cells: list[Path]) -> str:
+    process, temp, passive = CORNERS[corner]
+    lines = [
+        f"* {corner} at {vdd} V",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{passive}",
+        f".lib {MODELS}/cornerCAP.lib cap_{passive}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ]
+    lines += [f".include {cell}" for cell in cells]
+    return "\n".join(lines) + "\n"
+
+
+def parse_figures(text: str) -> dict[str, float]:
+    figures: dict[str, float] = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run(body: str, workdir: Path, corner: str = "tt", vdd: float = 3.3,
+        cells: list[Path] | None = None) -> dict[str, float]:
+    """Run a deck body (title line dropped) and return its name = value figures."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(
+        "".join(f"osdi '{OSDI}/{name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+    deck = header(corner, vdd, cells or []) + body.split("\n", 1)[1]
+    (workdir / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, capture_output=True,
+                            text=True, timeout=600)
+    if result.returncode != 0 or "rror" in result.stderr or "failed" in result.stdout:
+        raise SimulationError(f"ngspice failed in {workdir}: {result.stderr[-500:]}")
+    return parse_figures(result.stdout)

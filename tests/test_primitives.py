@@ -1,0 +1,278 @@
+"""Geometry and netlists of the guard rings, the pair, the mirror and the device row."""
+
+from __future__ import annotations
+
+from collections import Counter
+
+import klayout.db as db
+import pytest
+
+from pumrect import tech
+from pumrect.netlist import Built
+from pumrect.primitives import COLUMN, FINGER_PROPERTY, ISLAND_EXTRA, POLY, Finger, Row, build_rows, with_dummies
+from pumrect.primitives.device import Transistor, device
+from pumrect.primitives.diffpair import diffpair, pattern
+from pumrect.primitives.guardring import guard_ring
+from pumrect.primitives.mirror import interdigitate, mirror, split_rows
+
+
+def rows(built: Built) -> list[list[str]]:
+    """Device names of the finger instances, row by row from the bottom, left to right."""
+    found: dict[int, list[tuple[int, str]]] = {}
+    for instance in built.cell.each_inst():
+        found.setdefault(instance.trans.disp.y, []).append((instance.trans.disp.x, instance.property(FINGER_PROPERTY)))
+    return [[name for _, name in sorted(row)] for _, row in sorted(found.items())]
+
+
+def centres(built: Built) -> dict[str, db.DPoint]:
+    return {instance.property(FINGER_PROPERTY): instance.dbbox().center() for instance in built.cell.each_inst()}
+
+
+def devices(built: Built) -> dict[str, tuple[tuple[str, ...], dict[str, str]]]:
+    return {device.name: (device.nets, dict(device.params)) for device in built.subckt.devices}
+
+
+def labels(built: Built, layer: tuple[int, int]) -> dict[str, db.Point]:
+    shapes = built.cell.shapes(built.cell.layout().layer(*layer))
+    return {shape.text_string: shape.text_pos for shape in shapes.each() if shape.is_text()}
+
+
+@pytest.fixture(scope="module")
+def pair() -> Built:
+    return diffpair("pmos", 4, 4, 4, fingers=2)
+
+
+@pytest.fixture(scope="module")
+def quad() -> Built:
+    return diffpair("nmos", 1, 1, 0.5, fingers=4, connection="source")
+
+
+def test_patterns():
+    assert pattern(2) == ["ABBA"]
+    assert pattern(4) == ["ABBA", "BAAB"]
+    assert pattern(6) == ["ABBAAB", "BAABBA"]
+    assert interdigitate([1, 4]) == [1, 1, 0, 1, 1]
+    assert interdigitate([1, 2, 2]) == [1, 2, 0, 2, 1]
+    assert interdigitate([2, 2]) == [0, 1, 1, 0]
+
+
+def test_pair_is_abba_with_dummies(pair):
+    assert rows(pair) == [["MDUM1", "MA1", "MB1", "MB2", "MA2", "MDUM2"]]
+
+
+def test_cross_quad_shares_its_centroid(quad):
+    order = [[name[:2] for name in row] for row in rows(quad)]
+    assert order == [["MD", "MA", "MB", "MB", "MA", "MD"], ["MD", "MB", "MA", "MA", "MB", "MD"]]
+    places = centres(quad)
+    mean = {}
+    for device in ("MA", "MB"):
+        points = [point for name, point in places.items() if name.startswith(device)]
+        mean[device] = (sum(p.x for p in points) / len(points), sum(p.y for p in points) / len(points))
+    assert mean["MA"] == pytest.approx(mean["MB"], abs=0.01)
+
+
+def test_dummies_are_tied_off(pair, quad):
+    for built in (pair, quad):
+        for name, (nets, _) in devices(built).items():
+            if name.startswith("MDUM"):
+                assert nets == ("B", "B", "B", "B")
+        for row in rows(built):
+            assert row[0].startswith("MDUM") and row[-1].startswith("MDUM")
+
+
+def test_pair_connections(pair, quad):
+    assert pair.subckt.ports == ["DA", "DB", "SA", "SB", "G", "B"]
+    assert devices(pair)["MA1"][0] == ("DA", "G", "SA", "B")
+    assert devices(pair)["MB2"][0] == ("DB", "G", "SB", "B")
+    assert quad.subckt.ports == ["DA", "DB", "GA", "GB", "S", "B"]
+    assert devices(quad)["MB4"][0] == ("DB", "GB", "S", "B")
+    models = {device.model for device in quad.subckt.devices}
+    assert models == {"sg13_hv_nmos"}
+
+
+def test_pair_with_one_device_halved():
+    built = diffpair("pmos", 4, 2, 4, fingers=2)
+    sizes = devices(built)
+    assert sizes["MA1"][1] == {"w": "4u", "l": "4u", "ng": "1"}
+    assert sizes["MB1"][1]["w"] == "2u"
+    assert sizes["MDUM1"][1]["w"] == "4u"
+    assert sizes["MDUM2"][1]["w"] == "4u"
+
+
+@pytest.mark.parametrize("ratio, counts", [((1, 1), [1, 1]), ((1, 4), [1, 4]), ((1, 2, 3), [1, 2, 3])])
+def test_mirror_ratio_by_fingers(ratio, counts):
+    built = mirror("nmos", 2, 10, ratio)
+    found = Counter(name.split("_")[0] for name in devices(built) if not name.startswith("MDUM"))
+    assert [found[f"M{index}"] for index in range(len(ratio))] == counts
+    nets = devices(built)
+    assert nets["M0_1"][0] == ("G", "G", "S", "B")
+    assert all(nets[f"M{index}_1"][0] == (f"D{index}", "G", "S", "B") for index in range(1, len(ratio)))
+    assert built.subckt.ports == ["G"] + [f"D{index}" for index in range(1, len(ratio))] + ["S", "B"]
+    row = rows(built)[0]
+    assert row[0].startswith("MDUM") and row[-1].startswith("MDUM")
+
+
+def test_mirror_interdigitated_and_symmetric():
+    row = [name.split("_")[0] for name in rows(mirror("pmos", 1, 2, (1, 4)))[0]]
+    assert row == ["MDUM1", "M1", "M1", "M0", "M1", "M1", "MDUM2"]
+
+
+def test_mirror_in_two_rows():
+    assert split_rows((4, 4, 4, 1), 2) == [[0, 1, 2, 3, 2, 1, 0], [2, 1, 0, 0, 1, 2]]
+    built = mirror("nmos", 0.5, 10, (4, 4, 4, 1), rows=2)
+    found = Counter(name.split("_")[0] for name in devices(built) if not name.startswith("MDUM"))
+    assert [found[f"M{index}"] for index in range(4)] == [4, 4, 4, 1]
+    drawn = rows(built)
+    assert len(drawn) == 2
+    assert all(row[0].startswith("MDUM") and row[-1].startswith("MDUM") for row in drawn)
+
+
+def test_open_mirror_ports():
+    built = mirror("nmos", 1, 1, (2, 3), diode=False)
+    assert built.subckt.ports == ["D0", "D1", "G", "S", "B"]
+    assert devices(built)["M0_2"][0] == ("D0", "G", "S", "B")
+
+
+def test_device_rows():
+    single = device("pmos", Transistor(0.3, 20))
+    assert single.subckt.ports == ["D", "G", "S", "B"]
+    assert devices(single) == {"M1_1": (("D", "G", "S", "B"), {"w": "0.3u", "l": "20u", "ng": "1"})}
+    several = device("nmos", [Transistor(0.5, 0.5, 2), Transistor(1, 10)], dummies=1)
+    assert several.subckt.ports == ["D1", "G1", "S1", "D2", "G2", "S2", "B"]
+    assert rows(several) == [["MDUM1", "M1_1", "M1_2", "M2_1", "MDUM2"]]
+
+
+def test_rings():
+    substrate = guard_ring("substrate", 5, 3)
+    assert substrate.subckt.ports == ["VSS"]
+    assert "VSS" in labels(substrate, tech.METAL1_LABEL)
+    nwell = guard_ring("nwell", 5, 3, dummy=False)
+    assert nwell.subckt.ports == ["B"] and not nwell.subckt.devices
+    assert "B" in labels(nwell, tech.METAL1_LABEL)
+    assert not nwell.cell.shapes(nwell.cell.layout().layer(*tech.NWELL)).is_empty()
+
+
+@pytest.mark.parametrize(
+    "make",
+    [
+        lambda: diffpair("pmos", 4, 4, 4, fingers=2),
+        lambda: diffpair("nmos", 0.3, 0.3, 0.45, fingers=4, connection="source"),
+        lambda: mirror("nmos", 2, 10, (1, 2, 2)),
+        lambda: device("pmos", [Transistor(0.3, 20), Transistor(1.005, 0.455)]),
+        lambda: guard_ring("substrate", 2.5, 1.5, dummy=False),
+    ],
+)
+def test_everything_on_grid(make):
+    """Every shape, and every label of ours; the kit's PCells put their own device texts off the grid."""
+    built = make()
+    layout = built.cell.layout()
+    for layer in layout.layer_indexes():
+        for found in built.cell.begin_shapes_rec(layer).each():
+            shape = found.shape()
+            if shape.is_text():
+                points = [shape.text_pos] if found.path() == [] else []
+            else:
+                points = list(shape.polygon.transformed(found.trans()).each_point_hull())
+            assert all(point.x % tech.GRID == 0 and point.y % tech.GRID == 0 for point in points), layout.get_info(layer)
+
+
+@pytest.mark.parametrize("built", ["pair", "quad"])
+def test_pins_along_the_top(built, request):
+    built = request.getfixturevalue(built)
+    layout = built.cell.layout()
+    found = labels(built, tech.METAL3_LABEL)
+    assert sorted(found) == sorted(built.subckt.ports)
+    metal = db.Region(built.cell.begin_shapes_rec(layout.layer(*tech.METAL3)))
+    pins = db.Region(built.cell.shapes(layout.layer(*tech.METAL3_PIN)))
+    for point in found.values():
+        assert metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() == 1
+    assert pins.count() == len(built.subckt.ports)
+    tops = {box.top for box in (polygon.bbox() for polygon in pins.each())}
+    assert len(tops) == 1
+    assert abs(tops.pop() - built.cell.bbox_per_layer(layout.layer(*tech.ACTIV)).top) < 500
+    xs = sorted(point.x for point in found.values())
+    assert min(b - a for a, b in zip(xs, xs[1:])) >= tech.RULES.pin_pitch
+    assert "B" in labels(built, tech.METAL1_LABEL)
+
+
+@pytest.mark.parametrize(
+    "make, message",
+    [
+        (lambda layout: diffpair("pmos", 0.2, 0.2, 4, layout=layout), "below the pmosHV minimum"),
+        (lambda layout: diffpair("pmos", 4, 4, 4.001, layout=layout), "off the 5 nm grid"),
+        (lambda layout: diffpair("pmos", 4, 4, 4, fingers=3, layout=layout), "even finger count"),
+        (lambda layout: diffpair("pmos", 4, 4, 4, fingers=1, layout=layout), "even finger count"),
+        (lambda layout: diffpair("pmos", 4, 4, 4, connection="drain", layout=layout), "unknown connection"),
+        (lambda layout: diffpair("cmos", 4, 4, 4, layout=layout), "unknown device kind"),
+        (lambda layout: diffpair("pmos", 4, 4, 4, layout=layout, kit="nokit"), "nokit"),
+        (lambda layout: mirror("nmos", 2, 10, (1,), layout=layout), "at least one output"),
+        (lambda layout: mirror("nmos", 0.25, 10, (1, 4), layout=layout), "below the nmosHV minimum"),
+        (lambda layout: mirror("nmos", 2, 10, (1, 4), layout=layout, kit="nokit"), "nokit"),
+        (lambda layout: mirror("nmos", 2, 10, (1, 2), rows=3, layout=layout), "row count"),
+        (lambda layout: mirror("nmos", 2, 10, (1, 2), rows=0, layout=layout), "row count"),
+        (lambda layout: device("nmos", Transistor(1, 0.4), layout=layout), "below the nmosHV minimum"),
+        (lambda layout: device("nmos", [], layout=layout), "at least one transistor"),
+        (lambda layout: guard_ring("deep", 5, 5, layout=layout), "unknown ring kind"),
+        (lambda layout: guard_ring("nwell", 5.0025, 5, layout=layout), "off the 5 nm grid"),
+    ],
+)
+def test_bad_input_refused_before_drawing(make, message):
+    layout = tech.new_layout()
+    with pytest.raises(tech.LayoutError, match=message):
+        make(layout)
+    assert layout.cells() == 0
+
+
+def test_short_tracks_meet_the_metal2_area_rule():
+    """A track with one via under its own pin is stretched to the area rule (M2.d, 0.144 um2)."""
+    fingers = [
+        Finger("MN1", 1000, 500, "X", "B", "Y"),
+        Finger("MN2", 500, 500, "Y", "VSS", "YB"),
+        Finger("MN3", 500, 500, "YB", "VSS", "OUT"),
+    ]
+    built = build_rows("pumrect_test_row", "nmos", [Row(with_dummies(fingers, 1, "VSS"))], ["X", "B", "Y", "YB", "OUT", "VSS"], "VSS")
+    metal2 = db.Region(built.cell.shapes(built.cell.layout().layer(*tech.METAL2))).merged()
+    assert min(polygon.area() for polygon in metal2.each()) >= 144000
+
+
+@pytest.mark.parametrize("kind, length", [("nmosHV", 450), ("pmosHV", 400), ("pmosHV", 4000)])
+def test_finger_geometry_matches_the_pcell(kind, length):
+    layout = tech.new_layout()
+    cell = tech.pcell(layout, kind, w="1u", l=tech.um(length), ng="1")
+    contacts = sorted({shape.bbox().center().x for shape in cell.shapes(layout.layer(*tech.CONT)).each()})
+    poly = cell.bbox_per_layer(layout.layer(*tech.GATPOLY))
+    activ = cell.bbox_per_layer(layout.layer(*tech.ACTIV))
+    assert contacts == [COLUMN, length + ISLAND_EXTRA - COLUMN]
+    assert (poly.left, poly.right) == (POLY, POLY + length)
+    assert (activ.left, activ.right, activ.bottom) == (0, length + ISLAND_EXTRA, 0)
+
+
+def metal1_nets(built: Built) -> int:
+    """Nets that reach Metal1, with the front end and Metal1 to Metal3 connected."""
+    layout = built.cell.layout()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, built.cell, []))
+    stack = [tech.ACTIV, tech.GATPOLY, tech.CONT, tech.METAL1, tech.VIA1, tech.METAL2, tech.VIA2, tech.METAL3]
+    regions = [l2n.make_layer(layout.layer(*layer), f"layer{index}") for index, layer in enumerate(stack)]
+    for lower, upper in zip(regions, regions[1:]):
+        l2n.connect(lower)
+        l2n.connect(lower, upper)
+    l2n.connect(regions[0], regions[2])
+    l2n.connect(regions[1], regions[2])
+    l2n.connect(regions[-1])
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(built.cell.name)
+    return sum(1 for net in circuit.each_net() if not l2n.shapes_of_net(net, regions[3], True).is_empty())
+
+
+@pytest.mark.parametrize("width, height", [(5.0, 3.0), (1.0, 30.0)])
+def test_substrate_ring_is_one_net(width, height):
+    # Stands in for the wiring figure that signoff's pex cannot give a substrate-only cell.
+    built = guard_ring("substrate", width, height)
+    assert metal1_nets(built) == 1
+    assert built.subckt.ports == ["VSS"]
+    assert all(set(device.nets) == {"VSS"} for device in built.subckt.devices)
+
+
+def test_device_cell_is_more_than_one_net():
+    # the same count tells a cell with signal nets apart
+    assert metal1_nets(device("nmos", Transistor(0.5, 0.5))) > 1

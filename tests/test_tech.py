@@ -1,0 +1,91 @@
+"""Tests of pumrect.tech: kit layers, sizes, grid and PCell loading."""
+
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from pumrect import tech
+
+
+def kit_layers() -> dict[str, tuple[int, int]]:
+    deck = tech.kit_root() / "libs.tech/klayout/tech/drc/rule_decks/layers_def.drc"
+    found = re.findall(r"^(\w+) = (?:get_polygons|labels)\((\d+), (\d+)\)", deck.read_text(), re.M)
+    return {name: (int(layer), int(datatype)) for name, layer, datatype in found}
+
+
+@pytest.mark.parametrize(
+    "ours, theirs",
+    [
+        (tech.ACTIV, "activ_drw"),
+        (tech.GATPOLY, "gatpoly_drw"),
+        (tech.CONT, "cont_drw"),
+        (tech.METAL1, "metal1_drw"),
+        (tech.METAL1_PIN, "metal1_pin"),
+        (tech.METAL1_LABEL, "metal1_text"),
+        (tech.METAL2, "metal2_drw"),
+        (tech.METAL3, "metal3_drw"),
+        (tech.METAL3_PIN, "metal3_pin"),
+        (tech.METAL3_LABEL, "metal3_text"),
+        (tech.VIA1, "via1_drw"),
+        (tech.VIA2, "via2_drw"),
+        (tech.PSD, "psd_drw"),
+        (tech.NWELL, "nwell_drw"),
+        (tech.THICKGATEOX, "thickgateox_drw"),
+    ],
+)
+def test_layers_match_the_kit(ours, theirs):
+    assert kit_layers()[theirs] == ours
+
+
+def test_device_kinds_from_the_kit():
+    nmos, pmos = tech.device_kind("nmos"), tech.device_kind("pmos")
+    assert (nmos.model, nmos.pcell, nmos.min_width, nmos.min_length) == ("sg13_hv_nmos", "nmosHV", 300, 450)
+    assert (pmos.model, pmos.pcell, pmos.min_width, pmos.min_length) == ("sg13_hv_pmos", "pmosHV", 300, 400)
+
+
+def test_sizes_and_grid():
+    assert tech.to_nm("0.45u") == 450
+    assert tech.to_nm(2) == 2000
+    assert tech.um(450) == "0.45u"
+    assert tech.um(20000) == "20u"
+    assert tech.on_grid(0.455, "length") == 455
+    assert tech.tag(2500) == "2p5"
+
+
+@pytest.mark.parametrize(
+    "arguments, message",
+    [
+        (("nmos", 0.25, 1.0), "below the nmosHV minimum"),
+        (("pmos", 1.0, 0.35), "below the pmosHV minimum"),
+        (("nmos", 1.0, 0.4), "below the nmosHV minimum"),
+        (("nmos", 1.002, 1.0), "off the 5 nm grid"),
+        (("pmos", 1.0, 0.4525), "off the 5 nm grid"),
+        (("lvnmos", 1.0, 1.0), "unknown device kind"),
+    ],
+)
+def test_bad_devices_are_refused(arguments, message):
+    with pytest.raises(tech.LayoutError, match=message):
+        tech.check_device(*arguments)
+
+
+def test_error_is_a_value_error():
+    assert issubclass(tech.LayoutError, ValueError)
+
+
+def test_unknown_kit_is_refused():
+    with pytest.raises(tech.LayoutError, match="nokit"):
+        tech.new_layout("nokit")
+    with pytest.raises(tech.LayoutError, match="nokit"):
+        tech.check_device("nmos", 1.0, 1.0, kit="nokit")
+
+
+def test_pcells_load_without_a_gui():
+    layout = tech.new_layout()
+    assert layout.technology_name == "sg13g2"
+    assert layout.dbu == pytest.approx(0.001)
+    cell = tech.pcell(layout, "nmosHV", w="2u", l="0.45u", ng="1")
+    activ = layout.layer(*tech.ACTIV)
+    assert cell.bbox_per_layer(activ).height() == 2000
+    assert tech.pcell_library() is tech.pcell_library()

@@ -1,0 +1,42 @@
+# pumrect
+
+pumrect is a layout-primitive library for the 3.3 V devices of IHP SG13G2 and a two-stage active rectifier for a piezoelectric harvester built from it. The library is a typed Python package on klayout.db. It places the kit's SG13_dev PCells (nmosHV, pmosHV, rppd, cmim) and draws the routing, taps and guard rings itself. Every cell comes out as a GDS, a SPICE subcircuit and a LEF abstract.
+
+The rectifier follows the two-stage scheme of the reference thesis (Rectification, amplification and switching capabilities for energy harvesting systems, section 3.3.2). A cross-coupled negative-voltage converter folds the piezo voltage into one polarity, and an active diode passes it to the output while it is higher. The active diode is a PMOS switch driven by a common-gate comparator with hysteresis and a current-starved inverter.
+
+## Status
+
+The guard rings, the common-centroid pair, the current mirror and the comparator are drawn and signed off. The switch, bias, controller, converter and the rectifier itself come next. What is not met yet is listed in `signoff/pending`, which CI prints.
+
+## Setting up
+
+The project needs the tools of the chip machine: ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Python 3.11 packages are pinned in `pyproject.toml` and installed by `.ci/run`:
+
+```
+python3 -m pip install "klayout==0.30.12" "pytest==9.2.0"
+```
+
+| Command | What it does |
+|---|---|
+| `make` | builds every GDS, SPICE and LEF view into `build/` |
+| `make test` | runs the tests (pytest) |
+| `make views` | rebuilds and copies the generated SPICE into `cells/` and the LEF into `lef/` |
+| `make signoff` | builds and runs `signoff run signoff/rectifier.toml` |
+
+## Sign-off
+
+`signoff` is the project's sign-off tool and must be on the path. `signoff run signoff/rectifier.toml` runs the kit's DRC, LVS against the schematics in `cells/`, parasitic extraction, the LEF check, the rebuilt-view check, the planted faults and every specification row on the extracted netlists. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+`signoff/rectifier.limits.toml` is a copy of the locked specification and is never edited. Our own rows and the cell list are in `signoff/rectifier.toml`.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `pumrect/` | generator package: `tech.py`, `route.py`, `views.py`, `build.py`, `primitives/`, `blocks/` |
+| `cells/` | hand-written block schematics and generated primitive subcircuits |
+| `lef/` | generated LEF abstracts |
+| `benches/` | ngspice decks that signoff runs |
+| `signoff/` | configuration, locked limits and the pending list |
+| `tests/` | pytest; `tests/cases` holds our inputs and `tests/faults` the planted faults |
+| `doc/` | design review table and reports |

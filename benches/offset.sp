@@ -10,6 +10,9 @@ Ibias vout ibias {ibias}
 Xdut nvc vout vb ibias out 0 pumrect_comparator
 Cload out 0 10f
 
+* Gear integration: the trapezoidal rule stalls on the regenerative edge of the hysteresis
+.option method=gear
+
 .control
 set num_threads=1
 tran 50n 670u

@@ -19,12 +19,12 @@ Findings of the first review
      - The comparator sees turn-off as a ramp of 2.7 to 8 mV/us, not a step, and a plain common-gate comparator opens the switch 1 to 2 us late.
      - high
      - The turn-off threshold sits a few millivolts above VOUT, and the second stage trips close to the first stage's high level so that node X needs a short swing.
-     - Offset row (comparator, schematic and extracted). Ramp row and rect rows open until the controller and rectifier exist.
+     - Offset row on the extracted comparator. Our stretch row ramp_comparator (comparator alone, both slopes, five corners). The binding ramp row and the rect rows are open until the controller and rectifier exist.
    * - R2
      - The planned offset window of -8 to 0 mV was late in the offset bench's own sign.
      - high
      - The turn-off offset is designed for +4 to +7 mV in the bench's sign, mean plus 3 sigma under 13 mV.
-     - Offset row. ``tests/test_offset_bench.py`` pins the sign with a forced +5 mV source. The reverse-charge comparison at plus and minus 4 mV is open until the rect bench exists.
+     - Offset row. ``tests/test_benches.py`` pins the sign of the offset, ramp and turn-on figures with a forced +5 mV source. The reverse-charge comparison at plus and minus 4 mV is open until the rect bench exists.
    * - R3
      - Start-up was never judged, and the starved inverter's output floats until the bias runs.
      - high
@@ -54,7 +54,7 @@ Findings of the first review
      - After an early turn-off the last forward current lifts NVC above VOUT again, and a plain comparator chatters.
      - medium
      - Hysteresis. While the switch is off, the input device's source is fed through a long PMOS whose gate shares the pair's gate, which raises the turn-on threshold by about 100 to 150 mV.
-     - Hysteresis measured on the schematic (below). Chatter count in rect open.
+     - Our binding row turn_on (60 to 250 mV, five corners, 1.4 to 3.3 V). Chatter count in rect open.
    * - R9
      - The rect rows run without mismatch.
      - medium
@@ -75,6 +75,13 @@ All three cases hold for the plan. None is built yet, and each stands in ``signo
 2. A pull-up on the switch gate fights the last inverter of the driver. The pull-up belongs on the starved inverter's output, followed by an even number of plain inverters, and it must be weaker than the starved pull-down at every corner.
 3. Nothing measures chatter. rect will print the most gate closings in any half-period, and a row of ours will hold it to one at every corner and over the mismatch samples.
 
-Comparator figures
-------------------
+Fault margins
+-------------
 
+Both figures are from extracted netlists with 40 mismatch samples at tt, over the offset row's three supplies.
+
+The ``halved_pair`` fault halves XMPI, the device whose source is at NVC. The signoff run in CI reports its mean plus and minus 3 sigma between 30.1 and 40.5 mV, so the nearest edge lies 15.1 mV outside the 15 mV limit. The shift adds to the designed positive offset, as R6 expects.
+
+Halving XMPR instead was run once outside CI, with ``signoff sim signoff/rectifier.toml offset`` on a copy of the tree in which both XMPR fingers were 1 um in the schematic and the generator. The mean moved to about -22.4 mV and the edges of mean plus and minus 3 sigma lay between -29.4 and -15.5 mV, so the row catches this fault by only 0.5 mV. This is the weak case that R6 describes, and it is why the NVC-side device is the planted one.
+
+Two weaknesses found while the comparator was sized stay open. On the ramp the comparator alone opens 1540 ns early at ff 125 C and 2.7 mV/us, 40 ns past the window of our future ramp row, because a width-ratio offset grows with temperature while the lag shrinks. And the turn-on threshold of 100 to 150 mV means that Cp and CL share up to that much voltage when the switch closes, which costs about 56 pJ a half-period at 150 mV (0.5 Cp CL / (Cp + CL) times the square of the step), about 1 % of the energy delivered. Both are to be weighed on the rect bench.

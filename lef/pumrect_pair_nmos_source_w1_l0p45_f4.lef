@@ -84,10 +84,10 @@ MACRO pumrect_pair_nmos_source_w1_l0p45_f4
       RECT 2.280 2.290 2.540 4.490 ;
       RECT 2.880 2.290 3.140 3.890 ;
       RECT 3.710 2.290 3.970 5.090 ;
-      RECT 4.310 2.290 4.570 3.890 ;
-      RECT 5.140 2.290 5.400 5.090 ;
-      RECT 5.740 2.290 6.000 3.890 ;
-      RECT 6.570 2.290 6.830 4.490 ;
+      RECT 4.310 2.290 4.570 5.090 ;
+      RECT 5.140 2.290 5.400 3.890 ;
+      RECT 5.740 2.290 6.000 4.490 ;
+      RECT 6.570 2.290 6.830 3.890 ;
       RECT 7.170 2.290 7.430 5.690 ;
       RECT 8.000 2.290 8.260 5.690 ;
       RECT 0.020 6.290 0.280 9.690 ;
@@ -95,13 +95,13 @@ MACRO pumrect_pair_nmos_source_w1_l0p45_f4
       RECT 7.170 6.290 7.430 9.690 ;
       RECT 8.000 6.290 8.260 9.690 ;
       RECT 3.710 6.890 3.970 9.690 ;
-      RECT 5.140 6.890 5.400 9.690 ;
+      RECT 4.310 6.890 4.570 9.690 ;
       RECT 2.280 7.490 2.540 9.690 ;
-      RECT 6.570 7.490 6.830 9.690 ;
+      RECT 5.740 7.490 6.000 9.690 ;
       RECT 1.450 8.090 1.710 9.690 ;
       RECT 2.880 8.090 3.140 9.690 ;
-      RECT 4.310 8.090 4.570 9.690 ;
-      RECT 5.740 8.090 6.000 9.690 ;
+      RECT 5.140 8.090 5.400 9.690 ;
+      RECT 6.570 8.090 6.830 9.690 ;
       RECT 0.435 9.920 0.695 11.980 ;
       RECT 1.865 9.920 2.125 10.780 ;
       RECT 3.295 9.920 3.555 11.380 ;
@@ -112,14 +112,14 @@ MACRO pumrect_pair_nmos_source_w1_l0p45_f4
       RECT -1.300 0.000 9.580 0.300 ;
       RECT 3.275 0.600 5.790 0.900 ;
       RECT 1.845 1.200 6.435 1.500 ;
-      RECT 1.430 3.590 6.020 3.890 ;
-      RECT 1.490 4.190 6.850 4.490 ;
+      RECT 1.430 3.590 6.850 3.890 ;
+      RECT 1.490 4.190 6.020 4.490 ;
       RECT 3.690 4.790 6.790 5.090 ;
       RECT -1.300 5.390 9.580 5.690 ;
       RECT -1.300 6.290 9.580 6.590 ;
-      RECT 1.490 6.890 5.420 7.190 ;
-      RECT 2.260 7.490 6.850 7.790 ;
-      RECT 1.430 8.090 6.020 8.390 ;
+      RECT 1.490 6.890 4.590 7.190 ;
+      RECT 2.260 7.490 6.790 7.790 ;
+      RECT 1.430 8.090 6.850 8.390 ;
       RECT 1.845 10.480 6.435 10.780 ;
       RECT 2.490 11.080 5.005 11.380 ;
       RECT -1.300 11.680 9.580 11.980 ;

@@ -90,18 +90,18 @@ MACRO pumrect_pair_nmos_source_w2_l1_f2
       RECT 3.380 2.290 3.640 5.490 ;
       RECT 3.980 2.290 4.240 4.890 ;
       RECT 5.360 2.290 5.620 6.090 ;
-      RECT 5.960 2.290 6.220 4.890 ;
-      RECT 7.340 2.290 7.600 6.090 ;
-      RECT 7.940 2.290 8.200 4.890 ;
-      RECT 9.320 2.290 9.580 5.490 ;
+      RECT 5.960 2.290 6.220 6.090 ;
+      RECT 7.340 2.290 7.600 4.890 ;
+      RECT 7.940 2.290 8.200 5.490 ;
+      RECT 9.320 2.290 9.580 4.890 ;
       RECT 9.920 2.290 10.180 6.690 ;
       RECT 11.300 2.290 11.560 6.690 ;
     LAYER Metal2 ;
       RECT -1.300 0.000 12.880 0.300 ;
       RECT 4.650 0.600 7.440 0.900 ;
       RECT 2.670 1.200 8.910 1.500 ;
-      RECT 1.980 4.590 8.220 4.890 ;
-      RECT 3.140 5.190 9.600 5.490 ;
+      RECT 1.980 4.590 9.600 4.890 ;
+      RECT 3.140 5.190 8.220 5.490 ;
       RECT 5.340 5.790 8.440 6.090 ;
       RECT -1.300 6.390 12.880 6.690 ;
       RECT 6.140 7.590 6.440 8.090 ;

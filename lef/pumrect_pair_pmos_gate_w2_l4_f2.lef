@@ -90,19 +90,19 @@ MACRO pumrect_pair_pmos_gate_w2_l4_f2
       RECT 9.380 1.690 9.640 4.890 ;
       RECT 9.980 1.690 10.240 5.490 ;
       RECT 14.360 1.690 14.620 6.090 ;
-      RECT 14.960 1.690 15.220 5.490 ;
-      RECT 19.340 1.690 19.600 6.090 ;
-      RECT 19.940 1.690 20.200 4.290 ;
-      RECT 24.320 1.690 24.580 4.890 ;
+      RECT 14.960 1.690 15.220 6.090 ;
+      RECT 19.340 1.690 19.600 5.490 ;
+      RECT 19.940 1.690 20.200 4.890 ;
+      RECT 24.320 1.690 24.580 4.290 ;
       RECT 24.920 1.690 25.180 6.690 ;
       RECT 29.300 1.690 29.560 6.690 ;
     LAYER Metal2 ;
       RECT -1.300 0.000 30.880 0.300 ;
       RECT 7.170 0.600 22.410 0.900 ;
-      RECT 4.980 3.990 20.220 4.290 ;
-      RECT 9.360 4.590 24.600 4.890 ;
-      RECT 9.960 5.190 16.440 5.490 ;
-      RECT 14.340 5.790 19.620 6.090 ;
+      RECT 4.980 3.990 24.600 4.290 ;
+      RECT 9.360 4.590 20.220 4.890 ;
+      RECT 9.960 5.190 19.620 5.490 ;
+      RECT 14.340 5.790 17.440 6.090 ;
       RECT -1.300 6.390 30.880 6.690 ;
       RECT 15.140 7.590 15.440 8.090 ;
   END

@@ -90,10 +90,10 @@ MACRO pumrect_pair_pmos_gate_w2_l4_f4
       RECT 9.380 1.690 9.640 4.890 ;
       RECT 9.980 1.690 10.240 5.490 ;
       RECT 14.360 1.690 14.620 6.090 ;
-      RECT 14.960 1.690 15.220 5.490 ;
-      RECT 19.340 1.690 19.600 6.090 ;
-      RECT 19.940 1.690 20.200 4.290 ;
-      RECT 24.320 1.690 24.580 4.890 ;
+      RECT 14.960 1.690 15.220 6.090 ;
+      RECT 19.340 1.690 19.600 5.490 ;
+      RECT 19.940 1.690 20.200 4.890 ;
+      RECT 24.320 1.690 24.580 4.290 ;
       RECT 24.920 1.690 25.180 6.690 ;
       RECT 29.300 1.690 29.560 6.690 ;
       RECT 0.020 7.290 0.280 12.290 ;
@@ -101,13 +101,13 @@ MACRO pumrect_pair_pmos_gate_w2_l4_f4
       RECT 24.920 7.290 25.180 12.290 ;
       RECT 29.300 7.290 29.560 12.290 ;
       RECT 14.360 7.890 14.620 12.290 ;
-      RECT 19.340 7.890 19.600 12.290 ;
+      RECT 14.960 7.890 15.220 12.290 ;
       RECT 9.980 8.490 10.240 12.290 ;
-      RECT 14.960 8.490 15.220 12.290 ;
+      RECT 19.340 8.490 19.600 12.290 ;
       RECT 9.380 9.090 9.640 12.290 ;
-      RECT 24.320 9.090 24.580 12.290 ;
+      RECT 19.940 9.090 20.200 12.290 ;
       RECT 5.000 9.690 5.260 12.290 ;
-      RECT 19.940 9.690 20.200 12.290 ;
+      RECT 24.320 9.690 24.580 12.290 ;
       RECT 0.510 12.520 4.170 12.780 ;
       RECT 5.490 12.520 9.150 12.780 ;
       RECT 10.470 12.520 14.130 12.780 ;
@@ -123,16 +123,16 @@ MACRO pumrect_pair_pmos_gate_w2_l4_f4
     LAYER Metal2 ;
       RECT -1.300 0.000 30.880 0.300 ;
       RECT 7.170 0.600 22.410 0.900 ;
-      RECT 4.980 3.990 20.220 4.290 ;
-      RECT 9.360 4.590 24.600 4.890 ;
-      RECT 9.960 5.190 16.440 5.490 ;
-      RECT 14.340 5.790 19.620 6.090 ;
+      RECT 4.980 3.990 24.600 4.290 ;
+      RECT 9.360 4.590 20.220 4.890 ;
+      RECT 9.960 5.190 19.620 5.490 ;
+      RECT 14.340 5.790 17.440 6.090 ;
       RECT -1.300 6.390 30.880 6.690 ;
       RECT -1.300 7.290 30.880 7.590 ;
-      RECT 12.140 7.890 19.620 8.190 ;
-      RECT 9.960 8.490 15.240 8.790 ;
-      RECT 9.360 9.090 24.600 9.390 ;
-      RECT 4.980 9.690 20.220 9.990 ;
+      RECT 12.140 7.890 15.240 8.190 ;
+      RECT 9.960 8.490 19.620 8.790 ;
+      RECT 9.360 9.090 20.220 9.390 ;
+      RECT 4.980 9.690 24.600 9.990 ;
       RECT 7.170 13.080 22.410 13.380 ;
       RECT -1.300 13.680 30.880 13.980 ;
       RECT 15.140 14.880 15.440 15.380 ;

@@ -53,7 +53,7 @@ def mirror_pmos_1to2to2() -> Built:
     return mirror("pmos", 1.0, 2.0, (1, 2, 2))
 
 
-def mirror_nmos_bias() -> Built:
+def mirror_nmos_two_rows() -> Built:
     return mirror("nmos", 0.5, 10.0, (4, 4, 4, 1), rows=2)
 
 

@@ -6,7 +6,8 @@ import klayout.db as db
 import pytest
 
 from pumrect import tech
-from pumrect.blocks.comparator import comparator, read_schematic
+from pumrect.blocks.channel import Drop, draw_channel, height, pins_of
+from pumrect.blocks.comparator import MIRROR_NETS, PAIR_NETS, comparator, read_schematic
 from pumrect.netlist import Built
 
 PORTS = ["NVC", "VOUT", "VB", "IBIAS", "OUT", "VSS"]
@@ -80,3 +81,55 @@ def test_shapes_on_grid(block: Built) -> None:
 def test_metal2_islands_meet_area_rule(block: Built) -> None:
     smallest = min(polygon.area() for polygon in region(block.cell, tech.METAL2).merged().each())
     assert smallest >= 144_000
+
+
+def placed_pins(block: Built, prefix: str, nets: dict[str, str] | None = None) -> list[Drop]:
+    instance = next(instance for instance in block.cell.each_inst() if instance.cell.name.startswith(prefix))
+    return pins_of(instance.cell, instance.trans, nets)
+
+
+def test_x_runs_straight_from_the_mirror_through_the_pair(block: Built) -> None:
+    mirror_x = [drop for drop in placed_pins(block, "pumrect_mirror", MIRROR_NETS) if drop.net == "X"]
+    pair_x = [drop for drop in placed_pins(block, "pumrect_pair", PAIR_NETS) if drop.net == "X"]
+    assert len(mirror_x) == len(pair_x) == 1
+    assert mirror_x[0].x == pair_x[0].x
+    assert mirror_x[0].y < pair_x[0].y
+
+    # the rows' X pins sit on either side of that column, a few um away
+    rows = [drop.x for name in ("pumrect_comparator_pmos", "pumrect_comparator_nmos") for drop in placed_pins(block, name) if drop.net == "X"]
+    assert rows[0] < mirror_x[0].x < rows[1]
+    assert rows[1] - rows[0] < 10_000
+
+
+def test_bias_mirror_has_x_in_its_centre(block: Built) -> None:
+    instance = next(instance for instance in block.cell.each_inst() if instance.cell.name.startswith("pumrect_mirror"))
+    x = next(drop.x for drop in placed_pins(block, "pumrect_mirror", MIRROR_NETS) if drop.net == "X")
+    assert abs(x - instance.bbox().center().x) < 1000
+
+
+def test_channel_joins_drops_from_both_sides() -> None:
+    layout = tech.new_layout()
+    cell = layout.create_cell("channel")
+    floor = 0
+    ceiling = floor + height(2)
+    drops = [Drop("A", 0, -500), Drop("A", 3000, ceiling + 500), Drop("B", 1000, -500), Drop("B", 1000, ceiling + 500)]
+    assert draw_channel(cell, drops, floor, [["A"], []]) == ceiling
+    metal2 = region(cell, tech.METAL2, recursive=False).merged()
+    assert metal2.count() == 1
+    metal3 = region(cell, tech.METAL3, recursive=False).merged()
+    assert metal3.count() == 3
+
+
+@pytest.mark.parametrize(
+    "drops, tracks, message",
+    [
+        ([Drop("A", 0, -500), Drop("A", 2000, -500), Drop("B", 2500, -500), Drop("B", 4000, -500)], [["A", "B"]], "overlap on one track"),
+        ([Drop("A", 0, -500), Drop("A", 2000, -500)], [[]], "needs a track"),
+        ([Drop("A", 0, -500), Drop("A", 2000, -500), Drop("B", 300, -500), Drop("B", 4000, -500)], [["A"], ["B"]], "collide"),
+        ([Drop("A", 0, 200), Drop("A", 2000, -500)], [["A"]], "inside the channel"),
+    ],
+)
+def test_channel_refuses_bad_routes(drops: list[Drop], tracks: list[list[str]], message: str) -> None:
+    layout = tech.new_layout()
+    with pytest.raises(tech.LayoutError, match=message):
+        draw_channel(layout.create_cell("channel"), drops, 0, tracks)

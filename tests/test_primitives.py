@@ -9,7 +9,7 @@ import pytest
 
 from pumrect import tech
 from pumrect.netlist import Built
-from pumrect.primitives import COLUMN, FINGER_PROPERTY, ISLAND_EXTRA, POLY, Finger, Row, build_rows, with_dummies
+from pumrect.primitives import COLUMN, FINGER_PROPERTY, ISLAND_EXTRA, POLY, Finger, Row, build_rows, track_indices, with_dummies
 from pumrect.primitives.device import Transistor, device
 from pumrect.primitives.diffpair import diffpair, pattern
 from pumrect.primitives.guardring import guard_ring
@@ -214,6 +214,10 @@ def test_pins_along_the_top(built, request):
         (lambda layout: device("nmos", [], layout=layout), "at least one transistor"),
         (lambda layout: guard_ring("deep", 5, 5, layout=layout), "unknown ring kind"),
         (lambda layout: guard_ring("nwell", 5.0025, 5, layout=layout), "off the 5 nm grid"),
+        (lambda layout: build_rows("row", "nmos", [Row([Finger("M1", 500, 500, "G", "S", "D")])], ["D", "G", "S", "B"], "B",
+                                   layout=layout, pin_side="left"), "unknown pin side"),
+        (lambda layout: build_rows("row", "nmos", [Row([Finger("M1", 500, 500, "G", "S", "D")])], ["D", "G", "S", "B"], "B",
+                                   layout=layout, pin_align="top"), "unknown pin alignment"),
     ],
 )
 def test_bad_input_refused_before_drawing(make, message):
@@ -276,3 +280,44 @@ def test_substrate_ring_is_one_net(width, height):
 def test_device_cell_is_more_than_one_net():
     # the same count tells a cell with signal nets apart
     assert metal1_nets(device("nmos", Transistor(0.5, 0.5))) > 1
+
+
+def test_spaced_tracks_keep_free_neighbours():
+    assert track_indices(["S", "G", "D1", "D2", "B"], ["D2"]) == {"S": 0, "G": 1, "D1": 2, "D2": 4, "B": 6}
+    assert track_indices(["X", "Y"], ["X"]) == {"X": 0, "Y": 2}
+    assert track_indices(["A", "B"]) == {"A": 0, "B": 1}
+
+
+def track_vias(built: Built) -> list[list[int]]:
+    """x of the Via1 cuts on each Metal2 track that has exactly two."""
+    layout = built.cell.layout()
+    found: dict[int, list[int]] = {}
+    for polygon in db.Region(built.cell.shapes(layout.layer(*tech.VIA1))).each():
+        centre = polygon.bbox().center()
+        found.setdefault(centre.y, []).append(centre.x)
+    return [sorted(xs) for xs in found.values() if len(xs) == 2]
+
+
+def test_facing_mirror_puts_the_centre_drains_side_by_side():
+    built = mirror("nmos", 1.0, 10.0, (2, 2, 2), facing=True)
+    assert rows(built) == [["MDUM1", "M0_1", "M1_1", "M2_1", "M2_2", "M1_2", "M0_2", "MDUM2"]]
+    assert devices(built)["M2_2"][0] == ("D2", "G", "S", "B")
+    gaps = sorted(right - left for left, right in track_vias(built))
+    assert gaps[0] < 1000
+    assert min(right - left for left, right in track_vias(mirror("nmos", 1.0, 10.0, (2, 2, 2)))) > 10000
+
+
+def test_pair_drains_face_its_middle(pair):
+    assert devices(pair)["MB2"][0] == ("DB", "G", "SB", "B")
+    assert min(right - left for left, right in track_vias(pair)) < 1000
+    assert min(right - left for left, right in track_vias(diffpair("pmos", 4, 4, 4, fingers=2, facing=False))) > 4000
+
+
+def test_pins_at_the_left_end_of_the_bottom_side():
+    fingers = [Finger("M1", 1000, 500, "X", "VSS", "Y"), Finger("M2", 500, 500, "Y", "VSS", "OUT")]
+    built = build_rows("pumrect_test_bottom", "nmos", [Row(with_dummies(fingers, 1, "VSS"))], ["X", "Y", "OUT", "VSS"], "VSS",
+                       pin_align="left", pin_side="bottom")
+    found = labels(built, tech.METAL3_LABEL)
+    ring = built.cell.bbox_per_layer(built.cell.layout().layer(*tech.ACTIV))
+    assert {point.y for point in found.values()} == {ring.bottom + tech.RULES.ring_activ // 2}
+    assert found["X"].x == min(point.x for point in found.values())

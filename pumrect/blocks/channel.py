@@ -1,8 +1,8 @@
-"""A routing channel above a line of cells: one Metal2 track per net, Metal3 drops from the pins."""
+"""A routing channel between two rows of cells: Metal2 tracks, Metal3 drops from the pins on both sides."""
 
 from __future__ import annotations
 
-from collections.abc import Sequence
+from collections.abc import Mapping, Sequence
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -33,48 +33,85 @@ def pins_of(cell: db.Cell, transform: db.Trans, nets: dict[str, str] | None = No
     return drops
 
 
-def draw_channel(cell: db.Cell, drops: Sequence[Drop], floor: int, ports: Sequence[str]) -> int:
-    """Join the drops of each net over a track above floor, and bring every port up to a Metal3 pin.
+def track_y(floor: int, index: int) -> int:
+    return floor + RULES.metal_space + RULES.metal_width // 2 + index * RULES.track_pitch
 
-    Returns the top of the channel.
+
+def height(tracks: int) -> int:
+    """Floor to ceiling of a channel of tracks tracks."""
+    return track_y(0, tracks - 1) + RULES.metal_width // 2 + RULES.metal_space
+
+
+def draw_channel(
+    cell: db.Cell,
+    drops: Sequence[Drop],
+    floor: int,
+    tracks: Sequence[Sequence[str]],
+    exits: Mapping[str, int] | None = None,
+) -> int:
+    """Join the drops of each net over its track and return the ceiling.
+
+    tracks lists the nets of each track from the floor up, and nets on one track must not overlap. A net
+    whose drops all share one column needs no track and is joined by its Metal3 alone. A net in exits runs
+    out along its track to the given x and gets a Metal2 pin there.
     """
-    columns = [drop.x for drop in drops]
-    if len(set(columns)) != len(columns):
-        raise tech.LayoutError("two drops of the channel share a column")
+    exits = exits or {}
+    ceiling = floor + height(len(tracks))
+    half = RULES.metal_width // 2
     for drop in drops:
-        if drop.y > floor:
-            raise tech.LayoutError(f"a pin of {drop.net} lies above the channel floor")
-    missing = [port for port in ports if not any(drop.net == port for drop in drops)]
-    if missing:
-        raise tech.LayoutError(f"port {' '.join(missing)} has no pin to route from")
+        if floor < drop.y < ceiling:
+            raise tech.LayoutError(f"a pin of {drop.net} lies inside the channel")
 
     nets: dict[str, list[Drop]] = {}
     for drop in drops:
         nets.setdefault(drop.net, []).append(drop)
+    levels = {net: track_y(floor, index) for index, names in enumerate(tracks) for net in names}
+    for net, found in nets.items():
+        if net not in levels and (len({drop.x for drop in found}) > 1 or len(found) < 2 or net in exits):
+            raise tech.LayoutError(f"net {net} needs a track in the channel")
 
-    # a track only for nets with more than one pin
-    half = RULES.metal_width // 2
-    first = floor + RULES.metal_space + half
-    shared = [net for net, found in nets.items() if len(found) > 1]
-    stranded = [net for net in nets if net not in shared and net not in ports]
-    if stranded:
-        raise tech.LayoutError(f"net {' '.join(stranded)} has a single pin and no port")
-    tracks = {net: first + index * RULES.track_pitch for index, net in enumerate(shared)}
-    top = first + len(shared) * RULES.track_pitch + RULES.pin_size
+    # spans of the tracks, out to the edge for an exit
+    spans: dict[str, tuple[int, int]] = {}
+    for net in levels:
+        xs = [drop.x for drop in nets.get(net, [])]
+        if not xs:
+            raise tech.LayoutError(f"net {net} has a track but no pin in the channel")
+        left, right = min(xs) - half, max(xs) + half
+        short = tech.snap_up(max(0, RULES.track_min_length - (right - left)) // 2)
+        left, right = left - short, right + short
+        if net in exits:
+            left, right = min(left, exits[net]), max(right, exits[net])
+        spans[net] = (left, right)
+    for names in tracks:
+        ordered = sorted(names, key=lambda net: spans[net][0])
+        for first, second in zip(ordered, ordered[1:]):
+            if spans[second][0] - spans[first][1] < RULES.metal_space:
+                raise tech.LayoutError(f"nets {first} and {second} overlap on one track")
+
+    # Metal3 of each drop, from its pin to its track or along its column
+    segments = []
+    for net, found in nets.items():
+        for drop in found:
+            end = levels[net] if net in levels else (floor if drop.y > floor else ceiling)
+            segments.append((net, drop.x, min(drop.y, end), max(drop.y, end)))
+    for index, (net, x, bottom, top) in enumerate(segments):
+        for other, column, low, high in segments[index + 1:]:
+            if other != net and abs(column - x) < RULES.track_pitch and low < top + RULES.metal_space and bottom < high + RULES.metal_space:
+                raise tech.LayoutError(f"drops of {net} and {other} collide near x = {x}")
 
     for net, found in nets.items():
-        exit_column = min(drop.x for drop in found) if net in ports else None
-        if net in tracks:
-            xs = [drop.x for drop in found]
-            route.horizontal(cell, tech.METAL2, min(xs) - half, max(xs) + half, tracks[net])
-        for drop in found:
-            if drop.x == exit_column:
-                route.vertical(cell, tech.METAL3, drop.x, drop.y, top)
-            else:
-                route.vertical(cell, tech.METAL3, drop.x, drop.y, tracks[net] + half)
-            if net in tracks:
-                route.via(cell, 2, drop.x, tracks[net], pads=False)
-        if exit_column is not None:
-            box = route.centred(exit_column, top - RULES.pin_size // 2, RULES.pin_size, RULES.pin_size)
-            route.pin(cell, "Metal3", box, net)
-    return top
+        if net in levels:
+            left, right = spans[net]
+            route.horizontal(cell, tech.METAL2, left, right, levels[net])
+            for drop in found:
+                route.vertical(cell, tech.METAL3, drop.x, drop.y, levels[net] + (-half if drop.y > levels[net] else half))
+                route.via(cell, 2, drop.x, levels[net], pads=False)
+        else:
+            ys = [drop.y for drop in found]
+            route.vertical(cell, tech.METAL3, found[0].x, min(ys), max(ys))
+        if net in exits:
+            edge = exits[net]
+            inward = RULES.pin_size if edge == spans[net][0] else -RULES.pin_size
+            box = db.Box(min(edge, edge + inward), levels[net] - half, max(edge, edge + inward), levels[net] + half)
+            route.pin(cell, "Metal2", box, net)
+    return ceiling

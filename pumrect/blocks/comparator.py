@@ -6,25 +6,37 @@ from pathlib import Path
 
 import klayout.db as db
 
-from pumrect import tech
+from pumrect import route, tech
 from pumrect.blocks.channel import Drop, draw_channel, pins_of
+from pumrect.blocks.channel import height as channel_height
 from pumrect.netlist import Built, Device, Subckt
 from pumrect.primitives import Finger, Row, build_rows, with_dummies
 from pumrect.primitives.diffpair import diffpair
 from pumrect.primitives.mirror import mirror
+from pumrect.tech import RULES
 
 NAME = "pumrect_comparator"
 SCHEMATIC = Path(__file__).resolve().parents[2] / "cells" / f"{NAME}.spice"
 
-# Space between the bounding boxes of neighbouring cells
+# Space between the bounding boxes of the two device rows
 CELL_GAP = 2000
 
-# Bias mirror fingers: XMB, XMNR, XMNI and XMNL by finger count
-MIRROR_RATIO = (4, 4, 4, 1)
-MIRROR_NETS = {"G": "IBIAS", "D1": "G", "D2": "X", "D3": "B", "S": "VSS", "B": "VSS"}
+# Bias mirror ports to comparator nets, with X on the centre fingers
+MIRROR_NETS = {"G": "IBIAS", "D1": "G", "D2": "X", "S": "VSS", "B": "VSS"}
 
 # Pair pins to comparator nets, with the reference as device A and the input as B
 PAIR_NETS = {"DA": "G", "SA": "VOUT", "G": "G", "B": "VB", "SB": "SI", "DB": "X"}
+
+# Nets that rise over the pair from the lower channel straight into a pin of a device row
+RISERS = ("G", "SI", "VOUT", "VB", "IBIAS", "VSS")
+
+# Tracks of each channel from its floor up
+LOWER_TRACKS = (("IBIAS",), ("G", "VSS"), ("VB",), ("SI",), ("VOUT",))
+UPPER_TRACKS = (("NVC", "OUT"), (), ("YB",), (), ("Y",), (), ("X",))
+
+# Ports that leave each channel at the block's edge
+LOWER_EXITS = {"VOUT": "left", "VB": "left", "IBIAS": "right", "VSS": "right"}
+UPPER_EXITS = {"NVC": "left", "OUT": "right"}
 
 
 def read_schematic(path: Path = SCHEMATIC) -> Subckt:
@@ -49,58 +61,110 @@ def read_schematic(path: Path = SCHEMATIC) -> Subckt:
 
 
 def pmos_row(layout: db.Layout) -> Built:
-    """The hysteresis switch, the starved inverter's pull-up and the buffer's PMOS in one row."""
+    """The hysteresis switch, the starved inverter's pull-up and the buffer's PMOS in one row, X at its left end.
+
+    The row is placed mirrored, so X faces the NMOS row.
+    """
     fingers = [
-        Finger("XMPH", 2000, 500, "OUT", "NVC", "SI"),
-        Finger("XMPD", 1000, 6000, "G", "NVC", "SI"),
-        Finger("XMPL", 4000, 4000, "G", "VOUT", "A"),
-        Finger("XMPS", 2000, 500, "X", "A", "Y"),
+        Finger("XMPS", 1000, 500, "X", "A", "Y", reversed=True),
+        Finger("XMPL", 4000, 4000, "G", "VOUT", "A", reversed=True),
         Finger("XMP1", 1000, 500, "Y", "VOUT", "YB"),
         Finger("XMP2", 1000, 500, "YB", "VOUT", "OUT"),
+        Finger("XMPD", 1000, 6000, "G", "NVC", "SI"),
+        Finger("XMPH", 2000, 500, "OUT", "NVC", "SI"),
     ]
-    ports = ["NVC", "SI", "OUT", "G", "VOUT", "X", "Y", "YB", "VB"]
+    ports = ["X", "Y", "YB", "OUT", "G", "SI", "VOUT", "VB", "NVC"]
     rows = [Row(with_dummies(fingers, 1, "VB"))]
-    return build_rows(f"{NAME}_pmos", "pmos", rows, ports, "VB", layout=layout, generator=__name__)
+    return build_rows(f"{NAME}_pmos", "pmos", rows, ports, "VB", layout=layout, generator=__name__,
+                      spaced=["X", "SI"], pin_align="left", pin_side="bottom")
 
 
 def nmos_row(layout: db.Layout) -> Built:
-    """The starved inverter's pull-down and the buffer's NMOS in one row."""
+    """The starved inverter's pull-down and its current limit, and the buffer's NMOS in one row, X at its left end."""
+    # XMNS has its source and drain swapped so that B reaches XMNL over the buffer fingers only.
     fingers = [
-        Finger("XMNS", 1000, 500, "X", "B", "Y"),
+        Finger("XMNS", 300, 500, "X", "Y", "B"),
         Finger("XMN1", 500, 500, "Y", "VSS", "YB"),
         Finger("XMN2", 500, 500, "YB", "VSS", "OUT"),
+        Finger("XMNL", 500, 10000, "IBIAS", "B", "VSS"),
     ]
-    ports = ["X", "B", "Y", "YB", "OUT", "VSS"]
+    ports = ["X", "VSS", "Y", "YB", "OUT", "IBIAS"]
     rows = [Row(with_dummies(fingers, 1, "VSS"))]
-    return build_rows(f"{NAME}_nmos", "nmos", rows, ports, "VSS", layout=layout, generator=__name__)
+    return build_rows(f"{NAME}_nmos", "nmos", rows, ports, "VSS", layout=layout, generator=__name__,
+                      spaced=["X"], pin_align="left", pin_side="bottom")
+
+
+def _place(cell: db.Cell, built: Built, x: int, y: int, flipped: bool = False, mirrored: bool = False) -> db.Trans:
+    """Insert built with the left of its box at x and its bottom at y, upside down when flipped and
+    left to right when mirrored."""
+    box = built.cell.bbox()
+    orientation = {(False, False): db.Trans.R0, (True, False): db.Trans.M0, (False, True): db.Trans.M90, (True, True): db.Trans.R180}
+    turned = db.Trans(orientation[flipped, mirrored], 0, 0)
+    placed = box.transformed(turned)
+    transform = db.Trans(orientation[flipped, mirrored], x - placed.left, y - placed.bottom)
+    cell.insert(db.CellInstArray(built.cell.cell_index(), transform))
+    return transform
+
+
+def _pin_x(built: Built, name: str) -> int:
+    layout = built.layout
+    for shape in built.cell.shapes(layout.layer(*tech.METAL3_LABEL)).each():
+        if shape.is_text() and shape.text.string == name:
+            return shape.text.trans.disp.x
+    raise tech.LayoutError(f"{built.cell.name} has no pin {name}")
 
 
 def comparator(layout: db.Layout | None = None, kit: str = tech.KIT) -> Built:
-    """The comparator with its cells in one line, tops aligned, under a channel that carries the ports."""
+    """The comparator in three tiers: the bias mirror, the pair above its centre, and the two device rows.
+
+    X runs straight up from the mirror's centre through the pair's drain pin to the rows, which face the
+    pair with their X pins.
+    """
     layout = layout or tech.new_layout(kit)
     schematic = read_schematic()
-
-    # The NMOS row sits between the two n-well cells to keep the pair's well apart, because the pair's
-    # ring must stay its only well tie.
-    pair = diffpair("pmos", width_a=2.0, width_b=1.75, length=4.0, fingers=2, layout=layout, kit=kit)
-    parts = [
-        (mirror("nmos", 0.5, 10.0, MIRROR_RATIO, rows=2, layout=layout, kit=kit), MIRROR_NETS),
-        (pair, PAIR_NETS),
-        (nmos_row(layout), None),
-        (pmos_row(layout), None),
-    ]
-
-    # cells in a line, tops aligned under the channel
     cell = layout.create_cell(NAME)
-    floor = max(built.cell.bbox().height() for built, _ in parts)
-    drops: list[Drop] = []
-    cursor = 0
-    for built, nets in parts:
-        box = built.cell.bbox()
-        transform = db.Trans(cursor - box.left, floor - box.top)
-        cell.insert(db.CellInstArray(built.cell.cell_index(), transform))
-        drops += pins_of(built.cell, transform, nets)
-        cursor += box.width() + CELL_GAP
 
-    draw_channel(cell, drops, floor, schematic.ports)
+    bias = mirror("nmos", 1.0, 10.0, (2, 2, 2), layout=layout, kit=kit, facing=True)
+
+    # The pair's ring is its only well tie, so no other well may come near the pair.
+    pair = diffpair("pmos", width_a=2.0, width_b=1.7, length=4.0, fingers=2, layout=layout, kit=kit)
+    pmos = pmos_row(layout)
+    nmos = nmos_row(layout)
+
+    # mirror at the bottom, pins up
+    transform = _place(cell, bias, 0, 0)
+    lower = pins_of(bias.cell, transform, MIRROR_NETS)
+    column = next(drop.x for drop in lower if drop.net == "X")
+    left, right = 0, bias.cell.bbox().width()
+    lower_floor = bias.cell.bbox().height()
+    lower_ceiling = lower_floor + channel_height(len(LOWER_TRACKS))
+
+    # pair upside down above the channel, its X pin over the mirror's
+    pair_box = pair.cell.bbox()
+    transform = _place(cell, pair, column - _pin_x(pair, "DB") + pair_box.left, lower_ceiling, flipped=True)
+    pair_pins = pins_of(pair.cell, transform, PAIR_NETS)
+    lower += pair_pins
+    upper_floor = lower_ceiling + pair_box.height()
+
+    # device rows above the upper channel on either side of X, their pins facing down
+    upper_ceiling = upper_floor + channel_height(len(UPPER_TRACKS))
+    upper: list[Drop] = []
+    transform = _place(cell, pmos, column - CELL_GAP // 2 - pmos.cell.bbox().width(), upper_ceiling, mirrored=True)
+    upper += pins_of(pmos.cell, transform)
+    transform = _place(cell, nmos, column + CELL_GAP // 2, upper_ceiling)
+    upper += pins_of(nmos.cell, transform)
+
+    # X and the risers cross the pair on Metal3, so they must keep clear of the pair's pin columns
+    risers = [("X", column)] + [(drop.net, drop.x) for drop in upper if drop.net in RISERS]
+    for net, x in risers:
+        for pin in pair_pins:
+            if pin.net != net and abs(pin.x - x) < RULES.track_pitch:
+                raise tech.LayoutError(f"the riser of {net} runs into the pair's {pin.net} pin")
+        lower.append(Drop(net, x, lower_ceiling))
+        upper.append(Drop(net, x, upper_floor))
+        route.vertical(cell, tech.METAL3, x, lower_ceiling, upper_floor)
+
+    exits = {"left": left, "right": right}
+    draw_channel(cell, lower, lower_floor, LOWER_TRACKS, {net: exits[side] for net, side in LOWER_EXITS.items()})
+    draw_channel(cell, upper, upper_floor, UPPER_TRACKS, {net: exits[side] for net, side in UPPER_EXITS.items()})
     return Built(cell, schematic)

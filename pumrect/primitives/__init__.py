@@ -8,6 +8,7 @@ the ring's top side.
 
 from __future__ import annotations
 
+from collections.abc import Collection
 from dataclasses import dataclass, field, replace
 
 import klayout.db as db
@@ -33,10 +34,17 @@ BAND_GAP = 300
 # GDS property of each finger instance that holds its device name
 FINGER_PROPERTY = 1
 
+PIN_ALIGNS = ("left", "centre", "right")
+PIN_SIDES = ("top", "bottom")
+
 
 @dataclass(frozen=True)
 class Finger:
-    """One ng=1 transistor, sizes in nm, with its device name in the subcircuit and its nets."""
+    """One ng=1 transistor, sizes in nm, with its device name in the subcircuit and its nets.
+
+    The source is drawn on the left of the gate and the drain on the right, or the other way round when
+    reversed.
+    """
 
     name: str
     width: int
@@ -45,6 +53,7 @@ class Finger:
     source: str
     drain: str
     dummy: bool = False
+    reversed: bool = False
 
     @property
     def island(self) -> int:
@@ -105,7 +114,19 @@ def _span(row: Row, near: int, far: int) -> tuple[int, int]:
     return min(a, b), max(a, b)
 
 
-def _place(rows: list[Row], bulk: str) -> None:
+def track_indices(nets: list[str], spaced: Collection[str] = ()) -> dict[str, int]:
+    """Track of each net counted outwards, with a free track on both sides of every spaced net."""
+    indices = {}
+    index = 0
+    for net in nets:
+        if net in spaced and index and index - 1 in indices.values():
+            index += 1
+        indices[net] = index
+        index += 2 if net in spaced else 1
+    return indices
+
+
+def _place(rows: list[Row], bulk: str, spaced: Collection[str] = ()) -> None:
     """Positions of the fingers, and the rows stacked upwards with their tracks."""
     widest = max(row.width for row in rows)
     cursor = 0
@@ -118,15 +139,17 @@ def _place(rows: list[Row], bulk: str) -> None:
             x += finger.island + ISLAND_SPACE
         gates = ordered([finger.gate for finger in row.fingers], bulk)
         diffusions = ordered([net for finger in row.fingers for net in (finger.source, finger.drain)], bulk)
-        row.gate_tracks = {net: index for index, net in enumerate(gates)}
-        row.diffusion_tracks = {net: index for index, net in enumerate(diffusions)}
+        row.gate_tracks = track_indices(gates, spaced)
+        row.diffusion_tracks = track_indices(diffusions, spaced)
+        gate_count = max(row.gate_tracks.values()) + 1
+        diffusion_count = max(row.diffusion_tracks.values()) + 1
         tallest = max(finger.width for finger in row.fingers)
         if not row.flipped:
-            row.edge = cursor + len(gates) * pitch + GATE_PAD_FAR
-            cursor = row.edge + tallest + len(diffusions) * pitch + 2 * BAND_GAP
+            row.edge = cursor + gate_count * pitch + GATE_PAD_FAR
+            cursor = row.edge + tallest + diffusion_count * pitch + 2 * BAND_GAP
         else:
-            row.edge = cursor + tallest + len(diffusions) * pitch
-            cursor = row.edge + GATE_PAD_FAR + len(gates) * pitch + 2 * BAND_GAP
+            row.edge = cursor + tallest + diffusion_count * pitch
+            cursor = row.edge + GATE_PAD_FAR + gate_count * pitch + 2 * BAND_GAP
 
 
 def _draw_fingers(cell: db.Cell, kind: tech.DeviceKind, row: Row, vias: dict[tuple[str, int], list[int]]) -> None:
@@ -143,7 +166,8 @@ def _draw_fingers(cell: db.Cell, kind: tech.DeviceKind, row: Row, vias: dict[tup
         instance.set_property(FINGER_PROPERTY, finger.name)
 
         # source and drain columns up to their tracks
-        for column, net in ((x + COLUMN, finger.source), (x + finger.length + ISLAND_EXTRA - COLUMN, finger.drain)):
+        sides = (finger.drain, finger.source) if finger.reversed else (finger.source, finger.drain)
+        for column, net in zip((x + COLUMN, x + finger.length + ISLAND_EXTRA - COLUMN), sides):
             track = _track_y(row, "diffusion", row.diffusion_tracks[net])
             far = abs(track - row.edge) + RULES.metal_width // 2
             low, high = _span(row, 0, far)
@@ -194,16 +218,25 @@ def build_rows(
     layout: db.Layout | None = None,
     generator: str = "",
     inner_size: tuple[int, int] = (0, 0),
+    spaced: Collection[str] = (),
+    pin_align: str = "centre",
+    pin_side: str = "top",
 ) -> Built:
     """Draw rows of fingers inside the guard ring of their kind, and write their subcircuit.
 
-    pins gives the order of the pins from left to right (the ports by default). The ring encloses at least
-    inner_size (nm).
+    pins gives the order of the pins from left to right (the ports by default), and pin_align puts their
+    run at the centre of the devices or at their left or right end. The pins lie on the ring's top side,
+    or on its bottom side with pin_side "bottom", which keeps the pins of a single row's gates short. The
+    ring encloses at least inner_size (nm). The tracks of spaced nets keep a free track on each side.
     """
     found = tech.device_kind(kind)
     pins = pins or ports
     if sorted(pins) != sorted(ports):
         raise tech.LayoutError(f"pins {pins} are not the ports {ports}")
+    if pin_align not in PIN_ALIGNS:
+        raise tech.LayoutError(f"unknown pin alignment '{pin_align}' ({', '.join(PIN_ALIGNS)})")
+    if pin_side not in PIN_SIDES:
+        raise tech.LayoutError(f"unknown pin side '{pin_side}' ({' or '.join(PIN_SIDES)})")
     layout = tech.new_layout() if layout is None else layout
     cell = layout.create_cell(name)
     dummies = 0
@@ -213,14 +246,19 @@ def build_rows(
             if finger.dummy:
                 dummies += 1
                 row.fingers[position] = replace(finger, name=f"MDUM{dummies}")
-    _place(rows, bulk)
+    _place(rows, bulk, spaced)
 
     vias: dict[tuple[str, int], list[int]] = {}
     for row in rows:
         _draw_fingers(cell, found, row, vias)
 
     devices_box = _region(cell, [tech.ACTIV, tech.GATPOLY]).bbox()
-    centre = tech.snap_down(devices_box.center().x)
+    run = (len(pins) - 1) * RULES.pin_pitch
+    centre = {
+        "left": tech.snap_down(devices_box.left + run // 2),
+        "centre": tech.snap_down(devices_box.center().x),
+        "right": tech.snap_down(devices_box.right - run // 2),
+    }[pin_align]
     places = dict(zip(pins, route.pin_positions(len(pins), centre)))
     for port in ports:
         if port != bulk and not any(net == port for net, _ in vias):
@@ -253,16 +291,20 @@ def build_rows(
         for x in sides:
             route.via(cell, 1, x, y)
 
-    # a pin on Metal3 for every port on the ring's top side
-    top = outer.top - RULES.ring_activ // 2
+    # a pin on Metal3 for every port on the ring's top or bottom side
+    if pin_side == "top":
+        edge = outer.top - RULES.ring_activ // 2
+    else:
+        edge = outer.bottom + RULES.ring_activ // 2
     for net, x in places.items():
         if net == bulk:
-            route.stack(cell, x, top)
+            route.stack(cell, x, edge)
         else:
             for y in tracks[net]:
                 route.via(cell, 2, x, y, pads=False)
-            route.vertical(cell, tech.METAL3, x, min(tracks[net]) - half, top)
-        route.pin(cell, "Metal3", route.centred(x, top, RULES.pin_size, RULES.pin_size), net)
+            far = min(tracks[net]) - half if pin_side == "top" else max(tracks[net]) + half
+            route.vertical(cell, tech.METAL3, x, far, edge)
+        route.pin(cell, "Metal3", route.centred(x, edge, RULES.pin_size, RULES.pin_size), net)
 
     subckt = Subckt(name, list(ports), generator=generator)
     for row in rows:

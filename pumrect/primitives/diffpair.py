@@ -32,11 +32,14 @@ def diffpair(
     name: str | None = None,
     layout: db.Layout | None = None,
     kit: str = tech.KIT,
+    facing: bool = True,
 ) -> Built:
     """Devices A and B, each of fingers fingers of its own finger width, in a guard ring.
 
     A gate-coupled pair shares the gate (ports DA DB SA SB G B), a source-coupled pair the source
-    (ports DA DB GA GB S B). B is the bulk on the ring.
+    (ports DA DB GA GB S B). B is the bulk on the ring. With facing, the fingers right of the middle of
+    each row are drawn reversed, so the drains of each device face the middle, mirror-symmetric, and
+    the inner device's drains sit side by side.
     """
     tech.kit_root(kit)
     found = tech.check_device(kind, width_a, length, fingers, kit)
@@ -68,9 +71,12 @@ def diffpair(
     counts = {"A": 0, "B": 0}
     for order in rows_pattern:
         fingers_of_row = []
-        for device in order:
+        for position, device in enumerate(order):
             counts[device] += 1
             gate, source, drain = nets[device]
-            fingers_of_row.append(Finger(f"M{device}{counts[device]}", widths[device], length_nm, gate, source, drain))
+            right_half = facing and 2 * position >= len(order)
+            fingers_of_row.append(
+                Finger(f"M{device}{counts[device]}", widths[device], length_nm, gate, source, drain, reversed=right_half)
+            )
         rows.append(Row(with_dummies(fingers_of_row, dummies, bulk)))
     return build_rows(name, kind, rows, ports, bulk, pins, layout, "pumrect.primitives.diffpair")

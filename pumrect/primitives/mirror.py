@@ -48,12 +48,15 @@ def mirror(
     name: str | None = None,
     layout: db.Layout | None = None,
     kit: str = tech.KIT,
+    facing: bool = False,
 ) -> Built:
     """A reference and one or more outputs of equal fingers, ratio giving the finger count of each.
 
     With a diode-connected reference the ports are G D1 .. Dk S B (G is the reference drain), else
     D0 D1 .. Dk G S B. B is the bulk on the ring. With rows of 2 or more, each row holds an even share
-    of every device and is symmetric about its middle where the counts allow.
+    of every device and is symmetric about its middle where the counts allow. With facing, the fingers
+    right of the middle are drawn reversed, so every device's drains face the middle and the centre device's
+    two drains sit side by side.
     """
     tech.kit_root(kit)
     if len(ratio) < 2 or any(not isinstance(count, int) or count < 1 for count in ratio):
@@ -78,8 +81,9 @@ def mirror(
     drawn = []
     for order in split_rows(ratio, rows):
         fingers = []
-        for device in order:
+        for position, device in enumerate(order):
             used[device] += 1
-            fingers.append(Finger(f"M{device}_{used[device]}", width_nm, length_nm, "G", "S", drains[device]))
+            right_half = facing and 2 * position >= len(order) + len(order) % 2
+            fingers.append(Finger(f"M{device}_{used[device]}", width_nm, length_nm, "G", "S", drains[device], reversed=right_half))
         drawn.append(Row(with_dummies(fingers, dummies, "B")))
     return build_rows(name, kind, drawn, ports, "B", layout=layout, generator="pumrect.primitives.mirror")

@@ -10,7 +10,7 @@ The guard rings, the common-centroid pair, the current mirror and the comparator
 
 ## Setting up
 
-The project needs the tools of the chip machine: ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Python 3.11 packages are pinned in `pyproject.toml` and installed by `.ci/run`:
+The project needs the tools of the chip machine: ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Python 3.11 packages are pinned in `pyproject.toml` and installed by `.ci/run`. The generator uses klayout.db from the klayout package on PyPI, at the version that the machine's `python3` has, and the tests use pytest. Every package named for the project is served, so none stands in for another.
 
 ```
 python3 -m pip install "klayout==0.30.12" "pytest==9.2.0"
@@ -22,6 +22,10 @@ python3 -m pip install "klayout==0.30.12" "pytest==9.2.0"
 | `make test` | runs the tests (pytest) |
 | `make views` | rebuilds and copies the generated SPICE into `cells/` and the LEF into `lef/` |
 | `make signoff` | builds and runs `signoff run signoff/rectifier.toml` |
+
+## Run times
+
+On the 8-core development machine, `make` builds all 15 cells in about 1 s, and a whole `signoff run signoff/rectifier.toml` took 3 min 31 s of wall time (18 min of processor time) in the run that gave the figures of the Comparator document (doc/), section Figures. Most of it is the 120 offset runs of the spec row and the same again for the halved_pair fault. It has not been timed on a 2-core machine, where the processor time suggests about 10 minutes.
 
 ## Sign-off
 

@@ -10,6 +10,10 @@ Ibias vout ibias {ibias}
 Xdut nvc vout vb ibias out 0 pumrect_comparator
 Cload out 0 10f
 
+* off state at the start; without the hint ngspice finds the operating point only by its
+* transient fallback at ss -40 C
+.nodeset v(out)={vdd}
+
 * Gear integration: the trapezoidal rule stalls on the regenerative edge of the hysteresis
 .option method=gear
 

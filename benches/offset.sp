@@ -10,6 +10,9 @@ Ibias vout ibias {ibias}
 Xdut nvc vout vb ibias out 0 pumrect_comparator
 Cload out 0 10f
 
+* on state at the start
+.nodeset v(out)=0
+
 * Gear integration: the trapezoidal rule stalls on the regenerative edge of the hysteresis
 .option method=gear
 

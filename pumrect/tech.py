@@ -105,7 +105,9 @@ class DeviceKind:
 def kit_root(kit: str = KIT) -> Path:
     if kit != KIT:
         raise LayoutError(f"pumrect draws for the {KIT} kit only, not for '{kit}'")
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
+    if not os.environ.get("PDK_ROOT"):
+        raise LayoutError("PDK_ROOT is not set, so the kit cannot be found")
+    root = Path(os.environ["PDK_ROOT"]) / kit
     if not root.is_dir():
         raise LayoutError(f"the {kit} kit is not installed under {root.parent} (set PDK_ROOT)")
     return root

@@ -89,3 +89,9 @@ def test_pcells_load_without_a_gui():
     activ = layout.layer(*tech.ACTIV)
     assert cell.bbox_per_layer(activ).height() == 2000
     assert tech.pcell_library() is tech.pcell_library()
+
+
+def test_missing_kit_root_refused(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(tech.LayoutError, match="PDK_ROOT"):
+        tech.kit_root()

@@ -84,4 +84,6 @@ The ``halved_pair`` fault halves XMPI, the device whose source is at NVC. The si
 
 Halving XMPR instead was run once outside CI, with ``signoff sim signoff/rectifier.toml offset`` on a copy of the tree in which both XMPR fingers were 1 um in the schematic and the generator. The mean moved to about -22.4 mV and the edges of mean plus and minus 3 sigma lay between -29.4 and -15.5 mV, so the row catches this fault by only 0.5 mV. This is the weak case that R6 describes, and it is why the NVC-side device is the planted one.
 
-Two weaknesses found while the comparator was sized stay open. On the ramp the comparator alone opens 1540 ns early at ff 125 C and 2.7 mV/us, 40 ns past the window of our future ramp row, because a width-ratio offset grows with temperature while the lag shrinks. And the turn-on threshold of 100 to 150 mV means that Cp and CL share up to that much voltage when the switch closes, which costs about 56 pJ a half-period at 150 mV (0.5 Cp CL / (Cp + CL) times the square of the step), about 1 % of the energy delivered. Both are to be weighed on the rect bench.
+Two weaknesses found while the comparator was sized stay open. On the ramp the comparator alone opens 1540 ns early at ff 125 C and 2.7 mV/us, 40 ns past the window of our future ramp row, because a width-ratio offset grows with temperature while the lag shrinks. And the turn-on threshold of 100 to 150 mV means that Cp and CL share up to that much voltage when the switch closes, which costs about 56 pJ a half-period at 150 mV (0.5 Cp CL / (Cp + CL) times the square of the step), about 1 % of the energy delivered. Both are to be weighed on the rect bench. We keep the offset on the early side, because the controller's gate driver will add its delay to every case.
+
+The hysteresis also bears on the delay bench. A step to 20 mV above VOUT cannot turn on a comparator whose turn-on threshold is 100 to 150 mV, so that bench's turn-on edge must start from a step that clears the threshold, in the same way as the iq bench of the second review's first case. This belongs to the controller's benches.

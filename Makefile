@@ -11,6 +11,7 @@ views: all
 	$(PYTHON) -m pumrect.build --out build --commit-views
 
 test:
+	$(PYTHON) -m mypy pumrect
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

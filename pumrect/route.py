@@ -60,7 +60,7 @@ def pin(cell: db.Cell, metal: str, box: db.Box, name: str) -> None:
     draw(cell, drawing, box)
     draw(cell, pin_layer, box)
     centre = box.center()
-    text = db.Text(name, db.Trans(db.Point(tech.snap_down(centre.x), tech.snap_down(centre.y))))
+    text = db.Text(name, db.Trans(tech.snap_down(centre.x), tech.snap_down(centre.y)))
     cell.shapes(cell.layout().layer(*label_layer)).insert(text)
 
 

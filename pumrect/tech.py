@@ -177,7 +177,7 @@ def check_device(kind: str, width: float, length: float, fingers: int = 1, kit: 
 
 
 @cache
-def pcell_library(kit: str = KIT) -> db.Library:
+def pcell_library(kit: str = KIT) -> db.LibraryBase:
     """SG13_dev, registered once in this process from the kit's Python PCells."""
     found = db.Library.library_by_name(PCELL_LIBRARY)
     if found is not None:

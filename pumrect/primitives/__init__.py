@@ -116,7 +116,7 @@ def _span(row: Row, near: int, far: int) -> tuple[int, int]:
 
 def track_indices(nets: list[str], spaced: Collection[str] = ()) -> dict[str, int]:
     """Track of each net counted outwards, with a free track on both sides of every spaced net."""
-    indices = {}
+    indices: dict[str, int] = {}
     index = 0
     for net in nets:
         if net in spaced and index and index - 1 in indices.values():

@@ -10,16 +10,16 @@ The guard rings, the common-centroid pair, the current mirror and the comparator
 
 ## Setting up
 
-The project needs the tools of the chip machine: ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Python 3.11 packages are pinned in `pyproject.toml` and installed by `.ci/run`. The generator uses klayout.db from the klayout package on PyPI, at the version that the machine's `python3` has, and the tests use pytest. Every package named for the project is served, so none stands in for another.
+The project needs the tools of the chip machine: ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Python 3.11 packages are pinned in `pyproject.toml` and installed by `.ci/run`. The generator uses klayout.db from the klayout package on PyPI, at the version that the machine's `python3` has, and the tests use pytest and mypy. Every package named for the project is served, so none stands in for another.
 
 ```
-python3 -m pip install "klayout==0.30.12" "pytest==9.2.0"
+python3 -m pip install "klayout==0.30.12" "pytest==9.2.0" "mypy==2.4.1"
 ```
 
 | Command | What it does |
 |---|---|
 | `make` | builds every GDS, SPICE and LEF view into `build/` |
-| `make test` | runs the tests (pytest) |
+| `make test` | type-checks the package (mypy) and runs the tests (pytest) |
 | `make views` | rebuilds and copies the generated SPICE into `cells/` and the LEF into `lef/` |
 | `make signoff` | builds and runs `signoff run signoff/rectifier.toml` |
 

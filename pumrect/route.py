@@ -64,6 +64,14 @@ def pin(cell: db.Cell, metal: str, box: db.Box, name: str) -> None:
     cell.shapes(cell.layout().layer(*label_layer)).insert(text)
 
 
+def track_span(columns: list[int]) -> tuple[int, int]:
+    """Ends of a Metal2 track over the via columns, stretched to the track's minimum length (M2.d)."""
+    half = RULES.metal_width // 2
+    left, right = min(columns) - half, max(columns) + half
+    short = tech.snap_up(max(0, RULES.track_min_length - (right - left)) // 2)
+    return left - short, right + short
+
+
 def pin_positions(count: int, centre: int, pitch: int = RULES.pin_pitch) -> list[int]:
     """count x positions at pitch, centred on centre and on the grid."""
     first = tech.snap_down(centre - (count - 1) * pitch // 2)

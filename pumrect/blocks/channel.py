@@ -76,9 +76,7 @@ def draw_channel(
         xs = [drop.x for drop in nets.get(net, [])]
         if not xs:
             raise tech.LayoutError(f"net {net} has a track but no pin in the channel")
-        left, right = min(xs) - half, max(xs) + half
-        short = tech.snap_up(max(0, RULES.track_min_length - (right - left)) // 2)
-        left, right = left - short, right + short
+        left, right = route.track_span(xs)
         if net in exits:
             left, right = min(left, exits[net]), max(right, exits[net])
         spans[net] = (left, right)

@@ -106,14 +106,6 @@ def _place(cell: db.Cell, built: Built, x: int, y: int, flipped: bool = False, m
     return transform
 
 
-def _pin_x(built: Built, name: str) -> int:
-    layout = built.layout
-    for shape in built.cell.shapes(layout.layer(*tech.METAL3_LABEL)).each():
-        if shape.is_text() and shape.text.string == name:
-            return shape.text.trans.disp.x
-    raise tech.LayoutError(f"{built.cell.name} has no pin {name}")
-
-
 def comparator(layout: db.Layout | None = None, kit: str = tech.KIT) -> Built:
     """The comparator in three tiers: the bias mirror, the pair above its centre, and the two device rows.
 
@@ -141,7 +133,8 @@ def comparator(layout: db.Layout | None = None, kit: str = tech.KIT) -> Built:
 
     # pair upside down above the channel, its X pin over the mirror's
     pair_box = pair.cell.bbox()
-    transform = _place(cell, pair, column - _pin_x(pair, "DB") + pair_box.left, lower_ceiling, flipped=True)
+    drain = next(drop.x for drop in pins_of(pair.cell, db.Trans()) if drop.net == "DB")
+    transform = _place(cell, pair, column - drain + pair_box.left, lower_ceiling, flipped=True)
     pair_pins = pins_of(pair.cell, transform, PAIR_NETS)
     lower += pair_pins
     upper_floor = lower_ceiling + pair_box.height()

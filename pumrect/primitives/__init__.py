@@ -114,6 +114,12 @@ def _span(row: Row, near: int, far: int) -> tuple[int, int]:
     return min(a, b), max(a, b)
 
 
+def faces_middle(position: int, count: int) -> bool:
+    """Whether a finger lies right of a row's middle, where facing rows draw it reversed; an odd
+    row's centre finger is not."""
+    return 2 * position >= count + count % 2
+
+
 def track_indices(nets: list[str], spaced: Collection[str] = ()) -> dict[str, int]:
     """Track of each net counted outwards, with a free track on both sides of every spaced net."""
     indices: dict[str, int] = {}
@@ -269,9 +275,7 @@ def build_rows(
     tracks: dict[str, list[int]] = {}
     for (net, y), columns in vias.items():
         ends = columns + ([places[net]] if net in places and net != bulk else [])
-        left, right = min(ends) - half, max(ends) + half
-        short = tech.snap_up(max(0, RULES.track_min_length - (right - left)) // 2)
-        route.horizontal(cell, tech.METAL2, left - short, right + short, y)
+        route.horizontal(cell, tech.METAL2, *route.track_span(ends), y)
         tracks.setdefault(net, []).append(y)
     span = db.Box(min(places.values()) - RULES.pin_size, devices_box.bottom, max(places.values()) + RULES.pin_size, devices_box.bottom)
     content = _region(cell, [tech.ACTIV, tech.GATPOLY, tech.METAL1, tech.METAL2]).bbox() + span

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from pumrect import tech
 from pumrect.netlist import Built
-from pumrect.primitives import Finger, Row, build_rows, with_dummies
+from pumrect.primitives import Finger, Row, build_rows, faces_middle, with_dummies
 
 CONNECTIONS = ("gate", "source")
 
@@ -74,7 +74,7 @@ def diffpair(
         for position, device in enumerate(order):
             counts[device] += 1
             gate, source, drain = nets[device]
-            right_half = facing and 2 * position >= len(order)
+            right_half = facing and faces_middle(position, len(order))
             fingers_of_row.append(
                 Finger(f"M{device}{counts[device]}", widths[device], length_nm, gate, source, drain, reversed=right_half)
             )

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from pumrect import tech
 from pumrect.netlist import Built
-from pumrect.primitives import Finger, Row, build_rows, with_dummies
+from pumrect.primitives import Finger, Row, build_rows, faces_middle, with_dummies
 
 
 def _spread(counts: list[int]) -> list[int]:
@@ -83,7 +83,7 @@ def mirror(
         fingers = []
         for position, device in enumerate(order):
             used[device] += 1
-            right_half = facing and 2 * position >= len(order) + len(order) % 2
+            right_half = facing and faces_middle(position, len(order))
             fingers.append(Finger(f"M{device}_{used[device]}", width_nm, length_nm, "G", "S", drains[device], reversed=right_half))
         drawn.append(Row(with_dummies(fingers, dummies, "B")))
     return build_rows(name, kind, drawn, ports, "B", layout=layout, generator="pumrect.primitives.mirror")

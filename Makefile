@@ -1,21 +1,34 @@
-PYTHON ?= python3
+# Every target runs in a virtual environment made from $(BASE_PYTHON) with the packages pinned in
+# pyproject.toml. It is made again whenever pyproject.toml is newer than it.
+BASE_PYTHON ?= python3
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+PINNED := import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*project["dependencies"], *project["optional-dependencies"]["test"])
 
-.PHONY: all views test signoff clean
+.PHONY: all views test signoff clean distclean
 
 # every GDS, SPICE and LEF view into build/
-all:
+all: $(VENV)/installed
 	$(PYTHON) -m pumrect.build --out build
 
 # refresh the committed SPICE and LEF views of the generated cells
 views: all
 	$(PYTHON) -m pumrect.build --out build --commit-views
 
-test:
+test: $(VENV)/installed
 	$(PYTHON) -m mypy pumrect
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/rectifier.toml
 
+$(VENV)/installed: pyproject.toml
+	$(BASE_PYTHON) -m venv --clear $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check $$($(PYTHON) -c '$(PINNED)')
+	touch $@
+
 clean:
 	rm -rf build
+
+distclean: clean
+	rm -rf $(VENV)

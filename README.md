@@ -10,11 +10,16 @@ The guard rings, the common-centroid pair, the current mirror and the comparator
 
 ## Setting up
 
-The project needs the tools of the chip machine: ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Python 3.11 packages are pinned in `pyproject.toml` and installed by `.ci/run`. The generator uses klayout.db from the klayout package on PyPI, at the version that the machine's `python3` has, and the tests use pytest and mypy. Every package named for the project is served, so none stands in for another.
+The project needs the tools of the chip machine: ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. On a fresh machine two commands do the whole set-up and check it:
 
 ```
-python3 -m pip install "klayout==0.30.12" "pytest==9.2.0" "mypy==2.4.1"
+make
+make test
 ```
+
+The first `make` creates a virtual environment in `.venv` from `python3` and installs the packages pinned in `pyproject.toml` (klayout, pytest and mypy), then builds every view. It makes the environment again whenever `pyproject.toml` is newer than it. Any Python from 3.11 to 3.13 will do, including a system Python that refuses `pip install` outside a virtual environment. On Debian that Python needs the `python3-venv` package. To use another interpreter, give `make BASE_PYTHON=python3.13`.
+
+The kit's PCell library prints `Python package 'psutil' not found!` while it loads. It reads the names of its parent processes with psutil only to select its `#ifdef KLAYOUT` code when it runs inside the klayout program. Our builds run in Python, where that define is off with or without psutil, and every view came out byte for byte the same both ways, so psutil is not installed.
 
 | Command | What it does |
 |---|---|
@@ -22,6 +27,7 @@ python3 -m pip install "klayout==0.30.12" "pytest==9.2.0" "mypy==2.4.1"
 | `make test` | type-checks the package (mypy) and runs the tests (pytest) |
 | `make views` | rebuilds and copies the generated SPICE into `cells/` and the LEF into `lef/` |
 | `make signoff` | builds and runs `signoff run signoff/rectifier.toml` |
+| `make distclean` | removes `build/` and `.venv` |
 
 ## Run times
 

@@ -53,7 +53,7 @@ CELLS: list[Cell] = [
     Cell("pumrect_mirror_nmos_w2_l10_1to4", "pumrect.gallery:mirror_nmos_1to4", ground=("B",)),
     Cell("pumrect_mirror_nmos_w0p5_l10_4to4to4to1_r2", "pumrect.gallery:mirror_nmos_two_rows", ground=("B",)),
     Cell("pumrect_mirror_pmos_w1_l2_1to2to2", "pumrect.gallery:mirror_pmos_1to2to2"),
-    Cell("pumrect_device_pmos_w0p3_l20_f1", "pumrect.gallery:device_pmos_long"),
+    Cell("pumrect_device_pmos_w0p3_l10_f1", "pumrect.gallery:device_pmos_long"),
     Cell("pumrect_device_nmos_w0p5_l0p5_f1_w1_l10_f1", "pumrect.gallery:device_nmos_pair", ground=("B",)),
     Cell("pumrect_comparator", "pumrect.blocks.comparator:comparator", schematic=True, power=("VOUT",), ground=("VSS",)),
 ]

@@ -58,7 +58,7 @@ def mirror_nmos_two_rows() -> Built:
 
 
 def device_pmos_long() -> Built:
-    return device("pmos", Transistor(0.3, 20.0))
+    return device("pmos", Transistor(0.3, 10.0))
 
 
 def device_nmos_pair() -> Built:

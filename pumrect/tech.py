@@ -100,6 +100,7 @@ class DeviceKind:
     min_width: int
     max_width: int
     min_length: int
+    max_length: int
 
 
 def kit_root(kit: str = KIT) -> Path:
@@ -149,6 +150,7 @@ def device_kind(kind: str, kit: str = KIT) -> DeviceKind:
         min_width=to_nm(parameters[f"{pcell}_minW"]),
         max_width=to_nm(parameters[f"{pcell}_maxW"]),
         min_length=to_nm(parameters[f"{pcell}_minL"]),
+        max_length=to_nm(parameters[f"{pcell}_maxL"]),
     )
 
 
@@ -160,9 +162,8 @@ def on_grid(value: float, what: str) -> int:
     return round(nm)
 
 
-def check_device(kind: str, width: float, length: float, fingers: int = 1, kit: str = KIT) -> DeviceKind:
-    """The device kind, once the finger width, length and finger count are known to be legal."""
-    found = device_kind(kind, kit)
+def check_size(found: DeviceKind, width: float, length: float, fingers: int = 1) -> None:
+    """Refuse a finger width, length or finger count that the kit's PCell does not take."""
     width_nm = on_grid(width, "finger width")
     length_nm = on_grid(length, "length")
     if width_nm < found.min_width:
@@ -171,9 +172,10 @@ def check_device(kind: str, width: float, length: float, fingers: int = 1, kit: 
         raise LayoutError(f"finger width {width:g} um is above the {found.pcell} maximum of {um(found.max_width)}")
     if length_nm < found.min_length:
         raise LayoutError(f"length {length:g} um is below the {found.pcell} minimum of {um(found.min_length)}")
+    if length_nm > found.max_length:
+        raise LayoutError(f"length {length:g} um is above the {found.pcell} maximum of {um(found.max_length)}")
     if not isinstance(fingers, int) or fingers < 1:
         raise LayoutError(f"finger count {fingers} must be a positive integer")
-    return found
 
 
 @cache

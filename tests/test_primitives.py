@@ -9,7 +9,7 @@ import pytest
 
 from pumrect import tech
 from pumrect.netlist import Built
-from pumrect.primitives import COLUMN, FINGER_PROPERTY, ISLAND_EXTRA, POLY, Finger, Row, build_rows, track_indices, with_dummies
+from pumrect.primitives.rows import COLUMN, FINGER_PROPERTY, ISLAND_EXTRA, POLY, Finger, Row, build_rows, track_indices, with_dummies
 from pumrect.primitives.device import Transistor, device
 from pumrect.primitives.diffpair import diffpair, pattern
 from pumrect.primitives.guardring import guard_ring
@@ -134,9 +134,9 @@ def test_open_mirror_ports():
 
 
 def test_device_rows():
-    single = device("pmos", Transistor(0.3, 20))
+    single = device("pmos", Transistor(0.3, 10))
     assert single.subckt.ports == ["D", "G", "S", "B"]
-    assert devices(single) == {"M1_1": (("D", "G", "S", "B"), {"w": "0.3u", "l": "20u", "ng": "1"})}
+    assert devices(single) == {"M1_1": (("D", "G", "S", "B"), {"w": "0.3u", "l": "10u", "ng": "1"})}
     several = device("nmos", [Transistor(0.5, 0.5, 2), Transistor(1, 10)], dummies=1)
     assert several.subckt.ports == ["D1", "G1", "S1", "D2", "G2", "S2", "B"]
     assert rows(several) == [["MDUM1", "M1_1", "M1_2", "M2_1", "MDUM2"]]
@@ -158,7 +158,7 @@ def test_rings():
         lambda: diffpair("pmos", 4, 4, 4, fingers=2),
         lambda: diffpair("nmos", 0.3, 0.3, 0.45, fingers=4, connection="source"),
         lambda: mirror("nmos", 2, 10, (1, 2, 2)),
-        lambda: device("pmos", [Transistor(0.3, 20), Transistor(1.005, 0.455)]),
+        lambda: device("pmos", [Transistor(0.3, 10), Transistor(1.005, 0.455)]),
         lambda: guard_ring("substrate", 2.5, 1.5, dummy=False),
     ],
 )
@@ -200,6 +200,7 @@ def test_pins_along_the_top(built, request):
     [
         (lambda layout: diffpair("pmos", 0.2, 0.2, 4, layout=layout), "below the pmosHV minimum"),
         (lambda layout: diffpair("pmos", 4, 4, 4.001, layout=layout), "off the 5 nm grid"),
+        (lambda layout: diffpair("pmos", 4, 4, 10.005, layout=layout), "above the pmosHV maximum"),
         (lambda layout: diffpair("pmos", 4, 4, 4, fingers=3, layout=layout), "even finger count"),
         (lambda layout: diffpair("pmos", 4, 4, 4, fingers=1, layout=layout), "even finger count"),
         (lambda layout: diffpair("pmos", 4, 4, 4, connection="drain", layout=layout), "unknown connection"),
@@ -207,16 +208,19 @@ def test_pins_along_the_top(built, request):
         (lambda layout: diffpair("pmos", 4, 4, 4, layout=layout, kit="nokit"), "nokit"),
         (lambda layout: mirror("nmos", 2, 10, (1,), layout=layout), "at least one output"),
         (lambda layout: mirror("nmos", 0.25, 10, (1, 4), layout=layout), "below the nmosHV minimum"),
+        (lambda layout: mirror("nmos", 2, 10.005, (1, 4), layout=layout), "above the nmosHV maximum"),
         (lambda layout: mirror("nmos", 2, 10, (1, 4), layout=layout, kit="nokit"), "nokit"),
         (lambda layout: mirror("nmos", 2, 10, (1, 2), rows=3, layout=layout), "row count"),
         (lambda layout: mirror("nmos", 2, 10, (1, 2), rows=0, layout=layout), "row count"),
         (lambda layout: device("nmos", Transistor(1, 0.4), layout=layout), "below the nmosHV minimum"),
+        (lambda layout: device("pmos", Transistor(0.3, 10.005), layout=layout), "above the pmosHV maximum"),
+        (lambda layout: device("pmos", [Transistor(0.3, 10), Transistor(0.3, 20)], layout=layout), "above the pmosHV maximum"),
         (lambda layout: device("nmos", [], layout=layout), "at least one transistor"),
         (lambda layout: guard_ring("deep", 5, 5, layout=layout), "unknown ring kind"),
         (lambda layout: guard_ring("nwell", 5.0025, 5, layout=layout), "off the 5 nm grid"),
-        (lambda layout: build_rows("row", "nmos", [Row([Finger("M1", 500, 500, "G", "S", "D")])], ["D", "G", "S", "B"], "B",
+        (lambda layout: build_rows("row", tech.device_kind("nmos"), [Row([Finger("M1", 500, 500, "G", "S", "D")])], ["D", "G", "S", "B"], "B",
                                    layout=layout, pin_side="left"), "unknown pin side"),
-        (lambda layout: build_rows("row", "nmos", [Row([Finger("M1", 500, 500, "G", "S", "D")])], ["D", "G", "S", "B"], "B",
+        (lambda layout: build_rows("row", tech.device_kind("nmos"), [Row([Finger("M1", 500, 500, "G", "S", "D")])], ["D", "G", "S", "B"], "B",
                                    layout=layout, pin_align="top"), "unknown pin alignment"),
     ],
 )
@@ -234,7 +238,7 @@ def test_short_tracks_meet_the_metal2_area_rule():
         Finger("MN2", 500, 500, "Y", "VSS", "YB"),
         Finger("MN3", 500, 500, "YB", "VSS", "OUT"),
     ]
-    built = build_rows("pumrect_test_row", "nmos", [Row(with_dummies(fingers, 1, "VSS"))], ["X", "B", "Y", "YB", "OUT", "VSS"], "VSS")
+    built = build_rows("pumrect_test_row", tech.device_kind("nmos"), [Row(with_dummies(fingers, 1, "VSS"))], ["X", "B", "Y", "YB", "OUT", "VSS"], "VSS")
     metal2 = db.Region(built.cell.shapes(built.cell.layout().layer(*tech.METAL2))).merged()
     assert min(polygon.area() for polygon in metal2.each()) >= 144000
 
@@ -315,7 +319,7 @@ def test_pair_drains_face_its_middle(pair):
 
 def test_pins_at_the_left_end_of_the_bottom_side():
     fingers = [Finger("M1", 1000, 500, "X", "VSS", "Y"), Finger("M2", 500, 500, "Y", "VSS", "OUT")]
-    built = build_rows("pumrect_test_bottom", "nmos", [Row(with_dummies(fingers, 1, "VSS"))], ["X", "Y", "OUT", "VSS"], "VSS",
+    built = build_rows("pumrect_test_bottom", tech.device_kind("nmos"), [Row(with_dummies(fingers, 1, "VSS"))], ["X", "Y", "OUT", "VSS"], "VSS",
                        pin_align="left", pin_side="bottom")
     found = labels(built, tech.METAL3_LABEL)
     ring = built.cell.bbox_per_layer(built.cell.layout().layer(*tech.ACTIV))

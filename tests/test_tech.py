@@ -43,6 +43,7 @@ def test_device_kinds_from_the_kit():
     nmos, pmos = tech.device_kind("nmos"), tech.device_kind("pmos")
     assert (nmos.model, nmos.pcell, nmos.min_width, nmos.min_length) == ("sg13_hv_nmos", "nmosHV", 300, 450)
     assert (pmos.model, pmos.pcell, pmos.min_width, pmos.min_length) == ("sg13_hv_pmos", "pmosHV", 300, 400)
+    assert (nmos.max_width, nmos.max_length, pmos.max_width, pmos.max_length) == (10000, 10000, 10000, 10000)
 
 
 def test_sizes_and_grid():
@@ -60,14 +61,28 @@ def test_sizes_and_grid():
         (("nmos", 0.25, 1.0), "below the nmosHV minimum"),
         (("pmos", 1.0, 0.35), "below the pmosHV minimum"),
         (("nmos", 1.0, 0.4), "below the nmosHV minimum"),
+        (("nmos", 10.005, 1.0), "above the nmosHV maximum"),
+        (("nmos", 1.0, 10.005), "above the nmosHV maximum"),
+        (("pmos", 1.0, 10.005), "above the pmosHV maximum"),
         (("nmos", 1.002, 1.0), "off the 5 nm grid"),
         (("pmos", 1.0, 0.4525), "off the 5 nm grid"),
-        (("lvnmos", 1.0, 1.0), "unknown device kind"),
+        (("nmos", 1.0, 1.0, 0), "finger count"),
     ],
 )
 def test_bad_devices_are_refused(arguments, message):
+    kind, *sizes = arguments
     with pytest.raises(tech.LayoutError, match=message):
-        tech.check_device(*arguments)
+        tech.check_size(tech.device_kind(kind), *sizes)
+
+
+@pytest.mark.parametrize("kind, width, length", [("nmos", 0.3, 0.45), ("pmos", 0.3, 0.4), ("nmos", 10.0, 10.0), ("pmos", 10.0, 10.0)])
+def test_sizes_at_the_limits_are_taken(kind, width, length):
+    tech.check_size(tech.device_kind(kind), width, length)
+
+
+def test_unknown_device_kind_is_refused():
+    with pytest.raises(tech.LayoutError, match="unknown device kind"):
+        tech.device_kind("lvnmos")
 
 
 def test_error_is_a_value_error():
@@ -78,7 +93,7 @@ def test_unknown_kit_is_refused():
     with pytest.raises(tech.LayoutError, match="nokit"):
         tech.new_layout("nokit")
     with pytest.raises(tech.LayoutError, match="nokit"):
-        tech.check_device("nmos", 1.0, 1.0, kit="nokit")
+        tech.device_kind("nmos", kit="nokit")
 
 
 def test_pcells_load_without_a_gui():

@@ -10,7 +10,7 @@ from pumrect import route, tech
 from pumrect.blocks.channel import Drop, draw_channel, pins_of
 from pumrect.blocks.channel import height as channel_height
 from pumrect.netlist import Built, Device, Subckt
-from pumrect.primitives import Finger, Row, build_rows, with_dummies
+from pumrect.primitives.rows import Finger, Row, build_rows, with_dummies
 from pumrect.primitives.diffpair import diffpair
 from pumrect.primitives.mirror import mirror
 from pumrect.tech import RULES
@@ -60,7 +60,7 @@ def read_schematic(path: Path = SCHEMATIC) -> Subckt:
     return subckt
 
 
-def pmos_row(layout: db.Layout) -> Built:
+def pmos_row(layout: db.Layout, kit: str = tech.KIT) -> Built:
     """The hysteresis switch, the starved inverter's pull-up and the buffer's PMOS in one row, X at its left end.
 
     The row is placed mirrored, so X faces the NMOS row.
@@ -75,11 +75,11 @@ def pmos_row(layout: db.Layout) -> Built:
     ]
     ports = ["X", "Y", "YB", "OUT", "G", "SI", "VOUT", "VB", "NVC"]
     rows = [Row(with_dummies(fingers, 1, "VB"))]
-    return build_rows(f"{NAME}_pmos", "pmos", rows, ports, "VB", layout=layout, generator=__name__,
+    return build_rows(f"{NAME}_pmos", tech.device_kind("pmos", kit), rows, ports, "VB", layout=layout, generator=__name__,
                       spaced=["X", "SI"], pin_align="left", pin_side="bottom")
 
 
-def nmos_row(layout: db.Layout) -> Built:
+def nmos_row(layout: db.Layout, kit: str = tech.KIT) -> Built:
     """The starved inverter's pull-down and its current limit, and the buffer's NMOS in one row, X at its left end."""
     # XMNS has its source and drain swapped so that B reaches XMNL over the buffer fingers only.
     fingers = [
@@ -90,7 +90,7 @@ def nmos_row(layout: db.Layout) -> Built:
     ]
     ports = ["X", "VSS", "Y", "YB", "OUT", "IBIAS"]
     rows = [Row(with_dummies(fingers, 1, "VSS"))]
-    return build_rows(f"{NAME}_nmos", "nmos", rows, ports, "VSS", layout=layout, generator=__name__,
+    return build_rows(f"{NAME}_nmos", tech.device_kind("nmos", kit), rows, ports, "VSS", layout=layout, generator=__name__,
                       spaced=["X"], pin_align="left", pin_side="bottom")
 
 
@@ -120,8 +120,8 @@ def comparator(layout: db.Layout | None = None, kit: str = tech.KIT) -> Built:
 
     # The pair's ring is its only well tie, so no other well may come near the pair.
     pair = diffpair("pmos", width_a=2.0, width_b=1.7, length=4.0, fingers=2, layout=layout, kit=kit)
-    pmos = pmos_row(layout)
-    nmos = nmos_row(layout)
+    pmos = pmos_row(layout, kit)
+    nmos = nmos_row(layout, kit)
 
     # mirror at the bottom, pins up
     transform = _place(cell, bias, 0, 0)

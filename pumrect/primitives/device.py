@@ -9,7 +9,7 @@ import klayout.db as db
 
 from pumrect import tech
 from pumrect.netlist import Built
-from pumrect.primitives import Finger, Row, build_rows, with_dummies
+from pumrect.primitives.rows import Finger, Row, build_rows, with_dummies
 
 
 @dataclass(frozen=True)
@@ -30,12 +30,13 @@ def device(
     kit: str = tech.KIT,
 ) -> Built:
     """One transistor (ports D G S B) or several (D1 G1 S1 D2 G2 S2 .. B), left to right in the row."""
-    tech.kit_root(kit)
+    found = tech.device_kind(kind, kit)
     if isinstance(transistors, Transistor):
         transistors = [transistors]
     if not transistors:
         raise tech.LayoutError("a device cell needs at least one transistor")
-    kinds = [tech.check_device(kind, one.width, one.length, one.fingers, kit) for one in transistors]
+    for one in transistors:
+        tech.check_size(found, one.width, one.length, one.fingers)
     if not isinstance(dummies, int) or dummies < 0:
         raise tech.LayoutError(f"dummy count {dummies} must be a whole number")
 
@@ -51,8 +52,8 @@ def device(
             fingers.append(Finger(f"M{index}_{finger}", width, length, gate, source, drain))
     ports.append("B")
     name = name or (
-        f"pumrect_device_{kinds[0].name}_"
+        f"pumrect_device_{found.name}_"
         + "_".join(f"w{tech.tag(round(one.width * 1000))}_l{tech.tag(round(one.length * 1000))}_f{one.fingers}" for one in transistors)
     )
     rows = [Row(with_dummies(fingers, dummies, "B"))]
-    return build_rows(name, kind, rows, ports, "B", layout=layout, generator="pumrect.primitives.device")
+    return build_rows(name, found, rows, ports, "B", layout=layout, generator="pumrect.primitives.device")

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from pumrect import tech
 from pumrect.netlist import Built
-from pumrect.primitives import Finger, Row, build_rows, faces_middle, with_dummies
+from pumrect.primitives.rows import Finger, Row, build_rows, faces_middle, with_dummies
 
 CONNECTIONS = ("gate", "source")
 
@@ -41,9 +41,9 @@ def diffpair(
     each row are drawn reversed, so the drains of each device face the middle, mirror-symmetric, and
     the inner device's drains sit side by side.
     """
-    tech.kit_root(kit)
-    found = tech.check_device(kind, width_a, length, fingers, kit)
-    tech.check_device(kind, width_b, length, fingers, kit)
+    found = tech.device_kind(kind, kit)
+    tech.check_size(found, width_a, length, fingers)
+    tech.check_size(found, width_b, length, fingers)
     if connection not in CONNECTIONS:
         raise tech.LayoutError(f"unknown connection '{connection}' ({' or '.join(CONNECTIONS)})")
     if not isinstance(dummies, int) or dummies < 0:
@@ -79,4 +79,4 @@ def diffpair(
                 Finger(f"M{device}{counts[device]}", widths[device], length_nm, gate, source, drain, reversed=right_half)
             )
         rows.append(Row(with_dummies(fingers_of_row, dummies, bulk)))
-    return build_rows(name, kind, rows, ports, bulk, pins, layout, "pumrect.primitives.diffpair")
+    return build_rows(name, found, rows, ports, bulk, pins, layout, "pumrect.primitives.diffpair")

@@ -11,8 +11,8 @@ from pumrect.tech import RULES
 RING_KINDS = ("substrate", "nwell")
 
 
-def ring_kind(device_kind: str) -> str:
-    return {"nmos": "substrate", "pmos": "nwell"}[tech.device_kind(device_kind).name]
+def ring_kind(device: tech.DeviceKind) -> str:
+    return {"nmos": "substrate", "pmos": "nwell"}[device.name]
 
 
 def _contacts(start: int, stop: int, margin: int) -> list[int]:
@@ -98,11 +98,11 @@ def guard_ring(
     layout = tech.new_layout(kit) if layout is None else layout
 
     if dummy:
-        from pumrect.primitives import Finger, Row, build_rows
+        from pumrect.primitives.rows import Finger, Row, build_rows
 
         device = tech.device_kind("nmos" if kind == "substrate" else "pmos", kit)
         finger = Finger("", device.min_width, device.min_length, net, net, net, dummy=True)
-        return build_rows(name, device.name, [Row([finger])], [net], net, layout=layout,
+        return build_rows(name, device, [Row([finger])], [net], net, layout=layout,
                           generator="pumrect.primitives.guardring", inner_size=(inner_width, inner_height))
 
     cell = layout.create_cell(name)

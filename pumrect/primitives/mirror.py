@@ -8,7 +8,7 @@ import klayout.db as db
 
 from pumrect import tech
 from pumrect.netlist import Built
-from pumrect.primitives import Finger, Row, build_rows, faces_middle, with_dummies
+from pumrect.primitives.rows import Finger, Row, build_rows, faces_middle, with_dummies
 
 
 def _spread(counts: list[int]) -> list[int]:
@@ -58,12 +58,12 @@ def mirror(
     right of the middle are drawn reversed, so every device's drains face the middle and the centre device's
     two drains sit side by side.
     """
-    tech.kit_root(kit)
+    found = tech.device_kind(kind, kit)
     if len(ratio) < 2 or any(not isinstance(count, int) or count < 1 for count in ratio):
         raise tech.LayoutError(f"ratio {tuple(ratio)} needs a reference and at least one output, each of 1 or more fingers")
     if not isinstance(rows, int) or not 1 <= rows <= max(ratio):
         raise tech.LayoutError(f"row count {rows} must be a whole number from 1 to the largest finger count")
-    found = tech.check_device(kind, width, length, max(ratio), kit)
+    tech.check_size(found, width, length, max(ratio))
     if not isinstance(dummies, int) or dummies < 0:
         raise tech.LayoutError(f"dummy count {dummies} must be a whole number")
     width_nm = tech.on_grid(width, "finger width")
@@ -86,4 +86,4 @@ def mirror(
             right_half = facing and faces_middle(position, len(order))
             fingers.append(Finger(f"M{device}_{used[device]}", width_nm, length_nm, "G", "S", drains[device], reversed=right_half))
         drawn.append(Row(with_dummies(fingers, dummies, "B")))
-    return build_rows(name, kind, drawn, ports, "B", layout=layout, generator="pumrect.primitives.mirror")
+    return build_rows(name, found, drawn, ports, "B", layout=layout, generator="pumrect.primitives.mirror")

@@ -216,7 +216,7 @@ def _region(cell: db.Cell, layers: list[tech.Layer]) -> db.Region:
 
 def build_rows(
     name: str,
-    kind: str,
+    kind: tech.DeviceKind,
     rows: list[Row],
     ports: list[str],
     bulk: str,
@@ -235,7 +235,6 @@ def build_rows(
     or on its bottom side with pin_side "bottom", which keeps the pins of a single row's gates short. The
     ring encloses at least inner_size (nm). The tracks of spaced nets keep a free track on each side.
     """
-    found = tech.device_kind(kind)
     pins = pins or ports
     if sorted(pins) != sorted(ports):
         raise tech.LayoutError(f"pins {pins} are not the ports {ports}")
@@ -256,7 +255,7 @@ def build_rows(
 
     vias: dict[tuple[str, int], list[int]] = {}
     for row in rows:
-        _draw_fingers(cell, found, row, vias)
+        _draw_fingers(cell, kind, row, vias)
 
     devices_box = _region(cell, [tech.ACTIV, tech.GATPOLY]).bbox()
     run = (len(pins) - 1) * RULES.pin_pitch
@@ -280,7 +279,7 @@ def build_rows(
     span = db.Box(min(places.values()) - RULES.pin_size, devices_box.bottom, max(places.values()) + RULES.pin_size, devices_box.bottom)
     content = _region(cell, [tech.ACTIV, tech.GATPOLY, tech.METAL1, tech.METAL2]).bbox() + span
 
-    if found.name == "pmos":
+    if kind.name == "pmos":
         route.draw(cell, tech.PSD, devices_box.enlarged(RULES.psd_over_gate, RULES.psd_over_gate))
     inner = content.enlarged(RULES.ring_clearance, RULES.ring_clearance)
     grow_x = tech.snap_up(max(0, inner_size[0] - inner.width()) // 2)
@@ -314,6 +313,6 @@ def build_rows(
     for row in rows:
         for finger in row.fingers:
             params = (("w", tech.um(finger.width)), ("l", tech.um(finger.length)), ("ng", "1"))
-            subckt.devices.append(Device(finger.name, found.model, (finger.drain, finger.gate, finger.source, bulk), params))
+            subckt.devices.append(Device(finger.name, kind.model, (finger.drain, finger.gate, finger.source, bulk), params))
     subckt.devices.sort(key=lambda device: (device.name.startswith("MDUM"), device.name))
     return Built(cell, subckt)

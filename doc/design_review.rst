@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any layout was drawn, and every finding was accepted. This table follows each finding to the test or run that covers it in this repository. A finding is marked open where its test belongs to a block that is not built yet, and its row stands in ``signoff/pending`` until then.
+The architecture was reviewed before any layout was drawn, and every finding was accepted. This table follows each finding to the test or run that covers it in this repository. A finding is marked open where its test belongs to a block that is not built yet, and its row stands in ``signoff/pending`` until then. Figures of our own runs on this page come from the ``signoff run signoff/rectifier.toml`` that ``.ci/run`` made on a fresh clone of commit 288ca04, unless a paragraph names another run. The figures in the failing cases are the reviewers' own.
 
 Findings of the first review
 ----------------------------
@@ -78,12 +78,12 @@ All three cases hold for the plan. None is built yet, and each stands in ``signo
 Fault margins
 -------------
 
-Both figures are from extracted netlists with 40 mismatch samples at tt, over the offset row's three supplies.
+Both figures are from extracted netlists of commit 288ca04 with 40 mismatch samples at tt, over the offset row's three supplies.
 
-The ``halved_pair`` fault halves XMPI, the device whose source is at NVC. The signoff run in CI reports its mean plus and minus 3 sigma between 30.1 and 40.5 mV, so the nearest edge lies 15.1 mV outside the 15 mV limit. The shift adds to the designed positive offset, as R6 expects.
+The ``halved_pair`` fault halves XMPI, the device whose source is at NVC. The ``signoff run signoff/rectifier.toml`` that ``.ci/run`` made on a fresh clone of that commit reports its mean plus and minus 3 sigma between 30.1 and 40.5 mV, so the nearest edge lies 15.1 mV outside the 15 mV limit. The shift adds to the designed positive offset, as R6 expects.
 
-Halving XMPR instead was run once outside CI, with ``signoff sim signoff/rectifier.toml offset`` on a copy of the tree in which both XMPR fingers were 1 um in the schematic and the generator. The mean moved to about -22.4 mV and the edges of mean plus and minus 3 sigma lay between -29.4 and -15.5 mV, so the row catches this fault by only 0.5 mV. This is the weak case that R6 describes, and it is why the NVC-side device is the planted one.
+Halving XMPR instead was run once outside CI, with ``signoff sim signoff/rectifier.toml offset`` on a copy of that commit in which both XMPR fingers were 1 um in the schematic and the generator. The mean moved to -22.0 to -22.8 mV and the edges of mean plus and minus 3 sigma lay between -29.4 and -15.5 mV, so the row catches this fault by only 0.5 mV. This is the weak case that R6 describes, and it is why the NVC-side device is the planted one.
 
-Two weaknesses found while the comparator was sized stay open. On the ramp the comparator alone opens 1540 ns early at ff 125 C and 2.7 mV/us, 40 ns past the window of our future ramp row, because a width-ratio offset grows with temperature while the lag shrinks. And the turn-on threshold of 100 to 150 mV means that Cp and CL share up to that much voltage when the switch closes, which costs about 56 pJ a half-period at 150 mV (0.5 Cp CL / (Cp + CL) times the square of the step), about 1 % of the energy delivered. Both are to be weighed on the rect bench. We keep the offset on the early side, because the controller's gate driver will add its delay to every case.
+Two weaknesses found while the comparator was sized stay open. On the ramp the comparator alone opens 1540 ns early at ff 125 C and 2.7 mV/us (in the same signoff run of commit 288ca04), 40 ns past the window of our future ramp row, because a width-ratio offset grows with temperature while the lag shrinks. And the turn-on threshold of 100 to 150 mV means that Cp and CL share up to that much voltage when the switch closes, which costs about 56 pJ a half-period at 150 mV (0.5 Cp CL / (Cp + CL) times the square of the step), about 1 % of the energy delivered. Both are to be weighed on the rect bench. We keep the offset on the early side, because the controller's gate driver will add its delay to every case.
 
 The hysteresis also bears on the delay bench. A step to 20 mV above VOUT cannot turn on a comparator whose turn-on threshold is 100 to 150 mV, so that bench's turn-on edge must start from a step that clears the threshold, in the same way as the iq bench of the second review's first case. This belongs to the controller's benches.

@@ -31,7 +31,7 @@ The kit's PCell library prints `Python package 'psutil' not found!` while it loa
 
 ## Run times
 
-On the 8-core development machine, `make` builds all 15 cells in about 1 s, and a whole `signoff run signoff/rectifier.toml` took 3 min 31 s of wall time (18 min of processor time) in the run that gave the figures of the Comparator document (doc/), section Figures. Most of it is the 120 offset runs of the spec row and the same again for the halved_pair fault. It has not been timed on a 2-core machine, where the processor time suggests about 10 minutes.
+On the 8-core development machine, `make` builds all 15 cells in about 1 s once `.venv` exists. A whole `.ci/run` on a fresh clone of commit 288ca04 under Python 3.11 took 3 min 49 s of wall time and 17 min of processor time, set-up and tests included. Of the signoff run, the faults took 131 s and the specification rows 64 s, most of it the 120 offset runs of the offset row and the same again for the halved_pair fault. It has not been timed on a 2-core machine, where the processor time suggests about 9 minutes.
 
 ## Sign-off
 

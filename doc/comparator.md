@@ -27,11 +27,11 @@ While OUT is high, the PMOS switch XMPH is off and XMPI's source is fed through 
 
 The block is drawn in three tiers. The bias mirror (one row, 2:2:2 fingers of 1 um / 10 um, XMNI in the centre) sits at the bottom. The common-centroid pair (ABBA with dummies, its own n-well ring to VB) sits upside down above the mirror's centre, so that X runs straight up on Metal3. The other PMOS devices and the other NMOS devices sit in two rows at the top, with XMPS and XMNS at their inner ends next to X. The pair's ring is its only n-well tie, and no other well comes within 4 um of it. Ports are Metal2 pins at the left (VOUT, VB, NVC) and right (IBIAS, VSS, OUT) edges.
 
-The first layout placed all four cells in one line under a shared channel and left 64 fF of wiring on X. On the ramp that made the extracted comparator 2.4 to 3.6 us late. The three-tier floorplan brought the wiring on X down to about 8 fF, and XMPS and XMNS were shrunk to 1 um and 0.3 um to cut the gate load on X.
+The first layout (commit 7552fae) placed all four cells in one line under a shared channel and left 64 fF of wiring on X. On the ramp that made the extracted comparator 2.4 to 3.6 us late, in a `signoff sim signoff/rectifier.toml ramp` run of that commit with the ramp bench and row of commit c148f07 added. The three-tier floorplan brought the wiring on X down to 7.6 fF in the extraction of commit 288ca04, and XMPS and XMNS were shrunk to 1 um and 0.3 um to cut the gate load on X.
 
 ## Figures
 
-All figures below are from the `signoff run signoff/rectifier.toml` of the change that added this page, on the extracted netlist, with 40 mismatch samples at tt for the offset row.
+All figures below are from the `signoff run signoff/rectifier.toml` that `.ci/run` made on a fresh clone of commit 288ca04, on the extracted netlist, with 40 mismatch samples at tt for the offset row. The comparator's schematic and layout are the same as at commit c148f07, where this page was first written with the same figures.
 
 | Figure | Condition | Value |
 |---|---|---|

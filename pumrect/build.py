@@ -55,6 +55,9 @@ CELLS: list[Cell] = [
     Cell("pumrect_mirror_pmos_w1_l2_1to2to2", "pumrect.gallery:mirror_pmos_1to2to2"),
     Cell("pumrect_device_pmos_w0p3_l10_f1", "pumrect.gallery:device_pmos_long"),
     Cell("pumrect_device_nmos_w0p5_l0p5_f1_w1_l10_f1", "pumrect.gallery:device_nmos_pair", ground=("B",)),
+    Cell("pumrect_switch_nmos_w4_l0p45_f8", "pumrect.gallery:switch_nmos_small", ground=("B",)),
+    Cell("pumrect_switch_pmos_w5_l0p45_f16", "pumrect.gallery:switch_pmos_mid"),
+    Cell("pumrect_ad_switch", "pumrect.gallery:ad_switch"),
     Cell("pumrect_comparator", "pumrect.blocks.comparator:comparator", schematic=True, power=("VOUT",), ground=("VSS",)),
 ]
 

@@ -7,6 +7,7 @@ from pumrect.primitives.device import Transistor, device
 from pumrect.primitives.diffpair import diffpair
 from pumrect.primitives.guardring import guard_ring
 from pumrect.primitives.mirror import mirror
+from pumrect.primitives.switch import switch
 
 
 def ring_substrate() -> Built:
@@ -63,3 +64,19 @@ def device_pmos_long() -> Built:
 
 def device_nmos_pair() -> Built:
     return device("nmos", [Transistor(0.5, 0.5), Transistor(1.0, 10.0)])
+
+
+def switch_nmos_small() -> Built:
+    return switch("nmos", 4.0, 0.45, 8)
+
+
+def switch_pmos_mid() -> Built:
+    return switch("pmos", 5.0, 0.45, 16)
+
+
+def ad_switch() -> Built:
+    """The active diode's switch, 400 um at 0.45 um, as two rows of twenty 10 um fingers.
+
+    D is the NVC side, S the VOUT side and B the bulk regulator's node.
+    """
+    return switch("pmos", 10.0, 0.45, 40, rows=2, name="pumrect_ad_switch")

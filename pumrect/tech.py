@@ -120,13 +120,18 @@ def kit_parameters(kit: str = KIT) -> dict[str, str]:
     return json.loads(path.read_text())["techParams"]
 
 
+# um in one unit of each suffix that the kit's lengths carry; a bare number is in um
+SUFFIXES = {"n": 0.001, "u": 1.0, "m": 1000.0}
+
+
 def to_nm(value: str | float) -> int:
-    """A length in um (a float, or a string such as '0.45u' or '2') as nm."""
+    """A length in um (a float, or a string such as '0.45u', '1m' or '2') as nm."""
     if isinstance(value, str):
         text = value.strip().lower()
-        text = text[:-1] if text.endswith("u") else text
+        scale = SUFFIXES.get(text[-1:], 1.0)
+        text = text[:-1] if text[-1:] in SUFFIXES else text
         try:
-            value = float(text)
+            value = float(text) * scale
         except ValueError:
             raise LayoutError(f"'{value}' is no length in um") from None
     return round(value * 1000)
@@ -155,7 +160,9 @@ def device_kind(kind: str, kit: str = KIT) -> DeviceKind:
 
 
 def on_grid(value: float, what: str) -> int:
-    """value in um as nm, refused when it is off the 5 nm grid."""
+    """value in um as nm, refused when it is no number or off the 5 nm grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise LayoutError(f"{what} {value!r} is no length in um")
     nm = value * 1000
     if not math.isfinite(nm) or abs(nm - round(nm)) > 1e-6 or round(nm) % GRID:
         raise LayoutError(f"{what} {value:g} um is off the {GRID} nm grid")

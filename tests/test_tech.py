@@ -49,6 +49,7 @@ def test_device_kinds_from_the_kit():
 def test_sizes_and_grid():
     assert tech.to_nm("0.45u") == 450
     assert tech.to_nm(2) == 2000
+    assert tech.to_nm("1m") == 1000000
     assert tech.um(450) == "0.45u"
     assert tech.um(20000) == "20u"
     assert tech.on_grid(0.455, "length") == 455
@@ -67,6 +68,7 @@ def test_sizes_and_grid():
         (("nmos", 1.002, 1.0), "off the 5 nm grid"),
         (("pmos", 1.0, 0.4525), "off the 5 nm grid"),
         (("nmos", 1.0, 1.0, 0), "finger count"),
+        (("nmos", "1", 1.0), "is no length"),
     ],
 )
 def test_bad_devices_are_refused(arguments, message):

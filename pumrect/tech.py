@@ -83,6 +83,9 @@ class Rules:
     pin_size: int = 500
     pin_pitch: int = 1000
 
+    # poly resistors, segments as close as the rppd PCell's own stripes
+    poly_space: int = 180  # Gat.b, rppd_minPS
+
     # guard rings
     ring_activ: int = 300
     ring_metal: int = 300
@@ -167,6 +170,23 @@ def on_grid(value: float, what: str) -> int:
     if not math.isfinite(nm) or abs(nm - round(nm)) > 1e-6 or round(nm) % GRID:
         raise LayoutError(f"{what} {value:g} um is off the {GRID} nm grid")
     return round(nm)
+
+
+@cache
+def resistor_kind(kind: str = "rppd", kit: str = KIT) -> DeviceKind:
+    if kind != "rppd":
+        raise LayoutError(f"unknown resistor kind '{kind}' (rppd)")
+    parameters = kit_parameters(kit)
+    # The json's rppd_model is the r3_cmc model inside the kit's subcircuit, and a netlist calls the subcircuit.
+    return DeviceKind(
+        name=kind,
+        pcell=kind,
+        model=kind,
+        min_width=to_nm(parameters[f"{kind}_minW"]),
+        max_width=to_nm(parameters[f"{kind}_maxW"]),
+        min_length=to_nm(parameters[f"{kind}_minL"]),
+        max_length=to_nm(parameters[f"{kind}_maxL"]),
+    )
 
 
 def check_size(found: DeviceKind, width: float, length: float, fingers: int = 1) -> None:

@@ -1,4 +1,4 @@
-"""Layout primitives: guard rings, common-centroid pairs, mirrors and device rows."""
+"""Layout primitives: guard rings, common-centroid pairs, mirrors, device rows and rppd resistors."""
 
 from pumrect.primitives.rows import (
     COLUMN,

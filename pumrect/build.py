@@ -55,6 +55,8 @@ CELLS: list[Cell] = [
     Cell("pumrect_mirror_pmos_w1_l2_1to2to2", "pumrect.gallery:mirror_pmos_1to2to2"),
     Cell("pumrect_device_pmos_w0p3_l10_f1", "pumrect.gallery:device_pmos_long"),
     Cell("pumrect_device_nmos_w0p5_l0p5_f1_w1_l10_f1", "pumrect.gallery:device_nmos_pair", ground=("B",)),
+    Cell("pumrect_res_rppd_w0p5_l10_s8", "pumrect.gallery:res_rppd_short", ground=("B",)),
+    Cell("pumrect_res_rppd_w0p5_l40_s48", "pumrect.gallery:res_rppd_long", ground=("B",)),
     Cell("pumrect_comparator", "pumrect.blocks.comparator:comparator", schematic=True, power=("VOUT",), ground=("VSS",)),
 ]
 

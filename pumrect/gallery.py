@@ -7,6 +7,7 @@ from pumrect.primitives.device import Transistor, device
 from pumrect.primitives.diffpair import diffpair
 from pumrect.primitives.guardring import guard_ring
 from pumrect.primitives.mirror import mirror
+from pumrect.primitives.resistor import resistor
 
 
 def ring_substrate() -> Built:
@@ -63,3 +64,11 @@ def device_pmos_long() -> Built:
 
 def device_nmos_pair() -> Built:
     return device("nmos", [Transistor(0.5, 0.5), Transistor(1.0, 10.0)])
+
+
+def res_rppd_short() -> Built:
+    return resistor(0.5, 10.0, 8)
+
+
+def res_rppd_long() -> Built:
+    return resistor(0.5, 40.0, 48)

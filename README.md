@@ -6,7 +6,7 @@ The rectifier follows the two-stage scheme of the reference thesis (Rectificatio
 
 ## Status
 
-The guard rings, the common-centroid pair, the current mirror and the comparator are drawn and signed off. The switch, bias, controller, converter and the rectifier itself come next. What is not met yet is listed in `signoff/pending`, which CI prints.
+The guard rings, the common-centroid pair, the current mirror, the rppd resistor and the comparator are drawn and signed off. The switch, bias, controller, converter and the rectifier itself come next. What is not met yet is listed in `signoff/pending`, which CI prints.
 
 ## Setting up
 
@@ -31,7 +31,7 @@ The kit's PCell library prints `Python package 'psutil' not found!` while it loa
 
 ## Run times
 
-On the 8-core development machine, `make` builds all 15 cells in about 1 s once `.venv` exists. A whole `.ci/run` on a fresh clone of commit 288ca04 under Python 3.11 took 3 min 49 s of wall time and 17 min of processor time, set-up and tests included. Of the signoff run, the faults took 131 s and the specification rows 64 s, most of it the 120 offset runs of the offset row and the same again for the halved_pair fault. Restricted to two cores (`taskset -c 0,1`), `.ci/run` on a fresh clone of commit b277167, whose code is that of 288ca04, took 12 min 17 s of wall time and 16 min of processor time, with the faults at 449 s and the specification rows at 254 s.
+On the 8-core development machine, `make` builds all 17 cells in about 1 s once `.venv` exists. A whole `.ci/run` on a fresh clone of commit 288ca04 under Python 3.11 took 3 min 49 s of wall time and 17 min of processor time, set-up and tests included. Of the signoff run, the faults took 131 s and the specification rows 64 s, most of it the 120 offset runs of the offset row and the same again for the halved_pair fault. Restricted to two cores (`taskset -c 0,1`), `.ci/run` on a fresh clone of commit b277167, whose code is that of 288ca04, took 12 min 17 s of wall time and 16 min of processor time, with the faults at 449 s and the specification rows at 254 s.
 
 ## Sign-off
 
@@ -49,4 +49,4 @@ On the 8-core development machine, `make` builds all 15 cells in about 1 s once 
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | configuration, locked limits and the pending list |
 | `tests/` | pytest; `tests/cases` holds our inputs and `tests/faults` the planted faults |
-| `doc/` | design review table and reports |
+| `doc/` | design review table, block pages and reports |

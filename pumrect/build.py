@@ -58,6 +58,8 @@ CELLS: list[Cell] = [
     Cell("pumrect_switch_nmos_w4_l0p45_f8", "pumrect.gallery:switch_nmos_small", ground=("B",)),
     Cell("pumrect_switch_pmos_w5_l0p45_f16", "pumrect.gallery:switch_pmos_mid"),
     Cell("pumrect_ad_switch", "pumrect.gallery:ad_switch"),
+    Cell("pumrect_res_rppd_w0p5_l10_s8", "pumrect.gallery:res_rppd_short", ground=("B",)),
+    Cell("pumrect_res_rppd_w0p5_l40_s48", "pumrect.gallery:res_rppd_long", ground=("B",)),
     Cell("pumrect_comparator", "pumrect.blocks.comparator:comparator", schematic=True, power=("VOUT",), ground=("VSS",)),
 ]
 

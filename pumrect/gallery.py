@@ -8,6 +8,7 @@ from pumrect.primitives.diffpair import diffpair
 from pumrect.primitives.guardring import guard_ring
 from pumrect.primitives.mirror import mirror
 from pumrect.primitives.switch import switch
+from pumrect.primitives.resistor import resistor
 
 
 def ring_substrate() -> Built:
@@ -80,3 +81,11 @@ def ad_switch() -> Built:
     D is the NVC side, S the VOUT side and B the bulk regulator's node.
     """
     return switch("pmos", 10.0, 0.45, 40, rows=2, name="pumrect_ad_switch")
+
+
+def res_rppd_short() -> Built:
+    return resistor(0.5, 10.0, 8)
+
+
+def res_rppd_long() -> Built:
+    return resistor(0.5, 40.0, 48)

@@ -1,30 +1,27 @@
-* hysteresis: turn-on trip point on a slow rising NVC sweep from the off state
+* hysteresis: turn-on trip point of the controller on a slow rising NVC sweep from the off state
 
-.param ibias = 100n
-
-* off state first, then NVC rises through VOUT at 1 mV/us
-Vout vout 0 {vdd}
-Vnvc nvc 0 pwl(0 {vdd - 0.3} 20u {vdd - 0.3} 30u {vdd - 0.05} 380u {vdd + 0.3})
+* power-up with NVC below VOUT, then a rise through VOUT at 1 mV/us
+Vout vout 0 pwl(0 0 10u {vdd})
+Vnvc nvc 0 pwl(0 0 10u {vdd - 0.3} 40u {vdd - 0.3} 50u {vdd - 0.05} 400u {vdd + 0.3})
 Bvb vb 0 v = max(v(nvc), v(vout))
-Ibias vout ibias {ibias}
-Xdut nvc vout vb ibias out 0 pumrect_comparator
-Cload out 0 10f
-
-* off state at the start; without the hint ngspice finds the operating point only by its
-* transient fallback at ss -40 C
-.nodeset v(out)={vdd}
+Xdut nvc vout vout vb gate 0 pumrect_controller
+Xswitch nvc gate vout vb pumrect_ad_switch
 
 * Gear integration: the trapezoidal rule stalls on the regenerative edge of the hysteresis
 .option method=gear
 
 .control
 set num_threads=1
-tran 100n 380u
-meas tran vdd_run find v(vout) at=29u
+tran 100n 400u
+meas tran vdd_run find v(vout) at=49u
 let half = vdd_run / 2
-meas tran out_off find v(out) at=29u
-meas tran vtrip find v(nvc) when v(out)=$&half fall=1 from=30u
-let hysteresis = (vtrip - vdd_run) * 1e3
-echo "turn_on_mv = $&hysteresis"
+meas tran gate_off find v(gate) at=49u
+if gate_off > 0.9 * vdd_run
+  meas tran vtrip find v(nvc) when v(gate)=$&half fall=1 from=50u
+  let hysteresis = (vtrip - vdd_run) * 1e3
+  echo "turn_on_mv = $&hysteresis"
+else
+  echo "hysteresis: the gate was not high before the sweep"
+end
 .endc
 .end

@@ -1,30 +1,31 @@
-* pumrect_comparator: common-gate comparator with turn-off hysteresis
+* pumrect_comparator: common-gate comparator with turn-off hysteresis and a start-up hold
 * Each finger of the layout is its own instance, so the narrow-width effect of the fingers is simulated.
 
-.subckt pumrect_comparator NVC VOUT VB IBIAS OUT VSS
-* bias mirror, 1 um fingers, and the starved inverter's pull-down limit
-XMB1 IBIAS IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XMB2 IBIAS IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XMNR1 G IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XMNR2 G IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XMNI1 X IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XMNI2 X IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XMNL B IBIAS VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
+.subckt pumrect_comparator NVC VOUT VB NBIAS READY OUT VSS
+* branch sinks, three fingers of 1 um each from the bias generator's diode, and the starved pull-down limit
+XMNR1 G NBIAS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
+XMNR2 G NBIAS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
+XMNR3 G NBIAS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
+XMNI1 X NBIAS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
+XMNI2 X NBIAS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
+XMNI3 X NBIAS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
+XMNL B NBIAS VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
 
 * common-gate pair, reference diode at VOUT and input at NVC
-XMPR1 G G VOUT VB sg13_hv_pmos w=2u l=4u ng=1
-XMPR2 G G VOUT VB sg13_hv_pmos w=2u l=4u ng=1
-XMPI1 X G SI VB sg13_hv_pmos w=1.7u l=4u ng=1
-XMPI2 X G SI VB sg13_hv_pmos w=1.7u l=4u ng=1
+XMPR1 G G VOUT VB sg13_hv_pmos w=4u l=2u ng=1
+XMPR2 G G VOUT VB sg13_hv_pmos w=4u l=2u ng=1
+XMPI1 X G SI VB sg13_hv_pmos w=3.3u l=2u ng=1
+XMPI2 X G SI VB sg13_hv_pmos w=3.3u l=2u ng=1
 
 * hysteresis: XMPD is switched into the input's source while the output is high
 XMPH SI OUT NVC VB sg13_hv_pmos w=2u l=0.5u ng=1
 XMPD SI G NVC VB sg13_hv_pmos w=1u l=6u ng=1
 
-* current-starved inverter
-XMPL A G VOUT VB sg13_hv_pmos w=4u l=4u ng=1
+* current-starved inverter, held high by XMPU until the bias is ready
+XMPL A G VOUT VB sg13_hv_pmos w=8u l=2u ng=1
 XMPS Y X A VB sg13_hv_pmos w=1u l=0.5u ng=1
 XMNS Y X B VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
+XMPU Y READY VOUT VB sg13_hv_pmos w=0.3u l=2u ng=1
 
 * output buffer
 XMP1 YB Y VOUT VB sg13_hv_pmos w=1u l=0.5u ng=1

@@ -13,8 +13,9 @@ Bvb vb 0 v = max(v(nvc), v(vout))
 Xdut nvc vout vout vb gate 0 pumrect_controller
 Xswitch nvc gate vout vb pumrect_ad_switch
 
-* Gear integration: the trapezoidal rule stalls on the regenerative edge of the hysteresis
-.option method=gear
+* Gear integration: the trapezoidal rule stalls on the regenerative edge of the hysteresis. The
+* tighter tolerance keeps Gear from a time step too small at the turn-on edge (ff at -40 C, 2.2 V).
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

@@ -38,18 +38,25 @@ def header(corner: str, vdd: float, cells: list[Path]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def parse_figures(text: str) -> dict[str, float]:
-    figures: dict[str, float] = {}
+def parse_figures(text: str) -> dict[str, list[float]]:
+    """Every name = value line, in the order printed, so a figure printed twice keeps both values."""
+    figures: dict[str, list[float]] = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
-            figures[match.group(1)] = float(match.group(2))
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
     return figures
 
 
 def run(body: str, workdir: Path, corner: str = "tt", vdd: float = 3.3,
         cells: list[Path] | None = None) -> dict[str, float]:
-    """Run a deck body (title line dropped) and return its name = value figures."""
+    """Run a deck body (title line dropped) and return the last value of each name = value figure."""
+    return {name: values[-1] for name, values in run_all(body, workdir, corner, vdd, cells).items()}
+
+
+def run_all(body: str, workdir: Path, corner: str = "tt", vdd: float = 3.3,
+            cells: list[Path] | None = None) -> dict[str, list[float]]:
+    """Run a deck body (title line dropped) and return every value of each name = value figure."""
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(
         "".join(f"osdi '{OSDI}/{name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))

@@ -60,6 +60,7 @@ CELLS: list[Cell] = [
     Cell("pumrect_ad_switch", "pumrect.gallery:ad_switch"),
     Cell("pumrect_res_rppd_w0p5_l10_s8", "pumrect.gallery:res_rppd_short", ground=("B",)),
     Cell("pumrect_res_rppd_w0p5_l40_s48", "pumrect.gallery:res_rppd_long", ground=("B",)),
+    Cell("pumrect_res_rppd_w0p5_l40_s90", "pumrect.gallery:res_rppd_bias", ground=("B",)),
     Cell("pumrect_comparator", "pumrect.blocks.comparator:comparator", schematic=True, power=("VOUT",), ground=("VSS",)),
 ]
 

@@ -89,3 +89,7 @@ def res_rppd_short() -> Built:
 
 def res_rppd_long() -> Built:
     return resistor(0.5, 40.0, 48)
+
+
+def res_rppd_bias() -> Built:
+    return resistor(0.5, 40.0, 90)

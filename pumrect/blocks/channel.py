@@ -8,6 +8,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from pumrect import route, tech
+from pumrect.netlist import Built
 from pumrect.tech import RULES
 
 
@@ -31,6 +32,18 @@ def pins_of(cell: db.Cell, transform: db.Trans, nets: dict[str, str] | None = No
         name = shape.text.string
         drops.append(Drop(nets.get(name, name) if nets else name, point.x, point.y))
     return drops
+
+
+def place(cell: db.Cell, built: Built, x: int, y: int, flipped: bool = False, mirrored: bool = False) -> db.Trans:
+    """Insert built with the left of its box at x and its bottom at y, upside down when flipped and
+    left to right when mirrored."""
+    box = built.cell.bbox()
+    orientation = {(False, False): db.Trans.R0, (True, False): db.Trans.M0, (False, True): db.Trans.M90, (True, True): db.Trans.R180}
+    turned = db.Trans(orientation[flipped, mirrored], 0, 0)
+    placed = box.transformed(turned)
+    transform = db.Trans(orientation[flipped, mirrored], x - placed.left, y - placed.bottom)
+    cell.insert(db.CellInstArray(built.cell.cell_index(), transform))
+    return transform
 
 
 def track_y(floor: int, index: int) -> int:

@@ -13,9 +13,10 @@ Bvb vb 0 v = max(v(nvc), v(vout))
 Xdut nvc vout vout vb gate 0 pumrect_controller
 Xswitch nvc gate vout vb pumrect_ad_switch
 
-* Gear integration: the trapezoidal rule stalls on the regenerative edge of the hysteresis. The
-* tighter tolerance keeps Gear from a time step too small at the turn-on edge (ff at -40 C, 2.2 V).
-.option method=gear reltol=1e-4
+* Gear integration: the trapezoidal rule stalls on the regenerative edge of the hysteresis. Without
+* the 1 Tohm shunts Gear stops at the turn-on edge with a time step too small on NBIAS (tt and ff at
+* -40 C, 2.2 V); they add about 3 pA a node.
+.option method=gear rshunt=1e12
 
 .control
 set num_threads=1

@@ -11,18 +11,20 @@ XMNI2 X NBIAS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
 XMNI3 X NBIAS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
 XMNL B NBIAS VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
 
-* common-gate pair, reference diode at VOUT and input at NVC
-XMPR1 G G VOUT VB sg13_hv_pmos w=4u l=2u ng=1
-XMPR2 G G VOUT VB sg13_hv_pmos w=4u l=2u ng=1
-XMPI1 X G SI VB sg13_hv_pmos w=3.3u l=2u ng=1
-XMPI2 X G SI VB sg13_hv_pmos w=3.3u l=2u ng=1
+* common-gate pair, reference diode at VOUT and input at NVC; the input's longer channel gives
+* part of the early offset from a threshold difference, which falls with temperature, to offset
+* the part from the width ratio, which rises
+XMPR1 G G VOUT VB sg13_hv_pmos w=3u l=1.5u ng=1
+XMPR2 G G VOUT VB sg13_hv_pmos w=3u l=1.5u ng=1
+XMPI1 X G SI VB sg13_hv_pmos w=3.7u l=2u ng=1
+XMPI2 X G SI VB sg13_hv_pmos w=3.7u l=2u ng=1
 
 * hysteresis: XMPD is switched into the input's source while the output is high
 XMPH SI OUT NVC VB sg13_hv_pmos w=2u l=0.5u ng=1
 XMPD SI G NVC VB sg13_hv_pmos w=1u l=6u ng=1
 
 * current-starved inverter, held high by XMPU until the bias is ready
-XMPL A G VOUT VB sg13_hv_pmos w=8u l=2u ng=1
+XMPL A G VOUT VB sg13_hv_pmos w=6u l=1.5u ng=1
 XMPS Y X A VB sg13_hv_pmos w=1u l=0.5u ng=1
 XMNS Y X B VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
 XMPU Y READY VOUT VB sg13_hv_pmos w=0.3u l=2u ng=1

@@ -325,3 +325,14 @@ def test_pins_at_the_left_end_of_the_bottom_side():
     ring = built.cell.bbox_per_layer(built.cell.layout().layer(*tech.ACTIV))
     assert {point.y for point in found.values()} == {ring.bottom + tech.RULES.ring_activ // 2}
     assert found["X"].x == min(point.x for point in found.values())
+
+
+def test_pins_in_a_given_order():
+    built = mirror("nmos", 1.0, 10.0, (3, 3), diode=False, rows=2, facing=True, pins=["G", "D0", "D1", "B", "S"])
+    found = labels(built, tech.METAL3_LABEL)
+    assert sorted(found, key=lambda name: found[name].x) == ["G", "D0", "D1", "B", "S"]
+    assert built.subckt.ports == ["D0", "D1", "G", "S", "B"]
+    order = ["G", "B", "DB", "SB", "DA", "SA"]
+    found = labels(diffpair("pmos", 4, 3.3, 2, fingers=2, pins=order), tech.METAL3_LABEL)
+    assert sorted(found, key=lambda name: found[name].x) == order
+

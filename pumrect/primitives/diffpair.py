@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+from collections.abc import Sequence
+
 import klayout.db as db
 
 from pumrect import tech
@@ -33,13 +35,14 @@ def diffpair(
     layout: db.Layout | None = None,
     kit: str = tech.KIT,
     facing: bool = True,
+    pins: Sequence[str] | None = None,
 ) -> Built:
     """Devices A and B, each of fingers fingers of its own finger width, in a guard ring.
 
     A gate-coupled pair shares the gate (ports DA DB SA SB G B), a source-coupled pair the source
     (ports DA DB GA GB S B). B is the bulk on the ring. With facing, the fingers right of the middle of
     each row are drawn reversed, so the drains of each device face the middle, mirror-symmetric, and
-    the inner device's drains sit side by side.
+    the inner device's drains sit side by side. pins orders the pins from left to right.
     """
     found = tech.device_kind(kind, kit)
     tech.check_size(found, width_a, length, fingers)
@@ -55,11 +58,11 @@ def diffpair(
     bulk = "B"
     if connection == "gate":
         ports = ["DA", "DB", "SA", "SB", "G", "B"]
-        pins = ["DA", "SA", "G", "B", "SB", "DB"]
+        default_pins = ["DA", "SA", "G", "B", "SB", "DB"]
         nets = {device: ("G", f"S{device}", f"D{device}") for device in "AB"}
     else:
         ports = ["DA", "DB", "GA", "GB", "S", "B"]
-        pins = ["DA", "GA", "S", "B", "GB", "DB"]
+        default_pins = ["DA", "GA", "S", "B", "GB", "DB"]
         nets = {device: (f"G{device}", "S", f"D{device}") for device in "AB"}
     name = name or (
         f"pumrect_pair_{found.name}_{connection}_w{tech.tag(widths['A'])}"
@@ -79,4 +82,4 @@ def diffpair(
                 Finger(f"M{device}{counts[device]}", widths[device], length_nm, gate, source, drain, reversed=right_half)
             )
         rows.append(Row(with_dummies(fingers_of_row, dummies, bulk)))
-    return build_rows(name, found, rows, ports, bulk, pins, layout, "pumrect.primitives.diffpair")
+    return build_rows(name, found, rows, ports, bulk, list(pins) if pins else default_pins, layout, "pumrect.primitives.diffpair")

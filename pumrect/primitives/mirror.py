@@ -49,6 +49,7 @@ def mirror(
     layout: db.Layout | None = None,
     kit: str = tech.KIT,
     facing: bool = False,
+    pins: Sequence[str] | None = None,
 ) -> Built:
     """A reference and one or more outputs of equal fingers, ratio giving the finger count of each.
 
@@ -56,7 +57,7 @@ def mirror(
     D0 D1 .. Dk G S B. B is the bulk on the ring. With rows of 2 or more, each row holds an even share
     of every device and is symmetric about its middle where the counts allow. With facing, the fingers
     right of the middle are drawn reversed, so every device's drains face the middle and the centre device's
-    two drains sit side by side.
+    two drains sit side by side. pins orders the pins from left to right (the ports by default).
     """
     found = tech.device_kind(kind, kit)
     if len(ratio) < 2 or any(not isinstance(count, int) or count < 1 for count in ratio):
@@ -86,4 +87,5 @@ def mirror(
             right_half = facing and faces_middle(position, len(order))
             fingers.append(Finger(f"M{device}_{used[device]}", width_nm, length_nm, "G", "S", drains[device], reversed=right_half))
         drawn.append(Row(with_dummies(fingers, dummies, "B")))
-    return build_rows(name, found, drawn, ports, "B", layout=layout, generator="pumrect.primitives.mirror")
+    return build_rows(name, found, drawn, ports, "B", list(pins) if pins else None, layout=layout,
+                      generator="pumrect.primitives.mirror")

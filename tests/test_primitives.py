@@ -9,7 +9,7 @@ import pytest
 
 from pumrect import tech
 from pumrect.netlist import Built
-from pumrect.primitives.rows import COLUMN, FINGER_PROPERTY, ISLAND_EXTRA, POLY, Finger, Row, build_rows, track_indices, with_dummies
+from pumrect.primitives.rows import COLUMN, FINGER_PROPERTY, ISLAND_EXTRA, POLY, Finger, Row, build_rows, gate_contact, track_indices, with_dummies
 from pumrect.primitives.device import Transistor, device
 from pumrect.primitives.diffpair import diffpair, pattern
 from pumrect.primitives.guardring import guard_ring
@@ -336,3 +336,11 @@ def test_pins_in_a_given_order():
     found = labels(diffpair("pmos", 4, 3.3, 2, fingers=2, pins=order), tech.METAL3_LABEL)
     assert sorted(found, key=lambda name: found[name].x) == order
 
+
+def test_gate_contact_is_on_the_gate_via():
+    row = Row([Finger("M1", 1000, 500, "X", "VSS", "Y"), Finger("M2", 500, 500, "Y", "VSS", "OUT")])
+    built = build_rows("pumrect_test_contact", tech.device_kind("nmos"), [row], ["Y", "OUT", "VSS"], "VSS", pin_side="bottom")
+    point = gate_contact(row, 0)
+    cuts = db.Region(built.cell.shapes(built.cell.layout().layer(*tech.VIA1)))
+    assert cuts.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() == 1
+    assert point.y < row.edge

@@ -114,6 +114,13 @@ def _span(row: Row, near: int, far: int) -> tuple[int, int]:
     return min(a, b), max(a, b)
 
 
+def gate_contact(row: Row, position: int) -> db.Point:
+    """Where the gate of the finger at position meets its track, in the built cell's coordinates."""
+    finger = row.fingers[position]
+    x = tech.snap_down(row.placed[position] + POLY + finger.length // 2)
+    return db.Point(x, _track_y(row, "gate", row.gate_tracks[finger.gate]))
+
+
 def faces_middle(position: int, count: int) -> bool:
     """Whether a finger lies right of a row's middle, where facing rows draw it reversed; an odd
     row's centre finger is not."""

@@ -9,21 +9,21 @@ MACRO pumrect_comparator
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN pumrect_comparator ;
-  SIZE 90.680 BY 45.690 ;
-  PIN IBIAS
+  SIZE 68.720 BY 50.580 ;
+  PIN NBIAS
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 43.190 9.130 90.680 9.430 ;
+        RECT 0.000 16.230 36.510 16.530 ;
     END
-  END IBIAS
+  END NBIAS
   PIN NVC
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 22.960 34.220 23.260 ;
+        RECT 44.980 34.050 68.720 34.350 ;
     END
   END NVC
   PIN OUT
@@ -31,15 +31,23 @@ MACRO pumrect_comparator
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 38.770 22.960 90.680 23.260 ;
+        RECT 0.000 31.650 41.430 31.950 ;
     END
   END OUT
+  PIN READY
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 38.980 32.850 68.720 33.150 ;
+    END
+  END READY
   PIN VB
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 10.330 43.490 10.630 ;
+        RECT 33.210 15.030 68.720 15.330 ;
     END
   END VB
   PIN VOUT
@@ -47,7 +55,7 @@ MACRO pumrect_comparator
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 11.530 41.490 11.830 ;
+        RECT 37.210 16.230 68.720 16.530 ;
     END
   END VOUT
   PIN VSS
@@ -55,259 +63,300 @@ MACRO pumrect_comparator
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT 46.190 9.730 90.680 10.030 ;
+        RECT 0.000 16.830 33.510 17.130 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.270 0.270 90.410 0.570 ;
-      RECT 0.270 0.570 0.570 8.260 ;
-      RECT 90.110 0.570 90.410 8.560 ;
-      RECT 6.780 1.570 7.040 2.770 ;
-      RECT 83.640 1.570 83.900 2.770 ;
-      RECT 17.760 2.170 18.020 2.770 ;
-      RECT 28.740 2.170 29.000 2.770 ;
-      RECT 39.720 2.170 39.980 2.770 ;
-      RECT 50.700 2.170 50.960 2.770 ;
-      RECT 61.680 2.170 61.940 2.770 ;
-      RECT 72.660 2.170 72.920 2.770 ;
-      RECT 2.020 2.770 11.800 3.030 ;
-      RECT 13.000 2.770 22.780 3.030 ;
-      RECT 23.980 2.770 33.760 3.030 ;
-      RECT 34.960 2.770 44.740 3.030 ;
-      RECT 45.940 2.770 55.720 3.030 ;
-      RECT 56.920 2.770 66.700 3.030 ;
-      RECT 67.900 2.770 77.680 3.030 ;
-      RECT 78.880 2.770 88.660 3.030 ;
-      RECT 1.590 3.260 1.850 7.260 ;
-      RECT 11.970 3.260 12.230 7.260 ;
-      RECT 12.570 3.260 12.830 4.860 ;
-      RECT 22.950 3.260 23.210 5.460 ;
-      RECT 23.550 3.260 23.810 4.860 ;
-      RECT 33.930 3.260 34.190 6.060 ;
-      RECT 34.530 3.260 34.790 4.860 ;
-      RECT 44.910 3.260 45.170 6.660 ;
-      RECT 45.510 3.260 45.770 6.660 ;
-      RECT 55.890 3.260 56.150 4.860 ;
-      RECT 56.490 3.260 56.750 6.060 ;
-      RECT 66.870 3.260 67.130 4.860 ;
-      RECT 67.470 3.260 67.730 5.460 ;
-      RECT 77.850 3.260 78.110 4.860 ;
-      RECT 78.450 3.260 78.710 7.260 ;
-      RECT 88.830 3.260 89.090 7.260 ;
-      RECT 47.190 8.160 47.490 8.260 ;
-      RECT 0.270 8.260 90.110 8.560 ;
-      RECT 47.190 8.560 47.490 8.660 ;
-      RECT 43.190 12.650 43.490 12.750 ;
-      RECT 26.750 12.750 58.930 13.050 ;
-      RECT 26.750 13.050 27.050 21.740 ;
-      RECT 43.190 13.050 43.490 13.150 ;
-      RECT 58.630 13.050 58.930 22.040 ;
-      RECT 28.070 14.050 28.330 19.050 ;
-      RECT 32.450 14.050 32.710 19.050 ;
-      RECT 52.970 14.050 53.230 19.050 ;
-      RECT 57.350 14.050 57.610 19.050 ;
-      RECT 42.410 14.650 42.670 19.050 ;
-      RECT 43.010 14.650 43.270 19.050 ;
-      RECT 38.030 15.250 38.290 19.050 ;
-      RECT 47.390 15.250 47.650 19.050 ;
-      RECT 37.430 15.850 37.690 19.050 ;
-      RECT 47.990 15.850 48.250 19.050 ;
-      RECT 33.050 16.450 33.310 19.050 ;
-      RECT 52.370 16.450 52.630 19.050 ;
-      RECT 28.560 19.280 32.220 19.540 ;
-      RECT 33.540 19.280 37.200 19.540 ;
-      RECT 38.520 19.280 42.180 19.540 ;
-      RECT 43.500 19.280 47.160 19.540 ;
-      RECT 48.480 19.280 52.140 19.540 ;
-      RECT 53.460 19.280 57.120 19.540 ;
-      RECT 30.260 19.540 30.520 20.740 ;
-      RECT 35.240 19.540 35.500 20.140 ;
-      RECT 40.220 19.540 40.480 20.140 ;
-      RECT 45.200 19.540 45.460 20.140 ;
-      RECT 50.180 19.540 50.440 20.140 ;
-      RECT 55.160 19.540 55.420 20.740 ;
-      RECT 26.750 21.740 58.630 22.040 ;
-      RECT 49.260 27.330 49.560 27.430 ;
-      RECT 46.610 27.430 77.290 27.730 ;
-      RECT 34.770 27.680 35.070 27.780 ;
-      RECT 46.610 27.730 46.910 37.320 ;
-      RECT 49.260 27.730 49.560 27.830 ;
-      RECT 76.990 27.730 77.290 37.620 ;
-      RECT 20.080 27.780 43.720 28.080 ;
-      RECT 20.080 28.080 20.380 44.770 ;
-      RECT 34.770 28.080 35.070 28.180 ;
-      RECT 43.420 28.080 43.720 45.070 ;
-      RECT 48.870 28.730 49.130 32.590 ;
-      RECT 70.520 28.730 70.780 32.330 ;
-      RECT 21.840 29.080 22.100 33.540 ;
-      RECT 41.200 29.080 41.460 33.540 ;
-      RECT 59.540 29.330 59.800 32.330 ;
-      RECT 23.320 29.680 23.580 33.540 ;
-      RECT 53.310 29.930 53.570 32.590 ;
-      RECT 31.780 30.280 32.040 33.540 ;
-      RECT 51.830 30.530 52.090 32.590 ;
-      RECT 33.260 30.880 33.520 33.540 ;
-      RECT 27.550 31.480 27.810 33.280 ;
-      RECT 36.490 31.480 36.750 33.280 ;
-      RECT 50.350 31.730 50.610 32.590 ;
-      RECT 54.780 32.330 64.560 32.590 ;
-      RECT 65.760 32.330 75.540 32.590 ;
-      RECT 39.720 32.680 39.980 33.540 ;
-      RECT 48.430 32.820 48.690 36.320 ;
-      RECT 49.310 32.820 49.570 36.320 ;
-      RECT 49.910 32.820 50.170 33.920 ;
-      RECT 50.790 32.820 51.050 34.520 ;
-      RECT 51.390 32.820 51.650 36.320 ;
-      RECT 52.270 32.820 52.530 35.120 ;
-      RECT 52.870 32.820 53.130 36.320 ;
-      RECT 53.750 32.820 54.010 35.720 ;
-      RECT 54.350 32.820 54.610 34.520 ;
-      RECT 64.730 32.820 64.990 36.320 ;
-      RECT 65.330 32.820 65.590 36.320 ;
-      RECT 75.710 32.820 75.970 36.320 ;
-      RECT 24.830 33.280 30.530 33.540 ;
-      RECT 34.790 33.280 38.450 33.540 ;
-      RECT 21.400 33.770 21.660 43.770 ;
-      RECT 22.280 33.770 22.540 43.770 ;
-      RECT 22.880 33.770 23.140 42.570 ;
-      RECT 23.760 33.770 24.020 41.370 ;
-      RECT 24.360 33.770 24.620 42.570 ;
-      RECT 30.740 33.770 31.000 41.370 ;
-      RECT 31.340 33.770 31.600 40.770 ;
-      RECT 32.220 33.770 32.480 39.570 ;
-      RECT 32.820 33.770 33.080 40.170 ;
-      RECT 33.700 33.770 33.960 39.570 ;
-      RECT 34.300 33.770 34.560 39.570 ;
-      RECT 38.680 33.770 38.940 38.370 ;
-      RECT 39.280 33.770 39.540 38.370 ;
-      RECT 40.160 33.770 40.420 38.970 ;
-      RECT 40.760 33.770 41.020 43.770 ;
-      RECT 41.640 33.770 41.900 43.770 ;
-      RECT 46.610 37.320 76.990 37.620 ;
-      RECT 20.080 44.770 43.420 45.070 ;
+      RECT 50.690 0.620 57.290 0.920 ;
+      RECT 50.690 0.920 50.990 13.210 ;
+      RECT 56.990 0.920 57.290 13.210 ;
+      RECT 53.860 1.920 54.120 2.520 ;
+      RECT 24.770 2.220 44.950 2.520 ;
+      RECT 24.770 2.520 25.070 13.210 ;
+      RECT 44.650 2.520 44.950 13.510 ;
+      RECT 53.010 2.520 54.970 2.780 ;
+      RECT 52.670 3.010 52.930 11.610 ;
+      RECT 55.050 3.010 55.310 12.210 ;
+      RECT 27.280 3.520 27.540 4.720 ;
+      RECT 42.180 3.520 42.440 4.720 ;
+      RECT 30.260 4.120 30.520 4.720 ;
+      RECT 33.240 4.120 33.500 4.720 ;
+      RECT 36.220 4.120 36.480 4.720 ;
+      RECT 39.200 4.120 39.460 4.720 ;
+      RECT 26.430 4.720 28.390 4.980 ;
+      RECT 29.410 4.720 31.370 4.980 ;
+      RECT 32.390 4.720 34.350 4.980 ;
+      RECT 35.370 4.720 37.330 4.980 ;
+      RECT 38.350 4.720 40.310 4.980 ;
+      RECT 41.330 4.720 43.290 4.980 ;
+      RECT 26.090 5.210 26.350 12.210 ;
+      RECT 28.470 5.210 28.730 12.210 ;
+      RECT 29.070 5.210 29.330 9.810 ;
+      RECT 31.450 5.210 31.710 10.410 ;
+      RECT 32.050 5.210 32.310 11.010 ;
+      RECT 34.430 5.210 34.690 11.610 ;
+      RECT 35.030 5.210 35.290 11.610 ;
+      RECT 37.410 5.210 37.670 11.010 ;
+      RECT 38.010 5.210 38.270 10.410 ;
+      RECT 40.390 5.210 40.650 9.810 ;
+      RECT 40.990 5.210 41.250 12.210 ;
+      RECT 43.370 5.210 43.630 12.210 ;
+      RECT 33.210 13.110 33.510 13.210 ;
+      RECT 55.340 13.110 55.640 13.210 ;
+      RECT 24.770 13.210 44.650 13.510 ;
+      RECT 50.690 13.210 57.290 13.510 ;
+      RECT 33.210 13.510 33.510 13.610 ;
+      RECT 55.340 13.510 55.640 13.610 ;
+      RECT 33.210 17.600 33.510 17.700 ;
+      RECT 0.270 17.700 68.450 18.000 ;
+      RECT 0.270 18.000 0.570 30.780 ;
+      RECT 33.210 18.000 33.510 18.100 ;
+      RECT 68.150 18.000 68.450 31.080 ;
+      RECT 17.760 19.000 18.020 20.200 ;
+      RECT 50.700 19.000 50.960 20.200 ;
+      RECT 28.740 19.600 29.000 20.200 ;
+      RECT 39.720 19.600 39.980 20.200 ;
+      RECT 13.000 20.200 22.780 20.460 ;
+      RECT 23.980 20.200 33.760 20.460 ;
+      RECT 34.960 20.200 44.740 20.460 ;
+      RECT 45.940 20.200 55.720 20.460 ;
+      RECT 12.570 20.690 12.830 24.090 ;
+      RECT 22.950 20.690 23.210 24.090 ;
+      RECT 23.550 20.690 23.810 22.290 ;
+      RECT 33.930 20.690 34.190 23.490 ;
+      RECT 34.530 20.690 34.790 22.890 ;
+      RECT 44.910 20.690 45.170 22.290 ;
+      RECT 45.510 20.690 45.770 24.090 ;
+      RECT 55.890 20.690 56.150 24.090 ;
+      RECT 1.590 24.690 1.850 28.090 ;
+      RECT 11.970 24.690 12.230 28.090 ;
+      RECT 56.490 24.690 56.750 28.090 ;
+      RECT 66.870 24.690 67.130 28.090 ;
+      RECT 33.930 25.290 34.190 28.090 ;
+      RECT 34.530 25.290 34.790 28.090 ;
+      RECT 22.950 25.890 23.210 28.090 ;
+      RECT 45.510 25.890 45.770 28.090 ;
+      RECT 12.570 26.490 12.830 28.090 ;
+      RECT 23.550 26.490 23.810 28.090 ;
+      RECT 44.910 26.490 45.170 28.090 ;
+      RECT 55.890 26.490 56.150 28.090 ;
+      RECT 2.020 28.320 11.800 28.580 ;
+      RECT 13.000 28.320 22.780 28.580 ;
+      RECT 23.980 28.320 33.760 28.580 ;
+      RECT 34.960 28.320 44.740 28.580 ;
+      RECT 45.940 28.320 55.720 28.580 ;
+      RECT 56.920 28.320 66.700 28.580 ;
+      RECT 6.780 28.580 7.040 29.780 ;
+      RECT 17.760 28.580 18.020 29.180 ;
+      RECT 28.740 28.580 29.000 29.180 ;
+      RECT 39.720 28.580 39.980 29.180 ;
+      RECT 50.700 28.580 50.960 29.180 ;
+      RECT 61.680 28.580 61.940 29.780 ;
+      RECT 0.270 30.780 68.150 31.080 ;
+      RECT 31.640 35.420 31.940 35.520 ;
+      RECT 13.890 35.520 33.590 35.820 ;
+      RECT 37.130 35.770 37.430 35.870 ;
+      RECT 13.890 35.820 14.190 44.810 ;
+      RECT 31.640 35.820 31.940 35.920 ;
+      RECT 33.290 35.820 33.590 45.110 ;
+      RECT 35.480 35.870 61.140 36.170 ;
+      RECT 35.480 36.170 35.780 49.660 ;
+      RECT 37.130 36.170 37.430 36.270 ;
+      RECT 60.840 36.170 61.140 49.960 ;
+      RECT 15.650 36.820 15.910 40.080 ;
+      RECT 56.370 37.170 56.630 41.370 ;
+      RECT 21.880 37.420 22.140 39.820 ;
+      RECT 49.390 37.770 49.650 41.370 ;
+      RECT 28.110 38.020 28.370 40.080 ;
+      RECT 45.160 38.370 45.420 41.630 ;
+      RECT 29.590 38.620 29.850 40.080 ;
+      RECT 43.680 38.970 43.940 41.630 ;
+      RECT 31.070 39.220 31.330 40.080 ;
+      RECT 41.450 39.570 41.710 41.370 ;
+      RECT 17.120 39.820 26.900 40.080 ;
+      RECT 39.220 40.170 39.480 41.630 ;
+      RECT 15.210 40.310 15.470 43.810 ;
+      RECT 16.090 40.310 16.350 43.810 ;
+      RECT 16.690 40.310 16.950 43.810 ;
+      RECT 27.070 40.310 27.330 42.010 ;
+      RECT 27.670 40.310 27.930 43.210 ;
+      RECT 28.550 40.310 28.810 43.810 ;
+      RECT 29.150 40.310 29.410 42.610 ;
+      RECT 30.030 40.310 30.290 43.810 ;
+      RECT 30.630 40.310 30.890 42.010 ;
+      RECT 31.510 40.310 31.770 41.410 ;
+      RECT 37.740 40.770 38.000 41.630 ;
+      RECT 40.600 41.370 42.560 41.630 ;
+      RECT 46.670 41.370 52.370 41.630 ;
+      RECT 53.650 41.370 59.350 41.630 ;
+      RECT 37.300 41.860 37.560 44.460 ;
+      RECT 38.180 41.860 38.440 45.060 ;
+      RECT 38.780 41.860 39.040 45.660 ;
+      RECT 39.660 41.860 39.920 46.260 ;
+      RECT 40.260 41.860 40.520 45.060 ;
+      RECT 42.640 41.860 42.900 45.660 ;
+      RECT 43.240 41.860 43.500 45.660 ;
+      RECT 44.120 41.860 44.380 46.860 ;
+      RECT 44.720 41.860 44.980 47.460 ;
+      RECT 45.600 41.860 45.860 48.060 ;
+      RECT 46.200 41.860 46.460 47.460 ;
+      RECT 52.580 41.860 52.840 48.060 ;
+      RECT 53.180 41.860 53.440 48.660 ;
+      RECT 59.560 41.860 59.820 48.660 ;
+      RECT 13.890 44.810 33.290 45.110 ;
+      RECT 35.480 49.660 60.840 49.960 ;
     LAYER Metal2 ;
-      RECT 0.270 1.570 90.410 1.870 ;
-      RECT 17.740 2.170 72.940 2.470 ;
-      RECT 12.550 4.560 78.130 4.860 ;
-      RECT 22.930 5.160 67.750 5.460 ;
-      RECT 33.910 5.760 56.770 6.060 ;
-      RECT 44.890 6.360 45.790 6.660 ;
-      RECT 0.270 6.960 90.410 7.260 ;
-      RECT 47.190 8.160 47.490 8.660 ;
-      RECT 37.770 9.730 44.490 10.030 ;
-      RECT 36.770 10.930 44.490 11.230 ;
-      RECT 43.190 12.650 43.490 13.150 ;
-      RECT 26.750 14.050 58.930 14.350 ;
-      RECT 42.390 14.650 45.490 14.950 ;
-      RECT 38.010 15.250 47.670 15.550 ;
-      RECT 37.410 15.850 48.270 16.150 ;
-      RECT 33.030 16.450 52.650 16.750 ;
-      RECT 35.220 19.840 50.460 20.140 ;
-      RECT 26.750 20.440 58.930 20.740 ;
-      RECT 39.770 24.160 51.560 24.460 ;
-      RECT 40.770 25.360 50.560 25.660 ;
-      RECT 41.770 26.560 48.560 26.860 ;
-      RECT 49.260 27.330 49.560 27.830 ;
-      RECT 34.770 27.680 35.070 28.180 ;
-      RECT 46.610 28.730 77.290 29.030 ;
-      RECT 20.080 29.080 43.720 29.380 ;
-      RECT 53.260 29.330 59.820 29.630 ;
-      RECT 23.300 29.680 39.070 29.980 ;
-      RECT 51.260 29.930 53.590 30.230 ;
-      RECT 31.760 30.280 40.070 30.580 ;
-      RECT 50.260 30.530 52.110 30.830 ;
-      RECT 33.240 30.880 41.070 31.180 ;
-      RECT 27.530 31.480 38.070 31.780 ;
-      RECT 48.260 31.730 50.630 32.030 ;
-      RECT 39.700 32.680 42.070 32.980 ;
-      RECT 49.890 33.620 50.560 33.920 ;
-      RECT 50.770 34.220 54.630 34.520 ;
-      RECT 51.260 34.820 52.550 35.120 ;
-      RECT 52.260 35.420 54.030 35.720 ;
-      RECT 46.610 36.020 77.290 36.320 ;
-      RECT 38.660 38.070 39.560 38.370 ;
-      RECT 40.140 38.670 41.070 38.970 ;
-      RECT 32.200 39.270 36.070 39.570 ;
-      RECT 32.800 39.870 40.070 40.170 ;
-      RECT 31.320 40.470 39.070 40.770 ;
-      RECT 23.740 41.070 34.070 41.370 ;
-      RECT 22.860 42.270 37.070 42.570 ;
-      RECT 20.080 43.470 43.720 43.770 ;
+      RECT 52.340 1.920 54.140 2.220 ;
+      RECT 24.770 3.520 44.950 3.820 ;
+      RECT 30.240 4.120 39.480 4.420 ;
+      RECT 29.050 9.510 40.670 9.810 ;
+      RECT 31.430 10.110 38.290 10.410 ;
+      RECT 32.030 10.710 37.690 11.010 ;
+      RECT 34.210 11.310 35.310 11.610 ;
+      RECT 52.650 11.310 53.640 11.610 ;
+      RECT 24.770 11.910 44.950 12.210 ;
+      RECT 54.340 11.910 55.330 12.210 ;
+      RECT 33.210 13.110 33.510 13.610 ;
+      RECT 55.340 13.110 55.640 13.610 ;
+      RECT 35.210 14.430 43.430 14.730 ;
+      RECT 32.210 15.630 52.640 15.930 ;
+      RECT 33.210 17.600 33.510 18.100 ;
+      RECT 0.270 19.000 68.450 19.300 ;
+      RECT 28.720 19.600 40.000 19.900 ;
+      RECT 23.530 21.990 45.190 22.290 ;
+      RECT 34.510 22.590 35.510 22.890 ;
+      RECT 33.910 23.190 34.510 23.490 ;
+      RECT 0.270 23.790 68.450 24.090 ;
+      RECT 0.270 24.690 68.450 24.990 ;
+      RECT 33.910 25.290 34.810 25.590 ;
+      RECT 22.930 25.890 45.790 26.190 ;
+      RECT 12.550 26.490 56.170 26.790 ;
+      RECT 17.740 28.880 50.980 29.180 ;
+      RECT 0.270 29.480 68.450 29.780 ;
+      RECT 28.640 32.250 40.430 32.550 ;
+      RECT 23.210 32.850 29.940 33.150 ;
+      RECT 30.640 33.450 38.430 33.750 ;
+      RECT 46.130 33.450 54.640 33.750 ;
+      RECT 24.210 34.650 31.940 34.950 ;
+      RECT 37.130 34.650 47.430 34.950 ;
+      RECT 31.640 35.420 31.940 35.920 ;
+      RECT 37.130 35.770 37.430 36.270 ;
+      RECT 13.890 36.820 33.590 37.120 ;
+      RECT 35.480 37.170 61.140 37.470 ;
+      RECT 21.860 37.420 29.940 37.720 ;
+      RECT 42.130 37.770 49.670 38.070 ;
+      RECT 28.090 38.020 28.940 38.320 ;
+      RECT 41.130 38.370 45.440 38.670 ;
+      RECT 29.570 38.620 30.940 38.920 ;
+      RECT 40.130 38.970 43.960 39.270 ;
+      RECT 30.900 39.220 34.360 39.520 ;
+      RECT 34.360 39.225 34.505 39.515 ;
+      RECT 39.130 39.570 41.730 39.870 ;
+      RECT 38.130 40.170 39.500 40.470 ;
+      RECT 34.360 40.770 38.170 41.070 ;
+      RECT 34.215 40.775 34.360 41.065 ;
+      RECT 30.640 41.110 31.790 41.410 ;
+      RECT 27.050 41.710 30.910 42.010 ;
+      RECT 28.640 42.310 29.430 42.610 ;
+      RECT 27.495 42.910 28.095 43.210 ;
+      RECT 13.890 43.510 33.590 43.810 ;
+      RECT 37.280 44.160 46.430 44.460 ;
+      RECT 38.130 44.760 40.540 45.060 ;
+      RECT 38.760 45.360 44.430 45.660 ;
+      RECT 39.640 45.960 40.430 46.260 ;
+      RECT 41.130 46.560 44.400 46.860 ;
+      RECT 44.700 47.160 46.480 47.460 ;
+      RECT 43.130 47.760 52.860 48.060 ;
+      RECT 35.480 48.360 61.140 48.660 ;
     LAYER Metal3 ;
-      RECT 43.190 2.170 43.490 8.160 ;
-      RECT 46.190 4.560 46.490 8.160 ;
-      RECT 44.190 5.760 44.490 8.160 ;
-      RECT 45.190 6.360 45.490 8.160 ;
-      RECT 43.090 8.160 43.590 8.660 ;
-      RECT 44.090 8.160 44.590 8.660 ;
-      RECT 45.090 8.160 45.590 8.660 ;
-      RECT 46.090 8.160 46.590 8.660 ;
-      RECT 47.090 8.160 47.590 8.660 ;
-      RECT 43.190 8.660 43.490 9.430 ;
-      RECT 44.190 8.660 44.490 10.030 ;
-      RECT 45.190 8.660 45.490 12.650 ;
-      RECT 46.190 8.660 46.490 10.030 ;
-      RECT 47.190 8.660 47.490 10.030 ;
-      RECT 53.260 9.130 53.560 27.330 ;
-      RECT 37.770 9.730 38.070 27.680 ;
-      RECT 40.190 9.730 40.490 12.650 ;
-      RECT 42.190 9.730 42.490 12.650 ;
-      RECT 49.260 9.730 49.560 27.330 ;
-      RECT 34.770 10.330 35.070 27.680 ;
-      RECT 43.190 10.330 43.490 12.650 ;
-      RECT 36.770 10.930 37.070 27.680 ;
-      RECT 44.190 10.930 44.490 12.650 ;
-      RECT 35.770 11.530 36.070 27.680 ;
-      RECT 41.190 11.530 41.490 12.650 ;
-      RECT 40.090 12.650 40.590 13.150 ;
-      RECT 41.090 12.650 41.590 13.150 ;
-      RECT 42.090 12.650 42.590 13.150 ;
-      RECT 43.090 12.650 43.590 13.150 ;
-      RECT 44.090 12.650 44.590 13.150 ;
-      RECT 45.090 12.650 45.590 13.150 ;
-      RECT 40.190 13.150 40.490 16.150 ;
-      RECT 41.190 13.150 41.490 16.750 ;
-      RECT 42.190 13.150 42.490 20.140 ;
-      RECT 44.190 13.150 44.490 15.550 ;
-      RECT 45.190 13.150 45.490 26.860 ;
-      RECT 33.770 22.960 34.070 27.680 ;
-      RECT 38.770 22.960 39.070 27.680 ;
-      RECT 52.260 22.960 52.560 27.330 ;
-      RECT 39.770 24.160 40.070 27.680 ;
-      RECT 51.260 24.160 51.560 27.330 ;
-      RECT 40.770 25.360 41.070 27.680 ;
-      RECT 50.260 25.360 50.560 27.330 ;
-      RECT 41.770 26.560 42.070 27.680 ;
-      RECT 48.260 26.560 48.560 27.330 ;
-      RECT 48.160 27.330 48.660 27.830 ;
-      RECT 49.160 27.330 49.660 27.830 ;
-      RECT 50.160 27.330 50.660 27.830 ;
-      RECT 51.160 27.330 51.660 27.830 ;
-      RECT 52.160 27.330 52.660 27.830 ;
-      RECT 53.160 27.330 53.660 27.830 ;
-      RECT 33.670 27.680 34.170 28.180 ;
-      RECT 34.670 27.680 35.170 28.180 ;
-      RECT 35.670 27.680 36.170 28.180 ;
-      RECT 36.670 27.680 37.170 28.180 ;
-      RECT 37.670 27.680 38.170 28.180 ;
-      RECT 38.670 27.680 39.170 28.180 ;
-      RECT 39.670 27.680 40.170 28.180 ;
-      RECT 40.670 27.680 41.170 28.180 ;
-      RECT 41.670 27.680 42.170 28.180 ;
-      RECT 48.260 27.830 48.560 32.030 ;
-      RECT 50.260 27.830 50.560 33.920 ;
-      RECT 51.260 27.830 51.560 35.120 ;
-      RECT 52.260 27.830 52.560 35.720 ;
-      RECT 53.260 27.830 53.560 29.630 ;
-      RECT 33.770 28.180 34.070 41.370 ;
-      RECT 35.770 28.180 36.070 39.570 ;
-      RECT 36.770 28.180 37.070 42.570 ;
-      RECT 37.770 28.180 38.070 31.780 ;
-      RECT 38.770 28.180 39.070 40.770 ;
-      RECT 39.770 28.180 40.070 40.170 ;
-      RECT 40.770 28.180 41.070 38.970 ;
-      RECT 41.770 28.180 42.070 32.980 ;
+      RECT 52.340 1.920 52.640 13.110 ;
+      RECT 32.210 4.120 32.510 13.110 ;
+      RECT 37.210 9.510 37.510 13.110 ;
+      RECT 36.210 10.110 36.510 13.110 ;
+      RECT 35.210 10.710 35.510 13.110 ;
+      RECT 34.210 11.310 34.510 13.110 ;
+      RECT 53.340 11.310 53.640 13.110 ;
+      RECT 54.340 11.910 54.640 13.110 ;
+      RECT 32.110 13.110 32.610 13.610 ;
+      RECT 33.110 13.110 33.610 13.610 ;
+      RECT 34.110 13.110 34.610 13.610 ;
+      RECT 35.110 13.110 35.610 13.610 ;
+      RECT 36.110 13.110 36.610 13.610 ;
+      RECT 37.110 13.110 37.610 13.610 ;
+      RECT 52.240 13.110 52.740 13.610 ;
+      RECT 53.240 13.110 53.740 13.610 ;
+      RECT 54.240 13.110 54.740 13.610 ;
+      RECT 55.240 13.110 55.740 13.610 ;
+      RECT 32.210 13.610 32.510 15.930 ;
+      RECT 33.210 13.610 33.510 15.330 ;
+      RECT 34.210 13.610 34.510 17.600 ;
+      RECT 35.210 13.610 35.510 14.730 ;
+      RECT 36.210 13.610 36.510 15.930 ;
+      RECT 37.210 13.610 37.510 16.530 ;
+      RECT 52.340 13.610 52.640 15.930 ;
+      RECT 53.340 13.610 53.640 16.530 ;
+      RECT 54.340 13.610 54.640 33.750 ;
+      RECT 55.340 13.610 55.640 15.330 ;
+      RECT 43.130 14.430 43.430 35.770 ;
+      RECT 47.130 15.030 47.430 34.950 ;
+      RECT 35.210 15.630 35.510 17.600 ;
+      RECT 42.130 15.630 42.430 35.770 ;
+      RECT 23.210 16.230 23.510 33.150 ;
+      RECT 36.210 16.230 36.510 17.600 ;
+      RECT 44.130 16.230 44.430 35.770 ;
+      RECT 24.210 16.830 24.510 34.950 ;
+      RECT 32.210 16.830 32.510 17.600 ;
+      RECT 33.210 16.830 33.510 17.600 ;
+      RECT 32.110 17.600 32.610 18.100 ;
+      RECT 33.110 17.600 33.610 18.100 ;
+      RECT 34.110 17.600 34.610 18.100 ;
+      RECT 35.110 17.600 35.610 18.100 ;
+      RECT 36.110 17.600 36.610 18.100 ;
+      RECT 32.210 18.100 32.510 26.790 ;
+      RECT 34.210 18.100 34.510 41.070 ;
+      RECT 35.210 18.100 35.510 26.190 ;
+      RECT 36.210 18.100 36.510 29.180 ;
+      RECT 27.640 31.650 27.940 35.420 ;
+      RECT 41.130 31.650 41.430 35.770 ;
+      RECT 28.640 32.250 28.940 35.420 ;
+      RECT 40.130 32.250 40.430 35.770 ;
+      RECT 29.640 32.850 29.940 35.420 ;
+      RECT 39.130 32.850 39.430 35.770 ;
+      RECT 30.640 33.450 30.940 35.420 ;
+      RECT 38.130 33.450 38.430 35.770 ;
+      RECT 46.130 33.450 46.430 35.770 ;
+      RECT 45.130 34.050 45.430 35.770 ;
+      RECT 31.640 34.650 31.940 35.420 ;
+      RECT 37.130 34.650 37.430 35.770 ;
+      RECT 27.540 35.420 28.040 35.920 ;
+      RECT 28.540 35.420 29.040 35.920 ;
+      RECT 29.540 35.420 30.040 35.920 ;
+      RECT 30.540 35.420 31.040 35.920 ;
+      RECT 31.540 35.420 32.040 35.920 ;
+      RECT 37.030 35.770 37.530 36.270 ;
+      RECT 38.030 35.770 38.530 36.270 ;
+      RECT 39.030 35.770 39.530 36.270 ;
+      RECT 40.030 35.770 40.530 36.270 ;
+      RECT 41.030 35.770 41.530 36.270 ;
+      RECT 42.030 35.770 42.530 36.270 ;
+      RECT 43.030 35.770 43.530 36.270 ;
+      RECT 44.030 35.770 44.530 36.270 ;
+      RECT 45.030 35.770 45.530 36.270 ;
+      RECT 46.030 35.770 46.530 36.270 ;
+      RECT 27.640 35.920 27.940 43.210 ;
+      RECT 28.640 35.920 28.940 42.610 ;
+      RECT 29.640 35.920 29.940 37.720 ;
+      RECT 30.640 35.920 30.940 41.410 ;
+      RECT 38.130 36.270 38.430 45.060 ;
+      RECT 39.130 36.270 39.430 39.870 ;
+      RECT 40.130 36.270 40.430 46.260 ;
+      RECT 41.130 36.270 41.430 46.860 ;
+      RECT 42.130 36.270 42.430 38.070 ;
+      RECT 43.130 36.270 43.430 48.060 ;
+      RECT 44.130 36.270 44.430 45.660 ;
+      RECT 45.130 36.270 45.430 47.460 ;
+      RECT 46.130 36.270 46.430 44.460 ;
   END
 END pumrect_comparator
 

@@ -7,10 +7,11 @@ import pytest
 
 from pumrect import tech
 from pumrect.blocks.channel import Drop, draw_channel, height, pins_of
-from pumrect.blocks.comparator import MIRROR_NETS, PAIR_NETS, comparator, read_schematic
+from pumrect.blocks.comparator import PAIR_NETS, SINK_NETS, comparator, read_schematic
 from pumrect.netlist import Built
+from pumrect.primitives.rows import FINGER_PROPERTY
 
-PORTS = ["NVC", "VOUT", "VB", "IBIAS", "OUT", "VSS"]
+PORTS = ["NVC", "VOUT", "VB", "NBIAS", "READY", "OUT", "VSS"]
 
 
 @pytest.fixture(scope="module")
@@ -54,7 +55,7 @@ def test_pair_is_one_diffpair_in_its_own_well(block: Built) -> None:
     assert not own.is_empty()
     assert (region(pair.cell, tech.NWELL) - own).is_empty()
 
-    # no other n-well reaches within 1 um of the pair's
+    # no other n-well reaches within 4 um of the pair's
     well = region(pair.cell, tech.NWELL).transformed(pair.trans)
     others = db.Region()
     for instance in block.cell.each_inst():
@@ -62,7 +63,24 @@ def test_pair_is_one_diffpair_in_its_own_well(block: Built) -> None:
             others += region(instance.cell, tech.NWELL).transformed(instance.trans)
     others += region(block.cell, tech.NWELL, recursive=False)
     assert not others.is_empty()
-    assert others.interacting(well.sized(1000)).is_empty()
+    assert others.interacting(well.sized(4000)).is_empty()
+
+
+def test_cells_hold_every_device_of_the_schematic(block: Built) -> None:
+    drawn = set()
+    for instance in block.cell.each_inst():
+        for finger in instance.cell.each_inst():
+            name = finger.property(FINGER_PROPERTY)
+            if name and not name.startswith("MDUM"):
+                drawn.add((instance.cell.name, name))
+    names = {name for _, name in drawn}
+    # the sinks and the pair name their fingers by device, the rows by schematic name
+    assert {"XMPS", "XMPU", "XMP1", "XMP2", "XMPH", "XMPD", "XMPL", "XMNS", "XMN1", "XMN2", "XMNL"} <= names
+    sinks = sorted(name for cell, name in drawn if cell.startswith("pumrect_mirror"))
+    assert sinks == ["M0_1", "M0_2", "M0_3", "M1_1", "M1_2", "M1_3"]
+    pair = sorted(name for cell, name in drawn if cell.startswith("pumrect_pair"))
+    assert pair == ["MA1", "MA2", "MB1", "MB2"]
+    assert len([device for device in read_schematic().devices if device.name.startswith(("XMNR", "XMNI"))]) == 6
 
 
 def test_shapes_on_grid(block: Built) -> None:
@@ -88,23 +106,58 @@ def placed_pins(block: Built, prefix: str, nets: dict[str, str] | None = None) -
     return pins_of(instance.cell, instance.trans, nets)
 
 
-def test_x_runs_straight_from_the_mirror_through_the_pair(block: Built) -> None:
-    mirror_x = [drop for drop in placed_pins(block, "pumrect_mirror", MIRROR_NETS) if drop.net == "X"]
+def x_net(block: Built) -> tuple[db.LayoutToNetlist, db.Net, dict[str, db.Region]]:
+    """The extracted net of X, found at the pair's drain pin, and the metal layers."""
+    layout = block.layout
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, block.cell, []))
+    stack = [tech.GATPOLY, tech.CONT, tech.METAL1, tech.VIA1, tech.METAL2, tech.VIA2, tech.METAL3]
+    layers = [l2n.make_layer(layout.layer(*layer)) for layer in stack]
+    for layer in layers:
+        l2n.connect(layer)
+    for lower, upper in zip(layers, layers[1:]):
+        l2n.connect(lower, upper)
+    l2n.extract_netlist()
+    drain = next(drop for drop in placed_pins(block, "pumrect_pair", PAIR_NETS) if drop.net == "X")
+    net = l2n.probe_net(layers[-1], db.Point(drain.x, drain.y))
+    assert net is not None
+    return l2n, net, {"Metal2": layers[4], "Metal3": layers[6]}
+
+
+def test_x_runs_straight_from_the_pair_through_the_sinks(block: Built) -> None:
+    sinks_x = [drop for drop in placed_pins(block, "pumrect_mirror", SINK_NETS) if drop.net == "X"]
     pair_x = [drop for drop in placed_pins(block, "pumrect_pair", PAIR_NETS) if drop.net == "X"]
-    assert len(mirror_x) == len(pair_x) == 1
-    assert mirror_x[0].x == pair_x[0].x
-    assert mirror_x[0].y < pair_x[0].y
+    assert len(sinks_x) == len(pair_x) == 1
+    assert sinks_x[0].x == pair_x[0].x
+    assert pair_x[0].y < sinks_x[0].y
 
-    # the rows' X pins sit on either side of that column, a few um away
-    rows = [drop.x for name in ("pumrect_comparator_pmos", "pumrect_comparator_nmos") for drop in placed_pins(block, name) if drop.net == "X"]
-    assert rows[0] < mirror_x[0].x < rows[1]
-    assert rows[1] - rows[0] < 10_000
+    # the rows sit on either side of that column and have no X pin
+    boxes = {instance.cell.name: instance.bbox() for instance in block.cell.each_inst()}
+    assert boxes["pumrect_comparator_nmos"].right < sinks_x[0].x < boxes["pumrect_comparator_pmos"].left
+    for name in ("pumrect_comparator_pmos", "pumrect_comparator_nmos"):
+        assert "X" not in [drop.net for drop in placed_pins(block, name)]
 
 
-def test_bias_mirror_has_x_in_its_centre(block: Built) -> None:
+def test_x_stays_on_its_column(block: Built) -> None:
+    l2n, net, layers = x_net(block)
+    column = next(drop.x for drop in placed_pins(block, "pumrect_pair", PAIR_NETS) if drop.net == "X")
+
+    # all of its Metal3 is the one column, and its Metal2 stays within a few um of it
+    metal3 = l2n.shapes_of_net(net, layers["Metal3"], True).merged()
+    assert metal3.bbox().left >= column - tech.RULES.pin_size // 2
+    assert metal3.bbox().right <= column + tech.RULES.pin_size // 2
+    metal2 = l2n.shapes_of_net(net, layers["Metal2"], True).merged()
+    assert metal2.bbox().width() < 8000
+
+
+def test_sinks_have_x_on_their_centre_fingers(block: Built) -> None:
     instance = next(instance for instance in block.cell.each_inst() if instance.cell.name.startswith("pumrect_mirror"))
-    x = next(drop.x for drop in placed_pins(block, "pumrect_mirror", MIRROR_NETS) if drop.net == "X")
-    assert abs(x - instance.bbox().center().x) < 1000
+    centre = instance.bbox().center().x
+    x = next(drop.x for drop in placed_pins(block, "pumrect_mirror", SINK_NETS) if drop.net == "X")
+    assert abs(x - centre) < tech.RULES.pin_pitch
+    pitch = max(finger.bbox().width() for finger in instance.cell.each_inst())
+    for finger in instance.cell.each_inst():
+        if finger.property(FINGER_PROPERTY).startswith("M1_"):
+            assert abs(finger.bbox().transformed(instance.trans).center().x - centre) < pitch
 
 
 def test_channel_joins_drops_from_both_sides() -> None:

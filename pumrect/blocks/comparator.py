@@ -1,4 +1,4 @@
-"""The common-gate comparator with turn-off hysteresis, from the pair, the bias mirror and two device rows."""
+"""The common-gate comparator with turn-off hysteresis, from the pair, the branch sinks and three device cells."""
 
 from __future__ import annotations
 
@@ -10,33 +10,39 @@ from pumrect import route, tech
 from pumrect.blocks.channel import Drop, draw_channel, pins_of
 from pumrect.blocks.channel import height as channel_height
 from pumrect.netlist import Built, Device, Subckt
-from pumrect.primitives.rows import Finger, Row, build_rows, with_dummies
 from pumrect.primitives.diffpair import diffpair
 from pumrect.primitives.mirror import mirror
+from pumrect.primitives.rows import Finger, Row, build_rows, gate_contact, with_dummies
 from pumrect.tech import RULES
 
 NAME = "pumrect_comparator"
 SCHEMATIC = Path(__file__).resolve().parents[2] / "cells" / f"{NAME}.spice"
 
-# Space between the bounding boxes of the two device rows
-CELL_GAP = 2000
+# Space between the boxes of the two device rows, with the X column in the middle
+CELL_GAP = 1000
 
-# Bias mirror ports to comparator nets, with X on the centre fingers
-MIRROR_NETS = {"G": "IBIAS", "D1": "G", "D2": "X", "S": "VSS", "B": "VSS"}
+# Space from the pair's well to any other well. No other well may come within 4 um, so that the pair's
+# ring stays its only well tie.
+WELL_SPACE = 4500
 
-# Pair pins to comparator nets, with the reference as device A and the input as B
+# Pins of the pair and of the sinks with X in the middle, so that the drain tracks stay short, and the ring's
+# via stack on one side of it. The sinks are turned upside down, so their pins read S B D1 D0 G from the left.
+PAIR_PINS = ["G", "B", "DB", "SB", "DA", "SA"]
 PAIR_NETS = {"DA": "G", "SA": "VOUT", "G": "G", "B": "VB", "SB": "SI", "DB": "X"}
+SINK_PINS = ["G", "D0", "D1", "B", "S"]
+SINK_NETS = {"D0": "G", "D1": "X", "G": "NBIAS", "S": "VSS", "B": "VSS"}
 
-# Nets that rise over the pair from the lower channel straight into a pin of a device row
-RISERS = ("G", "SI", "VOUT", "VB", "IBIAS", "VSS")
-
-# Tracks of each channel from its floor up
-LOWER_TRACKS = (("IBIAS",), ("G", "VSS"), ("VB",), ("SI",), ("VOUT",))
-UPPER_TRACKS = (("NVC", "OUT"), (), ("YB",), (), ("Y",), (), ("X",))
+# Tracks of each channel from its floor up. X crosses the upper channel on its column alone, and Y has
+# empty tracks on both sides over its span.
+LOWER_TRACKS = (("SI",), ("VB",), ("G",), ("VOUT", "NBIAS"), ("VSS",))
+UPPER_TRACKS = (("OUT",), ("YB",), ("NBIAS", "READY"), ("Y", "A"), ("NVC",), ("VSS", "VB"))
 
 # Ports that leave each channel at the block's edge
-LOWER_EXITS = {"VOUT": "left", "VB": "left", "IBIAS": "right", "VSS": "right"}
-UPPER_EXITS = {"NVC": "left", "OUT": "right"}
+LOWER_EXITS = {"VOUT": "right", "VB": "right", "NBIAS": "left", "VSS": "left"}
+UPPER_EXITS = {"NVC": "right", "READY": "right", "OUT": "left"}
+
+# Columns of the risers of NBIAS and VSS left of X, clear of the NMOS row's pins
+LEFT_RISERS = {"VSS": -10000, "NBIAS": -11000}
 
 
 def read_schematic(path: Path = SCHEMATIC) -> Subckt:
@@ -60,103 +66,163 @@ def read_schematic(path: Path = SCHEMATIC) -> Subckt:
     return subckt
 
 
-def pmos_row(layout: db.Layout, kit: str = tech.KIT) -> Built:
-    """The hysteresis switch, the starved inverter's pull-up and the buffer's PMOS in one row, X at its left end.
+def pmos_row(layout: db.Layout, kit: str = tech.KIT) -> tuple[Built, db.Point]:
+    """XMPS, the start-up hold XMPU, the buffer's PMOS and the hysteresis devices in one row, XMPS at the left
+    end, and the point where the gate of XMPS meets its track.
 
-    The row is placed mirrored, so X faces the NMOS row.
+    X has no pin. It comes in over the ring on Metal2 straight to the gate track, which keeps it off the
+    other gate tracks. The bulk pin comes first because it has no riser beside Y's.
     """
     fingers = [
-        Finger("XMPS", 1000, 500, "X", "A", "Y", reversed=True),
-        Finger("XMPL", 4000, 4000, "G", "VOUT", "A", reversed=True),
+        Finger("XMPS", 1000, 500, "X", "A", "Y"),
         Finger("XMP1", 1000, 500, "Y", "VOUT", "YB"),
+        Finger("XMPU", 300, 2000, "READY", "VOUT", "Y", reversed=True),
         Finger("XMP2", 1000, 500, "YB", "VOUT", "OUT"),
-        Finger("XMPD", 1000, 6000, "G", "NVC", "SI"),
         Finger("XMPH", 2000, 500, "OUT", "NVC", "SI"),
+        Finger("XMPD", 1000, 6000, "G", "NVC", "SI"),
     ]
-    ports = ["X", "Y", "YB", "OUT", "G", "SI", "VOUT", "VB", "NVC"]
-    rows = [Row(with_dummies(fingers, 1, "VB"))]
-    return build_rows(f"{NAME}_pmos", tech.device_kind("pmos", kit), rows, ports, "VB", layout=layout, generator=__name__,
-                      spaced=["X", "SI"], pin_align="left", pin_side="bottom")
+    ports = ["VB", "Y", "READY", "YB", "OUT", "G", "SI", "VOUT", "NVC", "A"]
+    row = Row(with_dummies(fingers, 1, "VB")[1:])
+    built = build_rows(f"{NAME}_pmos", tech.device_kind("pmos", kit), [row], ports, "VB", layout=layout,
+                       generator=__name__, pin_align="left", pin_side="bottom")
+    return built, gate_contact(row, 0)
 
 
-def nmos_row(layout: db.Layout, kit: str = tech.KIT) -> Built:
-    """The starved inverter's pull-down and its current limit, and the buffer's NMOS in one row, X at its left end."""
-    # XMNS has its source and drain swapped so that B reaches XMNL over the buffer fingers only.
+def load(layout: db.Layout, kit: str = tech.KIT) -> Built:
+    """XMPL, the starved inverter's pull-up limit, in its own well beside the pair.
+
+    It has no dummies, which keeps the cell only a little lower than the pair.
+    """
+    rows = [Row([Finger("XMPL", 8000, 2000, "G", "VOUT", "A")])]
+    return build_rows(f"{NAME}_load", tech.device_kind("pmos", kit), rows, ["G", "VOUT", "A", "VB"], "VB", layout=layout,
+                      generator=__name__)
+
+
+def nmos_row(layout: db.Layout, kit: str = tech.KIT) -> tuple[Built, db.Point]:
+    """The starved inverter's pull-down and its current limit and the buffer's NMOS in one row, XMNS at the
+    left end, and the point where the gate of XMNS meets its track. X comes in as in the PMOS row."""
+    # XMNS has its source and drain swapped so that B reaches XMNL over the buffer fingers only. The dummy
+    # beside XMNL is short, because XMNL matches nothing.
     fingers = [
         Finger("XMNS", 300, 500, "X", "Y", "B"),
         Finger("XMN1", 500, 500, "Y", "VSS", "YB"),
         Finger("XMN2", 500, 500, "YB", "VSS", "OUT"),
-        Finger("XMNL", 500, 10000, "IBIAS", "B", "VSS"),
+        Finger("XMNL", 500, 10000, "NBIAS", "B", "VSS"),
+        Finger("", 500, 500, "VSS", "VSS", "VSS", dummy=True),
     ]
-    ports = ["X", "VSS", "Y", "YB", "OUT", "IBIAS"]
-    rows = [Row(with_dummies(fingers, 1, "VSS"))]
-    return build_rows(f"{NAME}_nmos", tech.device_kind("nmos", kit), rows, ports, "VSS", layout=layout, generator=__name__,
-                      spaced=["X"], pin_align="left", pin_side="bottom")
+    ports = ["VSS", "Y", "NBIAS", "YB", "OUT"]
+    row = Row(fingers)
+    built = build_rows(f"{NAME}_nmos", tech.device_kind("nmos", kit), [row], ports, "VSS", layout=layout,
+                       generator=__name__, pin_align="left", pin_side="bottom")
+    return built, gate_contact(row, 0)
 
 
-def _place(cell: db.Cell, built: Built, x: int, y: int, flipped: bool = False, mirrored: bool = False) -> db.Trans:
-    """Insert built with the left of its box at x and its bottom at y, upside down when flipped and
+ORIENTATIONS = {(False, False): db.Trans.R0, (True, False): db.Trans.M0, (False, True): db.Trans.M90, (True, True): db.Trans.R180}
+
+
+def _transform(built: Built, x: int, y: int, flipped: bool = False, mirrored: bool = False) -> db.Trans:
+    """The placement of built with the left of its box at x and its bottom at y, upside down when flipped and
     left to right when mirrored."""
-    box = built.cell.bbox()
-    orientation = {(False, False): db.Trans.R0, (True, False): db.Trans.M0, (False, True): db.Trans.M90, (True, True): db.Trans.R180}
-    turned = db.Trans(orientation[flipped, mirrored], 0, 0)
-    placed = box.transformed(turned)
-    transform = db.Trans(orientation[flipped, mirrored], x - placed.left, y - placed.bottom)
+    turned = db.Trans(ORIENTATIONS[flipped, mirrored], 0, 0)
+    placed = built.cell.bbox().transformed(turned)
+    return db.Trans(ORIENTATIONS[flipped, mirrored], x - placed.left, y - placed.bottom)
+
+
+def _pin_x(built: Built, net: str, transform: db.Trans) -> int:
+    return next(drop.x for drop in pins_of(built.cell, transform) if drop.net == net)
+
+
+def _place(cell: db.Cell, built: Built, transform: db.Trans) -> db.Box:
     cell.insert(db.CellInstArray(built.cell.cell_index(), transform))
-    return transform
+    return built.cell.bbox().transformed(transform)
 
 
 def comparator(layout: db.Layout | None = None, kit: str = tech.KIT) -> Built:
-    """The comparator in three tiers: the bias mirror, the pair above its centre, and the two device rows.
+    """The comparator in three tiers: the pair with XMPL, the branch sinks upside down, and the device rows.
 
-    X runs straight up from the mirror's centre through the pair's drain pin to the rows, which face the
-    pair with their X pins.
+    X runs straight up on one Metal3 column from the pair's drain pin through the sinks' into the gap between
+    the rows, and from there on Metal2 to the gates of XMNS and XMPS. The pair's nets rise over the sinks
+    to the PMOS row.
     """
     layout = layout or tech.new_layout(kit)
     schematic = read_schematic()
     cell = layout.create_cell(NAME)
 
-    bias = mirror("nmos", 1.0, 10.0, (2, 2, 2), layout=layout, kit=kit, facing=True)
-
     # The pair's ring is its only well tie, so no other well may come near the pair.
-    pair = diffpair("pmos", width_a=2.0, width_b=1.7, length=4.0, fingers=2, layout=layout, kit=kit)
-    pmos = pmos_row(layout, kit)
-    nmos = nmos_row(layout, kit)
+    pair = diffpair("pmos", width_a=4.0, width_b=3.3, length=2.0, fingers=2, layout=layout, kit=kit, pins=PAIR_PINS)
+    sinks = mirror("nmos", 1.0, 10.0, (3, 3), diode=False, rows=2, layout=layout, kit=kit, facing=True, pins=SINK_PINS)
+    limit = load(layout, kit)
+    pmos, pmos_gate = pmos_row(layout, kit)
+    nmos, nmos_gate = nmos_row(layout, kit)
 
-    # mirror at the bottom, pins up
-    transform = _place(cell, bias, 0, 0)
-    lower = pins_of(bias.cell, transform, MIRROR_NETS)
-    column = next(drop.x for drop in lower if drop.net == "X")
-    left, right = 0, bias.cell.bbox().width()
-    lower_floor = bias.cell.bbox().height()
+    # the column of X, from the sinks' pin with their box at the left edge
+    turned = _transform(sinks, 0, 0, flipped=True, mirrored=True)
+    column = _pin_x(sinks, "D1", turned)
+
+    # pair at the bottom, pins up, its X pin on the column, raised by as much as XMPL is taller
+    base = max(0, limit.cell.bbox().height() - pair.cell.bbox().height())
+    transform = _transform(pair, 0, base)
+    transform = _transform(pair, column - _pin_x(pair, "DB", transform), base)
+    boxes = [_place(cell, pair, transform)]
+    lower = pins_of(pair.cell, transform, PAIR_NETS)
+    lower_floor = boxes[0].top
+
+    # XMPL right of the pair, level with its top
+    transform = _transform(limit, boxes[0].right + WELL_SPACE, lower_floor - limit.cell.bbox().height())
+    boxes.append(_place(cell, limit, transform))
+    load_pins = pins_of(limit.cell, transform)
+    lower += load_pins
     lower_ceiling = lower_floor + channel_height(len(LOWER_TRACKS))
 
-    # pair upside down above the channel, its X pin over the mirror's
-    pair_box = pair.cell.bbox()
-    drain = next(drop.x for drop in pins_of(pair.cell, db.Trans()) if drop.net == "DB")
-    transform = _place(cell, pair, column - drain + pair_box.left, lower_ceiling, flipped=True)
-    pair_pins = pins_of(pair.cell, transform, PAIR_NETS)
-    lower += pair_pins
-    upper_floor = lower_ceiling + pair_box.height()
-
-    # device rows above the upper channel on either side of X, their pins facing down
+    # sinks upside down above the lower channel
+    transform = _transform(sinks, 0, lower_ceiling, flipped=True, mirrored=True)
+    boxes.append(_place(cell, sinks, transform))
+    sink_pins = pins_of(sinks.cell, transform, SINK_NETS)
+    lower += sink_pins
+    upper_floor = boxes[-1].top
     upper_ceiling = upper_floor + channel_height(len(UPPER_TRACKS))
-    upper: list[Drop] = []
-    transform = _place(cell, pmos, column - CELL_GAP // 2 - pmos.cell.bbox().width(), upper_ceiling, mirrored=True)
-    upper += pins_of(pmos.cell, transform)
-    transform = _place(cell, nmos, column + CELL_GAP // 2, upper_ceiling)
-    upper += pins_of(nmos.cell, transform)
 
-    # X and the risers cross the pair on Metal3, so they must keep clear of the pair's pin columns
-    risers = [("X", column)] + [(drop.net, drop.x) for drop in upper if drop.net in RISERS]
-    for net, x in risers:
-        for pin in pair_pins:
+    # rows above the upper channel on either side of the X column
+    transform = _transform(nmos, column - CELL_GAP // 2 - nmos.cell.bbox().width(), upper_ceiling, mirrored=True)
+    boxes.append(_place(cell, nmos, transform))
+    upper = pins_of(nmos.cell, transform)
+    gates = [transform * nmos_gate]
+    transform = _transform(pmos, column + CELL_GAP // 2, upper_ceiling)
+    boxes.append(_place(cell, pmos, transform))
+    rows = pins_of(pmos.cell, transform)
+    gates.append(transform * pmos_gate)
+    upper += rows
+
+    # every other well keeps its distance from the pair's
+    pair_box = boxes[0]
+    for box in (boxes[1], boxes[-1]):
+        apart = max(box.left - pair_box.right, pair_box.left - box.right, box.bottom - pair_box.top, pair_box.bottom - box.top)
+        if apart < WELL_SPACE:
+            raise tech.LayoutError(f"a well comes within {WELL_SPACE / 1000:g} um of the pair's")
+
+    # Risers cross the sinks on Metal3: X on its column, the pair's nets onto the PMOS row's pins, A from
+    # XMPL, and NBIAS and VSS left of X, clear of it.
+    places = {drop.net: drop.x for drop in rows}
+    risers = {"X": column, "G": places["G"], "SI": places["SI"], "VOUT": places["VOUT"], "VB": places["A"] + RULES.pin_pitch}
+    risers.update({drop.net: drop.x for drop in load_pins if drop.net == "A"})
+    risers.update({net: column + offset for net, offset in LEFT_RISERS.items()})
+    for net, x in risers.items():
+        for pin in sink_pins:
             if pin.net != net and abs(pin.x - x) < RULES.track_pitch:
-                raise tech.LayoutError(f"the riser of {net} runs into the pair's {pin.net} pin")
+                raise tech.LayoutError(f"the riser of {net} runs into the sinks' {pin.net} pin")
         lower.append(Drop(net, x, lower_ceiling))
         upper.append(Drop(net, x, upper_floor))
         route.vertical(cell, tech.METAL3, x, lower_ceiling, upper_floor)
 
+    # X up the rows' gap and across each ring on Metal2 to the gate track of XMNS and of XMPS
+    upper.append(Drop("X", column, upper_ceiling))
+    route.vertical(cell, tech.METAL3, column, upper_ceiling, max(gate.y for gate in gates) + RULES.metal_width // 2)
+    for gate in gates:
+        route.via(cell, 2, column, gate.y)
+        route.horizontal(cell, tech.METAL2, column, gate.x, gate.y)
+
+    left = min(box.left for box in boxes)
+    right = max(box.right for box in boxes)
     exits = {"left": left, "right": right}
     draw_channel(cell, lower, lower_floor, LOWER_TRACKS, {net: exits[side] for net, side in LOWER_EXITS.items()})
     draw_channel(cell, upper, upper_floor, UPPER_TRACKS, {net: exits[side] for net, side in UPPER_EXITS.items()})

@@ -9,7 +9,8 @@ The comparator decides when the active-diode switch opens and closes. It compare
 | NVC | Sense input, the switch's drain |
 | VOUT | Supply and reference input, the switch's source |
 | VB | N-well of every PMOS, the bulk-regulator node (the higher of NVC and VOUT) |
-| IBIAS | Bias current input, 100 nA into the mirror's diode |
+| NBIAS | Bias voltage from the bias generator's diode, on the gates of the branch sinks and XMNL |
+| READY | Low holds OUT high (switch off) through XMPU until the bias generator is ready |
 | OUT | High turns the switch off |
 | VSS | Ground and substrate |
 
@@ -25,9 +26,9 @@ While OUT is high, the PMOS switch XMPH is off and XMPI's source is fed through 
 
 ## Layout
 
-The block is drawn in three tiers. The bias mirror (one row, 2:2:2 fingers of 1 um / 10 um, XMNI in the centre) sits at the bottom. The common-centroid pair (ABBA with dummies, its own n-well ring to VB) sits upside down above the mirror's centre, so that X runs straight up on Metal3. The other PMOS devices and the other NMOS devices sit in two rows at the top, with XMPS and XMNS at their inner ends next to X. The pair's ring is its only n-well tie, and no other well comes within 4 um of it. Ports are Metal2 pins at the left (VOUT, VB, NVC) and right (IBIAS, VSS, OUT) edges.
+The block is drawn in three tiers around one column for X. The common-centroid pair (ABBA with dummies, its own n-well ring to VB) sits at the bottom with its pins up, and XMPL sits in its own well to its right. The branch sinks (one cell of 3:3 fingers of 1 um / 10 um in two rows, XMNI on the centre fingers) sit upside down above the pair, so that the two X pins face each other across the lower channel. The PMOS row and the NMOS row sit at the top on either side of the column, with XMPS and XMNS at their inner ends. X runs straight up on Metal3 from the pair's drain pin through the sinks into the 1 um gap between the rows, and from there on Metal2 across each ring to the gate tracks of XMPS and XMNS. It has no track in either channel and no pin in the rows. The pair and the sinks have their pins ordered so that X is in the middle of each cluster, next to the ring's via stack. The pair's other nets rise over the sinks to the PMOS row. The pair's ring is its only n-well tie, and no other well comes within 4 um of it. Ports are Metal2 pins at the left (NBIAS, VSS, OUT) and right (VOUT, VB, NVC, READY) edges.
 
-The first layout (commit 7552fae) placed all four cells in one line under a shared channel and left 64 fF of wiring on X. On the ramp that made the extracted comparator 2.4 to 3.6 us late, in a `signoff sim signoff/rectifier.toml ramp` run of that commit with the ramp bench and row of commit c148f07 added. The three-tier floorplan brought the wiring on X down to 7.6 fF in the extraction of commit 288ca04, and XMPS and XMNS were shrunk to 1 um and 0.3 um to cut the gate load on X.
+The first layout (commit 7552fae) placed all four cells in one line under a shared channel and left 64 fF of wiring on X. On the ramp that made the extracted comparator 2.4 to 3.6 us late, in a `signoff sim signoff/rectifier.toml ramp` run of that commit with the ramp bench and row of commit c148f07 added. The three-tier floorplan brought the wiring on X down to 7.6 fF in the extraction of commit 288ca04, and XMPS and XMNS were shrunk to 1 um and 0.3 um to cut the gate load on X. With the generated bias the pair and the sinks grew (4 um and 3.3 um fingers, three sinks a branch), and the present floorplan leaves 7.0 fF of wiring on X and 6.1 fF on Y in the extraction of commit ac95763. Most of what is left on X lies inside the sinks and the pair, in the riser through both rows of the sinks beside the riser of G and in the drain columns of the 3.3 um fingers.
 
 ## Figures
 

@@ -344,3 +344,20 @@ def test_gate_contact_is_on_the_gate_via():
     cuts = db.Region(built.cell.shapes(built.cell.layout().layer(*tech.VIA1)))
     assert cuts.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() == 1
     assert point.y < row.edge
+
+
+def test_pair_with_longer_second_device():
+    built = diffpair("pmos", 3, 3.7, 1.5, fingers=2, length_b=2)
+    sizes = devices(built)
+    assert sizes["MA1"][1] == {"w": "3u", "l": "1.5u", "ng": "1"}
+    assert sizes["MB2"][1] == {"w": "3.7u", "l": "2u", "ng": "1"}
+    assert sizes["MDUM1"][1]["l"] == "1.5u"
+    assert built.cell.name == "pumrect_pair_pmos_gate_w3_3p7_l1p5_2_f2"
+    places = centres(built)
+    mean = {device: sum(p.x for name, p in places.items() if name.startswith(device)) / 2 for device in ("MA", "MB")}
+    assert mean["MA"] == pytest.approx(mean["MB"], abs=0.01)
+
+
+def test_pair_refuses_a_second_length_past_the_kit():
+    with pytest.raises(tech.LayoutError, match="above"):
+        diffpair("pmos", 3, 3, 1.5, fingers=2, length_b=10.005)

@@ -93,7 +93,7 @@ def load(layout: db.Layout, kit: str = tech.KIT) -> Built:
 
     It has no dummies, which keeps the cell only a little lower than the pair.
     """
-    rows = [Row([Finger("XMPL", 8000, 2000, "G", "VOUT", "A")])]
+    rows = [Row([Finger("XMPL", 6000, 1500, "G", "VOUT", "A")])]
     return build_rows(f"{NAME}_load", tech.device_kind("pmos", kit), rows, ["G", "VOUT", "A", "VB"], "VB", layout=layout,
                       generator=__name__)
 
@@ -149,7 +149,7 @@ def comparator(layout: db.Layout | None = None, kit: str = tech.KIT) -> Built:
     cell = layout.create_cell(NAME)
 
     # The pair's ring is its only well tie, so no other well may come near the pair.
-    pair = diffpair("pmos", width_a=4.0, width_b=3.3, length=2.0, fingers=2, layout=layout, kit=kit, pins=PAIR_PINS)
+    pair = diffpair("pmos", width_a=3.0, width_b=3.7, length=1.5, length_b=2.0, fingers=2, layout=layout, kit=kit, pins=PAIR_PINS)
     sinks = mirror("nmos", 1.0, 10.0, (3, 3), diode=False, rows=2, layout=layout, kit=kit, facing=True, pins=SINK_PINS)
     limit = load(layout, kit)
     pmos, pmos_gate = pmos_row(layout, kit)

@@ -36,8 +36,11 @@ def diffpair(
     kit: str = tech.KIT,
     facing: bool = True,
     pins: Sequence[str] | None = None,
+    length_b: float | None = None,
 ) -> Built:
     """Devices A and B, each of fingers fingers of its own finger width, in a guard ring.
+
+    B's fingers are length_b long where it is given, and length long otherwise.
 
     A gate-coupled pair shares the gate (ports DA DB SA SB G B), a source-coupled pair the source
     (ports DA DB GA GB S B). B is the bulk on the ring. With facing, the fingers right of the middle of
@@ -45,15 +48,16 @@ def diffpair(
     the inner device's drains sit side by side. pins orders the pins from left to right.
     """
     found = tech.device_kind(kind, kit)
+    length_b = length if length_b is None else length_b
     tech.check_size(found, width_a, length, fingers)
-    tech.check_size(found, width_b, length, fingers)
+    tech.check_size(found, width_b, length_b, fingers)
     if connection not in CONNECTIONS:
         raise tech.LayoutError(f"unknown connection '{connection}' ({' or '.join(CONNECTIONS)})")
     if not isinstance(dummies, int) or dummies < 0:
         raise tech.LayoutError(f"dummy count {dummies} must be a whole number")
     rows_pattern = pattern(fingers)
     widths = {"A": tech.on_grid(width_a, "finger width"), "B": tech.on_grid(width_b, "finger width")}
-    length_nm = tech.on_grid(length, "length")
+    lengths = {"A": tech.on_grid(length, "length"), "B": tech.on_grid(length_b, "length")}
 
     bulk = "B"
     if connection == "gate":
@@ -67,7 +71,9 @@ def diffpair(
     name = name or (
         f"pumrect_pair_{found.name}_{connection}_w{tech.tag(widths['A'])}"
         + (f"_{tech.tag(widths['B'])}" if widths["A"] != widths["B"] else "")
-        + f"_l{tech.tag(length_nm)}_f{fingers}"
+        + f"_l{tech.tag(lengths['A'])}"
+        + (f"_{tech.tag(lengths['B'])}" if lengths["A"] != lengths["B"] else "")
+        + f"_f{fingers}"
     )
 
     rows = []
@@ -79,7 +85,7 @@ def diffpair(
             gate, source, drain = nets[device]
             right_half = facing and faces_middle(position, len(order))
             fingers_of_row.append(
-                Finger(f"M{device}{counts[device]}", widths[device], length_nm, gate, source, drain, reversed=right_half)
+                Finger(f"M{device}{counts[device]}", widths[device], lengths[device], gate, source, drain, reversed=right_half)
             )
         rows.append(Row(with_dummies(fingers_of_row, dummies, bulk)))
     return build_rows(name, found, rows, ports, bulk, list(pins) if pins else default_pins, layout, "pumrect.primitives.diffpair")

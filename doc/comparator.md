@@ -1,6 +1,6 @@
 # Comparator
 
-The comparator decides when the active-diode switch opens and closes. It compares NVC, the drain of the switch, with VOUT, its source, and drives OUT high (switch off) when NVC falls a few millivolts short of VOUT. Until the controller exists, its bias current comes in on IBIAS from the bench.
+The comparator decides when the active-diode switch opens and closes. It compares NVC, the drain of the switch, with VOUT, its source, and drives OUT high (switch off) when NVC falls a few millivolts short of VOUT. It sits in the controller, which gives it its bias on NBIAS and READY and drives the switch gate from OUT.
 
 ## Ports
 
@@ -16,13 +16,15 @@ The comparator decides when the active-diode switch opens and closes. It compare
 
 ## Operation
 
-The input stage is a common-gate PMOS pair. XMPR has its source at VOUT and is diode connected, so its gate G sits one Vsg below VOUT. XMPI shares that gate with its source at NVC. Both drains are loaded by equal 100 nA sinks from the bias mirror. When NVC is above VOUT, XMPI carries more than its sink and node X rises to NVC. When NVC falls below VOUT, X falls to ground.
+The input stage is a common-gate PMOS pair. XMPR has its source at VOUT and is diode connected, so its gate G sits one Vsg below VOUT. XMPI shares that gate with its source at NVC. Both drains are loaded by equal sinks of three 1 um / 10 um fingers each, three times the bias generator's diode, so each branch carries about 97 nA at tt. When NVC is above VOUT, XMPI carries more than its sink and node X rises to NVC. When NVC falls below VOUT, X falls to ground.
 
-XMPI is drawn at 0.85 of XMPR's width (1.7 um against 2 um a finger), so the two branches balance while NVC is still about 5 mV above VOUT. This is the early turn-off on purpose. The switch current reverses on a slow ramp of 2.7 to 5.2 mV/us, and the comparator needs about a microsecond to answer such a ramp, so a threshold at zero would open the switch late. The offset is set by a width ratio, so it grows with temperature (n UT ln 1/0.85).
+The two branches balance while NVC is still about 5 mV above VOUT. This is the early turn-off on purpose. The switch current reverses on a slow ramp of 2.7 to 5.2 mV/us, and the comparator needs most of a microsecond to answer such a ramp, so a threshold at zero would open the switch late. The offset has two parts. XMPI is a little narrower for its length than XMPR (3.7 um / 2 um against 3 um / 1.5 um, a W/L ratio of 0.925), which gives n UT ln(1/0.925) and rises with temperature. Its longer channel also gives it a higher threshold, which falls with temperature. Together they keep the offset between about 5 and 7 mV from -40 C to 125 C on the schematic, where a width ratio alone gave 4 to 8 mV. The window of the ramp row is only met with an offset that flat, because the early side is set by the largest offset at the slow slope and the late side by the smallest one at the fast slope.
 
-X drives a current-starved inverter. Its pull-up XMPL is a mirror of the reference branch through G, and its pull-down limit XMNL is a quarter of a branch (25 nA). The weak pull-down puts the inverter's trip point close to VOUT, one Vsg of the small XMPS below it, so X has to fall by only about half a volt before the output moves. This swing, and the capacitance of X, set the lag on a slow ramp. Two plain inverters then give OUT with the same polarity as the starved inverter's output.
+X drives a current-starved inverter. Its pull-up XMPL is a mirror of the reference branch through G, and its pull-down limit XMNL is a sixth of a branch (about 16 nA). The weak pull-down puts the inverter's trip point close to VOUT, one Vsg of the small XMPS below it, so X has to fall by only about half a volt before the output moves. This swing, and the capacitance of X, set the lag on a slow ramp. Two plain inverters then give OUT with the same polarity as the starved inverter's output.
 
-While OUT is high, the PMOS switch XMPH is off and XMPI's source is fed through XMPD, a long PMOS (1 um / 6 um) whose gate is G. Stacked under XMPI, it makes the input branch about twenty times weaker, so NVC has to rise about 100 to 150 mV above VOUT before the comparator turns on again. This hysteresis keeps the switch open when the last forward current lifts NVC after an early turn-off. The turn-on threshold does not depend on VOUT, because XMPD sees G and not ground.
+While OUT is high, the PMOS switch XMPH is off and XMPI's source is fed through XMPD, a long PMOS (1 um / 6 um) whose gate is G. Stacked under XMPI, it makes the input branch much weaker, so NVC has to rise about 120 to 215 mV above VOUT before the comparator turns on again. This hysteresis keeps the switch open when the last forward current lifts NVC after an early turn-off. The turn-on threshold does not depend on VOUT, because XMPD sees G and not ground.
+
+Until the bias generator runs, the starved inverter has neither pull-up nor pull-down current and its output Y would float. READY is low then, so XMPU (0.3 um / 2 um, gate on READY) holds Y at VOUT, and OUT and the switch gate stay high. Once the generator runs, READY sits at VOUT and XMPU carries no current, so it never fights the starved pull-down.
 
 ## Layout
 

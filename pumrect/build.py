@@ -63,6 +63,7 @@ CELLS: list[Cell] = [
     Cell("pumrect_res_rppd_w0p5_l40_s90", "pumrect.gallery:res_rppd_bias", ground=("B",)),
     Cell("pumrect_comparator", "pumrect.blocks.comparator:comparator", schematic=True, power=("VOUT",), ground=("VSS",)),
     Cell("pumrect_bias", "pumrect.blocks.bias:bias", schematic=True, power=("VOUT",), ground=("VSS",)),
+    Cell("pumrect_controller", "pumrect.blocks.controller:controller", schematic=True, power=("VOUT", "VDRV"), ground=("VSS",)),
 ]
 
 

@@ -1,43 +1,43 @@
 * delay: switch gate against 1 ns steps of NVC that overdrive each trip point by 20 mV
 
 * The turn-on step must end 20 mV above the turn-on threshold, which the first run measures on the
-* slow rise from 100 us to 400 us. The second run repeats the deck with the step set from it.
+* slow rise from 150 us. The second run repeats the first 140 us with the step set from it.
 .param on_step = 0.3
 
-* on at +20 mV, turn-off step to -20 mV at 60 us, slow rise, back to -20 mV, turn-on step at 460 us
+* on at +20 mV, turn-off step to -20 mV at 60 us, turn-on step at 100 us, then off again and a slow rise
 Vout vout 0 pwl(0 0 10u {vdd})
 Vnvc nvc 0 pwl(0 0 10u {vdd + 0.5} 40u {vdd + 0.5} 45u {vdd + 0.02} 60u {vdd + 0.02} 60.001u {vdd - 0.02}
-+ 100u {vdd - 0.02} 400u {vdd + 0.3} 405u {vdd - 0.1} 430u {vdd - 0.1} 435u {vdd - 0.02}
-+ 460u {vdd - 0.02} 460.001u {vdd + on_step} 500u {vdd + on_step})
++ 100u {vdd - 0.02} 100.001u {vdd + on_step} 140u {vdd + on_step} 145u {vdd - 0.1} 150u {vdd - 0.05}
++ 500u {vdd + 0.3})
 Bvb vb 0 v = max(v(nvc), v(vout))
 Xdut nvc vout vout vb gate 0 pumrect_controller
 Xswitch nvc gate vout vb pumrect_ad_switch
 
-* Gear integration, with 1 Tohm shunts (about 3 pA a node) and a tighter current tolerance. Without
-* them Gear stops at the switch gate's edge with a time step too small on NBIAS, in about one run of
-* forty. The trapezoidal rule also finished every run, within 10 ns of Gear.
-.option method=gear rshunt=1e12 abstol=1e-13
+* Trapezoidal integration. Gear stopped at the switch gate's edge with a time step too small, on
+* NBIAS or inside the rppd string, in about one run of forty, with or without shunts and tighter
+* tolerances, and the trapezoidal rule finished every one of those runs within 10 ns of Gear.
+.option method=trap
 
 .control
 set num_threads=1
-tran 100n 400u
-meas tran vdd_run find v(vout) at=99u
+tran 200n 500u
+meas tran vdd_run find v(vout) at=149u
 let half = vdd_run / 2
-meas tran vtrip find v(nvc) when v(gate)=$&half fall=1 from=100u
+meas tran vtrip find v(nvc) when v(gate)=$&half fall=1 from=150u
 let step = vtrip - vdd_run + 0.02
 alterparam on_step = $&step
 reset
 
-tran 10n 500u
-meas tran vdd_run find v(vout) at=99u
+tran 20n 140u
+meas tran vdd_run find v(vout) at=59u
 let half = vdd_run / 2
 meas tran gate_on find v(gate) at=59.9u
-meas tran gate_off find v(gate) at=459.9u
+meas tran gate_off find v(gate) at=99.9u
 if gate_on < 0.1 * vdd_run and gate_off > 0.9 * vdd_run
   meas tran t_off when v(gate)=$&half rise=1 from=60u
-  meas tran t_on when v(gate)=$&half fall=1 from=460u
+  meas tran t_on when v(gate)=$&half fall=1 from=100u
   let off_edge = (t_off - 60u) * 1e9
-  let on_edge = (t_on - 460u) * 1e9
+  let on_edge = (t_on - 100u) * 1e9
   echo "delay_ns = $&off_edge"
   echo "delay_ns = $&on_edge"
 else

@@ -1,20 +1,21 @@
 * offset: turn-off trip point of the controller on a slow falling NVC sweep, read at the switch gate
 
-* power-up with NVC well above the turn-on threshold, then a sweep through VOUT at 0.25 mV/us
+* power-up with NVC well above the turn-on threshold, then a sweep from 50 mV above VOUT to 30 mV
+* below at 0.25 mV/us
 Vout vout 0 pwl(0 0 10u {vdd})
-Vnvc nvc 0 pwl(0 0 10u {vdd + 0.5} 40u {vdd + 0.5} 50u {vdd + 0.08} 690u {vdd - 0.08})
+Vnvc nvc 0 pwl(0 0 10u {vdd + 0.5} 40u {vdd + 0.5} 50u {vdd + 0.05} 370u {vdd - 0.03})
 Bvb vb 0 v = max(v(nvc), v(vout))
 Xdut nvc vout vout vb gate 0 pumrect_controller
 Xswitch nvc gate vout vb pumrect_ad_switch
 
-* Gear integration, with 1 Tohm shunts (about 3 pA a node) and a tighter current tolerance. Without
-* them Gear stops at the switch gate's edge with a time step too small on NBIAS, in about one run of
-* forty. The trapezoidal rule also finished every run, within 10 ns of Gear.
-.option method=gear rshunt=1e12 abstol=1e-13
+* Trapezoidal integration. Gear stopped at the switch gate's edge with a time step too small, on
+* NBIAS or inside the rppd string, in about one run of forty, with or without shunts and tighter
+* tolerances, and the trapezoidal rule finished every one of those runs within 10 ns of Gear.
+.option method=trap
 
 .control
 set num_threads=1
-tran 50n 690u
+tran 200n 370u
 meas tran vdd_run find v(vout) at=49u
 let half = vdd_run / 2
 meas tran gate_on find v(gate) at=49u

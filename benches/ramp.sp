@@ -7,10 +7,10 @@ Bvb vb 0 v = max(v(nvc), v(vout))
 Xdut nvc vout vout vb gate 0 pumrect_controller
 Xswitch nvc gate vout vb pumrect_ad_switch
 
-* Gear integration, with 1 Tohm shunts (about 3 pA a node) and a tighter current tolerance. Without
-* them Gear stops at the switch gate's edge with a time step too small on NBIAS, in about one run of
-* forty. The trapezoidal rule also finished every run, within 10 ns of Gear.
-.option method=gear rshunt=1e12 abstol=1e-13
+* Trapezoidal integration. Gear stopped at the switch gate's edge with a time step too small, on
+* NBIAS or inside the rppd string, in about one run of forty, with or without shunts and tighter
+* tolerances, and the trapezoidal rule finished every one of those runs within 10 ns of Gear.
+.option method=trap
 
 .control
 set num_threads=1

@@ -64,14 +64,14 @@ def test_designed_offset_is_early(tmp_path: Path) -> None:
 
 def test_offset_without_trip_fails(tmp_path: Path) -> None:
     # a sweep that never leaves the on state prints no offset and must fail
-    stuck = replaced(OFFSET, "{vdd - 0.08})", "{vdd + 0.07})")
+    stuck = replaced(OFFSET, "{vdd - 0.03})", "{vdd + 0.04})")
     with pytest.raises(SimulationError):
         figure(stuck, tmp_path, "offset_mv")
 
 
 def test_offset_from_the_off_state_fails(tmp_path: Path) -> None:
     # a sweep that starts below the turn-on threshold reads no turn-off trip point
-    low = replaced(OFFSET, "10u {vdd + 0.5} 40u {vdd + 0.5}", "10u {vdd + 0.05} 40u {vdd + 0.05}")
+    low = replaced(OFFSET, "10u {vdd + 0.5} 40u {vdd + 0.5}", "10u {vdd + 0.04} 40u {vdd + 0.04}")
     with pytest.raises(SimulationError):
         figure(low, tmp_path, "offset_mv")
 
@@ -146,7 +146,7 @@ def test_delay_prints_both_edges(tmp_path: Path) -> None:
 
 def test_delay_without_turn_on_fails(tmp_path: Path) -> None:
     # a slow rise that never reaches the turn-on threshold leaves no step to set
-    stuck = replaced(DELAY, "400u {vdd + 0.3}", "400u {vdd + 0.05}")
+    stuck = replaced(DELAY, "500u {vdd + 0.3})", "500u {vdd + 0.05})")
     with pytest.raises(SimulationError):
         figures(stuck, tmp_path, "delay_ns", vdd=2.2)
 

@@ -11,6 +11,8 @@ from pumrect.blocks.schematic import read_schematic
 from pumrect.netlist import Built
 from pumrect.primitives.rows import FINGER_PROPERTY
 
+from layout import check_on_grid, check_pins_on_metal, region
+
 PORTS = ["VOUT", "NBIAS", "READY", "VSS"]
 RESISTOR = "pumrect_res_rppd_w0p5_l40_s90"
 # resistor body of the rppd PCell
@@ -22,12 +24,6 @@ PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 def block() -> Built:
     return bias()
 
-
-def region(cell: db.Cell, layer: tech.Layer, recursive: bool = True) -> db.Region:
-    index = cell.layout().layer(*layer)
-    if recursive:
-        return db.Region(cell.begin_shapes_rec(index))
-    return db.Region(cell.shapes(index))
 
 
 def child(block: Built, name: str) -> db.Instance:
@@ -101,17 +97,7 @@ def test_pmos_pair_between_dummies(block: Built) -> None:
 
 
 def test_every_port_is_a_metal_pin_in_top_cell(block: Built) -> None:
-    cell = block.cell
-    found = {}
-    for drawing, pin, label in tech.METALS.values():
-        for shape in cell.shapes(cell.layout().layer(*label)).each():
-            if shape.is_text():
-                found[shape.text.string] = (db.Point(shape.text.trans.disp), drawing, pin)
-    assert sorted(found) == sorted(PORTS)
-    for name, (point, drawing, pin) in found.items():
-        marker = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        assert not (marker & region(cell, pin, recursive=False)).is_empty(), name
-        assert not (marker & region(cell, drawing)).is_empty(), name
+    check_pins_on_metal(block.cell, PORTS)
 
 
 def test_pins_on_the_edges(block: Built) -> None:
@@ -159,13 +145,4 @@ def test_straps_land_on_the_rings(block: Built) -> None:
 
 
 def test_shapes_on_grid(block: Built) -> None:
-    layout = block.layout
-    for index in layout.layer_indexes():
-        for found in block.cell.begin_shapes_rec(index).each():
-            shape = found.shape()
-            if shape.is_text():
-                points = [shape.text_pos] if found.path() == [] else []
-            else:
-                points = list(shape.polygon.transformed(found.trans()).each_point_hull())
-            for point in points:
-                assert point.x % tech.GRID == 0 and point.y % tech.GRID == 0, (layout.get_info(index), point)
+    check_on_grid(block)

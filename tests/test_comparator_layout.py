@@ -11,6 +11,8 @@ from pumrect.blocks.comparator import PAIR_NETS, SINK_NETS, comparator, read_sch
 from pumrect.netlist import Built
 from pumrect.primitives.rows import FINGER_PROPERTY
 
+from layout import check_on_grid, check_pins_on_metal, region
+
 PORTS = ["NVC", "VOUT", "VB", "NBIAS", "READY", "OUT", "VSS"]
 
 
@@ -19,12 +21,6 @@ def block() -> Built:
     return comparator()
 
 
-def region(cell: db.Cell, layer: tech.Layer, recursive: bool = True) -> db.Region:
-    index = cell.layout().layer(*layer)
-    if recursive:
-        return db.Region(cell.begin_shapes_rec(index))
-    return db.Region(cell.shapes(index))
-
 
 def test_ports_follow_schematic(block: Built) -> None:
     assert block.cell.name == block.subckt.name == "pumrect_comparator"
@@ -32,17 +28,7 @@ def test_ports_follow_schematic(block: Built) -> None:
 
 
 def test_every_port_is_a_metal_pin_in_top_cell(block: Built) -> None:
-    cell = block.cell
-    found = {}
-    for drawing, pin, label in tech.METALS.values():
-        for shape in cell.shapes(cell.layout().layer(*label)).each():
-            if shape.is_text():
-                found[shape.text.string] = (db.Point(shape.text.trans.disp), drawing, pin)
-    assert sorted(found) == sorted(PORTS)
-    for name, (point, drawing, pin) in found.items():
-        marker = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        assert not (marker & region(cell, pin, recursive=False)).is_empty(), name
-        assert not (marker & region(cell, drawing)).is_empty(), name
+    check_pins_on_metal(block.cell, PORTS)
 
 
 def test_pair_is_one_diffpair_in_its_own_well(block: Built) -> None:
@@ -84,16 +70,7 @@ def test_cells_hold_every_device_of_the_schematic(block: Built) -> None:
 
 
 def test_shapes_on_grid(block: Built) -> None:
-    layout = block.layout
-    for index in layout.layer_indexes():
-        for found in block.cell.begin_shapes_rec(index).each():
-            shape = found.shape()
-            if shape.is_text():
-                points = [found.trans() * db.Point(shape.text.trans.disp)]
-            else:
-                points = list(shape.polygon.transformed(found.trans()).each_point_hull())
-            for point in points:
-                assert point.x % tech.GRID == 0 and point.y % tech.GRID == 0, (layout.get_info(index), point)
+    check_on_grid(block)
 
 
 def test_metal2_islands_meet_area_rule(block: Built) -> None:

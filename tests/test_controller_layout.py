@@ -11,6 +11,8 @@ from pumrect.blocks.schematic import read_schematic
 from pumrect.netlist import Built
 from pumrect.primitives.rows import FINGER_PROPERTY
 
+from layout import check_on_grid, region
+
 PORTS = ["NVC", "VOUT", "VDRV", "VB", "GATE", "VSS"]
 PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 PAIR = "pumrect_pair_pmos_gate"
@@ -20,12 +22,6 @@ PAIR = "pumrect_pair_pmos_gate"
 def block() -> Built:
     return controller()
 
-
-def region(cell: db.Cell, layer: tech.Layer, recursive: bool = True) -> db.Region:
-    index = cell.layout().layer(*layer)
-    if recursive:
-        return db.Region(cell.begin_shapes_rec(index))
-    return db.Region(cell.shapes(index))
 
 
 def labels(block: Built) -> dict[str, tuple[db.Point, str]]:
@@ -126,13 +122,4 @@ def test_driver_sizes_follow_schematic(block: Built) -> None:
 
 
 def test_shapes_on_grid(block: Built) -> None:
-    layout = block.layout
-    for index in layout.layer_indexes():
-        for found in block.cell.begin_shapes_rec(index).each():
-            shape = found.shape()
-            if shape.is_text():
-                points = [found.trans() * db.Point(shape.text.trans.disp)]
-            else:
-                points = list(shape.polygon.transformed(found.trans()).each_point_hull())
-            for point in points:
-                assert point.x % tech.GRID == 0 and point.y % tech.GRID == 0, (layout.get_info(index), point)
+    check_on_grid(block)

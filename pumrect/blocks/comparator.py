@@ -7,9 +7,10 @@ from pathlib import Path
 import klayout.db as db
 
 from pumrect import route, tech
+from pumrect.blocks import schematic
 from pumrect.blocks.channel import Drop, draw_channel, pins_of
 from pumrect.blocks.channel import height as channel_height
-from pumrect.netlist import Built, Device, Subckt
+from pumrect.netlist import Built, Subckt
 from pumrect.primitives.diffpair import diffpair
 from pumrect.primitives.mirror import mirror
 from pumrect.primitives.rows import Finger, Row, build_rows, gate_contact, with_dummies
@@ -47,23 +48,7 @@ LEFT_RISERS = {"VSS": -10000, "NBIAS": -11000}
 
 def read_schematic(path: Path = SCHEMATIC) -> Subckt:
     """The hand-written subcircuit: its ports and its kit devices."""
-    subckt = None
-    for line in path.read_text().splitlines():
-        tokens = line.split()
-        if not tokens or tokens[0].startswith("*"):
-            continue
-        if tokens[0].lower() == ".subckt":
-            subckt = Subckt(tokens[1], tokens[2:])
-        elif tokens[0].lower() == ".ends":
-            break
-        elif subckt is not None and tokens[0][0] in "Xx":
-            positional = [token for token in tokens[1:] if "=" not in token]
-            pairs = [token.partition("=") for token in tokens[1:] if "=" in token]
-            params = tuple((key, value) for key, _, value in pairs)
-            subckt.devices.append(Device(tokens[0], positional[-1], tuple(positional[:-1]), params))
-    if subckt is None or subckt.name != NAME:
-        raise tech.LayoutError(f"{path} holds no subcircuit {NAME}")
-    return subckt
+    return schematic.read_schematic(NAME, path)
 
 
 def pmos_row(layout: db.Layout, kit: str = tech.KIT) -> tuple[Built, db.Point]:

@@ -1,0 +1,42 @@
+"""Geometry checks that every block's layout tests share."""
+
+from __future__ import annotations
+
+import klayout.db as db
+
+from pumrect import tech
+from pumrect.netlist import Built
+
+
+def region(cell: db.Cell, layer: tech.Layer, recursive: bool = True) -> db.Region:
+    index = cell.layout().layer(*layer)
+    if recursive:
+        return db.Region(cell.begin_shapes_rec(index))
+    return db.Region(cell.shapes(index))
+
+
+def check_pins_on_metal(cell: db.Cell, ports: list[str]) -> None:
+    """Every port is labelled once in the top cell, on its own pin shape and over drawn metal."""
+    found = {}
+    for drawing, pin, label in tech.METALS.values():
+        for shape in cell.shapes(cell.layout().layer(*label)).each():
+            if shape.is_text():
+                found[shape.text.string] = (db.Point(shape.text.trans.disp), drawing, pin)
+    assert sorted(found) == sorted(ports)
+    for name, (point, drawing, pin) in found.items():
+        marker = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        assert not (marker & region(cell, pin, recursive=False)).is_empty(), name
+        assert not (marker & region(cell, drawing)).is_empty(), name
+
+
+def check_on_grid(block: Built) -> None:
+    layout = block.layout
+    for index in layout.layer_indexes():
+        for found in block.cell.begin_shapes_rec(index).each():
+            shape = found.shape()
+            if shape.is_text():
+                points = [found.trans() * db.Point(shape.text.trans.disp)]
+            else:
+                points = list(shape.polygon.transformed(found.trans()).each_point_hull())
+            for point in points:
+                assert point.x % tech.GRID == 0 and point.y % tech.GRID == 0, (layout.get_info(index), point)

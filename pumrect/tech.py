@@ -5,7 +5,9 @@ from __future__ import annotations
 import json
 import math
 import os
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass
 from functools import cache
 from pathlib import Path
@@ -215,8 +217,17 @@ def pcell_library(kit: str = KIT) -> db.LibraryBase:
     for path in (python / "pycell4klayout-api/source/python", python):
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
-    # The kit's PCell code imports pya, which the klayout package has under that name as well.
-    import sg13g2_pycell_lib  # noqa: F401
+    # The kit's PCell code imports pya, which the klayout package has under that name as well. Its loader
+    # writes each preprocessed module to the temporary folder under a fixed name and deletes it again, so
+    # two builds at once (signoff builds its fault copies side by side) delete each other's files. It
+    # gets a folder of its own.
+    private = tempfile.mkdtemp(prefix="pumrect-pcells-")
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
     found = db.Library.library_by_name(PCELL_LIBRARY)
     if found is None:

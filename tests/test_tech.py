@@ -2,11 +2,17 @@
 
 from __future__ import annotations
 
+import os
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from pumrect import tech
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def kit_layers() -> dict[str, tuple[int, int]]:
@@ -112,3 +118,16 @@ def test_missing_kit_root_refused(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(tech.LayoutError, match="PDK_ROOT"):
         tech.kit_root()
+
+
+def test_pcells_load_beside_another_build(tmp_path):
+    # Another build's file at the loader's fixed name in the shared temporary folder, here a folder so that
+    # writing over it fails, must not stop our load, and ours must leave nothing there.
+    blocked = tmp_path / "bondpad_code_pre.py"
+    blocked.mkdir()
+    code = "from pumrect import tech; tech.pcell_library(); print(tech.PCELL_LIBRARY)"
+    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, timeout=300,
+                            env={**os.environ, "TMPDIR": str(tmp_path)}, cwd=ROOT)
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert result.stdout.split()[-1] == "SG13_dev"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["bondpad_code_pre.py"]

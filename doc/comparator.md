@@ -18,7 +18,7 @@ The comparator decides when the active-diode switch opens and closes. It compare
 
 The input stage is a common-gate PMOS pair. XMPR has its source at VOUT and is diode connected, so its gate G sits one Vsg below VOUT. XMPI shares that gate with its source at NVC. Both drains are loaded by equal sinks of three 1 um / 10 um fingers each, three times the bias generator's diode, so each branch carries about 97 nA at tt. When NVC is above VOUT, XMPI carries more than its sink and node X rises to NVC. When NVC falls below VOUT, X falls to ground.
 
-The two branches balance while NVC is still about 5 mV above VOUT. This is the early turn-off on purpose. The switch current reverses on a slow ramp of 2.7 to 5.2 mV/us, and the comparator needs most of a microsecond to answer such a ramp, so a threshold at zero would open the switch late. The offset has two parts. XMPI is a little narrower for its length than XMPR (3.7 um / 2 um against 3 um / 1.5 um, a W/L ratio of 0.925), which gives n UT ln(1/0.925) and rises with temperature. Its longer channel also gives it a higher threshold, which falls with temperature. Together they keep the offset between about 5 and 7 mV from -40 C to 125 C on the schematic, where a width ratio alone gave 4 to 8 mV. The window of the ramp row is only met with an offset that flat, because the early side is set by the largest offset at the slow slope and the late side by the smallest one at the fast slope.
+The two branches balance while NVC is still about 5 mV above VOUT. This is the early turn-off on purpose. The switch current reverses on a slow ramp of 2.7 to 5.2 mV/us, and the comparator needs most of a microsecond to answer such a ramp, so a threshold at zero would open the switch late. The offset has two parts. XMPI is a little narrower for its length than XMPR (3.7 um / 2 um against 3 um / 1.5 um, a W/L ratio of 0.925), which gives n UT ln(1/0.925) and rises with temperature. Its longer channel also gives it a higher threshold, which falls with temperature. Together they keep the offset between 4.5 and 6.1 mV over the five corners at 3.3 V, in a `signoff sim signoff/rectifier.toml offset --schematic --samples 0` run of commit 7de4f25. The same run on commit a9e621a, whose pair had 4 um / 2 um against 3.3 um / 2 um fingers and so a width ratio alone, gave 4.0 to 7.9 mV (its run at ff and -40 C stopped with Gear's time step too small). The window of the ramp row is only met with an offset that flat, because the early side is set by the largest offset at the slow slope and the late side by the smallest one at the fast slope.
 
 X drives a current-starved inverter. Its pull-up XMPL is a mirror of the reference branch through G, and its pull-down limit XMNL is a sixth of a branch (about 16 nA). The weak pull-down puts the inverter's trip point close to VOUT, one Vsg of the small XMPS below it, so X has to fall by only about half a volt before the output moves. This swing, and the capacitance of X, set the lag on a slow ramp. Two plain inverters then give OUT with the same polarity as the starved inverter's output.
 
@@ -30,20 +30,8 @@ Until the bias generator runs, the starved inverter has neither pull-up nor pull
 
 The block is drawn in three tiers around one column for X. The common-centroid pair (ABBA with dummies, its own n-well ring to VB) sits at the bottom with its pins up, and XMPL sits in its own well to its right. The branch sinks (one cell of 3:3 fingers of 1 um / 10 um in two rows, XMNI on the centre fingers) sit upside down above the pair, so that the two X pins face each other across the lower channel. The PMOS row and the NMOS row sit at the top on either side of the column, with XMPS and XMNS at their inner ends. X runs straight up on Metal3 from the pair's drain pin through the sinks into the 1 um gap between the rows, and from there on Metal2 across each ring to the gate tracks of XMPS and XMNS. It has no track in either channel and no pin in the rows. The pair and the sinks have their pins ordered so that X is in the middle of each cluster, next to the ring's via stack. The pair's other nets rise over the sinks to the PMOS row. The pair's ring is its only n-well tie, and no other well comes within 4 um of it. Ports are Metal2 pins at the left (NBIAS, VSS, OUT) and right (VOUT, VB, NVC, READY) edges.
 
-The first layout (commit 7552fae) placed all four cells in one line under a shared channel and left 64 fF of wiring on X. On the ramp that made the extracted comparator 2.4 to 3.6 us late, in a `signoff sim signoff/rectifier.toml ramp` run of that commit with the ramp bench and row of commit c148f07 added. The three-tier floorplan brought the wiring on X down to 7.6 fF in the extraction of commit 288ca04, and XMPS and XMNS were shrunk to 1 um and 0.3 um to cut the gate load on X. With the generated bias the pair and the sinks grew (4 um and 3.3 um fingers, three sinks a branch), and the present floorplan leaves 7.0 fF of wiring on X and 6.1 fF on Y in the extraction of commit ac95763. Most of what is left on X lies inside the sinks and the pair, in the riser through both rows of the sinks beside the riser of G and in the drain columns of the 3.3 um fingers.
+The first layout (commit 7552fae) placed all four cells in one line under a shared channel and left 64 fF of wiring on X. On the ramp that made the extracted comparator 2.4 to 3.6 us late, in a `signoff sim signoff/rectifier.toml ramp` run of that commit with the ramp bench and row of commit c148f07 added. The three-tier floorplan brought the wiring on X down to 7.6 fF in the extraction of commit 288ca04, and XMPS and XMNS were shrunk to 1 um and 0.3 um to cut the gate load on X. With the generated bias the sinks grew to three fingers a branch, and the present floorplan leaves 7.0 fF of wiring on X and 6.1 fF on Y in the extraction of commit ac95763, whose pair had 4 um and 3.3 um fingers. The pair of 3 um / 1.5 um and 3.7 um / 2 um fingers drawn since leaves the same 7.0 fF on X in the controller's extraction of commit 8537af0. Most of what is left on X lies inside the sinks and the pair, in the riser through both rows of the sinks beside the riser of G and in the drain columns of the input fingers.
 
 ## Figures
 
-All figures below are from the `signoff run signoff/rectifier.toml` that `.ci/run` made on a fresh clone of commit 288ca04, on the extracted netlist, with 40 mismatch samples at tt for the offset row. The comparator's schematic and layout are the same as at commit c148f07, where this page was first written with the same figures.
-
-| Figure | Condition | Value |
-|---|---|---|
-| Turn-off offset, mean | tt, 1.4 / 2.2 / 3.3 V | 6.4 / 5.9 / 5.9 mV |
-| Turn-off offset, 1 sigma | tt, each supply | 1.67 mV |
-| Offset row, worst edge of mean plus and minus 3 sigma | tt | 11.4 mV (limit 15) |
-| Turn-on threshold | five corners, 1.4 to 3.3 V | 98.6 to 149.0 mV |
-| Ramp timing, 2.7 mV/us | five corners, 3.3 V | -1540 to -331 ns |
-| Ramp timing, 5.2 mV/us | five corners, 3.3 V | -326 to +320 ns |
-| Layout area | | 4143 um2 |
-
-The ramp figures are those of the comparator alone with a 10 fF load. At 2.7 mV/us and ff 125 C it opens 1540 ns early, 40 ns past the 1.5 us that our ramp row will allow once it holds the controller and the switch. The early side and the late side of that window both move with temperature, because the designed offset rises with temperature while the lag falls, and at the present offset they span the whole window. This is open until the controller is built.
+The comparator is measured inside the controller, with the generated bias and the switch as the load, and its figures are on the controller page. The block is 68.72 um x 50.58 um (3476 um2) in the layout of commit ac95763, and the pair sizes drawn since have not changed its outline.

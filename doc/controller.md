@@ -15,13 +15,13 @@ The controller drives the gate of the active diode's switch. It holds the bias g
 
 ## Operation
 
-The bias generator makes about 32 nA at tt in its diode XM1, and the comparator's branch sinks are three times that diode, so each branch carries about 97 nA. The comparator's output OUT goes through two more inverters to GATE. The first (4 um / 2 um) drives the second, four 4 um PMOS fingers and two 4 um NMOS fingers, which switches the 400 um switch (about 0.8 pF of gate) in a few nanoseconds. The driver has its own supply pin, VDRV. Its edge current would otherwise flow in the comparator's VOUT line, and the comparator reads VOUT as its reference, so a thin line shared with the driver would move the trip point during every gate edge.
+The bias generator makes about 32 nA at tt in its diode XM1 (the drop across its rppd string over the string's resistance, as the iq hand check takes it), and the comparator's branch sinks are three times that diode, so each branch carries about 97 nA. The comparator's output OUT goes through two more inverters to GATE. The first (4 um / 2 um) drives the second, four 4 um PMOS fingers and two 4 um NMOS fingers, which switches the 400 um switch (about 0.8 pF of gate) in a few nanoseconds. The driver has its own supply pin, VDRV. Its edge current would otherwise flow in the comparator's VOUT line, and the comparator reads VOUT as its reference, so a thin line shared with the driver would move the trip point during every gate edge.
 
 At power-up the bias generator's READY is low, and XMPU holds the starved inverter's output Y at VOUT. After Y come four plain inverters (two in the comparator, two in the driver), so GATE then sits at VDRV and the switch is off. The bypass diode charges VOUT meanwhile. The generator starts from a VOUT of 1.4 V at every corner, READY rises to VOUT and XMPU lets go, and from then on the comparator alone decides. XMPU carries no current once READY is up, so it is weaker than the starved pull-down at every corner, and it adds nothing to the controller's current.
 
 ## Current budget
 
-The controller draws its current from VOUT and, through the comparator's input branch, from NVC. The iq bench adds both, with the well node's current, in the on state (NVC 100 mV above VOUT) and in the off state (100 mV below). The sum follows 2 Igen + 2.1 Ibranch, since the generator's two branches are its only other load and its diode is the sinks' reference. With Igen at 32 nA and Ibranch at 97 nA that is about 268 nA at tt, under the 320 nA that leaves room for the 1.42 times higher generator current at ff and 125 C.
+The controller draws its current from VOUT and, through the comparator's input branch, from NVC. The iq bench adds both, with the well node's current, in the on state (NVC 100 mV above VOUT) and in the off state (100 mV below). The sum follows 2 Igen + 2.1 Ibranch, since the generator's two branches are its only other load and its diode is the sinks' reference. With Igen at 32 nA and Ibranch at 97 nA that is about 268 nA at tt, against 263 nA in the iq row's on state (see Figures) and under the 320 nA target. The on-state current rises 1.42 times to 374 nA at ff and 125 C, under the 500 nA limit.
 
 ## Benches
 
@@ -37,4 +37,32 @@ Every bench powers VOUT up from 0 V in 10 us, so the bias starts as it does in t
 
 ## Figures
 
+All figures are from the `signoff run signoff/rectifier.toml` that `.ci/run` made on a fresh clone of commit 8537af0 on two cores, on the extracted controller, with 40 mismatch samples at tt for the offset row.
+
+| Figure | Condition | Value | Row |
+|---|---|---|---|
+| Current, on state | five corners, 3.3 V | 199 to 374 nA (263 nA at tt, 374 nA at ff 125 C) | iq, at most 500 nA |
+| Current, off state | five corners, 3.3 V | 122 to 231 nA (162 nA at tt) | iq |
+| Turn-off offset, mean | tt, 1.4 / 2.2 / 3.3 V | 5.4 / 5.0 / 5.0 mV | |
+| Turn-off offset, 1 sigma | tt, each supply | 1.29 mV | |
+| Offset, mean plus and minus 3 sigma | tt, 1.4 to 3.3 V | 1.17 to 9.23 mV | offset, -15 to 15 mV |
+| Ramp timing, 2.7 mV/us | five corners, 3.3 V | -1275 (ff 125 C) to -195 ns (ss -40 C) | ramp, -1500 to 400 ns |
+| Ramp timing, 5.2 mV/us | five corners, 3.3 V | -352 (ff 125 C) to +348 ns (ss -40 C) | ramp |
+| Turn-on threshold | five corners, 1.4 to 3.3 V | 124 to 216 mV | turn_on, 60 to 250 mV |
+| Delay, turn-off edge | five corners, 1.4 to 3.3 V | 172 to 412 ns | delay (stretch), at most 200 ns |
+| Delay, turn-on edge | five corners, 1.4 to 3.3 V | 1.05 to 2.93 us | delay (stretch) |
+| Wiring on X, Y and GATE | extraction | 6.97, 6.08 and 8.62 fF | |
+
+The hand check of the iq bench is `tests/test_benches.py::test_nvc_current_is_the_mirrored_branch`. At tt it finds the NVC current in the on state within 10 % of three times the generator current, which it takes as the drop across the rppd string over 90 segments at 260 ohm per square.
+
+On the ramp, the late side is set at ss and -40 C on the fast slope and the early side at ff and 125 C on the slow slope. The lag is shorter at 125 C, where the generator's current is about 1.42 times that at tt (as the iq row's on-state current is), so the offset must not grow much with temperature (the comparator page gives 4.5 to 6.1 mV on the schematic). With a width ratio alone, on commit a9e621a, the ends of the window lay at -2228 ns and +59 ns in a `signoff sim signoff/rectifier.toml ramp --schematic` run, 2.3 us apart against the 1.9 us that the row allows.
+
 ## Open points
+
+The turn-on edge is slow. After a 20 mV step past the turn-on threshold the input branch is still starved by XMPD, and the starved inverter's output is pulled down by only XMNL (about 16 nA), so the gate falls 1 to 3 us after the step, the longer at the higher supply. In the rectifier NVC rises through the threshold at about 0.3 V/us, which overdrives the input branch much faster, but the bypass diode carries the current until the switch closes. Its cost is for the rect bench to show. A second pull-down limit of about 50 nA, switched in by OUT only while the switch is off, brought the turn-on edge from 2.4 to 1.5 us at tt and 3.3 V, and made the ramp 38 ns later, in a trial outside the repository on a copy of the schematic of commit 8b2af99 with 15 fF added on Y. It is not in the design.
+
+The ramp row holds the nominal part only. Its late side has 52 ns to spare, and a sample whose offset lies 1 sigma low opens about 250 ns later on the fast slope. The reverse_mismatch row on the rect bench will judge that.
+
+The start-up circuit arms once, at power-up. If the generator stopped while VOUT stayed up, READY would stay high and nothing would restart it. Nothing in the rectifier is known to stop it, and the amplitude-step run of the crossings will look at this.
+
+The benches drive VB from an ideal source at the higher of NVC and VOUT, in place of the active diode's bulk regulator.

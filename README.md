@@ -31,7 +31,7 @@ The kit's PCell library prints `Python package 'psutil' not found!` while it loa
 
 ## Run times
 
-On the 8-core development machine, `make` builds all 20 cells in about 1 s once `.venv` exists. A whole `.ci/run` on a fresh clone of commit 288ca04 under Python 3.11 took 3 min 49 s of wall time and 17 min of processor time, set-up and tests included. Of the signoff run, the faults took 131 s and the specification rows 64 s, most of it the 120 offset runs of the offset row and the same again for the halved_pair fault. Restricted to two cores (`taskset -c 0,1`), `.ci/run` on a fresh clone of commit b277167, whose code is that of 288ca04, took 12 min 17 s of wall time and 16 min of processor time, with the faults at 449 s and the specification rows at 254 s.
+On the 8-core development machine, `make` builds all 23 cells in about 1 s once `.venv` exists. Restricted to two cores (`taskset -c 0,1`), a whole `.ci/run` on a fresh clone of commit eb6cb85 took 29 min 52 s of wall time and 44 min 15 s of processor time, set-up and tests included. Of the signoff run, the specification rows took 861 s and the faults 871 s. Most of it is the 120 offset runs of the offset row on the extracted controller, which the clean copy and the halved_pair fault run again, and the 15 delay runs.
 
 ## Sign-off
 

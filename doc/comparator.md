@@ -34,4 +34,4 @@ The first layout (commit 7552fae) placed all four cells in one line under a shar
 
 ## Figures
 
-The comparator is measured inside the controller, with the generated bias and the switch as the load, and its figures are on the controller page. The block is 68.72 um x 50.58 um (3476 um2) in the layout of commit ac95763, and the pair sizes drawn since have not changed its outline.
+The comparator is measured inside the controller, with the generated bias and the switch as the load, and its figures are on the controller page. The block is 68.72 um x 48.68 um (3345 um2, with 141.7 fF of wiring) in the signoff run of commit eb6cb85.

@@ -52,6 +52,7 @@ All figures are from the `signoff run signoff/rectifier.toml` that `.ci/run` mad
 | Delay, turn-off edge | five corners, 1.4 to 3.3 V | 172 to 412 ns | delay (stretch), at most 200 ns |
 | Delay, turn-on edge | five corners, 1.4 to 3.3 V | 1.05 to 2.93 us | delay (stretch) |
 | Wiring on X, Y and GATE | extraction | 6.97, 6.08 and 8.62 fF | |
+| Area | layout | 10885 um2 (90.30 um x 120.54 um), of which the bias generator takes 5610 um2 | |
 
 The hand check of the iq bench is `tests/test_benches.py::test_nvc_current_is_the_mirrored_branch`. At tt it finds the NVC current in the on state within 10 % of three times the generator current, which it takes as the drop across the rppd string over 90 segments at 260 ohm per square.
 

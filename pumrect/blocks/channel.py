@@ -34,14 +34,20 @@ def pins_of(cell: db.Cell, transform: db.Trans, nets: dict[str, str] | None = No
     return drops
 
 
-def place(cell: db.Cell, built: Built, x: int, y: int, flipped: bool = False, mirrored: bool = False) -> db.Trans:
-    """Insert built with the left of its box at x and its bottom at y, upside down when flipped and
+ORIENTATIONS = {(False, False): db.Trans.R0, (True, False): db.Trans.M0, (False, True): db.Trans.M90, (True, True): db.Trans.R180}
+
+
+def placement(built: Built, x: int, y: int, flipped: bool = False, mirrored: bool = False) -> db.Trans:
+    """The transform that puts the left of built's box at x and its bottom at y, upside down when flipped and
     left to right when mirrored."""
-    box = built.cell.bbox()
-    orientation = {(False, False): db.Trans.R0, (True, False): db.Trans.M0, (False, True): db.Trans.M90, (True, True): db.Trans.R180}
-    turned = db.Trans(orientation[flipped, mirrored], 0, 0)
-    placed = box.transformed(turned)
-    transform = db.Trans(orientation[flipped, mirrored], x - placed.left, y - placed.bottom)
+    turned = db.Trans(ORIENTATIONS[flipped, mirrored], 0, 0)
+    placed = built.cell.bbox().transformed(turned)
+    return db.Trans(ORIENTATIONS[flipped, mirrored], x - placed.left, y - placed.bottom)
+
+
+def place(cell: db.Cell, built: Built, x: int, y: int, flipped: bool = False, mirrored: bool = False) -> db.Trans:
+    """Insert built as placement() puts it, and return the transform."""
+    transform = placement(built, x, y, flipped, mirrored)
     cell.insert(db.CellInstArray(built.cell.cell_index(), transform))
     return transform
 

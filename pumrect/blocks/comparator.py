@@ -8,7 +8,7 @@ import klayout.db as db
 
 from pumrect import route, tech
 from pumrect.blocks import schematic
-from pumrect.blocks.channel import Drop, draw_channel, pins_of
+from pumrect.blocks.channel import Drop, draw_channel, pins_of, placement
 from pumrect.blocks.channel import height as channel_height
 from pumrect.netlist import Built, Subckt
 from pumrect.primitives.diffpair import diffpair
@@ -102,17 +102,6 @@ def nmos_row(layout: db.Layout, kit: str = tech.KIT) -> tuple[Built, db.Point]:
     return built, gate_contact(row, 0)
 
 
-ORIENTATIONS = {(False, False): db.Trans.R0, (True, False): db.Trans.M0, (False, True): db.Trans.M90, (True, True): db.Trans.R180}
-
-
-def _transform(built: Built, x: int, y: int, flipped: bool = False, mirrored: bool = False) -> db.Trans:
-    """The placement of built with the left of its box at x and its bottom at y, upside down when flipped and
-    left to right when mirrored."""
-    turned = db.Trans(ORIENTATIONS[flipped, mirrored], 0, 0)
-    placed = built.cell.bbox().transformed(turned)
-    return db.Trans(ORIENTATIONS[flipped, mirrored], x - placed.left, y - placed.bottom)
-
-
 def _pin_x(built: Built, net: str, transform: db.Trans) -> int:
     return next(drop.x for drop in pins_of(built.cell, transform) if drop.net == net)
 
@@ -141,26 +130,26 @@ def comparator(layout: db.Layout | None = None, kit: str = tech.KIT) -> Built:
     nmos, nmos_gate = nmos_row(layout, kit)
 
     # the column of X, from the sinks' pin with their box at the left edge
-    turned = _transform(sinks, 0, 0, flipped=True, mirrored=True)
+    turned = placement(sinks, 0, 0, flipped=True, mirrored=True)
     column = _pin_x(sinks, "D1", turned)
 
     # pair at the bottom, pins up, its X pin on the column, raised by as much as XMPL is taller
     base = max(0, limit.cell.bbox().height() - pair.cell.bbox().height())
-    transform = _transform(pair, 0, base)
-    transform = _transform(pair, column - _pin_x(pair, "DB", transform), base)
+    transform = placement(pair, 0, base)
+    transform = placement(pair, column - _pin_x(pair, "DB", transform), base)
     boxes = [_place(cell, pair, transform)]
     lower = pins_of(pair.cell, transform, PAIR_NETS)
     lower_floor = boxes[0].top
 
     # XMPL right of the pair, level with its top
-    transform = _transform(limit, boxes[0].right + WELL_SPACE, lower_floor - limit.cell.bbox().height())
+    transform = placement(limit, boxes[0].right + WELL_SPACE, lower_floor - limit.cell.bbox().height())
     boxes.append(_place(cell, limit, transform))
     load_pins = pins_of(limit.cell, transform)
     lower += load_pins
     lower_ceiling = lower_floor + channel_height(len(LOWER_TRACKS))
 
     # sinks upside down above the lower channel
-    transform = _transform(sinks, 0, lower_ceiling, flipped=True, mirrored=True)
+    transform = placement(sinks, 0, lower_ceiling, flipped=True, mirrored=True)
     boxes.append(_place(cell, sinks, transform))
     sink_pins = pins_of(sinks.cell, transform, SINK_NETS)
     lower += sink_pins
@@ -168,11 +157,11 @@ def comparator(layout: db.Layout | None = None, kit: str = tech.KIT) -> Built:
     upper_ceiling = upper_floor + channel_height(len(UPPER_TRACKS))
 
     # rows above the upper channel on either side of the X column
-    transform = _transform(nmos, column - CELL_GAP // 2 - nmos.cell.bbox().width(), upper_ceiling, mirrored=True)
+    transform = placement(nmos, column - CELL_GAP // 2 - nmos.cell.bbox().width(), upper_ceiling, mirrored=True)
     boxes.append(_place(cell, nmos, transform))
     upper = pins_of(nmos.cell, transform)
     gates = [transform * nmos_gate]
-    transform = _transform(pmos, column + CELL_GAP // 2, upper_ceiling)
+    transform = placement(pmos, column + CELL_GAP // 2, upper_ceiling)
     boxes.append(_place(cell, pmos, transform))
     rows = pins_of(pmos.cell, transform)
     gates.append(transform * pmos_gate)

@@ -191,18 +191,24 @@ def resistor_kind(kind: str = "rppd", kit: str = KIT) -> DeviceKind:
     )
 
 
+def check_range(found: DeviceKind, width: float, length: float, names: tuple[str, str] = ("finger width", "length")) -> tuple[int, int]:
+    """Width and length in nm, refused when off the grid or outside what the kit's PCell takes."""
+    width_nm = on_grid(width, names[0])
+    length_nm = on_grid(length, names[1])
+    for what, value, nm, low, high in (
+        (names[0], width, width_nm, found.min_width, found.max_width),
+        (names[1], length, length_nm, found.min_length, found.max_length),
+    ):
+        if nm < low:
+            raise LayoutError(f"{what} {value:g} um is below the {found.pcell} minimum of {um(low)}")
+        if nm > high:
+            raise LayoutError(f"{what} {value:g} um is above the {found.pcell} maximum of {um(high)}")
+    return width_nm, length_nm
+
+
 def check_size(found: DeviceKind, width: float, length: float, fingers: int = 1) -> None:
     """Refuse a finger width, length or finger count that the kit's PCell does not take."""
-    width_nm = on_grid(width, "finger width")
-    length_nm = on_grid(length, "length")
-    if width_nm < found.min_width:
-        raise LayoutError(f"finger width {width:g} um is below the {found.pcell} minimum of {um(found.min_width)}")
-    if width_nm > found.max_width:
-        raise LayoutError(f"finger width {width:g} um is above the {found.pcell} maximum of {um(found.max_width)}")
-    if length_nm < found.min_length:
-        raise LayoutError(f"length {length:g} um is below the {found.pcell} minimum of {um(found.min_length)}")
-    if length_nm > found.max_length:
-        raise LayoutError(f"length {length:g} um is above the {found.pcell} maximum of {um(found.max_length)}")
+    check_range(found, width, length)
     if not isinstance(fingers, int) or fingers < 1:
         raise LayoutError(f"finger count {fingers} must be a positive integer")
 

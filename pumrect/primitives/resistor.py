@@ -15,16 +15,7 @@ SEGMENT_PROPERTY = 1
 
 def check_resistor(found: tech.DeviceKind, width: float, length: float, segments: int) -> tuple[int, int]:
     """Segment width and length in nm, refused unless the kit's PCell takes them and segments is a count."""
-    width_nm = tech.on_grid(width, "segment width")
-    length_nm = tech.on_grid(length, "segment length")
-    for what, value, nm, low, high in (
-        ("segment width", width, width_nm, found.min_width, found.max_width),
-        ("segment length", length, length_nm, found.min_length, found.max_length),
-    ):
-        if nm < low:
-            raise tech.LayoutError(f"{what} {value:g} um is below the {found.pcell} minimum of {tech.um(low)}")
-        if nm > high:
-            raise tech.LayoutError(f"{what} {value:g} um is above the {found.pcell} maximum of {tech.um(high)}")
+    width_nm, length_nm = tech.check_range(found, width, length, ("segment width", "segment length"))
     if isinstance(segments, bool) or not isinstance(segments, int) or segments < 1:
         raise tech.LayoutError(f"segment count {segments!r} must be a positive integer")
     return width_nm, length_nm

@@ -83,6 +83,22 @@ def ad_switch() -> Built:
     return switch("pmos", 10.0, 0.45, 40, rows=2, name="pumrect_ad_switch")
 
 
+def nvc_nmos() -> Built:
+    return switch("nmos", 10.0, 0.45, 10)
+
+
+def nvc_pmos() -> Built:
+    return switch("pmos", 10.0, 0.45, 30, rows=3)
+
+
+def bypass() -> Built:
+    return switch("pmos", 5.0, 0.45, 8)
+
+
+def bulk_regulator() -> Built:
+    return device("pmos", [Transistor(2.0, 0.45), Transistor(2.0, 0.45)])
+
+
 def res_rppd_short() -> Built:
     return resistor(0.5, 10.0, 8)
 

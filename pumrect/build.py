@@ -68,6 +68,7 @@ CELLS: list[Cell] = [
     Cell("pumrect_comparator", "pumrect.blocks.comparator:comparator", schematic=True, power=("VOUT",), ground=("VSS",)),
     Cell("pumrect_bias", "pumrect.blocks.bias:bias", schematic=True, power=("VOUT",), ground=("VSS",)),
     Cell("pumrect_controller", "pumrect.blocks.controller:controller", schematic=True, power=("VOUT", "VDRV"), ground=("VSS",)),
+    Cell("pumrect_nvc", "pumrect.blocks.nvc:nvc", schematic=True, power=("NVC",), ground=("VSS",)),
 ]
 
 

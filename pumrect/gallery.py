@@ -2,6 +2,9 @@
 
 from __future__ import annotations
 
+import klayout.db as db
+
+from pumrect import tech
 from pumrect.netlist import Built
 from pumrect.primitives.device import Transistor, device
 from pumrect.primitives.diffpair import diffpair
@@ -83,12 +86,12 @@ def ad_switch() -> Built:
     return switch("pmos", 10.0, 0.45, 40, rows=2, name="pumrect_ad_switch")
 
 
-def nvc_nmos() -> Built:
-    return switch("nmos", 10.0, 0.45, 10)
+def nvc_nmos(layout: db.Layout | None = None, kit: str = tech.KIT) -> Built:
+    return switch("nmos", 10.0, 0.45, 10, layout=layout, kit=kit)
 
 
-def nvc_pmos() -> Built:
-    return switch("pmos", 10.0, 0.45, 30, rows=3)
+def nvc_pmos(layout: db.Layout | None = None, kit: str = tech.KIT) -> Built:
+    return switch("pmos", 10.0, 0.45, 30, rows=3, layout=layout, kit=kit)
 
 
 def bypass() -> Built:

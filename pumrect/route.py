@@ -10,6 +10,7 @@ from pumrect.tech import RULES, Layer
 VIA_LAYERS: dict[int, tuple[Layer, Layer, Layer]] = {
     1: (tech.METAL1, tech.VIA1, tech.METAL2),
     2: (tech.METAL2, tech.VIA2, tech.METAL3),
+    3: (tech.METAL3, tech.VIA3, tech.METAL4),
 }
 
 
@@ -44,6 +45,31 @@ def via(cell: db.Cell, level: int, x: int, y: int, pads: bool = True) -> None:
         pad = RULES.via + 2 * RULES.via_enclosure
         draw(cell, lower, centred(x, y, pad, pad))
         draw(cell, upper, centred(x, y, pad, pad))
+
+
+def via_array(cell: db.Cell, level: int, box: db.Box) -> int:
+    """Cuts of one via level filling box, each enclosed by box on every side; returns their count.
+
+    The metals are the caller's. An array of more than three cuts both ways is spaced wider in y.
+    """
+    cut = VIA_LAYERS[level][1]
+
+    def centres(low: int, high: int, pitch: int) -> list[int]:
+        count = (high - low - 2 * RULES.via_enclosure - RULES.via) // pitch + 1
+        first = tech.snap_down((low + high - (count - 1) * pitch) // 2)
+        return [first + index * pitch for index in range(count)]
+
+    pitch = RULES.via + RULES.via_space
+    xs = centres(box.left, box.right, pitch)
+    ys = centres(box.bottom, box.top, pitch)
+    if len(xs) > 3 and len(ys) > 3:
+        ys = centres(box.bottom, box.top, RULES.via + RULES.via_array_space)
+    if not xs or not ys:
+        raise tech.LayoutError(f"box {box} is too small for a Via{level} cut")
+    for x in xs:
+        for y in ys:
+            draw(cell, cut, centred(x, y, RULES.via, RULES.via))
+    return len(xs) * len(ys)
 
 
 def stack(cell: db.Cell, x: int, y: int, top: int = 3) -> None:

@@ -38,6 +38,10 @@ VIA2: Layer = (29, 0)
 METAL3: Layer = (30, 0)
 METAL3_PIN: Layer = (30, 2)
 METAL3_LABEL: Layer = (30, 25)
+VIA3: Layer = (49, 0)
+METAL4: Layer = (50, 0)
+METAL4_PIN: Layer = (50, 2)
+METAL4_LABEL: Layer = (50, 25)
 NWELL: Layer = (31, 0)
 THICKGATEOX: Layer = (44, 0)
 
@@ -45,6 +49,7 @@ METALS: dict[str, tuple[Layer, Layer, Layer]] = {
     "Metal1": (METAL1, METAL1_PIN, METAL1_LABEL),
     "Metal2": (METAL2, METAL2_PIN, METAL2_LABEL),
     "Metal3": (METAL3, METAL3_PIN, METAL3_LABEL),
+    "Metal4": (METAL4, METAL4_PIN, METAL4_LABEL),
 }
 
 
@@ -75,6 +80,7 @@ class Rules:
     via: int = 190
     via_space: int = 220
     via_enclosure: int = 50
+    via_array_space: int = 290  # V1.b1 to V4.b1, arrays of more than 3 x 3 cuts
     metal1_width: int = 160
     metal1_space: int = 180
     metal1_strap: int = 260

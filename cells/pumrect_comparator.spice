@@ -34,4 +34,8 @@ XMP1 YB Y VOUT VB sg13_hv_pmos w=1u l=0.5u ng=1
 XMN1 YB Y VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMP2 OUT YB VOUT VB sg13_hv_pmos w=1u l=0.5u ng=1
 XMN2 OUT YB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+
+* OUT kicks Y past the buffer's threshold, against the Miller charge of the first inverter, which
+* otherwise let the buffer ring while the starved inverter was slow to leave its threshold
+XCF Y OUT cap_cmim w=1.8u l=1.8u
 .ends

@@ -1,0 +1,96 @@
+* rect: piezo source into the rectifier from VOUT = 0, efficiencies, reverse charge and start-up
+
+* Norton piezo source at 20 kHz, open-circuit peak {vin}, with a DC path to ground on each side
+.param freq = 20k
+.csparam vin = {vin}
+.csparam freq = {freq}
+.param cp = 10n
+Ipiezo pzn pzp sin(0 {6.283185307 * freq * cp * vin} {freq})
+Cpiezo pzp pzn {cp}
+Rpiezo pzp pzn 10Meg
+Rgroundp pzp 0 1G
+Rgroundn pzn 0 1G
+
+* input and output current senses, and the load
+Vinp pzp inp 0
+Xdut inp inn vout 0 pumrect_rectifier
+Vinn pzn inn 0
+Vload vout load 0
+Rload load 0 20k
+Cload load 0 10n
+
+* Gear integration, because the trapezoidal rule rings from point to point in the load capacitor's
+* current, which the reverse figure integrates (4.5 % against 0.18 % with Gear, both at 5 ns steps).
+* Steps are held to 20 ns. With 50 ns, one run in three stopped at a switch edge when the models
+* returned NaN.
+.option method=gear
+
+.control
+set num_threads=1
+save v(vout) v(inp) v(inn) i(vinp) i(vload) v(xdut.xdiode.gate)
+tran 20n 1.5125m 0 20n
+
+* The periods are taken between zero crossings of the source voltage, where the rectifier is idle, so
+* that no turn-off and its reverse current is cut in two.
+let period = 1 / freq
+let stop = 1.5125m
+let last = stop - period
+let before = last - period
+
+meas tran vout_last avg v(vout) from=$&last to=$&stop
+meas tran vout_before avg v(vout) from=$&before to=$&last
+let vce = 100 * vout_last / vin
+echo "vce_pct = $&vce"
+
+let pload = v(vout) * v(vout) / 20k
+let pin = (v(inp) - v(inn)) * i(vinp)
+meas tran load_power avg pload from=$&last to=$&stop
+meas tran input_power avg pin from=$&last to=$&stop
+let pce = 100 * load_power / input_power
+echo "pce_pct = $&pce"
+
+let iout = i(vload)
+let forward = iout * (iout gt 0)
+let backward = -iout * (iout lt 0)
+meas tran charge_forward integ forward from=$&last to=$&stop
+meas tran charge_backward integ backward from=$&last to=$&stop
+let reverse = 100 * charge_backward / charge_forward
+echo "reverse_pct = $&reverse"
+
+let drift = abs(vout_last - vout_before) * 1e3
+echo "drift_mv = $&drift"
+
+* fails the run if VOUT never reaches 80 % of the source peak
+let target = 0.8 * vin
+meas tran reached when v(vout)=$&target rise=1
+let startup = reached * 1e6
+echo "startup_us = $&startup"
+
+* gate closings: falls through half of VOUT in each half-period of the last four periods, and every
+* edge within the last period
+let gate = v(xdut.xdiode.gate)
+let points = length(time)
+let high = gate gt (v(vout) / 2)
+let now = high[1, points - 1]
+let previous = high[0, points - 2]
+let stamp = time[1, points - 1]
+let falls = previous * (1 - now)
+let edges = abs(now - previous)
+let closings = 0
+let start = stop - 4 * period
+while start < stop - period / 4
+  let inside = (stamp ge start) * (stamp lt start + period / 2)
+  let within = falls * inside
+  let count = mean(within) * length(within)
+  if count > closings
+    let closings = count
+  end
+  let start = start + period / 2
+end
+let inside = (stamp ge last) * (stamp lt stop)
+let within = edges * inside
+let transitions = mean(within) * length(within)
+echo "closings = $&closings"
+echo "transitions = $&transitions"
+.endc
+.end

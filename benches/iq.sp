@@ -1,11 +1,11 @@
-* iq: controller current drawn from VOUT, NVC and the well node, in the on and the off state
+* iq: controller current drawn from VOUT and NVC, in the on and the off state
 
 * VOUT rises from zero, so the bias starts as it does in the rectifier. NVC sits at 0 V, goes
 * 300 mV above VOUT to clear the turn-on threshold, and is then held 100 mV above and 100 mV below.
 Vout vout 0 pwl(0 0 10u {vdd})
 Vnvc nvc 0 pwl(0 0 40u 0 45u {vdd + 0.3} 60u {vdd + 0.3} 65u {vdd + 0.1} 120u {vdd + 0.1} 125u {vdd - 0.1} 180u {vdd - 0.1})
-Bvb vb 0 v = max(v(nvc), v(vout))
-Xdut nvc vout vout vb gate 0 pumrect_controller
+* the comparator's well is tied to VOUT, as in the active diode
+Xdut nvc vout vout vout gate 0 pumrect_controller
 
 .control
 set num_threads=1
@@ -14,8 +14,7 @@ meas tran vdd_run find v(vout) at=115u
 meas tran gate_on find v(gate) at=115u
 meas tran gate_off find v(gate) at=175u
 
-* the well node's current counts too, because the bulk regulator takes it from NVC or VOUT
-let drawn = -(i(vout) + i(vnvc) + i(bvb))
+let drawn = -(i(vout) + i(vnvc))
 meas tran on_state avg drawn from=105u to=115u
 meas tran off_state avg drawn from=165u to=175u
 if gate_on < 0.1 * vdd_run and gate_off > 0.9 * vdd_run

@@ -13,7 +13,7 @@ IQ = (ROOT / "benches/iq.sp").read_text()
 DELAY = (ROOT / "benches/delay.sp").read_text()
 CELLS = [ROOT / f"cells/{name}.spice" for name in (
     "pumrect_res_rppd_w0p5_l40_s90", "pumrect_bias", "pumrect_comparator", "pumrect_controller", "pumrect_ad_switch")]
-DUT = "Xdut nvc vout vout vb gate 0 pumrect_controller"
+DUT = "Xdut nvc vout vout vout gate 0 pumrect_controller"
 
 # rppd at tt: 260 ohm per square on the drawn width plus 6 nm, and 35 ohm um at each contact
 SEGMENT_OHM = 260 * 40 / 0.506 + 2 * 35 / 0.5

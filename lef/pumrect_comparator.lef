@@ -323,7 +323,7 @@ MACRO pumrect_comparator
       RECT 40.130 30.350 40.430 33.870 ;
       RECT 29.640 30.950 29.940 33.520 ;
       RECT 39.130 30.950 39.430 33.870 ;
-      RECT 30.640 31.550 30.940 33.520 ;
+      RECT 30.640 31.450 30.940 33.520 ;
       RECT 38.130 31.550 38.430 33.870 ;
       RECT 46.130 31.550 46.430 33.870 ;
       RECT 45.130 32.150 45.430 33.870 ;
@@ -357,6 +357,14 @@ MACRO pumrect_comparator
       RECT 44.130 34.370 44.430 43.760 ;
       RECT 45.130 34.370 45.430 45.560 ;
       RECT 46.130 34.370 46.430 42.560 ;
+    LAYER Metal4 ;
+      RECT 27.640 30.250 27.940 30.750 ;
+      RECT 30.640 31.450 30.940 31.950 ;
+    LAYER Metal5 ;
+      RECT 27.180 30.200 30.180 33.200 ;
+      RECT 30.480 31.390 31.100 32.010 ;
+    LAYER TopMetal1 ;
+      RECT 28.050 30.880 31.420 32.520 ;
   END
 END pumrect_comparator
 

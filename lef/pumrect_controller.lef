@@ -621,13 +621,13 @@ MACRO pumrect_controller
       RECT 42.080 102.210 42.380 105.380 ;
       RECT 31.590 102.810 31.890 105.730 ;
       RECT 41.080 102.810 41.380 105.380 ;
+      RECT 40.080 103.310 40.380 105.380 ;
       RECT 84.630 103.330 85.130 103.830 ;
       RECT 85.630 103.330 86.130 103.830 ;
       RECT 86.630 103.330 87.130 103.830 ;
       RECT 87.630 103.330 88.130 103.830 ;
       RECT 24.590 103.410 24.890 105.730 ;
       RECT 32.590 103.410 32.890 105.730 ;
-      RECT 40.080 103.410 40.380 105.380 ;
       RECT 84.730 103.830 85.030 105.630 ;
       RECT 85.730 103.830 86.030 111.020 ;
       RECT 86.730 103.830 87.030 111.620 ;
@@ -662,6 +662,14 @@ MACRO pumrect_controller
       RECT 30.590 106.230 30.890 116.220 ;
       RECT 31.590 106.230 31.890 109.830 ;
       RECT 32.590 106.230 32.890 115.020 ;
+    LAYER Metal4 ;
+      RECT 43.080 102.110 43.380 102.610 ;
+      RECT 40.080 103.310 40.380 103.810 ;
+    LAYER Metal5 ;
+      RECT 40.840 102.060 43.840 105.060 ;
+      RECT 39.920 103.250 40.540 103.870 ;
+    LAYER TopMetal1 ;
+      RECT 39.600 102.740 42.970 104.380 ;
   END
 END pumrect_controller
 

@@ -11,6 +11,7 @@ VIA_LAYERS: dict[int, tuple[Layer, Layer, Layer]] = {
     1: (tech.METAL1, tech.VIA1, tech.METAL2),
     2: (tech.METAL2, tech.VIA2, tech.METAL3),
     3: (tech.METAL3, tech.VIA3, tech.METAL4),
+    4: (tech.METAL4, tech.VIA4, tech.METAL5),
 }
 
 
@@ -38,7 +39,7 @@ def vertical(cell: db.Cell, layer: Layer, x: int, bottom: int, top: int, width: 
 
 
 def via(cell: db.Cell, level: int, x: int, y: int, pads: bool = True) -> None:
-    """A via of Via1 or Via2 at (x, y), with square pads on both metals when asked."""
+    """A via of Via1 to Via4 at (x, y), with square pads on both metals when asked."""
     lower, cut, upper = VIA_LAYERS[level]
     draw(cell, cut, centred(x, y, RULES.via, RULES.via))
     if pads:
@@ -72,12 +73,21 @@ def via_array(cell: db.Cell, level: int, box: db.Box) -> int:
     return len(xs) * len(ys)
 
 
-def stack(cell: db.Cell, x: int, y: int, top: int = 3) -> None:
-    """Vias from Metal1 up to Metal<top> at (x, y), with pads large enough for the area rules."""
-    for level in range(1, top):
+def stack(cell: db.Cell, x: int, y: int, top: int = 3, bottom: int = 1) -> None:
+    """Vias from Metal<bottom> up to Metal<top> at (x, y), with pads large enough for the area rules."""
+    for level in range(bottom, top):
         via(cell, level, x, y, pads=False)
-    for name in ("Metal1", "Metal2", "Metal3")[:top]:
-        draw(cell, tech.METALS[name][0], centred(x, y, RULES.metal_width, RULES.pin_size))
+    for level in range(bottom, top + 1):
+        draw(cell, tech.METALS[f"Metal{level}"][0], centred(x, y, RULES.metal_width, RULES.pin_size))
+
+
+def top_via(cell: db.Cell, x: int, y: int) -> db.Box:
+    """A TopVia1 cut at (x, y) with its Metal5 pad, and the smallest TopMetal1 box around it, which the caller draws."""
+    pad = RULES.top_via + 2 * RULES.top_via_in_metal5
+    draw(cell, tech.TOPVIA1, centred(x, y, RULES.top_via, RULES.top_via))
+    draw(cell, tech.METAL5, centred(x, y, pad, pad))
+    cover = RULES.top_via + 2 * RULES.top_via_in_top_metal
+    return centred(x, y, cover, cover)
 
 
 def pin(cell: db.Cell, metal: str, box: db.Box, name: str) -> None:

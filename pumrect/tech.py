@@ -42,6 +42,14 @@ VIA3: Layer = (49, 0)
 METAL4: Layer = (50, 0)
 METAL4_PIN: Layer = (50, 2)
 METAL4_LABEL: Layer = (50, 25)
+VIA4: Layer = (66, 0)
+METAL5: Layer = (67, 0)
+METAL5_PIN: Layer = (67, 2)
+METAL5_LABEL: Layer = (67, 25)
+MIM: Layer = (36, 0)
+VMIM: Layer = (129, 0)
+TOPVIA1: Layer = (125, 0)
+TOPMETAL1: Layer = (126, 0)
 NWELL: Layer = (31, 0)
 THICKGATEOX: Layer = (44, 0)
 
@@ -50,6 +58,7 @@ METALS: dict[str, tuple[Layer, Layer, Layer]] = {
     "Metal2": (METAL2, METAL2_PIN, METAL2_LABEL),
     "Metal3": (METAL3, METAL3_PIN, METAL3_LABEL),
     "Metal4": (METAL4, METAL4_PIN, METAL4_LABEL),
+    "Metal5": (METAL5, METAL5_PIN, METAL5_LABEL),
 }
 
 
@@ -90,6 +99,12 @@ class Rules:
     track_min_length: int = 600
     pin_size: int = 500
     pin_pitch: int = 1000
+
+    # TopVia1 and TopMetal1 (TV1.a, TV1.c, TV1.d, TM1.a)
+    top_via: int = 420
+    top_via_in_metal5: int = 100
+    top_via_in_top_metal: int = 420
+    top_metal_width: int = 1640
 
     # poly resistors, segments as close as the rppd PCell's own stripes
     poly_space: int = 180  # Gat.b, rppd_minPS
@@ -194,6 +209,22 @@ def resistor_kind(kind: str = "rppd", kit: str = KIT) -> DeviceKind:
         max_width=to_nm(parameters[f"{kind}_maxW"]),
         min_length=to_nm(parameters[f"{kind}_minL"]),
         max_length=to_nm(parameters[f"{kind}_maxL"]),
+    )
+
+
+@cache
+def capacitor_kind(kind: str = "cmim", kit: str = KIT) -> DeviceKind:
+    if kind != "cmim":
+        raise LayoutError(f"unknown capacitor kind '{kind}' (cmim)")
+    parameters = kit_parameters(kit)
+    return DeviceKind(
+        name=kind,
+        pcell=kind,
+        model=parameters[f"{kind}_model"],
+        min_width=to_nm(parameters[f"{kind}_minLW"]),
+        max_width=to_nm(parameters[f"{kind}_maxLW"]),
+        min_length=to_nm(parameters[f"{kind}_minLW"]),
+        max_length=to_nm(parameters[f"{kind}_maxLW"]),
     )
 
 

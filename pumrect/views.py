@@ -17,7 +17,8 @@ _METALS: tuple[tuple[str, int, int | None], ...] = (
     ("Metal2", 10, 29),
     ("Metal3", 30, 49),
     ("Metal4", 50, 66),
-    ("Metal5", 67, None),
+    ("Metal5", 67, 125),
+    ("TopMetal1", 126, None),
 )
 _DRAWING = 0
 _PIN = 2
@@ -110,7 +111,7 @@ def write_lef(
     """Write a LEF 5.8 abstract of an analog block and return its pin names.
 
     Pins come from the labels in the top cell on the pin or text layer of
-    Metal1 to Metal5. A name in joined may label metal of separate nets that
+    Metal1 to TopMetal1. A name in joined may label metal of separate nets that
     the cell connects below Metal1 (a gate brought out at both ends), and is
     then written as one pin with a port for each net.
     """

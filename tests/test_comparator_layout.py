@@ -2,24 +2,27 @@
 
 from __future__ import annotations
 
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from pumrect import tech
 from pumrect.blocks.channel import Drop, draw_channel, height, pins_of
-from pumrect.blocks.comparator import PAIR_NETS, SINK_NETS, comparator, read_schematic
+from pumrect.blocks.comparator import PAIR_NETS, SCHEMATIC, SINK_NETS, comparator, feedback_size, read_schematic
 from pumrect.netlist import Built
 from pumrect.primitives.rows import FINGER_PROPERTY
 
 from layout import check_on_grid, check_pins_on_metal, region
 
 PORTS = ["NVC", "VOUT", "VB", "NBIAS", "READY", "OUT", "VSS"]
+CASES = Path(__file__).resolve().parent / "cases"
+FEEDBACK = "XCF Y OUT cap_cmim w=1.8u l=1.8u"
 
 
 @pytest.fixture(scope="module")
 def block() -> Built:
     return comparator()
-
 
 
 def test_ports_follow_schematic(block: Built) -> None:
@@ -135,6 +138,130 @@ def test_sinks_have_x_on_their_centre_fingers(block: Built) -> None:
     for finger in instance.cell.each_inst():
         if finger.property(FINGER_PROPERTY).startswith("M1_"):
             assert abs(finger.bbox().transformed(instance.trans).center().x - centre) < pitch
+
+
+def capacitor(block: Built) -> db.Instance:
+    found = [instance for instance in block.cell.each_inst() if instance.cell.is_pcell_variant()]
+    assert [instance.cell.pcell_declaration().name() for instance in found] == ["cmim"]
+    return found[0]
+
+
+def plates(block: Built) -> tuple[db.LayoutToNetlist, dict[str, db.Region]]:
+    """Metal2 up to TopMetal1 with their vias, extracted. The MIM and Vmim are left out, so the plates are
+    separate nets."""
+    layout = block.layout
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, block.cell, []))
+    stack = {
+        "Metal2": tech.METAL2, "Via2": tech.VIA2, "Metal3": tech.METAL3, "Via3": tech.VIA3, "Metal4": tech.METAL4,
+        "Via4": tech.VIA4, "Metal5": tech.METAL5, "TopVia1": tech.TOPVIA1, "TopMetal1": tech.TOPMETAL1,
+    }
+    layers = {name: l2n.make_layer(layout.layer(*layer), name) for name, layer in stack.items()}
+    order = list(layers.values())
+    for layer in order:
+        l2n.connect(layer)
+    for lower, upper in zip(order, order[1:]):
+        l2n.connect(lower, upper)
+    l2n.extract_netlist()
+    return l2n, layers
+
+
+def test_feedback_capacitor_has_the_schematic_size(block: Built) -> None:
+    width, length = feedback_size(read_schematic())
+    assert (width, length) == (1800, 1800)
+    instance = capacitor(block)
+    parameters = instance.cell.pcell_parameters_by_name()
+    assert (tech.to_nm(parameters["w"]), tech.to_nm(parameters["l"])) == (width, length)
+    mim = region(block.cell, tech.MIM).merged()
+    assert mim.count() == 1
+    box = mim.bbox()
+    assert (box.width(), box.height()) == (width, length)
+    assert (region(block.cell, tech.VMIM) - mim).is_empty()
+
+
+def test_feedback_capacitor_plates_are_on_y_and_out(block: Built) -> None:
+    l2n, layers = plates(block)
+    centre = region(block.cell, tech.MIM).bbox().center()
+    top = l2n.probe_net(layers["TopMetal1"], centre)
+    bottom = l2n.probe_net(layers["Metal5"], centre)
+    y = next(drop for drop in placed_pins(block, "pumrect_comparator_nmos") if drop.net == "Y")
+    labels = block.cell.shapes(block.layout.layer(*tech.METAL2_LABEL))
+    out = next(db.Point(shape.text.trans.disp) for shape in labels.each() if shape.is_text() and shape.text.string == "OUT")
+    assert top is not None and bottom is not None
+    assert top.cluster_id == l2n.probe_net(layers["Metal3"], db.Point(y.x, y.y)).cluster_id
+    assert bottom.cluster_id == l2n.probe_net(layers["Metal2"], out).cluster_id
+    assert top.cluster_id != bottom.cluster_id
+
+
+def test_y_rises_to_the_capacitor_beside_it(block: Built) -> None:
+    l2n, layers = plates(block)
+    y = next(drop for drop in placed_pins(block, "pumrect_comparator_nmos") if drop.net == "Y")
+    net = l2n.probe_net(layers["Metal3"], db.Point(y.x, y.y))
+    mim = region(block.cell, tech.MIM).bbox()
+    for name in ("Metal4", "Metal5", "TopMetal1"):
+        shapes = l2n.shapes_of_net(net, layers[name], True)
+        assert not shapes.is_empty(), name
+        assert shapes.bbox().inside(mim.enlarged(2000, 2000)), name
+
+
+def test_feedback_capacitor_stays_clear_of_x(block: Built) -> None:
+    l2n, net, layers = x_net(block)
+    plate = region(capacitor(block).cell, tech.METAL5).transformed(capacitor(block).trans)
+    for name in ("Metal2", "Metal3"):
+        assert l2n.shapes_of_net(net, layers[name], True).interacting(plate.sized(2000)).is_empty(), name
+
+
+def test_feedback_capacitor_keeps_the_outline(block: Built) -> None:
+    cap = capacitor(block)
+    cells = db.Box()
+    for instance in block.cell.each_inst():
+        if instance.cell_index != cap.cell_index:
+            cells += instance.bbox()
+    assert cap.bbox().inside(cells)
+    assert block.cell.bbox() == cells
+
+
+def test_top_plate_lead_is_wide_enough(block: Built) -> None:
+    lead = region(block.cell, tech.TOPMETAL1).merged()
+    assert lead.count() == 1
+    polygon = next(lead.each())
+    assert polygon.is_box()
+    assert min(polygon.bbox().width(), polygon.bbox().height()) >= tech.RULES.top_metal_width
+
+
+def test_feedback_capacitor_below_the_kit_minimum_is_refused() -> None:
+    with pytest.raises(tech.LayoutError, match="XCF width 1 um is below the cmim minimum"):
+        comparator(source=CASES / "comparator_small_cap.spice")
+
+
+def garbled(tmp_path: Path, line: str) -> Path:
+    text = SCHEMATIC.read_text()
+    assert FEEDBACK in text
+    path = tmp_path / "pumrect_comparator.spice"
+    path.write_text(text.replace(FEEDBACK, line))
+    return path
+
+
+@pytest.mark.parametrize(
+    "line, message",
+    [
+        ("XCF OUT Y cap_cmim w=1.8u l=1.8u", "from Y to OUT"),
+        ("XCF Y OUT cap_rfcmim w=1.8u l=1.8u", "must be a cap_cmim"),
+        ("XCF Y OUT cap_cmim w=1.8u", "needs both w and l"),
+        ("", "has no feedback capacitor"),
+        ("XCF Y OUT cap_cmim w=1.8u l=1.803u", "off the 5 nm grid"),
+        ("XCF Y OUT cap_cmim w=1.8u l=3.01u", "rim off OUT's drop"),
+        ("XCF Y OUT cap_cmim w=40u l=1.8u", "reaches out of the comparator"),
+    ],
+)
+def test_feedback_capacitor_that_does_not_fit_is_refused(tmp_path: Path, line: str, message: str) -> None:
+    with pytest.raises(tech.LayoutError, match=message):
+        comparator(source=garbled(tmp_path, line))
+
+
+def test_longest_feedback_capacitor_that_fits(tmp_path: Path) -> None:
+    built = comparator(source=garbled(tmp_path, "XCF Y OUT cap_cmim w=1.8u l=3u"))
+    box = region(built.cell, tech.MIM).bbox()
+    assert (box.width(), box.height()) == (1800, 3000)
 
 
 def test_channel_joins_drops_from_both_sides() -> None:

@@ -40,6 +40,14 @@ def kit_layers() -> dict[str, tuple[int, int]]:
         (tech.VIA1, "via1_drw"),
         (tech.VIA2, "via2_drw"),
         (tech.VIA3, "via3_drw"),
+        (tech.VIA4, "via4_drw"),
+        (tech.METAL5, "metal5_drw"),
+        (tech.METAL5_PIN, "metal5_pin"),
+        (tech.METAL5_LABEL, "metal5_text"),
+        (tech.MIM, "mim_drw"),
+        (tech.VMIM, "vmim_drw"),
+        (tech.TOPVIA1, "topvia1_drw"),
+        (tech.TOPMETAL1, "topmetal1_drw"),
         (tech.PSD, "psd_drw"),
         (tech.NWELL, "nwell_drw"),
         (tech.THICKGATEOX, "thickgateox_drw"),
@@ -54,6 +62,19 @@ def test_device_kinds_from_the_kit():
     assert (nmos.model, nmos.pcell, nmos.min_width, nmos.min_length) == ("sg13_hv_nmos", "nmosHV", 300, 450)
     assert (pmos.model, pmos.pcell, pmos.min_width, pmos.min_length) == ("sg13_hv_pmos", "pmosHV", 300, 400)
     assert (nmos.max_width, nmos.max_length, pmos.max_width, pmos.max_length) == (10000, 10000, 10000, 10000)
+
+
+def test_capacitor_kind_from_the_kit():
+    cmim = tech.capacitor_kind()
+    assert (cmim.model, cmim.pcell, cmim.min_width, cmim.min_length) == ("cap_cmim", "cmim", 1140, 1140)
+    assert (cmim.max_width, cmim.max_length) == (1000000, 1000000)
+    assert tech.check_range(cmim, 1.14, 1.8) == (1140, 1800)
+    with pytest.raises(tech.LayoutError, match="below the cmim minimum"):
+        tech.check_range(cmim, 1.135, 1.8)
+    with pytest.raises(tech.LayoutError, match="unknown capacitor kind"):
+        tech.capacitor_kind("rfcmim")
+    with pytest.raises(tech.LayoutError, match="nokit"):
+        tech.capacitor_kind(kit="nokit")
 
 
 def test_sizes_and_grid():

@@ -16,6 +16,7 @@ METAL1, METAL1_PIN, METAL1_TEXT = (8, 0), (8, 2), (8, 25)
 METAL2, METAL2_PIN = (10, 0), (10, 2)
 METAL3 = (30, 0)
 VIA1 = (19, 0)
+METAL5, TOPVIA1, TOPMETAL1 = (67, 0), (125, 0), (126, 0)
 
 
 def draw(cell: db.Cell, layer: tuple[int, int], box: db.Box) -> None:
@@ -178,6 +179,22 @@ def test_lef_all_metal_under_pin_or_obs(tmp_path):
         assert same(pins + obstruction, metal(cell, layer))
         assert (pins & obstruction).is_empty()
     assert same(lef_region(lef, "Metal3.OBS"), db.Region(db.Box(1500, 500, 1800, 2500)))
+
+
+def test_lef_obstructs_the_top_metals(tmp_path):
+    # a MIM's two plates, the top one led down to Metal5 through TopVia1
+    layout, cell = tiny_cell()
+    draw(cell, METAL5, db.Box(0, 4000, 3000, 7000))
+    draw(cell, METAL5, db.Box(3300, 5190, 3920, 5810))
+    draw(cell, TOPVIA1, db.Box(3400, 5290, 3820, 5710))
+    draw(cell, TOPMETAL1, db.Box(870, 4680, 4240, 6320))
+    path = tmp_path / "tiny.lef"
+    views.write_lef(layout, cell, path)
+    lef = read_lef(path)
+
+    for name, layer in (("Metal5", METAL5), ("TopMetal1", TOPMETAL1)):
+        assert same(lef_region(lef, f"{name}.OBS"), metal(cell, layer))
+        assert lef_region(lef, f"{name}.PIN").is_empty()
 
 
 def test_lef_deterministic(tmp_path):

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from pumrect import route, tech
 from pumrect.blocks import schematic
-from pumrect.blocks.channel import Drop, draw_channel, pins_of, placement
+from pumrect.blocks.channel import Drop, draw_channel, pins_of, placement, track_y
 from pumrect.blocks.channel import height as channel_height
 from pumrect.netlist import Built, Subckt
 from pumrect.primitives.diffpair import diffpair
@@ -111,15 +111,69 @@ def _place(cell: db.Cell, built: Built, transform: db.Trans) -> db.Box:
     return built.cell.bbox().transformed(transform)
 
 
-def comparator(layout: db.Layout | None = None, kit: str = tech.KIT) -> Built:
+def feedback_size(subckt: Subckt, kit: str = tech.KIT) -> tuple[int, int]:
+    """Width and length in nm of the feedback capacitor XCF, which must be a MIM with its top plate on Y and
+    its bottom plate on OUT."""
+    kind = tech.capacitor_kind("cmim", kit)
+    found = [device for device in subckt.devices if device.name == "XCF"]
+    if len(found) != 1:
+        raise tech.LayoutError(f"{subckt.name} has no feedback capacitor XCF")
+    device = found[0]
+    if device.model != kind.model or device.nets != ("Y", "OUT"):
+        raise tech.LayoutError(f"XCF must be a {kind.model} from Y to OUT, not a {device.model} from {' to '.join(device.nets)}")
+    params = dict(device.params)
+    if "w" not in params or "l" not in params:
+        raise tech.LayoutError("XCF needs both w and l")
+    width, length = (tech.to_nm(params[key]) / 1000 for key in ("w", "l"))
+    return tech.check_range(kind, width, length, ("XCF width", "XCF length"))
+
+
+def feedback_cap(cell: db.Cell, width: int, length: int, landing: db.Point, out: Drop, out_bottom: int, outline: db.Box) -> None:
+    """XCF left of its top plate's landing on Y, level with it, and its bottom plate on OUT's drop.
+
+    Y comes up to the landing and over to the top plate on TopMetal1. The kit's TopMetal1 on a MIM this
+    small is narrower than TM1.a allows, so our lead is drawn at full width over it. OUT comes up through
+    the rim of the bottom plate, outside the MIM.
+    """
+    layout = cell.layout()
+    mim = tech.pcell(layout, "cmim", w=tech.um(width), l=tech.um(length))
+    local = {layer: db.Region(mim.begin_shapes_rec(layout.layer(*layer))).bbox() for layer in (tech.MIM, tech.METAL5, tech.TOPMETAL1)}
+
+    # plate a space left of the landing's Metal5, the MIM level with the landing
+    island = RULES.top_via // 2 + RULES.top_via_in_metal5
+    right = landing.x - island - RULES.metal_space
+    transform = db.Trans(right - local[tech.METAL5].right, tech.snap_down(landing.y - local[tech.MIM].center().y))
+    plate = local[tech.METAL5].transformed(transform)
+    capacitor = local[tech.MIM].transformed(transform)
+    via_y = tech.snap_down((plate.bottom + capacitor.bottom) // 2)
+    half = RULES.metal_width // 2
+    size = f"XCF of {tech.um(width)} x {tech.um(length)}"
+    if not plate.inside(outline):
+        raise tech.LayoutError(f"{size} reaches out of the comparator")
+    if not plate.left + half <= out.x <= plate.right - half or not out_bottom <= via_y <= out.y:
+        raise tech.LayoutError(f"{size} has its rim off OUT's drop at x = {out.x / 1000:g} um")
+    cell.insert(db.CellInstArray(mim.cell_index(), transform))
+
+    # Y up to the landing and over on TopMetal1
+    route.stack(cell, landing.x, landing.y, top=5, bottom=3)
+    lead = route.top_via(cell, landing.x, landing.y) + local[tech.TOPMETAL1].transformed(transform)
+    grow = tech.snap_up(max(0, RULES.top_metal_width - lead.height()) // 2)
+    route.draw(cell, tech.TOPMETAL1, lead.enlarged(0, grow))
+
+    # OUT up through the bottom rim
+    route.stack(cell, out.x, via_y, top=5, bottom=3)
+
+
+def comparator(layout: db.Layout | None = None, kit: str = tech.KIT, source: Path = SCHEMATIC) -> Built:
     """The comparator in three tiers: the pair with XMPL, the branch sinks upside down, and the device rows.
 
     X runs straight up on one Metal3 column from the pair's drain pin through the sinks' into the gap between
     the rows, and from there on Metal2 to the gates of XMNS and XMPS. The pair's nets rise over the sinks
-    to the PMOS row.
+    to the PMOS row. The feedback capacitor sits over the upper channel beside Y's drop from the NMOS row.
     """
     layout = layout or tech.new_layout(kit)
-    schematic = read_schematic()
+    schematic = read_schematic(source)
+    feedback = feedback_size(schematic, kit)
     cell = layout.create_cell(NAME)
 
     # The pair's ring is its only well tie, so no other well may come near the pair.
@@ -159,7 +213,8 @@ def comparator(layout: db.Layout | None = None, kit: str = tech.KIT) -> Built:
     # rows above the upper channel on either side of the X column
     transform = placement(nmos, column - CELL_GAP // 2 - nmos.cell.bbox().width(), upper_ceiling, mirrored=True)
     boxes.append(_place(cell, nmos, transform))
-    upper = pins_of(nmos.cell, transform)
+    nmos_pins = pins_of(nmos.cell, transform)
+    upper = list(nmos_pins)
     gates = [transform * nmos_gate]
     transform = placement(pmos, column + CELL_GAP // 2, upper_ceiling)
     boxes.append(_place(cell, pmos, transform))
@@ -200,4 +255,10 @@ def comparator(layout: db.Layout | None = None, kit: str = tech.KIT) -> Built:
     exits = {"left": left, "right": right}
     draw_channel(cell, lower, lower_floor, LOWER_TRACKS, {net: exits[side] for net, side in LOWER_EXITS.items()})
     draw_channel(cell, upper, upper_floor, UPPER_TRACKS, {net: exits[side] for net, side in UPPER_EXITS.items()})
+
+    # feedback capacitor, its top plate landing where Y's drop from the NMOS row meets its track
+    levels = {net: track_y(upper_floor, index) for index, names in enumerate(UPPER_TRACKS) for net in names}
+    drops = {drop.net: drop for drop in nmos_pins}
+    landing = db.Point(drops["Y"].x, levels["Y"])
+    feedback_cap(cell, *feedback, landing, drops["OUT"], levels["OUT"], cell.bbox())
     return Built(cell, schematic)

@@ -28,9 +28,9 @@ Until the bias generator runs, the starved inverter has neither pull-up nor pull
 
 ## Layout
 
-The block is drawn in three tiers around one column for X. The common-centroid pair (ABBA with dummies, its own n-well ring to VB) sits at the bottom with its pins up, and XMPL sits in its own well to its right. The branch sinks (one cell of 3:3 fingers of 1 um / 10 um in two rows, XMNI on the centre fingers) sit upside down above the pair, so that the two X pins face each other across the lower channel. The PMOS row and the NMOS row sit at the top on either side of the column, with XMPS and XMNS at their inner ends. X runs straight up on Metal3 from the pair's drain pin through the sinks into the 1 um gap between the rows, and from there on Metal2 across each ring to the gate tracks of XMPS and XMNS. It has no track in either channel and no pin in the rows. The pair and the sinks have their pins ordered so that X is in the middle of each cluster, next to the ring's via stack. The pair's other nets rise over the sinks to the PMOS row. The pair's ring is its only n-well tie, and no other well comes within 4 um of it. Ports are Metal2 pins at the left (NBIAS, VSS, OUT) and right (VOUT, VB, NVC, READY) edges.
+The block is drawn in three tiers around one column for X. The common-centroid pair (ABBA with dummies, its own n-well ring to VB) sits at the bottom with its pins up, and XMPL sits in its own well to its right. The branch sinks (one cell of 3:3 fingers of 1 um / 10 um in two rows, XMNI on the centre fingers) sit upside down above the pair, so that the two X pins face each other across the lower channel. The PMOS row and the NMOS row sit at the top on either side of the column, with XMPS and XMNS at their inner ends. X runs straight up on Metal3 from the pair's drain pin through the sinks into the 1 um gap between the rows, and from there on Metal2 across each ring to the gate tracks of XMPS and XMNS. It has no track in either channel and no pin in the rows. The pair and the sinks have their pins ordered so that X is in the middle of each cluster, next to the ring's via stack. The pair's other nets rise over the sinks to the PMOS row. The pair's ring is its only n-well tie, and no other well comes within 4 um of it. The feedback capacitor XCF, a cmim of 1.8 um x 1.8 um with its size taken from the schematic, sits over the upper channel just left of Y's drop from the NMOS row. Y comes up a via stack where that drop meets its track and runs over to the top plate on TopMetal1, and OUT comes up from its own drop through the rim of the bottom plate. The kit draws the top plate of a MIM this small narrower than TM1.a allows, so we draw the lead 1.64 um wide over it. The capacitor lies inside the outline of the cells, so the block keeps its size. The generator refuses a capacitor that would reach out of the block or whose rim would miss OUT's drop, which happens above a length of 3 um. Ports are Metal2 pins at the left (NBIAS, VSS, OUT) and right (VOUT, VB, NVC, READY) edges.
 
-The first layout (commit 7552fae) placed all four cells in one line under a shared channel and left 64 fF of wiring on X. On the ramp that made the extracted comparator 2.4 to 3.6 us late, in a `signoff sim signoff/rectifier.toml ramp` run of that commit with the ramp bench and row of commit c148f07 added. The three-tier floorplan brought the wiring on X down to 7.6 fF in the extraction of commit 288ca04, and XMPS and XMNS were shrunk to 1 um and 0.3 um to cut the gate load on X. With the generated bias the sinks grew to three fingers a branch, and the present floorplan leaves 7.0 fF of wiring on X and 6.1 fF on Y in the extraction of commit ac95763, whose pair had 4 um and 3.3 um fingers. The pair of 3 um / 1.5 um and 3.7 um / 2 um fingers drawn since leaves the same 7.0 fF on X in the controller's extraction of commit 8537af0. Most of what is left on X lies inside the sinks and the pair, in the riser through both rows of the sinks beside the riser of G and in the drain columns of the input fingers.
+The first layout (commit 7552fae) placed all four cells in one line under a shared channel and left 64 fF of wiring on X. On the ramp that made the extracted comparator 2.4 to 3.6 us late, in a `signoff sim signoff/rectifier.toml ramp` run of that commit with the ramp bench and row of commit c148f07 added. The three-tier floorplan brought the wiring on X down to 7.6 fF in the extraction of commit 288ca04, and XMPS and XMNS were shrunk to 1 um and 0.3 um to cut the gate load on X. With the generated bias the sinks grew to three fingers a branch, and that floorplan left 7.0 fF of wiring on X and 6.1 fF on Y in the extraction of commit ac95763, whose pair had 4 um and 3.3 um fingers. The pair of 3 um / 1.5 um and 3.7 um / 2 um fingers drawn since leaves the same 7.0 fF on X in the controller's extraction of commit 8537af0. With the feedback capacitor drawn, Y carries 6.9 fF of wiring in the extraction of commit 64343c6, against 6.1 fF on commit a68c9b6, and X keeps its 7.0 fF. Of the 0.8 fF added, 0.3 fF lies towards OUT, where it only adds to the 5.1 fF of the capacitor itself (the kit's typical model). Most of what is left on X lies inside the sinks and the pair, in the riser through both rows of the sinks beside the riser of G and in the drain columns of the input fingers.
 
 ## Figures
 

@@ -78,12 +78,12 @@ def switch_pmos_mid() -> Built:
     return switch("pmos", 5.0, 0.45, 16)
 
 
-def ad_switch() -> Built:
+def ad_switch(layout: db.Layout | None = None, kit: str = tech.KIT) -> Built:
     """The active diode's switch, 400 um at 0.45 um, as two rows of twenty 10 um fingers.
 
     D is the NVC side, S the VOUT side and B the bulk regulator's node.
     """
-    return switch("pmos", 10.0, 0.45, 40, rows=2, name="pumrect_ad_switch")
+    return switch("pmos", 10.0, 0.45, 40, rows=2, name="pumrect_ad_switch", layout=layout, kit=kit)
 
 
 def nvc_nmos(layout: db.Layout | None = None, kit: str = tech.KIT) -> Built:
@@ -94,12 +94,12 @@ def nvc_pmos(layout: db.Layout | None = None, kit: str = tech.KIT) -> Built:
     return switch("pmos", 10.0, 0.45, 30, rows=3, layout=layout, kit=kit)
 
 
-def bypass() -> Built:
-    return switch("pmos", 5.0, 0.45, 8)
+def bypass(layout: db.Layout | None = None, kit: str = tech.KIT) -> Built:
+    return switch("pmos", 5.0, 0.45, 8, layout=layout, kit=kit)
 
 
-def bulk_regulator() -> Built:
-    return device("pmos", [Transistor(2.0, 0.45), Transistor(2.0, 0.45)])
+def bulk_regulator(layout: db.Layout | None = None, kit: str = tech.KIT) -> Built:
+    return device("pmos", [Transistor(2.0, 0.45), Transistor(2.0, 0.45)], layout=layout, kit=kit)
 
 
 def res_rppd_short() -> Built:

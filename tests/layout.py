@@ -40,3 +40,22 @@ def check_on_grid(block: Built) -> None:
                 points = list(shape.polygon.transformed(found.trans()).each_point_hull())
             for point in points:
                 assert point.x % tech.GRID == 0 and point.y % tech.GRID == 0, (layout.get_info(index), point)
+
+
+def cut_metal(block: Built, layer: tech.Layer, boxes: list[db.Box]) -> tuple[db.Layout, db.Cell]:
+    """A flat copy of the block's metals and vias with boxes taken out of one layer, for probing nets."""
+    scratch = db.Layout()
+    scratch.dbu = block.layout.dbu
+    top = scratch.create_cell(block.cell.name)
+    removed = db.Region()
+    for box in boxes:
+        removed.insert(box)
+    for index in block.layout.layer_indexes():
+        info = block.layout.get_info(index)
+        if info.datatype != 0:
+            continue
+        shapes = db.Region(block.cell.begin_shapes_rec(index))
+        if (info.layer, info.datatype) == layer:
+            shapes -= removed
+        top.shapes(scratch.layer(info)).insert(shapes)
+    return scratch, top

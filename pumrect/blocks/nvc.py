@@ -55,10 +55,10 @@ def check_schematic(schematic: Subckt, nmos: Built, pmos: Built) -> None:
 
 
 def terminals(built: Built, transform: db.Trans) -> dict[str, list[db.Box]]:
-    """Pin shapes of a placed switch: the D and S strips, both G buses and B on the ring."""
+    """Pin shapes of a placed cell by label, such as a switch's D and S strips, both G buses and B on the ring."""
     layout = built.layout
     found: dict[str, list[db.Box]] = {}
-    for metal in ("Metal1", "Metal2"):
+    for metal in tech.METALS:
         _, pin, label = tech.METALS[metal]
         shapes = db.Region(built.cell.shapes(layout.layer(*pin)))
         for text in built.cell.shapes(layout.layer(*label)).each():

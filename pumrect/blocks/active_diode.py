@@ -25,8 +25,8 @@ TRACKS = (("NVC",), ("VOUT",), ("GATE",))
 # Controller pins on its left edge, each brought up on a Metal3 column of its own
 LEFT_PINS = ("NVC", "VB", "VOUT")
 
-# A sense tap keeps this far from the strap that joins the same strip, so that no strap current flows
-# through the tap's via.
+# The strap over a strip starts this far from the strip's lower end, which leaves room for the sense tap's
+# pad and the Metal3 space to it.
 TAP_CLEARANCE = RULES.pin_size + RULES.metal_space
 
 
@@ -75,7 +75,7 @@ def active_diode(layout: db.Layout | None = None, kit: str = tech.KIT, path: Pat
 
     The row stands right-aligned over a routing channel, the switch at the right end next to the
     controller's GATE pin. Metal4 straps carry VSS along the bottom edge, VOUT between the channel and
-    the row, and NVC along the top edge. The controller senses NVC and VOUT at the far ends of the
+    the row, and NVC along the top edge. The controller senses NVC and VOUT at the lower ends of the
     switch's own strips, and takes VDRV and VB from the VOUT strap.
     """
     layout = layout or tech.new_layout(kit)
@@ -97,7 +97,7 @@ def active_diode(layout: db.Layout | None = None, kit: str = tech.KIT, path: Pat
     gate_column = control_box.right + SPINE_CLEARANCE
     right = gate_column + half
 
-    # straps below and above the channel; the row stands on the bulk regulator's local NVC track
+    # VOUT strap over the channel, the bulk regulator's NVC track over the strap, then the row
     floor = control_box.top
     ceiling = floor + channel_height(len(TRACKS))
     vout_strap = db.Box(0, ceiling, right, ceiling + STRAP)
@@ -168,15 +168,16 @@ def active_diode(layout: db.Layout | None = None, kit: str = tech.KIT, path: Pat
     # bulk regulator: VB pins on a Metal2 line over the ring side, VOUT pins down to the strap, NVC pins over
     # the local track to a column up its left side
     pins = terminals(regulator, regulator_transform)
-    nets = next(nets for _, model, nets in schematic.instances if model == regulator.cell.name)
-    places = {port: min(pins[port], key=lambda box: box.width()) for port in regulator.subckt.ports}
-    edge = tech.snap_down(places["B"].center().y)
-    bulk = [box.center().x for port, box in places.items() if nets[regulator.subckt.ports.index(port)] == "VB"]
+    found = next(nets for _, model, nets in schematic.instances if model == regulator.cell.name)
+    nets = dict(zip(regulator.subckt.ports, found))
+    places = {port: min(pins[port], key=lambda box: box.width()).center() for port in nets}
+    edge = tech.snap_down(places["B"].y)
+    bulk = [places[port].x for port, net in nets.items() if net == "VB"]
     route.horizontal(cell, tech.METAL2, min(bulk) - half, max(bulk) + half, edge)
     column = regulator.cell.bbox().transformed(regulator_transform).left - SPINE_CLEARANCE
     supplies = [column]
-    for port, net in zip(regulator.subckt.ports, nets):
-        x = places[port].center().x
+    for port, net in nets.items():
+        x = places[port].x
         if net == "VB" and port != "B":
             route.via(cell, 2, x, edge, pads=False)
         elif net == "VOUT":

@@ -6,7 +6,7 @@ The rectifier follows the two-stage scheme of the reference thesis (Rectificatio
 
 ## Status
 
-The guard rings, the common-centroid pair, the current mirror, the power switch, the rppd resistor, the comparator, the bias generator, the controller and the negative-voltage converter are drawn and signed off, and the controller's rows (iq, offset, ramp, turn_on and the delay stretch row) run on its extracted netlist. The active diode and the rectifier itself come next. What is not met yet is listed in `signoff/pending`, which CI prints.
+The guard rings, the common-centroid pair, the current mirror, the power switch, the rppd resistor, the comparator, the bias generator, the controller, the negative-voltage converter and the active diode are drawn and signed off, and the controller's rows (iq, offset, ramp, turn_on and the delay stretch row) run on its extracted netlist. The rectifier itself comes next. What is not met yet is listed in `signoff/pending`, which CI prints.
 
 ## Setting up
 

@@ -225,6 +225,7 @@ def test_a_larger_controller_moves_the_rest(block: Built, monkeypatch: pytest.Mo
         ("Xcontroller NVC VOUT VOUT VOUT GATE VSS", "Xcontroller NVC VOUT VB VOUT GATE VSS", "not the active diode"),
         ("Xcontroller NVC VOUT VOUT VOUT GATE VSS", "Xcontroller NVC VOUT VOUT VB GATE VSS", "not the active diode"),
         ("XMY VOUT VOUT NVC VB", "XMY NVC VOUT VOUT VB", "not the active diode"),
+        ("XMB VB VOUT NVC VB VSS VOUT VB", "XMB VB VOUT NVC VB NVC VOUT VB", "not the active diode"),
         ("XMS NVC GATE VOUT VB pumrect_ad_switch", "XMS NVC GATE VOUT VB pumrect_switch_pmos_w5_l0p45_f16", "not the active diode"),
     ],
 )

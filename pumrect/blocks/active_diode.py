@@ -8,7 +8,7 @@ import klayout.db as db
 
 from pumrect import gallery, route, tech
 from pumrect.blocks.bias import ring_box
-from pumrect.blocks.channel import Drop, draw_channel, place
+from pumrect.blocks.channel import Drop, draw_channel, place, track_y
 from pumrect.blocks.channel import height as channel_height
 from pumrect.blocks.controller import SPINE_CLEARANCE, controller
 from pumrect.blocks.nvc import RING_GAP, STRAP, gate_tap, junction, terminals
@@ -19,8 +19,8 @@ from pumrect.tech import RULES
 NAME = "pumrect_active_diode"
 PORTS = ("NVC", "VOUT", "VSS")
 
-# Channel tracks above the controller, from its top edge up
-TRACKS = (("NVC",), ("VOUT",), ("GATE",))
+# Channel tracks above the controller, from its top edge up, VSS on the top track left of GATE
+TRACKS = (("NVC",), ("VOUT",), ("GATE", "VSS"))
 
 # Controller pins on its left edge, each brought up on a Metal3 column of its own
 LEFT_PINS = ("NVC", "VB", "VOUT")
@@ -34,7 +34,7 @@ def check_schematic(schematic: Subckt, switch: Built, regulator: Built, bypass: 
     """Refuse any schematic but the one drawn, with the controller's VDRV and VB on VOUT."""
     wanted = [
         (switch.cell.name, ("NVC", "GATE", "VOUT", "VB")),
-        (regulator.cell.name, ("VB", "VOUT", "NVC", "VB", "NVC", "VOUT", "VB")),
+        (regulator.cell.name, ("VB", "VOUT", "NVC", "VB", "VSS", "VOUT", "VB")),
         (bypass.cell.name, ("VOUT", "VOUT", "NVC", "VB")),
         (control.cell.name, ("NVC", "VOUT", "VOUT", "VOUT", "GATE", "VSS")),
     ]
@@ -76,7 +76,8 @@ def active_diode(layout: db.Layout | None = None, kit: str = tech.KIT, path: Pat
     The row stands right-aligned over a routing channel, the switch at the right end next to the
     controller's GATE pin. Metal4 straps carry VSS along the bottom edge, VOUT between the channel and
     the row, and NVC along the top edge. The controller senses NVC and VOUT at the lower ends of the
-    switch's own strips, and takes VDRV and VB from the VOUT strap.
+    switch's own strips, and takes VDRV and VB from the VOUT strap. The bulk regulator's second gate reaches
+    the VSS strap over the top track of the channel and down a column outside the controller's left pins.
     """
     layout = layout or tech.new_layout(kit)
     schematic = read_schematic(NAME, path)
@@ -89,13 +90,14 @@ def active_diode(layout: db.Layout | None = None, kit: str = tech.KIT, path: Pat
     half = RULES.metal_width // 2
     pitch = RULES.track_pitch
 
-    # controller over the VSS strap, its left pins' columns outside its left edge
-    left = SPINE_CLEARANCE + (len(LEFT_PINS) - 1) * pitch + half
+    # controller over the VSS strap, its left pins' columns and the VSS column outside its left edge
+    left = SPINE_CLEARANCE + len(LEFT_PINS) * pitch + half
     control_transform = place(cell, control, left, STRAP + RULES.metal_space)
     control_box = control.cell.bbox().transformed(control_transform)
     control_pins = {name: boxes[0] for name, boxes in terminals(control, control_transform).items()}
     gate_column = control_box.right + SPINE_CLEARANCE
     right = gate_column + half
+    vss_strap = db.Box(0, 0, right, STRAP)
 
     # VOUT strap over the channel, the bulk regulator's NVC track over the strap, then the row
     floor = control_box.top
@@ -176,6 +178,7 @@ def active_diode(layout: db.Layout | None = None, kit: str = tech.KIT, path: Pat
     route.horizontal(cell, tech.METAL2, min(bulk) - half, max(bulk) + half, edge)
     column = regulator.cell.bbox().transformed(regulator_transform).left - SPINE_CLEARANCE
     supplies = [column]
+    ground_drops = []
     for port, net in nets.items():
         x = places[port].x
         if net == "VB" and port != "B":
@@ -186,6 +189,8 @@ def active_diode(layout: db.Layout | None = None, kit: str = tech.KIT, path: Pat
         elif net == "NVC":
             route.vertical(cell, tech.METAL3, x, local_y - half, edge)
             supplies.append(x)
+        elif net == "VSS":
+            ground_drops.append(Drop("VSS", x, edge))
     route.horizontal(cell, tech.METAL2, *route.track_span(supplies), local_y)
     for x in supplies:
         route.via(cell, 2, x, local_y, pads=False)
@@ -193,10 +198,16 @@ def active_diode(layout: db.Layout | None = None, kit: str = tech.KIT, path: Pat
     route.vertical(cell, tech.METAL3, column, local_y - half, nvc_strap.top)
     strap_tie(cell, column, nvc_strap)
 
-    # channel: both sense lines out to the left of the controller, GATE to its right edge
+    # channel: both sense lines out to the left of the controller, GATE to its right edge, and the
+    # regulator's VSS gate to a column outside the spines that drops to the VSS strap
     columns = sorted(LEFT_PINS, key=lambda net: control_pins[net].center().y, reverse=True)
     spines = {net: left - SPINE_CLEARANCE - index * pitch for index, net in enumerate(columns)}
+    ground_column = left - SPINE_CLEARANCE - len(columns) * pitch
     gate_pin = control_pins["GATE"]
+    top_track = track_y(floor, len(TRACKS) - 1)
+    regulator_bottom = regulator.cell.bbox().transformed(regulator_transform).bottom
+    for drop in ground_drops:
+        check_clear(cell, db.Box(drop.x - half, top_track - half, drop.x + half, regulator_bottom), "the bulk regulator's VSS drop")
     drops = [
         Drop("VOUT", source_x, source_y),
         Drop("NVC", drain_x, drain_y),
@@ -204,7 +215,9 @@ def active_diode(layout: db.Layout | None = None, kit: str = tech.KIT, path: Pat
         Drop("GATE", gate_column, gate_pin.center().y),
     ]
     drops += [Drop(net, spines[net], control_pins[net].center().y) for net in ("NVC", "VOUT")]
+    drops += ground_drops + [Drop("VSS", ground_column, vss_strap.bottom)]
     draw_channel(cell, drops, floor, TRACKS)
+    strap_tie(cell, ground_column, vss_strap)
 
     # controller's well and driver supply from the VOUT strap, apart from the sense line
     x = spines["VB"]
@@ -233,6 +246,6 @@ def active_diode(layout: db.Layout | None = None, kit: str = tech.KIT, path: Pat
         stacked_junction(cell, db.Box(x, 0, x + STRAP, STRAP))
 
     # Metal4 straps across the block, each with its pin
-    for net, box in (("VSS", db.Box(0, 0, right, STRAP)), ("VOUT", vout_strap), ("NVC", nvc_strap)):
+    for net, box in (("VSS", vss_strap), ("VOUT", vout_strap), ("NVC", nvc_strap)):
         route.pin(cell, "Metal4", box, net)
     return Built(cell, schematic)

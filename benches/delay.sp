@@ -10,7 +10,7 @@ Vnvc nvc 0 pwl(0 0 10u {vdd + 0.5} 40u {vdd + 0.5} 45u {vdd + 0.02} 60u {vdd + 0
 + 100u {vdd - 0.02} 100.001u {vdd + on_step} 140u {vdd + on_step} 145u {vdd - 0.1} 150u {vdd - 0.05}
 + 500u {vdd + 0.3})
 * The comparator's well is tied to VOUT as in the active diode, and the switch's well follows the
-* higher of NVC and VOUT, as the bulk regulator holds it.
+* higher of NVC and VOUT.
 Bvb vb 0 v = max(v(nvc), v(vout))
 Xdut nvc vout vout vout gate 0 pumrect_controller
 Xswitch nvc gate vout vb pumrect_ad_switch

@@ -5,7 +5,7 @@
 Vout vout 0 pwl(0 0 10u {vdd})
 Vnvc nvc 0 pwl(0 0 10u {vdd + 0.5} 40u {vdd + 0.5} 50u {vdd + 0.05} 370u {vdd - 0.03})
 * The comparator's well is tied to VOUT as in the active diode, and the switch's well follows the
-* higher of NVC and VOUT, as the bulk regulator holds it.
+* higher of NVC and VOUT.
 Bvb vb 0 v = max(v(nvc), v(vout))
 Xdut nvc vout vout vout gate 0 pumrect_controller
 Xswitch nvc gate vout vb pumrect_ad_switch

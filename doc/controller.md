@@ -9,7 +9,7 @@ The controller drives the gate of the active diode's switch. It holds the bias g
 | NVC | Sense input, the switch's drain |
 | VOUT | Supply and reference of the comparator and the bias generator, the switch's source |
 | VDRV | Supply of the gate driver, tied to the VOUT strap at the level above |
-| VB | N-well of the comparator's PMOS, the bulk-regulator node |
+| VB | N-well of the comparator's PMOS, tied to VOUT in the active diode |
 | GATE | Switch gate, high (at VDRV) turns the switch off |
 | VSS | Ground and substrate |
 
@@ -27,13 +27,13 @@ The controller draws its current from VOUT and, through the comparator's input b
 
 | Bench | What it measures |
 |---|---|
-| iq | current from VOUT, NVC and VB in the on and the off state, after NVC has gone to 0 V and then 300 mV above VOUT |
+| iq | current from VOUT and NVC in the on and the off state, after NVC has gone to 0 V and then 300 mV above VOUT |
 | offset | turn-off trip point minus VOUT on a falling sweep at 0.25 mV/us |
 | hysteresis | turn-on trip point minus VOUT on a rising sweep at 1 mV/us from the off state |
 | delay | GATE against 1 ns steps 20 mV past each trip point, the turn-on step set from a slow rise in the same run |
 | ramp | GATE crossing half supply against NVC crossing VOUT, falling at 2.7 and 5.2 mV/us |
 
-Every bench powers VOUT up from 0 V in 10 us, so the bias starts as it does in the rectifier. The delay, ramp, offset and hysteresis benches load GATE with pumrect_ad_switch. The well node VB comes from an ideal source at the higher of NVC and VOUT, which stands in for the active diode's bulk regulator.
+Every bench powers VOUT up from 0 V in 10 us, so the bias starts as it does in the rectifier. The delay, ramp, offset and hysteresis benches load GATE with pumrect_ad_switch. VB is tied to VOUT, as in the active diode. The switch's well comes from an ideal source at the higher of NVC and VOUT, which stands in for the active diode's bulk regulator.
 
 ## Figures
 
@@ -66,4 +66,4 @@ The ramp row holds the nominal part only. Its late side has 52 ns to spare, and 
 
 The start-up circuit arms once, at power-up. If the generator stopped while VOUT stayed up, READY would stay high and nothing would restart it. Nothing in the rectifier is known to stop it, and the amplitude-step run of the crossings will look at this.
 
-The benches drive VB from an ideal source at the higher of NVC and VOUT, in place of the active diode's bulk regulator.
+The benches drive the switch's well from an ideal source at the higher of NVC and VOUT, in place of the active diode's bulk regulator.

@@ -208,21 +208,25 @@ MACRO pumrect_active_diode
       RECT 86.680 62.260 86.940 65.660 ;
       RECT 28.080 66.660 88.460 66.960 ;
       RECT 29.620 74.280 47.800 74.580 ;
-      RECT 17.280 74.380 23.880 74.680 ;
+      RECT 16.620 74.380 23.880 74.680 ;
       RECT 29.620 74.580 29.920 84.970 ;
       RECT 47.500 74.580 47.800 85.270 ;
-      RECT 17.280 74.680 17.580 84.970 ;
+      RECT 16.620 74.680 16.920 84.970 ;
       RECT 23.580 74.680 23.880 84.970 ;
       RECT 31.880 75.580 32.140 76.780 ;
       RECT 45.280 75.580 45.540 76.780 ;
-      RECT 20.450 75.680 20.710 76.280 ;
+      RECT 18.880 75.680 19.140 76.280 ;
+      RECT 21.360 75.680 21.620 76.280 ;
       RECT 34.360 76.180 34.620 76.780 ;
       RECT 37.090 76.180 37.350 76.780 ;
       RECT 40.070 76.180 40.330 76.780 ;
       RECT 42.800 76.180 43.060 76.780 ;
-      RECT 19.940 76.280 21.220 76.540 ;
-      RECT 19.510 76.770 19.770 83.970 ;
-      RECT 21.390 76.770 21.650 83.370 ;
+      RECT 18.370 76.280 19.650 76.540 ;
+      RECT 20.850 76.280 22.130 76.540 ;
+      RECT 17.940 76.770 18.200 83.970 ;
+      RECT 19.820 76.770 20.080 83.370 ;
+      RECT 20.420 76.770 20.680 83.970 ;
+      RECT 22.300 76.770 22.560 83.370 ;
       RECT 31.370 76.780 32.650 77.040 ;
       RECT 33.850 76.780 35.130 77.040 ;
       RECT 36.240 76.780 38.200 77.040 ;
@@ -241,11 +245,11 @@ MACRO pumrect_active_diode
       RECT 43.740 77.270 44.000 81.570 ;
       RECT 44.340 77.270 44.600 83.970 ;
       RECT 46.220 77.270 46.480 83.970 ;
-      RECT 18.930 84.870 19.230 84.970 ;
+      RECT 18.600 84.870 18.900 84.970 ;
       RECT 40.060 84.870 40.360 84.970 ;
-      RECT 17.280 84.970 23.880 85.270 ;
+      RECT 16.620 84.970 23.880 85.270 ;
       RECT 29.620 84.970 47.500 85.270 ;
-      RECT 18.930 85.270 19.230 85.370 ;
+      RECT 18.600 85.270 18.900 85.370 ;
       RECT 40.060 85.270 40.360 85.370 ;
       RECT 40.060 89.360 40.360 89.460 ;
       RECT 5.120 89.460 73.300 89.760 ;
@@ -497,21 +501,21 @@ MACRO pumrect_active_diode
       RECT 0.750 67.010 2.550 67.310 ;
       RECT 0.605 67.015 0.750 67.305 ;
       RECT 29.620 75.580 47.800 75.880 ;
-      RECT 20.430 75.680 22.230 75.980 ;
+      RECT 18.860 75.680 21.900 75.980 ;
       RECT 34.340 76.180 43.080 76.480 ;
       RECT 33.400 81.270 44.020 81.570 ;
       RECT 35.280 81.870 42.140 82.170 ;
       RECT 35.880 82.470 41.540 82.770 ;
-      RECT 20.930 83.070 21.670 83.370 ;
+      RECT 19.800 83.070 22.580 83.370 ;
       RECT 38.260 83.070 39.360 83.370 ;
-      RECT 19.490 83.670 20.230 83.970 ;
+      RECT 17.920 83.670 20.700 83.970 ;
       RECT 29.620 83.670 47.800 83.970 ;
-      RECT 18.930 84.870 19.230 85.370 ;
+      RECT 18.600 84.870 18.900 85.370 ;
       RECT 40.060 84.870 40.360 85.370 ;
       RECT 30.140 86.190 38.360 86.490 ;
       RECT 1.350 86.790 40.360 87.090 ;
       RECT 1.205 86.795 1.350 87.085 ;
-      RECT 21.930 87.390 41.360 87.690 ;
+      RECT 21.600 87.390 41.360 87.690 ;
       RECT 4.250 87.990 36.360 88.290 ;
       RECT 37.060 87.990 90.630 88.290 ;
       RECT 4.105 87.995 4.250 88.285 ;
@@ -546,7 +550,7 @@ MACRO pumrect_active_diode
       RECT 43.630 104.610 50.360 104.910 ;
       RECT 3.505 104.615 3.650 104.905 ;
       RECT 90.280 105.130 90.580 105.630 ;
-      RECT 19.930 105.210 27.440 105.510 ;
+      RECT 19.600 105.210 27.440 105.510 ;
       RECT 35.140 105.210 42.930 105.510 ;
       RECT 1.950 105.810 28.590 106.110 ;
       RECT 1.805 105.815 1.950 106.105 ;
@@ -652,28 +656,28 @@ MACRO pumrect_active_diode
       RECT 0.600 67.160 0.900 123.540 ;
       RECT 4.100 67.160 4.105 88.140 ;
       RECT 4.395 67.160 4.400 88.140 ;
-      RECT 21.930 75.680 22.230 84.870 ;
+      RECT 21.600 75.680 21.900 84.870 ;
       RECT 41.060 76.180 41.360 84.870 ;
       RECT 36.060 81.270 36.360 84.870 ;
       RECT 37.060 81.870 37.360 84.870 ;
       RECT 38.060 82.470 38.360 84.870 ;
-      RECT 20.930 83.070 21.230 84.870 ;
+      RECT 20.600 83.070 20.900 84.870 ;
       RECT 39.060 83.070 39.360 84.870 ;
-      RECT 19.930 83.670 20.230 84.870 ;
-      RECT 18.830 84.870 19.330 85.370 ;
-      RECT 19.830 84.870 20.330 85.370 ;
-      RECT 20.830 84.870 21.330 85.370 ;
-      RECT 21.830 84.870 22.330 85.370 ;
+      RECT 19.600 83.670 19.900 84.870 ;
+      RECT 18.500 84.870 19.000 85.370 ;
+      RECT 19.500 84.870 20.000 85.370 ;
+      RECT 20.500 84.870 21.000 85.370 ;
+      RECT 21.500 84.870 22.000 85.370 ;
       RECT 35.960 84.870 36.460 85.370 ;
       RECT 36.960 84.870 37.460 85.370 ;
       RECT 37.960 84.870 38.460 85.370 ;
       RECT 38.960 84.870 39.460 85.370 ;
       RECT 39.960 84.870 40.460 85.370 ;
       RECT 40.960 84.870 41.460 85.370 ;
-      RECT 18.930 85.370 19.230 87.090 ;
-      RECT 19.930 85.370 20.230 105.510 ;
-      RECT 20.930 85.370 21.230 88.290 ;
-      RECT 21.930 85.370 22.230 87.690 ;
+      RECT 18.600 85.370 18.900 87.090 ;
+      RECT 19.600 85.370 19.900 105.510 ;
+      RECT 20.600 85.370 20.900 88.290 ;
+      RECT 21.600 85.370 21.900 87.690 ;
       RECT 36.060 85.370 36.360 88.290 ;
       RECT 37.060 85.370 37.360 87.690 ;
       RECT 38.060 85.370 38.360 86.490 ;

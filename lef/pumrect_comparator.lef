@@ -69,21 +69,25 @@ MACRO pumrect_comparator
   OBS
     LAYER Metal1 ;
       RECT 25.770 0.620 43.950 0.920 ;
-      RECT 49.690 0.720 56.290 1.020 ;
+      RECT 49.690 0.720 56.950 1.020 ;
       RECT 25.770 0.920 26.070 11.310 ;
       RECT 43.650 0.920 43.950 11.610 ;
       RECT 49.690 1.020 49.990 11.310 ;
-      RECT 55.990 1.020 56.290 11.310 ;
+      RECT 56.650 1.020 56.950 11.310 ;
       RECT 28.030 1.920 28.290 3.120 ;
       RECT 41.430 1.920 41.690 3.120 ;
-      RECT 52.860 2.020 53.120 2.620 ;
+      RECT 51.950 2.020 52.210 2.620 ;
+      RECT 54.430 2.020 54.690 2.620 ;
       RECT 30.510 2.520 30.770 3.120 ;
       RECT 33.240 2.520 33.500 3.120 ;
       RECT 36.220 2.520 36.480 3.120 ;
       RECT 38.950 2.520 39.210 3.120 ;
-      RECT 52.350 2.620 53.630 2.880 ;
-      RECT 51.920 3.110 52.180 9.710 ;
-      RECT 53.800 3.110 54.060 10.310 ;
+      RECT 51.440 2.620 52.720 2.880 ;
+      RECT 53.920 2.620 55.200 2.880 ;
+      RECT 51.010 3.110 51.270 9.710 ;
+      RECT 52.890 3.110 53.150 10.310 ;
+      RECT 53.490 3.110 53.750 9.710 ;
+      RECT 55.370 3.110 55.630 10.310 ;
       RECT 27.520 3.120 28.800 3.380 ;
       RECT 30.000 3.120 31.280 3.380 ;
       RECT 32.390 3.120 34.350 3.380 ;
@@ -103,11 +107,11 @@ MACRO pumrect_comparator
       RECT 40.490 3.610 40.750 10.310 ;
       RECT 42.370 3.610 42.630 10.310 ;
       RECT 33.210 11.210 33.510 11.310 ;
-      RECT 54.340 11.210 54.640 11.310 ;
+      RECT 54.670 11.210 54.970 11.310 ;
       RECT 25.770 11.310 43.650 11.610 ;
-      RECT 49.690 11.310 56.290 11.610 ;
+      RECT 49.690 11.310 56.950 11.610 ;
       RECT 33.210 11.610 33.510 11.710 ;
-      RECT 54.340 11.610 54.640 11.710 ;
+      RECT 54.670 11.610 54.970 11.710 ;
       RECT 33.210 15.700 33.510 15.800 ;
       RECT 0.270 15.800 68.450 16.100 ;
       RECT 0.270 16.100 0.570 28.880 ;
@@ -208,19 +212,19 @@ MACRO pumrect_comparator
       RECT 35.480 47.760 60.840 48.060 ;
     LAYER Metal2 ;
       RECT 25.770 1.920 43.950 2.220 ;
-      RECT 51.340 2.020 53.140 2.320 ;
+      RECT 51.670 2.020 54.710 2.320 ;
       RECT 30.490 2.520 39.230 2.820 ;
       RECT 29.550 7.610 40.170 7.910 ;
       RECT 31.430 8.210 38.290 8.510 ;
       RECT 32.030 8.810 37.690 9.110 ;
       RECT 34.210 9.410 35.310 9.710 ;
-      RECT 51.900 9.410 52.640 9.710 ;
+      RECT 50.990 9.410 53.770 9.710 ;
       RECT 25.770 10.010 43.950 10.310 ;
-      RECT 53.340 10.010 54.080 10.310 ;
+      RECT 52.870 10.010 55.650 10.310 ;
       RECT 33.210 11.210 33.510 11.710 ;
-      RECT 54.340 11.210 54.640 11.710 ;
+      RECT 54.670 11.210 54.970 11.710 ;
       RECT 35.210 12.530 43.430 12.830 ;
-      RECT 32.210 13.730 51.640 14.030 ;
+      RECT 32.210 13.730 51.970 14.030 ;
       RECT 33.210 15.700 33.510 16.200 ;
       RECT 0.270 17.100 68.450 17.400 ;
       RECT 28.720 17.700 40.000 18.000 ;
@@ -237,7 +241,7 @@ MACRO pumrect_comparator
       RECT 28.640 30.350 40.430 30.650 ;
       RECT 23.210 30.950 29.940 31.250 ;
       RECT 30.640 31.550 38.430 31.850 ;
-      RECT 46.130 31.550 53.640 31.850 ;
+      RECT 46.130 31.550 53.970 31.850 ;
       RECT 24.210 32.750 31.940 33.050 ;
       RECT 37.130 32.750 47.430 33.050 ;
       RECT 31.640 33.520 31.940 34.020 ;
@@ -270,34 +274,34 @@ MACRO pumrect_comparator
       RECT 43.130 45.860 52.860 46.160 ;
       RECT 35.480 46.460 61.140 46.760 ;
     LAYER Metal3 ;
-      RECT 51.340 2.020 51.640 11.210 ;
+      RECT 51.670 2.020 51.970 11.210 ;
       RECT 32.210 2.520 32.510 11.210 ;
       RECT 37.210 7.610 37.510 11.210 ;
       RECT 36.210 8.210 36.510 11.210 ;
       RECT 35.210 8.810 35.510 11.210 ;
       RECT 34.210 9.410 34.510 11.210 ;
-      RECT 52.340 9.410 52.640 11.210 ;
-      RECT 53.340 10.010 53.640 11.210 ;
+      RECT 52.670 9.410 52.970 11.210 ;
+      RECT 53.670 10.010 53.970 11.210 ;
       RECT 32.110 11.210 32.610 11.710 ;
       RECT 33.110 11.210 33.610 11.710 ;
       RECT 34.110 11.210 34.610 11.710 ;
       RECT 35.110 11.210 35.610 11.710 ;
       RECT 36.110 11.210 36.610 11.710 ;
       RECT 37.110 11.210 37.610 11.710 ;
-      RECT 51.240 11.210 51.740 11.710 ;
-      RECT 52.240 11.210 52.740 11.710 ;
-      RECT 53.240 11.210 53.740 11.710 ;
-      RECT 54.240 11.210 54.740 11.710 ;
+      RECT 51.570 11.210 52.070 11.710 ;
+      RECT 52.570 11.210 53.070 11.710 ;
+      RECT 53.570 11.210 54.070 11.710 ;
+      RECT 54.570 11.210 55.070 11.710 ;
       RECT 32.210 11.710 32.510 14.030 ;
       RECT 33.210 11.710 33.510 13.430 ;
       RECT 34.210 11.710 34.510 15.700 ;
       RECT 35.210 11.710 35.510 12.830 ;
       RECT 36.210 11.710 36.510 14.030 ;
       RECT 37.210 11.710 37.510 14.630 ;
-      RECT 51.340 11.710 51.640 14.030 ;
-      RECT 52.340 11.710 52.640 14.630 ;
-      RECT 53.340 11.710 53.640 31.850 ;
-      RECT 54.340 11.710 54.640 13.430 ;
+      RECT 51.670 11.710 51.970 14.030 ;
+      RECT 52.670 11.710 52.970 14.630 ;
+      RECT 53.670 11.710 53.970 31.850 ;
+      RECT 54.670 11.710 54.970 13.430 ;
       RECT 43.130 12.530 43.430 33.870 ;
       RECT 47.130 13.130 47.430 33.050 ;
       RECT 35.210 13.730 35.510 15.700 ;

@@ -233,21 +233,25 @@ MACRO pumrect_controller
       RECT 84.130 60.460 84.390 63.860 ;
       RECT 25.530 64.860 85.910 65.160 ;
       RECT 27.070 72.480 45.250 72.780 ;
-      RECT 14.730 72.580 21.330 72.880 ;
+      RECT 14.070 72.580 21.330 72.880 ;
       RECT 27.070 72.780 27.370 83.170 ;
       RECT 44.950 72.780 45.250 83.470 ;
-      RECT 14.730 72.880 15.030 83.170 ;
+      RECT 14.070 72.880 14.370 83.170 ;
       RECT 21.030 72.880 21.330 83.170 ;
       RECT 29.330 73.780 29.590 74.980 ;
       RECT 42.730 73.780 42.990 74.980 ;
-      RECT 17.900 73.880 18.160 74.480 ;
+      RECT 16.330 73.880 16.590 74.480 ;
+      RECT 18.810 73.880 19.070 74.480 ;
       RECT 31.810 74.380 32.070 74.980 ;
       RECT 34.540 74.380 34.800 74.980 ;
       RECT 37.520 74.380 37.780 74.980 ;
       RECT 40.250 74.380 40.510 74.980 ;
-      RECT 17.390 74.480 18.670 74.740 ;
-      RECT 16.960 74.970 17.220 82.170 ;
-      RECT 18.840 74.970 19.100 81.570 ;
+      RECT 15.820 74.480 17.100 74.740 ;
+      RECT 18.300 74.480 19.580 74.740 ;
+      RECT 15.390 74.970 15.650 82.170 ;
+      RECT 17.270 74.970 17.530 81.570 ;
+      RECT 17.870 74.970 18.130 82.170 ;
+      RECT 19.750 74.970 20.010 81.570 ;
       RECT 28.820 74.980 30.100 75.240 ;
       RECT 31.300 74.980 32.580 75.240 ;
       RECT 33.690 74.980 35.650 75.240 ;
@@ -266,11 +270,11 @@ MACRO pumrect_controller
       RECT 41.190 75.470 41.450 79.770 ;
       RECT 41.790 75.470 42.050 82.170 ;
       RECT 43.670 75.470 43.930 82.170 ;
-      RECT 16.380 83.070 16.680 83.170 ;
+      RECT 16.050 83.070 16.350 83.170 ;
       RECT 37.510 83.070 37.810 83.170 ;
-      RECT 14.730 83.170 21.330 83.470 ;
+      RECT 14.070 83.170 21.330 83.470 ;
       RECT 27.070 83.170 44.950 83.470 ;
-      RECT 16.380 83.470 16.680 83.570 ;
+      RECT 16.050 83.470 16.350 83.570 ;
       RECT 37.510 83.470 37.810 83.570 ;
       RECT 37.510 87.560 37.810 87.660 ;
       RECT 2.570 87.660 70.750 87.960 ;
@@ -439,19 +443,19 @@ MACRO pumrect_controller
       RECT 29.810 62.960 82.560 63.260 ;
       RECT 25.530 63.560 86.210 63.860 ;
       RECT 27.070 73.780 45.250 74.080 ;
-      RECT 17.880 73.880 19.680 74.180 ;
+      RECT 16.310 73.880 19.350 74.180 ;
       RECT 31.790 74.380 40.530 74.680 ;
       RECT 30.850 79.470 41.470 79.770 ;
       RECT 32.730 80.070 39.590 80.370 ;
       RECT 33.330 80.670 38.990 80.970 ;
-      RECT 18.380 81.270 19.120 81.570 ;
+      RECT 17.250 81.270 20.030 81.570 ;
       RECT 35.710 81.270 36.810 81.570 ;
-      RECT 16.940 81.870 17.680 82.170 ;
+      RECT 15.370 81.870 18.150 82.170 ;
       RECT 27.070 81.870 45.250 82.170 ;
-      RECT 16.380 83.070 16.680 83.570 ;
+      RECT 16.050 83.070 16.350 83.570 ;
       RECT 37.510 83.070 37.810 83.570 ;
       RECT 27.590 84.390 35.810 84.690 ;
-      RECT 19.380 85.590 38.810 85.890 ;
+      RECT 19.050 85.590 38.810 85.890 ;
       RECT 1.700 86.190 33.810 86.490 ;
       RECT 34.510 86.190 88.080 86.490 ;
       RECT 1.555 86.195 1.700 86.485 ;
@@ -484,7 +488,7 @@ MACRO pumrect_controller
       RECT 41.080 102.810 47.810 103.110 ;
       RECT 0.955 102.815 1.100 103.105 ;
       RECT 87.730 103.330 88.030 103.830 ;
-      RECT 17.380 103.410 24.890 103.710 ;
+      RECT 17.050 103.410 24.890 103.710 ;
       RECT 32.590 103.410 40.380 103.710 ;
       RECT 23.590 104.610 33.890 104.910 ;
       RECT 39.080 104.610 46.810 104.910 ;
@@ -558,28 +562,28 @@ MACRO pumrect_controller
       RECT 1.555 65.215 1.845 86.485 ;
       RECT 1.550 65.360 1.555 86.340 ;
       RECT 1.845 65.360 1.850 86.340 ;
-      RECT 19.380 73.880 19.680 83.070 ;
+      RECT 19.050 73.880 19.350 83.070 ;
       RECT 38.510 74.380 38.810 83.070 ;
       RECT 33.510 79.470 33.810 83.070 ;
       RECT 34.510 80.070 34.810 83.070 ;
       RECT 35.510 80.670 35.810 83.070 ;
-      RECT 18.380 81.270 18.680 83.070 ;
+      RECT 18.050 81.270 18.350 83.070 ;
       RECT 36.510 81.270 36.810 83.070 ;
-      RECT 17.380 81.870 17.680 83.070 ;
-      RECT 16.280 83.070 16.780 83.570 ;
-      RECT 17.280 83.070 17.780 83.570 ;
-      RECT 18.280 83.070 18.780 83.570 ;
-      RECT 19.280 83.070 19.780 83.570 ;
+      RECT 17.050 81.870 17.350 83.070 ;
+      RECT 15.950 83.070 16.450 83.570 ;
+      RECT 16.950 83.070 17.450 83.570 ;
+      RECT 17.950 83.070 18.450 83.570 ;
+      RECT 18.950 83.070 19.450 83.570 ;
       RECT 33.410 83.070 33.910 83.570 ;
       RECT 34.410 83.070 34.910 83.570 ;
       RECT 35.410 83.070 35.910 83.570 ;
       RECT 36.410 83.070 36.910 83.570 ;
       RECT 37.410 83.070 37.910 83.570 ;
       RECT 38.410 83.070 38.910 83.570 ;
-      RECT 16.380 83.570 16.680 85.290 ;
-      RECT 17.380 83.570 17.680 103.710 ;
-      RECT 18.380 83.570 18.680 86.490 ;
-      RECT 19.380 83.570 19.680 85.890 ;
+      RECT 16.050 83.570 16.350 85.290 ;
+      RECT 17.050 83.570 17.350 103.710 ;
+      RECT 18.050 83.570 18.350 86.490 ;
+      RECT 19.050 83.570 19.350 85.890 ;
       RECT 33.510 83.570 33.810 86.490 ;
       RECT 34.510 83.570 34.810 85.890 ;
       RECT 35.510 83.570 35.810 84.690 ;

@@ -9,7 +9,7 @@ import pytest
 
 from pumrect import tech
 from pumrect.blocks.channel import Drop, draw_channel, height, pins_of
-from pumrect.blocks.comparator import PAIR_NETS, SCHEMATIC, SINK_NETS, comparator, feedback_size, read_schematic
+from pumrect.blocks.comparator import PAIR_NETS, SCHEMATIC, SINK_NETS, WELL_SPACE, comparator, feedback_size, load, read_schematic
 from pumrect.netlist import Built
 from pumrect.primitives.rows import FINGER_PROPERTY
 
@@ -64,12 +64,35 @@ def test_cells_hold_every_device_of_the_schematic(block: Built) -> None:
                 drawn.add((instance.cell.name, name))
     names = {name for _, name in drawn}
     # the sinks and the pair name their fingers by device, the rows by schematic name
-    assert {"XMPS", "XMPU", "XMP1", "XMP2", "XMPH", "XMPD", "XMPL", "XMNS", "XMN1", "XMN2", "XMNL"} <= names
+    assert {"XMPS", "XMPU", "XMP1", "XMP2", "XMPH", "XMPD", "XMPL1", "XMPL2", "XMNS", "XMN1", "XMN2", "XMNL"} <= names
+    assert "XMPL" not in names
     sinks = sorted(name for cell, name in drawn if cell.startswith("pumrect_mirror"))
     assert sinks == ["M0_1", "M0_2", "M0_3", "M1_1", "M1_2", "M1_3"]
     pair = sorted(name for cell, name in drawn if cell.startswith("pumrect_pair"))
     assert pair == ["MA1", "MA2", "MB1", "MB2"]
     assert len([device for device in read_schematic().devices if device.name.startswith(("XMNR", "XMNI"))]) == 6
+
+
+def test_load_holds_both_pull_up_fingers(block: Built) -> None:
+    instance = next(instance for instance in block.cell.each_inst() if instance.cell.name == "pumrect_comparator_load")
+    fingers = {finger.property(FINGER_PROPERTY): finger.cell.pcell_parameters_by_name() for finger in instance.cell.each_inst()}
+    assert sorted(fingers) == ["XMPL1", "XMPL2"]
+    for parameters in fingers.values():
+        assert (tech.to_nm(parameters["w"]), tech.to_nm(parameters["l"])) == (6000, 1500)
+
+    # the load's subcircuit has the schematic's devices, net for net
+    drawn = [(device.name, device.model, device.nets) for device in load(tech.new_layout()).subckt.devices]
+    wanted = [(device.name, device.model, device.nets) for device in read_schematic().devices if device.name.startswith("XMPL")]
+    assert drawn == wanted
+
+
+def test_load_keeps_its_distance_from_the_pair(block: Built) -> None:
+    boxes = {instance.cell.name: instance.bbox() for instance in block.cell.each_inst()}
+    pair = next(box for name, box in boxes.items() if name.startswith("pumrect_pair"))
+    limit = boxes["pumrect_comparator_load"]
+    assert limit.left - pair.right == WELL_SPACE
+    assert limit.top == pair.top
+    assert limit.right <= block.cell.bbox().right
 
 
 def test_shapes_on_grid(block: Built) -> None:

@@ -74,11 +74,11 @@ def pmos_row(layout: db.Layout, kit: str = tech.KIT) -> tuple[Built, db.Point]:
 
 
 def load(layout: db.Layout, kit: str = tech.KIT) -> Built:
-    """XMPL, the starved inverter's pull-up limit, in its own well beside the pair.
+    """XMPL1 and XMPL2, the starved inverter's pull-up limit, side by side in their own well beside the pair.
 
-    It has no dummies, which keeps the cell only a little lower than the pair.
+    They have no dummies, which keeps the cell only a little lower than the pair.
     """
-    rows = [Row([Finger("XMPL", 6000, 1500, "G", "VOUT", "A")])]
+    rows = [Row([Finger(name, 6000, 1500, "G", "VOUT", "A") for name in ("XMPL1", "XMPL2")])]
     return build_rows(f"{NAME}_load", tech.device_kind("pmos", kit), rows, ["G", "VOUT", "A", "VB"], "VB", layout=layout,
                       generator=__name__)
 

@@ -24,7 +24,8 @@ XMPH SI OUT NVC VB sg13_hv_pmos w=2u l=0.5u ng=1
 XMPD SI G NVC VB sg13_hv_pmos w=1u l=6u ng=1
 
 * current-starved inverter, held high by XMPU until the bias is ready
-XMPL A G VOUT VB sg13_hv_pmos w=6u l=1.5u ng=1
+XMPL1 A G VOUT VB sg13_hv_pmos w=6u l=1.5u ng=1
+XMPL2 A G VOUT VB sg13_hv_pmos w=6u l=1.5u ng=1
 XMPS Y X A VB sg13_hv_pmos w=1u l=0.5u ng=1
 XMNS Y X B VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
 XMPU Y READY VOUT VB sg13_hv_pmos w=0.3u l=2u ng=1

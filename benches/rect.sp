@@ -22,8 +22,9 @@ Cload load 0 10n
 * Gear integration, because the trapezoidal rule rings from point to point in the load capacitor's
 * current, which the reverse figure integrates (4.5 % against 0.18 % with Gear, both at 5 ns steps).
 * Steps are held to 20 ns. With 50 ns, one run in three stopped at a switch edge when the models
-* returned NaN.
-.option method=gear
+* returned NaN. With the default charge tolerance one run in ten or fifteen still did, and with
+* chgtol=1e-16 all five corners and all ten mismatch samples finish.
+.option method=gear chgtol=1e-16
 
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ At power-up the bias generator's READY is low, and XMPU holds the starved invert
 
 ## Current budget
 
-The controller draws its current from VOUT and, through the comparator's input branch, from NVC. The iq bench adds both, with the well node's current, in the on state (NVC 100 mV above VOUT) and in the off state (100 mV below). The sum follows 2 Igen + 2.1 Ibranch, since the generator's two branches are its only other load and its diode is the sinks' reference. With Igen at 32 nA and Ibranch at 97 nA that is about 268 nA at tt, against 263 nA in the iq row's on state (see Figures) and under the 320 nA target. The on-state current rises 1.42 times to 374 nA at ff and 125 C, under the 500 nA limit.
+The controller draws its current from VOUT and, through the comparator's input branch, from NVC. The iq bench adds both in the on state (NVC 100 mV above VOUT) and in the off state (100 mV below). The sum follows 2 Igen + 2.1 Ibranch, since the generator's two branches are its only other load and its diode is the sinks' reference. With Igen at 32 nA and Ibranch at 97 nA that is about 268 nA at tt, against 263 nA in the iq row's on state (see Figures) and under the 320 nA target. The on-state current rises 1.42 times to 374 nA at ff and 125 C, under the 500 nA limit.
 
 ## Benches
 

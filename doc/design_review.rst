@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any layout was drawn, and every finding was accepted. This table follows each finding to the test or run that covers it in this repository. A finding is marked open where its test belongs to a block that is not built yet, and its row stands in ``signoff/pending`` until then. Figures of our own runs on this page come from the ``signoff run signoff/rectifier.toml`` that ``.ci/run`` made on a fresh clone of commit 8537af0 on two cores, on the extracted controller, unless a paragraph names another run. The figures in the failing cases are the reviewers' own.
+The architecture was reviewed before any layout was drawn, and every finding was accepted. This table follows each finding to the test or run that covers it in this repository. A finding is marked open where its test belongs to a block that is not built yet, and its row stands in ``signoff/pending`` until then. Figures of our own runs on this page come from the ``signoff run signoff/rectifier.toml`` that ``.ci/run`` made on a fresh clone of commit 8537af0 on two cores, on the extracted controller, unless a paragraph names another run. Rect figures are on the schematic of the whole rectifier, from the ``/schematic`` items of the ``signoff run signoff/rectifier.toml`` of commit 959da8c on eight cores. The figures in the failing cases are the reviewers' own.
 
 Findings of the first review
 ----------------------------
@@ -19,17 +19,17 @@ Findings of the first review
      - The comparator sees turn-off as a ramp of 2.7 to 8 mV/us, not a step, and a plain common-gate comparator opens the switch 1 to 2 us late.
      - high
      - The turn-off threshold sits a few millivolts above VOUT, and the second stage trips close to the first stage's high level so that node X needs a short swing.
-     - Offset row on the extracted controller. Our binding ramp row on the extracted controller with pumrect_ad_switch as its load and its own bias, both slopes, five corners: -1275 to +348 ns. The rect rows are open until the rectifier exists.
+     - Offset row on the extracted controller. Our binding ramp row on the extracted controller with pumrect_ad_switch as its load and its own bias, both slopes, five corners: -1275 to +348 ns at 8537af0, and -1335 to +268 ns at 959da8c, where the starved inverter's pull-up limit is twice as wide. The reverse row on the schematic gives 0.147 to 0.216 % at five corners. It is open on extraction until the rectifier is laid out.
    * - R2
      - The planned offset window of -8 to 0 mV was late in the offset bench's own sign.
      - high
      - The turn-off offset is designed for +4 to +7 mV in the bench's sign, mean plus 3 sigma under 13 mV.
-     - Offset row, mean plus and minus 3 sigma between 1.17 and 9.23 mV at tt from 1.4 V to 3.3 V. ``tests/test_benches.py`` pins the sign of the offset, ramp and turn-on figures of the controller's benches with a forced +5 mV source. The reverse-charge comparison at plus and minus 4 mV is open until the rect bench exists.
+     - Offset row, mean plus and minus 3 sigma between 1.17 and 9.23 mV at tt from 1.4 V to 3.3 V. ``tests/test_benches.py`` pins the sign of the offset, ramp and turn-on figures of the controller's benches with a forced +5 mV source. ``tests/test_rect.py`` runs the rect bench on the converter followed by an ideal switch whose turn-off offset is forced: +4 mV gives less than half the reverse charge of -4 mV, and the -4 mV figure lies within 30 % of the hand estimate.
    * - R3
      - Start-up was never judged, and the starved inverter's output floats until the bias runs.
      - high
      - rect starts from VOUT = 0, the startup row, offset and delay at 1.4 V, and a weak pull-up.
-     - The controller's benches power VOUT up from 0 V, and the turn_on row and the delay stretch row run at 1.4 V at all five corners, so the bias generator starts from 1.4 V at every corner. The offset row runs at 1.4 V at tt with mismatch. The pull-up XMPU on the starved inverter's output is followed by four plain inverters. ``tests/test_benches.py`` holds the gate at VOUT with the generator's start-up device removed, and shows READY within 10 mV of VOUT once the generator runs (tt, ss -40 C and ff 125 C at 1.4 V), so the pull-up carries no current against the starved pull-down. The startup row and the amplitude step stay open until the rectifier exists.
+     - The controller's benches power VOUT up from 0 V, and the turn_on row and the delay stretch row run at 1.4 V at all five corners, so the bias generator starts from 1.4 V at every corner. The offset row runs at 1.4 V at tt with mismatch. The pull-up XMPU on the starved inverter's output is followed by four plain inverters. ``tests/test_benches.py`` holds the gate at VOUT with the generator's start-up device removed, and shows READY within 10 mV of VOUT once the generator runs (tt, ss -40 C and ff 125 C at 1.4 V), so the pull-up carries no current against the starved pull-down. The startup row on the schematic: VOUT reaches 2.0 V in 18.1 to 18.3 us at five corners. The amplitude step stays open with the crossing runs.
    * - R4
      - The iq bench missed the current that the input branch draws from NVC.
      - medium
@@ -54,17 +54,17 @@ Findings of the first review
      - After an early turn-off the last forward current lifts NVC above VOUT again, and a plain comparator chatters.
      - medium
      - Hysteresis. While the switch is off, the input device's source is fed through a long PMOS whose gate shares the pair's gate, which raises the turn-on threshold to about 120 to 220 mV.
-     - Our binding row turn_on on the extracted controller, 124 to 216 mV at five corners from 1.4 to 3.3 V. The chatter count in rect is open until the rect bench exists.
+     - Our binding row turn_on on the extracted controller, 124 to 216 mV at five corners from 1.4 to 3.3 V. rect prints the most switch closings in one half-period, and our chatter row holds it to one on the schematic at five corners. The ten mismatch samples also closed once a half-period. Without the feedback capacitor XCF from OUT to Y, the switch closed up to eight times a half-period at ff and -40 C in a rect run outside the repository.
    * - R9
      - The rect rows run without mismatch.
      - medium
      - The reverse_mismatch row over 10 samples.
-     - Open until the rectifier exists.
+     - On the schematic, 0.156 to 0.181 % over the 10 samples. Open on extraction until the rectifier is laid out.
    * - R10
      - drift_mv was signed.
      - low
      - Print its magnitude.
-     - Open until the rect bench exists.
+     - rect prints drift_mv as a magnitude. The settled row on the schematic gives at most 0.09 mV.
 
 Findings of the second review
 -----------------------------
@@ -82,7 +82,7 @@ Findings of the second review
      - The ramp window was met with a fixed bias from the bench, and the generated bias falls at cold and rises at hot.
      - high
      - The ramp row runs on the controller with its own bias. The offset is made flatter over temperature, with part of it from a threshold difference that falls with temperature.
-     - Our ramp row at five corners and both slopes on the extracted controller. The reverse rows stay open until the rectifier exists.
+     - Our ramp row at five corners and both slopes on the extracted controller. The reverse rows hold on the schematic and stay open on extraction until the rectifier is laid out.
    * - R12
      - A separate generator branch to feed the comparator's mirror pushed the controller past 500 nA at ff and 125 C.
      - medium
@@ -99,15 +99,15 @@ Cases of the second review
 
 1. The iq bench could read the off state twice. It now takes NVC to 0 V, then to VOUT + 300 mV, then settles at +100 mV and later at -100 mV, and it prints no figure unless the gate is below 10 % of VOUT in the first reading and above 90 % in the second. ``tests/test_benches.py::test_iq_in_the_wrong_state_fails`` runs both wrong cases.
 2. A pull-up on the switch gate would fight the driver's last inverter. The pull-up XMPU sits on the starved inverter's output Y, four plain inverters follow, and READY turns it off once the bias runs (case R3 above).
-3. Nothing measures chatter yet. rect will print the most gate closings in any half-period, and a row of ours will hold it to one at every corner and over the mismatch samples. This case stays in ``signoff/pending`` under ``pumrect:review:chatter``.
+3. rect prints the most gate closings in any half-period, and our chatter row holds it to one at every corner. A row over the mismatch samples needs an item that the locked pending list does not hold while the rectifier has no layout, so it comes with the layout. This case stays in ``signoff/pending`` under ``pumrect:review:chatter``.
 
 Fault margins
 -------------
 
-Both figures are from extracted netlists of commit 8537af0 with 40 mismatch samples at tt, over the offset row's three supplies.
+Both figures are from extracted netlists of commit 8537af0 unless named otherwise with 40 mismatch samples at tt, over the offset row's three supplies.
 
-The ``halved_pair`` fault halves XMPI, the device whose source is at NVC, from 3.7 um to 1.85 um a finger. It now runs on the controller. The ``signoff run signoff/rectifier.toml`` that ``.ci/run`` made on a fresh clone of that commit on two cores reports its mean plus and minus 3 sigma between 20.7 and 31.9 mV, so the nearest edge lies 5.7 mV outside the 15 mV limit (15.1 mV for the comparator alone at commit 288ca04). The shift adds to the designed positive offset, as R6 expects.
+The ``halved_pair`` fault halves XMPI, the device whose source is at NVC, from 3.7 um to 1.85 um a finger. It now runs on the controller. The ``signoff run signoff/rectifier.toml`` that ``.ci/run`` made on a fresh clone of that commit on two cores reports its mean plus and minus 3 sigma between 20.7 and 31.9 mV, so the nearest edge lies 5.7 mV outside the 15 mV limit (15.1 mV for the comparator alone at commit 288ca04). The shift adds to the designed positive offset, as R6 expects. At commit 959da8c, with the feedback capacitor and the wider pull-up limit, the same run on eight cores gives 20.6 to 32.2 mV, caught by 5.6 mV.
 
 Halving XMPR instead was run once outside CI, with ``signoff sim signoff/rectifier.toml offset`` on a copy of that commit in which both XMPR fingers were 1.5 um in the schematic and the generator. The mean moved to -15.0 to -15.6 mV, and the edges of mean plus and minus 3 sigma lay between -20.5 and -10.1 mV. The row catches this fault by 5.5 mV at its worst edge, while the other edges lie inside the limit. This is the weak case that R6 describes, and it is why the NVC-side device is the planted one.
 
-The turn-on threshold of 124 to 216 mV means that Cp and CL share up to that much voltage when the switch closes, which costs about 117 pJ a half-period at 216 mV (0.5 Cp CL / (Cp + CL) times the square of the step), about 2 % of the energy delivered. The slow turn-on edge of the controller (see the controller page) can add to it. Both are to be weighed on the rect bench.
+The turn-on threshold of 124 to 216 mV means that Cp and CL share up to that much voltage when the switch closes, which costs about 117 pJ a half-period at 216 mV (0.5 Cp CL / (Cp + CL) times the square of the step), about 2 % of the energy delivered. The slow turn-on edge of the controller (see the controller page) can add to it. On the rect bench, with this charge sharing, the slow turn-on edge and the converter's drops all included, PCE was 94.0 to 95.3 % at the five corners on the schematic.

@@ -6,7 +6,7 @@ The rectifier follows the two-stage scheme of the reference thesis (Rectificatio
 
 ## Status
 
-The guard rings, the common-centroid pair, the current mirror, the power switch, the rppd resistor, the comparator, the bias generator, the controller, the negative-voltage converter and the active diode are drawn and signed off, and the controller's rows (iq, offset, ramp, turn_on and the delay stretch row) run on its extracted netlist. The rectifier itself comes next. What is not met yet is listed in `signoff/pending`, which CI prints.
+The guard rings, the common-centroid pair, the current mirror, the power switch, the rppd resistor, the comparator, the bias generator, the controller, the negative-voltage converter and the active diode are drawn and signed off, and the controller's rows (iq, offset, ramp, turn_on and the delay stretch row) run on its extracted netlist. The rectifier exists as a schematic, and the rect rows run on it at every corner and over the mismatch samples (see `doc/datasheet.md`). Its layout comes next. What is not met yet is listed in `signoff/pending`, which CI prints.
 
 ## Setting up
 
@@ -31,7 +31,7 @@ The kit's PCell library prints `Python package 'psutil' not found!` while it loa
 
 ## Run times
 
-On the 8-core development machine, `make` builds all 23 cells in about 1 s once `.venv` exists. Restricted to two cores (`taskset -c 0,1`), a whole `.ci/run` on a fresh clone of commit eb6cb85 took 29 min 52 s of wall time and 44 min 15 s of processor time, set-up and tests included. Of the signoff run, the specification rows took 861 s and the faults 871 s. Most of it is the 120 offset runs of the offset row on the extracted controller, which the clean copy and the halved_pair fault run again, and the 15 delay runs.
+On the 8-core development machine, `make` builds all 29 cells in about 1 s once `.venv` exists, and `make test` takes a few minutes, of which the rect hand checks in `tests/test_rect.py` take about two. A whole `signoff run signoff/rectifier.toml` of commit 959da8c took 10 min 23 s of wall time and 66 min 36 s of processor time on eight cores. Of it, the specification rows took 397 s and the faults 225 s of wall time. The rows now include 20 rect runs on the schematic of about 65 s of processor time each, besides the 120 offset runs on the extracted controller, which the halved_pair fault runs again.
 
 ## Sign-off
 

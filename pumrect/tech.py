@@ -168,21 +168,26 @@ def um(nm: int) -> str:
     return f"{nm / 1000:g}u"
 
 
+def _kind(name: str, pcell: str, model: str, kit: str, width: str, length: str) -> DeviceKind:
+    """A device kind with the size limits that the kit's json gives under pcell_minWIDTH and so on."""
+    parameters = kit_parameters(kit)
+    return DeviceKind(
+        name=name,
+        pcell=pcell,
+        model=model,
+        min_width=to_nm(parameters[f"{pcell}_min{width}"]),
+        max_width=to_nm(parameters[f"{pcell}_max{width}"]),
+        min_length=to_nm(parameters[f"{pcell}_min{length}"]),
+        max_length=to_nm(parameters[f"{pcell}_max{length}"]),
+    )
+
+
 @cache
 def device_kind(kind: str, kit: str = KIT) -> DeviceKind:
     if kind not in ("nmos", "pmos"):
         raise LayoutError(f"unknown device kind '{kind}' (nmos or pmos)")
     pcell = f"{kind}HV"
-    parameters = kit_parameters(kit)
-    return DeviceKind(
-        name=kind,
-        pcell=pcell,
-        model=parameters[f"{pcell}_model"],
-        min_width=to_nm(parameters[f"{pcell}_minW"]),
-        max_width=to_nm(parameters[f"{pcell}_maxW"]),
-        min_length=to_nm(parameters[f"{pcell}_minL"]),
-        max_length=to_nm(parameters[f"{pcell}_maxL"]),
-    )
+    return _kind(kind, pcell, kit_parameters(kit)[f"{pcell}_model"], kit, "W", "L")
 
 
 def on_grid(value: float, what: str) -> int:
@@ -199,33 +204,15 @@ def on_grid(value: float, what: str) -> int:
 def resistor_kind(kind: str = "rppd", kit: str = KIT) -> DeviceKind:
     if kind != "rppd":
         raise LayoutError(f"unknown resistor kind '{kind}' (rppd)")
-    parameters = kit_parameters(kit)
     # The json's rppd_model is the r3_cmc model inside the kit's subcircuit, and a netlist calls the subcircuit.
-    return DeviceKind(
-        name=kind,
-        pcell=kind,
-        model=kind,
-        min_width=to_nm(parameters[f"{kind}_minW"]),
-        max_width=to_nm(parameters[f"{kind}_maxW"]),
-        min_length=to_nm(parameters[f"{kind}_minL"]),
-        max_length=to_nm(parameters[f"{kind}_maxL"]),
-    )
+    return _kind(kind, kind, kind, kit, "W", "L")
 
 
 @cache
 def capacitor_kind(kind: str = "cmim", kit: str = KIT) -> DeviceKind:
     if kind != "cmim":
         raise LayoutError(f"unknown capacitor kind '{kind}' (cmim)")
-    parameters = kit_parameters(kit)
-    return DeviceKind(
-        name=kind,
-        pcell=kind,
-        model=parameters[f"{kind}_model"],
-        min_width=to_nm(parameters[f"{kind}_minLW"]),
-        max_width=to_nm(parameters[f"{kind}_maxLW"]),
-        min_length=to_nm(parameters[f"{kind}_minLW"]),
-        max_length=to_nm(parameters[f"{kind}_maxLW"]),
-    )
+    return _kind(kind, kind, kit_parameters(kit)[f"{kind}_model"], kit, "LW", "LW")
 
 
 def check_range(found: DeviceKind, width: float, length: float, names: tuple[str, str] = ("finger width", "length")) -> tuple[int, int]:

@@ -8,6 +8,21 @@ from pumrect import tech
 from pumrect.netlist import Built
 
 
+# SG13G2 Mn.e, the spacing of lines wider than 0.39 um, and LU.b
+WIDE_SPACE = 240
+TIE_DISTANCE = 20000
+
+
+def strap_pins(block: Built) -> dict[str, db.Box]:
+    """The Metal4 pin shape under each label of the top cell."""
+    shapes = db.Region(block.cell.shapes(block.layout.layer(*tech.METAL4_PIN)))
+    found = {}
+    for text in block.cell.shapes(block.layout.layer(*tech.METAL4_LABEL)).each():
+        point = db.Point(text.text.trans.disp)
+        found[text.text.string] = shapes.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).bbox()
+    return found
+
+
 def region(cell: db.Cell, layer: tech.Layer, recursive: bool = True) -> db.Region:
     index = cell.layout().layer(*layer)
     if recursive:

@@ -19,7 +19,7 @@ from pumrect.blocks.schematic import CELLS, read_schematic
 from pumrect.netlist import Built
 from pumrect.primitives.switch import METAL2_DENSITY, PEAK
 
-from layout import check_on_grid, check_pins_on_metal, cut_metal, region
+from layout import TIE_DISTANCE, WIDE_SPACE, check_on_grid, check_pins_on_metal, cut_metal, region, strap_pins
 
 PORTS = ["NVC", "VOUT", "VSS"]
 CONTROLLER = "pumrect_controller"
@@ -27,24 +27,10 @@ SWITCH = "pumrect_ad_switch"
 SCHEMATIC = (CELLS / f"{NAME}.spice").read_text()
 CASES = Path(__file__).parent / "cases"
 
-# SG13G2 Mn.e, the spacing of lines wider than 0.39 um, and LU.b
-WIDE_SPACE = 240
-TIE_DISTANCE = 20000
-
 
 @pytest.fixture(scope="module")
 def block() -> Built:
     return active_diode()
-
-
-def pins(block: Built) -> dict[str, db.Box]:
-    """The Metal4 pin shape under each label of the top cell."""
-    shapes = db.Region(block.cell.shapes(block.layout.layer(*tech.METAL4_PIN)))
-    found = {}
-    for text in block.cell.shapes(block.layout.layer(*tech.METAL4_LABEL)).each():
-        point = db.Point(text.text.trans.disp)
-        found[text.text.string] = shapes.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).bbox()
-    return found
 
 
 def instance(block: Built, name: str) -> db.Instance:
@@ -92,7 +78,7 @@ def test_ports_follow_schematic(block: Built) -> None:
 def test_every_port_is_a_metal4_strap_across_the_block(block: Built) -> None:
     check_pins_on_metal(block.cell, PORTS)
     box = block.cell.bbox()
-    found = pins(block)
+    found = strap_pins(block)
     assert sorted(found) == PORTS
     assert found["VSS"].bottom == box.bottom
     assert found["NVC"].top == box.top
@@ -109,7 +95,7 @@ def test_instances_follow_schematic(block: Built) -> None:
 
 
 def test_controller_sits_between_the_vss_and_vout_straps(block: Built) -> None:
-    found = pins(block)
+    found = strap_pins(block)
     box = instance(block, CONTROLLER).bbox()
     assert found["VSS"].top < box.bottom and box.top < found["VOUT"].bottom
     assert box.left > block.cell.bbox().left and box.right < block.cell.bbox().right
@@ -117,7 +103,7 @@ def test_controller_sits_between_the_vss_and_vout_straps(block: Built) -> None:
 
 def test_metal_joins_the_instances_as_the_schematic_does(block: Built) -> None:
     net = prober(block.layout, block.cell)
-    names = {net("Metal4", pin.center()): name for name, pin in pins(block).items()}
+    names = {net("Metal4", pin.center()): name for name, pin in strap_pins(block).items()}
     assert len(names) == len(PORTS)
 
     drawn = []
@@ -147,7 +133,7 @@ def test_sense_lines_meet_the_other_currents_only_at_the_switch_strips(block: Bu
 
     for layout, cell, joined in ((block.layout, block.cell, True), (*cut_metal(block, tech.METAL2, boxes), False)):
         net = prober(layout, cell)
-        ports = {name: net("Metal4", pin.center()) for name, pin in pins(block).items()}
+        ports = {name: net("Metal4", pin.center()) for name, pin in strap_pins(block).items()}
         inputs = controller_nets(block, net)
         # driver supply and well come from the VOUT strap whether or not the strips are there
         assert inputs["VDRV"] == inputs["VB"] == ports["VOUT"]
@@ -173,7 +159,7 @@ def test_straps_and_their_vias_carry_the_peak(block: Built) -> None:
     cuts = region(block.cell, tech.VIA3)
     needed = math.ceil(PEAK / VIA_CURRENT)
     wide: Counter[str] = Counter()
-    for name, pin in pins(block).items():
+    for name, pin in strap_pins(block).items():
         for strap in metal3.interacting(cuts & db.Region(pin)).each():
             box = strap.bbox()
             if min(box.width(), box.height()) >= PEAK / METAL2_DENSITY * 1000:

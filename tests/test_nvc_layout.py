@@ -15,31 +15,17 @@ from pumrect.blocks.schematic import CELLS, read_schematic
 from pumrect.netlist import Built
 from pumrect.primitives.switch import METAL2_DENSITY, PEAK
 
-from layout import check_on_grid, check_pins_on_metal, region
+from layout import TIE_DISTANCE, WIDE_SPACE, check_on_grid, check_pins_on_metal, region, strap_pins
 
 PORTS = ["INP", "INN", "NVC", "VSS"]
 SWITCH_PINS = ("D", "G", "S", "B")
 PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 SCHEMATIC = (CELLS / f"{NAME}.spice").read_text()
 
-# SG13G2 Mn.e, the spacing of lines wider than 0.39 um, and LU.b
-WIDE_SPACE = 240
-TIE_DISTANCE = 20000
-
 
 @pytest.fixture(scope="module")
 def block() -> Built:
     return nvc()
-
-
-def pins(block: Built) -> dict[str, db.Box]:
-    """The Metal4 pin shape under each label of the top cell."""
-    shapes = db.Region(block.cell.shapes(block.layout.layer(*tech.METAL4_PIN)))
-    found = {}
-    for text in block.cell.shapes(block.layout.layer(*tech.METAL4_LABEL)).each():
-        point = db.Point(text.text.trans.disp)
-        found[text.text.string] = shapes.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).bbox()
-    return found
 
 
 def test_ports_follow_schematic(block: Built) -> None:
@@ -49,12 +35,12 @@ def test_ports_follow_schematic(block: Built) -> None:
 
 def test_every_port_is_a_metal4_pin_in_top_cell(block: Built) -> None:
     check_pins_on_metal(block.cell, PORTS)
-    assert sorted(pins(block)) == sorted(PORTS)
+    assert sorted(strap_pins(block)) == sorted(PORTS)
 
 
 def test_pins_on_their_edges_and_wide_enough(block: Built) -> None:
     box = block.cell.bbox()
-    found = pins(block)
+    found = strap_pins(block)
     assert found["INP"].left == box.left
     assert found["INN"].right == box.right
     assert found["NVC"].top == box.top
@@ -87,7 +73,7 @@ def test_metal_joins_the_switches_as_the_schematic_does(block: Built) -> None:
         assert found is not None, (metal, point)
         return int(found.cluster_id)
 
-    ports = {net("Metal4", pin.center()): name for name, pin in pins(block).items()}
+    ports = {net("Metal4", pin.center()): name for name, pin in strap_pins(block).items()}
     assert len(ports) == len(PORTS)
 
     drawn = []
@@ -108,7 +94,7 @@ def test_straps_and_their_vias_carry_the_peak(block: Built) -> None:
     cuts = region(block.cell, tech.VIA3)
     needed = math.ceil(PEAK / VIA_CURRENT)
     landed = 0
-    for name, pin in pins(block).items():
+    for name, pin in strap_pins(block).items():
         for strap in metal3.interacting(cuts & db.Region(pin)).each():
             assert min(strap.bbox().width(), strap.bbox().height()) >= PEAK / METAL2_DENSITY * 1000, name
             assert (cuts & db.Region(pin) & db.Region(strap)).count() >= needed, name

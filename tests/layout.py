@@ -74,3 +74,18 @@ def cut_metal(block: Built, layer: tech.Layer, boxes: list[db.Box]) -> tuple[db.
             shapes -= removed
         top.shapes(scratch.layer(info)).insert(shapes)
     return scratch, top
+
+
+def check_wide_spacing(block: Built, layer: tech.Layer) -> None:
+    assert region(block.cell, layer).merged().space_check(WIDE_SPACE).is_empty()
+
+
+def check_substrate_ties(block: Built) -> None:
+    """Every N+ diffusion outside a well lies within the LU.b distance of a substrate tie."""
+    activ = region(block.cell, tech.ACTIV)
+    well = region(block.cell, tech.NWELL)
+    implant = region(block.cell, tech.PSD)
+    diffusion = activ - implant - well
+    ties = (activ & implant) - well
+    assert not diffusion.is_empty() and not ties.is_empty()
+    assert (diffusion - ties.sized(TIE_DISTANCE)).is_empty()

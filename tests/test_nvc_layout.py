@@ -15,7 +15,7 @@ from pumrect.blocks.schematic import CELLS, read_schematic
 from pumrect.netlist import Built
 from pumrect.primitives.switch import METAL2_DENSITY, PEAK
 
-from layout import TIE_DISTANCE, WIDE_SPACE, check_on_grid, check_pins_on_metal, region, strap_pins
+from layout import check_on_grid, check_pins_on_metal, check_substrate_ties, check_wide_spacing, region, strap_pins
 
 PORTS = ["INP", "INN", "NVC", "VSS"]
 SWITCH_PINS = ("D", "G", "S", "B")
@@ -105,17 +105,11 @@ def test_straps_and_their_vias_carry_the_peak(block: Built) -> None:
 
 @pytest.mark.parametrize("layer", [tech.METAL2, tech.METAL3, tech.METAL4])
 def test_metal_keeps_the_wide_line_spacing(block: Built, layer: tech.Layer) -> None:
-    assert region(block.cell, layer).merged().space_check(WIDE_SPACE).is_empty()
+    check_wide_spacing(block, layer)
 
 
 def test_nmos_diffusion_is_near_a_substrate_tie(block: Built) -> None:
-    activ = region(block.cell, tech.ACTIV)
-    well = region(block.cell, tech.NWELL)
-    implant = region(block.cell, tech.PSD)
-    diffusion = activ - implant - well
-    ties = (activ & implant) - well
-    assert not diffusion.is_empty() and not ties.is_empty()
-    assert (diffusion - ties.sized(TIE_DISTANCE)).is_empty()
+    check_substrate_ties(block)
 
 
 def test_shapes_on_grid(block: Built) -> None:

@@ -20,7 +20,7 @@ The input stage is a common-gate PMOS pair. XMPR has its source at VOUT and is d
 
 The two branches balance while NVC is still about 5 mV above VOUT. This is the early turn-off on purpose. The switch current reverses on a slow ramp of 2.7 to 5.2 mV/us, and the comparator needs most of a microsecond to answer such a ramp, so a threshold at zero would open the switch late. The offset has two parts. XMPI is a little narrower for its length than XMPR (3.7 um / 2 um against 3 um / 1.5 um, a W/L ratio of 0.925), which gives n UT ln(1/0.925) and rises with temperature. Its longer channel also gives it a higher threshold, which falls with temperature. Together they keep the offset between 4.5 and 6.1 mV over the five corners at 3.3 V, in a `signoff sim signoff/rectifier.toml offset --schematic --samples 0` run of commit 7de4f25. The same run on commit a9e621a, whose pair had 4 um / 2 um against 3.3 um / 2 um fingers and so a width ratio alone, gave 4.0 to 7.9 mV (its run at ff and -40 C stopped with Gear's time step too small). The window of the ramp row is only met with an offset that flat, because the early side is set by the largest offset at the slow slope and the late side by the smallest one at the fast slope.
 
-X drives a current-starved inverter. Its pull-up limit XMPL (two fingers, XMPL1 and XMPL2) mirrors twice the reference branch through G, and its pull-down limit XMNL is a sixth of a branch (about 16 nA). The weak pull-down puts the inverter's trip point close to VOUT, one Vsg of the small XMPS below it, so X has to fall by only about half a volt before the output moves. This swing, and the capacitance of X, set the lag on a slow ramp. The starved inverter carries current only while Y moves, so the wider pull-up limit costs no quiescent current. It was doubled at commit 2f4f115 to win back the lag that XCF added, and the ramp row on the extracted controller went from -1275 to +428 ns with XCF alone to -1335 to +268 ns with both (signoff runs of 0d164fb and 959da8c on eight cores). Two plain inverters then give OUT with the same polarity as the starved inverter's output. XCF, a 1.8 um x 1.8 um MIM capacitor of about 5 fF from OUT back to Y, makes the edge regenerative. Without it, Y could hang at the first inverter's threshold after the switch opened, because opening lifts NVC by the last forward current times the switch resistance and so pushes X back. The first inverter's Miller charge then kicked Y back at every edge, and the buffer rang. In a rect run outside the repository, on the schematic of commit a68c9b6 with XCF taken out, the switch closed eight times in one half-period at ff and -40 C. With XCF it closes once a half-period at every corner (see the datasheet).
+X drives a current-starved inverter. Its pull-up limit XMPL (two fingers, XMPL1 and XMPL2) mirrors twice the reference branch through G, and its pull-down limit XMNL is a sixth of a branch (about 16 nA). The weak pull-down puts the inverter's trip point close to VOUT, one Vsg of the small XMPS below it, so X has to fall by only about half a volt before the output moves. This swing, and the capacitance of X, set the lag on a slow ramp. The starved inverter carries current only while Y moves, so the wider pull-up limit costs no quiescent current. It was doubled at commit 2f4f115 to win back the lag that XCF added, and the ramp row on the extracted controller went from -1275 to +428 ns with XCF alone to -1335 to +268 ns with both (signoff runs of 7403578 and 959da8c on eight cores). Two plain inverters then give OUT with the same polarity as the starved inverter's output. XCF, a 1.8 um x 1.8 um MIM capacitor of about 5 fF from OUT back to Y, makes the edge regenerative. Without it, Y could hang at the first inverter's threshold after the switch opened, because opening lifts NVC by the last forward current times the switch resistance and so pushes X back. The first inverter's Miller charge then kicked Y back at every edge, and the buffer rang. In a rect run outside the repository, on the schematic of commit a68c9b6 with XCF taken out, the switch closed eight times in one half-period at ff and -40 C. With XCF it closes once a half-period at every corner (see the datasheet).
 
 While OUT is high, the PMOS switch XMPH is off and XMPI's source is fed through XMPD, a long PMOS (1 um / 6 um) whose gate is G. Stacked under XMPI, it makes the input branch much weaker, so NVC has to rise about 120 to 215 mV above VOUT before the comparator turns on again. This hysteresis keeps the switch open when the last forward current lifts NVC after an early turn-off. The turn-on threshold does not depend on VOUT, because XMPD sees G and not ground.
 

@@ -31,7 +31,7 @@ The kit's PCell library prints `Python package 'psutil' not found!` while it loa
 
 ## Run times
 
-On the 8-core development machine, `make` builds all 29 cells in about 1 s once `.venv` exists, and `make test` takes a few minutes, of which the rect hand checks in `tests/test_rect.py` take about two. A whole `signoff run signoff/rectifier.toml` of commit 959da8c took 10 min 23 s of wall time and 66 min 36 s of processor time on eight cores. Of it, the specification rows took 397 s and the faults 225 s of wall time. The rows now include 20 rect runs on the schematic of about 65 s of processor time each, besides the 120 offset runs on the extracted controller, which the halved_pair fault runs again.
+On the 8-core development machine, `make` builds all 29 cells in about 1 s once `.venv` exists, and `make test` takes a few minutes, of which the rect hand checks in `tests/test_rect.py` take about two. A whole `signoff run signoff/rectifier.toml` of commit 959da8c took 10 min 23 s of wall time and 66 min 36 s of processor time on eight cores. Of it, the specification rows took 397 s and the faults 225 s of wall time. The rows now include 20 rect runs on the schematic of about 65 s of processor time each, besides the 120 offset runs on the extracted controller, which the halved_pair fault runs again. Restricted to two cores (`taskset -c 0,1`), a whole `.ci/run` on a fresh clone of commit 31c566b took 38 min 59 s of wall time and 61 min 3 s of processor time, set-up and tests included. Of its signoff run, the specification rows took 1358 s and the faults 806 s.
 
 ## Sign-off
 

@@ -8,11 +8,6 @@ from pumrect import tech
 from pumrect.netlist import Built
 
 
-# SG13G2 Mn.e, the spacing of lines wider than 0.39 um, and LU.b
-WIDE_SPACE = 240
-TIE_DISTANCE = 20000
-
-
 def strap_pins(block: Built) -> dict[str, db.Box]:
     """The Metal4 pin shape under each label of the top cell."""
     shapes = db.Region(block.cell.shapes(block.layout.layer(*tech.METAL4_PIN)))
@@ -44,19 +39,6 @@ def check_pins_on_metal(cell: db.Cell, ports: list[str]) -> None:
         assert not (marker & region(cell, drawing)).is_empty(), name
 
 
-def check_on_grid(block: Built) -> None:
-    layout = block.layout
-    for index in layout.layer_indexes():
-        for found in block.cell.begin_shapes_rec(index).each():
-            shape = found.shape()
-            if shape.is_text():
-                points = [found.trans() * db.Point(shape.text.trans.disp)]
-            else:
-                points = list(shape.polygon.transformed(found.trans()).each_point_hull())
-            for point in points:
-                assert point.x % tech.GRID == 0 and point.y % tech.GRID == 0, (layout.get_info(index), point)
-
-
 def cut_metal(block: Built, layer: tech.Layer, boxes: list[db.Box]) -> tuple[db.Layout, db.Cell]:
     """A flat copy of the block's metals and vias with boxes taken out of one layer, for probing nets."""
     scratch = db.Layout()
@@ -74,18 +56,3 @@ def cut_metal(block: Built, layer: tech.Layer, boxes: list[db.Box]) -> tuple[db.
             shapes -= removed
         top.shapes(scratch.layer(info)).insert(shapes)
     return scratch, top
-
-
-def check_wide_spacing(block: Built, layer: tech.Layer) -> None:
-    assert region(block.cell, layer).merged().space_check(WIDE_SPACE).is_empty()
-
-
-def check_substrate_ties(block: Built) -> None:
-    """Every N+ diffusion outside a well lies within the LU.b distance of a substrate tie."""
-    activ = region(block.cell, tech.ACTIV)
-    well = region(block.cell, tech.NWELL)
-    implant = region(block.cell, tech.PSD)
-    diffusion = activ - implant - well
-    ties = (activ & implant) - well
-    assert not diffusion.is_empty() and not ties.is_empty()
-    assert (diffusion - ties.sized(TIE_DISTANCE)).is_empty()

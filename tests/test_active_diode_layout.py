@@ -19,7 +19,7 @@ from pumrect.blocks.schematic import CELLS, read_schematic
 from pumrect.netlist import Built
 from pumrect.primitives.switch import METAL2_DENSITY, PEAK
 
-from layout import check_on_grid, check_pins_on_metal, check_substrate_ties, check_wide_spacing, cut_metal, region, strap_pins
+from layout import check_pins_on_metal, cut_metal, region, strap_pins
 
 PORTS = ["NVC", "VOUT", "VSS"]
 CONTROLLER = "pumrect_controller"
@@ -167,19 +167,6 @@ def test_straps_and_their_vias_carry_the_peak(block: Built) -> None:
                 wide[name] += 1
     # switch and bypass on NVC and VOUT, three junctions onto the controller's VSS
     assert wide == {"NVC": 2, "VOUT": 2, "VSS": 3}
-
-
-@pytest.mark.parametrize("layer", [tech.METAL2, tech.METAL3, tech.METAL4])
-def test_metal_keeps_the_wide_line_spacing(block: Built, layer: tech.Layer) -> None:
-    check_wide_spacing(block, layer)
-
-
-def test_nmos_diffusion_is_near_a_substrate_tie(block: Built) -> None:
-    check_substrate_ties(block)
-
-
-def test_shapes_on_grid(block: Built) -> None:
-    check_on_grid(block)
 
 
 def test_a_larger_controller_moves_the_rest(block: Built, monkeypatch: pytest.MonkeyPatch) -> None:

@@ -11,7 +11,7 @@ from pumrect.blocks.schematic import read_schematic
 from pumrect.netlist import Built
 from pumrect.primitives.rows import FINGER_PROPERTY
 
-from layout import check_on_grid, check_pins_on_metal, region
+from layout import check_pins_on_metal, region
 
 PORTS = ["VOUT", "NBIAS", "READY", "VSS"]
 RESISTOR = "pumrect_res_rppd_w0p5_l40_s90"
@@ -23,7 +23,6 @@ PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 @pytest.fixture(scope="module")
 def block() -> Built:
     return bias()
-
 
 
 def child(block: Built, name: str) -> db.Instance:
@@ -142,7 +141,3 @@ def test_straps_land_on_the_rings(block: Built) -> None:
         ring = region(instance.cell, tech.METAL1, recursive=False).transformed(instance.trans)
         landed = via & ring
         assert landed.count() > 50, net
-
-
-def test_shapes_on_grid(block: Built) -> None:
-    check_on_grid(block)

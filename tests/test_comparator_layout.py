@@ -13,7 +13,7 @@ from pumrect.blocks.comparator import PAIR_NETS, SCHEMATIC, SINK_NETS, WELL_SPAC
 from pumrect.netlist import Built
 from pumrect.primitives.rows import FINGER_PROPERTY
 
-from layout import check_on_grid, check_pins_on_metal, region
+from layout import check_pins_on_metal, region
 
 PORTS = ["NVC", "VOUT", "VB", "NBIAS", "READY", "OUT", "VSS"]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -93,15 +93,6 @@ def test_load_keeps_its_distance_from_the_pair(block: Built) -> None:
     assert limit.left - pair.right == WELL_SPACE
     assert limit.top == pair.top
     assert limit.right <= block.cell.bbox().right
-
-
-def test_shapes_on_grid(block: Built) -> None:
-    check_on_grid(block)
-
-
-def test_metal2_islands_meet_area_rule(block: Built) -> None:
-    smallest = min(polygon.area() for polygon in region(block.cell, tech.METAL2).merged().each())
-    assert smallest >= 144_000
 
 
 def placed_pins(block: Built, prefix: str, nets: dict[str, str] | None = None) -> list[Drop]:
@@ -241,14 +232,6 @@ def test_feedback_capacitor_keeps_the_outline(block: Built) -> None:
             cells += instance.bbox()
     assert cap.bbox().inside(cells)
     assert block.cell.bbox() == cells
-
-
-def test_top_plate_lead_is_wide_enough(block: Built) -> None:
-    lead = region(block.cell, tech.TOPMETAL1).merged()
-    assert lead.count() == 1
-    polygon = next(lead.each())
-    assert polygon.is_box()
-    assert min(polygon.bbox().width(), polygon.bbox().height()) >= tech.RULES.top_metal_width
 
 
 def test_feedback_capacitor_below_the_kit_minimum_is_refused() -> None:

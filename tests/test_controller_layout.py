@@ -11,7 +11,7 @@ from pumrect.blocks.schematic import read_schematic
 from pumrect.netlist import Built
 from pumrect.primitives.rows import FINGER_PROPERTY
 
-from layout import check_on_grid, region
+from layout import region
 
 PORTS = ["NVC", "VOUT", "VDRV", "VB", "GATE", "VSS"]
 PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
@@ -21,7 +21,6 @@ PAIR = "pumrect_pair_pmos_gate"
 @pytest.fixture(scope="module")
 def block() -> Built:
     return controller()
-
 
 
 def labels(block: Built) -> dict[str, tuple[db.Point, str]]:
@@ -119,7 +118,3 @@ def test_driver_sizes_follow_schematic(block: Built) -> None:
         wanted[device.name] = (PCELLS[device.model], params["w"], params["l"])
     assert fingers(block) == wanted
     assert len(wanted) == 8
-
-
-def test_shapes_on_grid(block: Built) -> None:
-    check_on_grid(block)

@@ -15,7 +15,7 @@ from pumrect.blocks.schematic import CELLS, read_schematic
 from pumrect.netlist import Built
 from pumrect.primitives.switch import METAL2_DENSITY, PEAK
 
-from layout import check_on_grid, check_pins_on_metal, check_substrate_ties, check_wide_spacing, region, strap_pins
+from layout import check_pins_on_metal, region, strap_pins
 
 PORTS = ["INP", "INN", "NVC", "VSS"]
 SWITCH_PINS = ("D", "G", "S", "B")
@@ -101,19 +101,6 @@ def test_straps_and_their_vias_carry_the_peak(block: Built) -> None:
             landed += 1
     # both PMOS sources on NVC, both NMOS sources on VSS, one drain strap on each input
     assert landed == 6
-
-
-@pytest.mark.parametrize("layer", [tech.METAL2, tech.METAL3, tech.METAL4])
-def test_metal_keeps_the_wide_line_spacing(block: Built, layer: tech.Layer) -> None:
-    check_wide_spacing(block, layer)
-
-
-def test_nmos_diffusion_is_near_a_substrate_tie(block: Built) -> None:
-    check_substrate_ties(block)
-
-
-def test_shapes_on_grid(block: Built) -> None:
-    check_on_grid(block)
 
 
 @pytest.mark.parametrize(

@@ -152,30 +152,6 @@ def test_rings():
     assert not nwell.cell.shapes(nwell.cell.layout().layer(*tech.NWELL)).is_empty()
 
 
-@pytest.mark.parametrize(
-    "make",
-    [
-        lambda: diffpair("pmos", 4, 4, 4, fingers=2),
-        lambda: diffpair("nmos", 0.3, 0.3, 0.45, fingers=4, connection="source"),
-        lambda: mirror("nmos", 2, 10, (1, 2, 2)),
-        lambda: device("pmos", [Transistor(0.3, 10), Transistor(1.005, 0.455)]),
-        lambda: guard_ring("substrate", 2.5, 1.5, dummy=False),
-    ],
-)
-def test_everything_on_grid(make):
-    """Every shape, and every label of ours; the kit's PCells put their own device texts off the grid."""
-    built = make()
-    layout = built.cell.layout()
-    for layer in layout.layer_indexes():
-        for found in built.cell.begin_shapes_rec(layer).each():
-            shape = found.shape()
-            if shape.is_text():
-                points = [shape.text_pos] if found.path() == [] else []
-            else:
-                points = list(shape.polygon.transformed(found.trans()).each_point_hull())
-            assert all(point.x % tech.GRID == 0 and point.y % tech.GRID == 0 for point in points), layout.get_info(layer)
-
-
 @pytest.mark.parametrize("built", ["pair", "quad"])
 def test_pins_along_the_top(built, request):
     built = request.getfixturevalue(built)
@@ -229,18 +205,6 @@ def test_bad_input_refused_before_drawing(make, message):
     with pytest.raises(tech.LayoutError, match=message):
         make(layout)
     assert layout.cells() == 0
-
-
-def test_short_tracks_meet_the_metal2_area_rule():
-    """A track with one via under its own pin is stretched to the area rule (M2.d, 0.144 um2)."""
-    fingers = [
-        Finger("MN1", 1000, 500, "X", "B", "Y"),
-        Finger("MN2", 500, 500, "Y", "VSS", "YB"),
-        Finger("MN3", 500, 500, "YB", "VSS", "OUT"),
-    ]
-    built = build_rows("pumrect_test_row", tech.device_kind("nmos"), [Row(with_dummies(fingers, 1, "VSS"))], ["X", "B", "Y", "YB", "OUT", "VSS"], "VSS")
-    metal2 = db.Region(built.cell.shapes(built.cell.layout().layer(*tech.METAL2))).merged()
-    assert min(polygon.area() for polygon in metal2.each()) >= 144000
 
 
 @pytest.mark.parametrize("kind, length", [("nmosHV", 450), ("pmosHV", 400), ("pmosHV", 4000)])

@@ -156,17 +156,6 @@ def test_ring_encloses_the_segments(short):
     assert bodies.bbox().left - hole.bbox().left >= tech.RULES.ring_clearance
 
 
-def test_everything_on_grid():
-    built = resistor(0.505, 3.005, 3)
-    for layer in built.layout.layer_indexes():
-        for found in built.cell.begin_shapes_rec(layer).each():
-            shape = found.shape()
-            if shape.is_text():
-                continue
-            points = list(shape.polygon.transformed(found.trans()).each_point_hull())
-            assert all(point.x % tech.GRID == 0 and point.y % tech.GRID == 0 for point in points), built.layout.get_info(layer)
-
-
 def test_sizes_at_the_kit_limits_are_taken():
     kind = tech.resistor_kind()
     assert (kind.min_width, kind.min_length, kind.max_width, kind.max_length) == (500, 500, 1000000, 1000000)

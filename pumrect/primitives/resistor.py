@@ -6,7 +6,7 @@ import klayout.db as db
 
 from pumrect import route, tech
 from pumrect.netlist import Built, Device, Subckt
-from pumrect.primitives import guardring
+from pumrect.primitives import ring
 from pumrect.tech import RULES
 
 # GDS property of each segment instance that holds its device name
@@ -80,7 +80,7 @@ def resistor(
     content = cell.bbox()
     inner = content.enlarged(RULES.ring_clearance, RULES.ring_clearance)
     # no transistor inside, so no ThickGateOx
-    outer = guardring.draw_ring(cell, inner, "substrate", "B", thick=False)
+    outer = ring.draw_ring(cell, inner, "substrate", "B", thick=False)
 
     # The end pins are only a track wide, because both ends of a two-segment string lie on the bottom
     # side one pitch apart, which is less than the pin pitch.

@@ -15,7 +15,7 @@ import klayout.db as db
 
 from pumrect import route, tech
 from pumrect.netlist import Built, Device, Subckt
-from pumrect.primitives import guardring
+from pumrect.primitives import ring
 from pumrect.tech import RULES
 
 # Finger geometry of the kit's ng=1 nmosHV and pmosHV, relative to the active's lower left corner
@@ -292,7 +292,7 @@ def build_rows(
     grow_x = tech.snap_up(max(0, inner_size[0] - inner.width()) // 2)
     grow_y = tech.snap_up(max(0, inner_size[1] - inner.height()) // 2)
     inner = inner.enlarged(grow_x, grow_y)
-    outer = guardring.draw_ring(cell, inner, guardring.ring_kind(kind), bulk)
+    outer = ring.draw_ring(cell, inner, ring.ring_kind(kind), bulk)
 
     # bulk tracks run out to both sides of the ring
     sides = (outer.left + RULES.ring_activ // 2, outer.right - RULES.ring_activ // 2)

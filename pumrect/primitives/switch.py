@@ -9,7 +9,7 @@ import klayout.db as db
 
 from pumrect import route, tech
 from pumrect.netlist import Built, Device, Subckt
-from pumrect.primitives import guardring
+from pumrect.primitives import ring
 from pumrect.tech import RULES
 
 # Maximum current densities for 11 years at 105 C, from the SG13G2 Process Specification (Rev. 1.2,
@@ -197,7 +197,7 @@ def switch(
         devices = _bbox(cell, [tech.ACTIV, tech.GATPOLY])
         route.draw(cell, tech.PSD, devices.enlarged(RULES.psd_over_gate, RULES.psd_over_gate))
     inner = content.enlarged(RULES.ring_clearance, RULES.ring_clearance)
-    guardring.draw_ring(cell, inner, guardring.ring_kind(found), "B")
+    ring.draw_ring(cell, inner, ring.ring_kind(found), "B")
     route.pin(cell, "Metal2", source_strip, "S")
     route.pin(cell, "Metal2", drain_strip, "D")
     route.pin(cell, "Metal1", buses[0], "G")

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from pumrect import gallery, route, tech
+from pumrect import route, tech
+from pumrect.blocks import parts
 from pumrect.blocks.bias import ring_box
 from pumrect.blocks.channel import Drop, draw_channel, place, track_y
 from pumrect.blocks.channel import height as channel_height
@@ -81,9 +82,9 @@ def active_diode(layout: db.Layout | None = None, kit: str = tech.KIT, path: Pat
     """
     layout = layout or tech.new_layout(kit)
     schematic = read_schematic(NAME, path)
-    switch = gallery.ad_switch(layout, kit)
-    regulator = gallery.bulk_regulator(layout, kit)
-    bypass = gallery.bypass(layout, kit)
+    switch = parts.ad_switch(layout, kit)
+    regulator = parts.bulk_regulator(layout, kit)
+    bypass = parts.bypass(layout, kit)
     control = controller(layout, kit)
     check_schematic(schematic, switch, regulator, bypass, control)
     cell = layout.create_cell(NAME)

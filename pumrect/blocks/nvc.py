@@ -6,7 +6,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from pumrect import gallery, route, tech
+from pumrect import route, tech
+from pumrect.blocks import parts
 from pumrect.blocks.bias import ring_box
 from pumrect.blocks.channel import Drop, draw_channel
 from pumrect.blocks.channel import height as channel_height
@@ -103,8 +104,8 @@ def nvc(layout: db.Layout | None = None, kit: str = tech.KIT, path: Path | None 
     """
     layout = layout or tech.new_layout(kit)
     schematic = read_schematic(NAME, path)
-    nmos = gallery.nvc_nmos(layout, kit)
-    pmos = gallery.nvc_pmos(layout, kit)
+    nmos = parts.nvc_nmos(layout, kit)
+    pmos = parts.nvc_pmos(layout, kit)
     check_schematic(schematic, nmos, pmos)
     cell = layout.create_cell(NAME)
 

@@ -31,67 +31,79 @@ set num_threads=1
 save v(vout) v(inp) v(inn) i(vinp) i(vload) v(xdut.xdiode.gate)
 tran 20n 1.5125m 0 20n
 
+let stop = 1.5125m
+let tend = time[length(time) - 1]
+
+* A transient that ngspice gave up on leaves data that ends early, and every figure over it would be
+* wrong, so such a run prints none.
+if tend < stop - 1n
+  echo "rect: transient stopped at $&tend s, before $&stop s"
+else
 * The periods are taken between zero crossings of the source voltage, where the rectifier is idle, so
 * that no turn-off and its reverse current is cut in two.
-let period = 1 / freq
-let stop = 1.5125m
-let last = stop - period
-let before = last - period
+  let period = 1 / freq
+  let last = stop - period
+  let before = last - period
 
-meas tran vout_last avg v(vout) from=$&last to=$&stop
-meas tran vout_before avg v(vout) from=$&before to=$&last
-let vce = 100 * vout_last / vin
-echo "vce_pct = $&vce"
+  meas tran vout_last avg v(vout) from=$&last to=$&stop
+  meas tran vout_before avg v(vout) from=$&before to=$&last
+  let vce = 100 * vout_last / vin
+  echo "vce_pct = $&vce"
 
-let pload = v(vout) * v(vout) / 20k
-let pin = (v(inp) - v(inn)) * i(vinp)
-meas tran load_power avg pload from=$&last to=$&stop
-meas tran input_power avg pin from=$&last to=$&stop
-let pce = 100 * load_power / input_power
-echo "pce_pct = $&pce"
+  let pload = v(vout) * v(vout) / 20k
+  let pin = (v(inp) - v(inn)) * i(vinp)
+  meas tran load_power avg pload from=$&last to=$&stop
+  meas tran input_power avg pin from=$&last to=$&stop
+  let pce = 100 * load_power / input_power
+  echo "pce_pct = $&pce"
 
-let iout = i(vload)
-let forward = iout * (iout gt 0)
-let backward = -iout * (iout lt 0)
-meas tran charge_forward integ forward from=$&last to=$&stop
-meas tran charge_backward integ backward from=$&last to=$&stop
-let reverse = 100 * charge_backward / charge_forward
-echo "reverse_pct = $&reverse"
+  let iout = i(vload)
+  let forward = iout * (iout gt 0)
+  let backward = -iout * (iout lt 0)
+  meas tran charge_forward integ forward from=$&last to=$&stop
+  meas tran charge_backward integ backward from=$&last to=$&stop
+  let reverse = 100 * charge_backward / charge_forward
+  echo "reverse_pct = $&reverse"
 
-let drift = abs(vout_last - vout_before) * 1e3
-echo "drift_mv = $&drift"
+  let drift = abs(vout_last - vout_before) * 1e3
+  echo "drift_mv = $&drift"
 
-* fails the run if VOUT never reaches 80 % of the source peak
-let target = 0.8 * vin
-meas tran reached when v(vout)=$&target rise=1
-let startup = reached * 1e6
-echo "startup_us = $&startup"
+* No start-up figure where VOUT never reaches 80 % of the source peak, which fails the startup row.
+* The other figures stand, so that a low-input run still judges its VCE.
+  let target = 0.8 * vin
+  let reached = -1
+  meas tran reached when v(vout)=$&target rise=1
+  if reached > 0
+    let startup = reached * 1e6
+    echo "startup_us = $&startup"
+  end
 
 * gate closings: falls through half of VOUT in each half-period of the last four periods, and every
 * edge within the last period
-let gate = v(xdut.xdiode.gate)
-let points = length(time)
-let high = gate gt (v(vout) / 2)
-let now = high[1, points - 1]
-let previous = high[0, points - 2]
-let stamp = time[1, points - 1]
-let falls = previous * (1 - now)
-let edges = abs(now - previous)
-let closings = 0
-let start = stop - 4 * period
-while start < stop - period / 4
-  let inside = (stamp ge start) * (stamp lt start + period / 2)
-  let within = falls * inside
-  let count = mean(within) * length(within)
-  if count > closings
-    let closings = count
+  let gate = v(xdut.xdiode.gate)
+  let points = length(time)
+  let high = gate gt (v(vout) / 2)
+  let now = high[1, points - 1]
+  let previous = high[0, points - 2]
+  let stamp = time[1, points - 1]
+  let falls = previous * (1 - now)
+  let edges = abs(now - previous)
+  let closings = 0
+  let start = stop - 4 * period
+  while start < stop - period / 4
+    let inside = (stamp ge start) * (stamp lt start + period / 2)
+    let within = falls * inside
+    let count = mean(within) * length(within)
+    if count > closings
+      let closings = count
+    end
+    let start = start + period / 2
   end
-  let start = start + period / 2
+  let inside = (stamp ge last) * (stamp lt stop)
+  let within = edges * inside
+  let transitions = mean(within) * length(within)
+  echo "closings = $&closings"
+  echo "transitions = $&transitions"
 end
-let inside = (stamp ge last) * (stamp lt stop)
-let within = edges * inside
-let transitions = mean(within) * length(within)
-echo "closings = $&closings"
-echo "transitions = $&transitions"
 .endc
 .end

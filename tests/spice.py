@@ -54,16 +54,29 @@ def run(body: str, workdir: Path, corner: str = "tt", vdd: float = 3.3,
     return {name: values[-1] for name, values in run_all(body, workdir, corner, vdd, cells).items()}
 
 
-def run_all(body: str, workdir: Path, corner: str = "tt", vdd: float = 3.3,
-            cells: list[Path] | None = None) -> dict[str, list[float]]:
-    """Run a deck body (title line dropped) and return every value of each name = value figure."""
+def simulate(body: str, workdir: Path, corner: str = "tt", vdd: float = 3.3,
+             cells: list[Path] | None = None) -> subprocess.CompletedProcess[str]:
+    """Run a deck body (title line dropped) in ngspice and return the finished process, judged by nobody."""
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(
         "".join(f"osdi '{OSDI}/{name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
     deck = header(corner, vdd, cells or []) + body.split("\n", 1)[1]
     (workdir / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, capture_output=True,
-                            text=True, timeout=600)
-    if result.returncode != 0 or "rror" in result.stderr or "failed" in result.stdout:
+    return subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, capture_output=True, text=True, timeout=600)
+
+
+def run_all(body: str, workdir: Path, corner: str = "tt", vdd: float = 3.3,
+            cells: list[Path] | None = None, may_fail: tuple[str, ...] = ()) -> dict[str, list[float]]:
+    """Run a deck body (title line dropped) and return every value of each name = value figure.
+
+    Any error or failed measure fails the run, except a failed measure named in may_fail, as in the
+    bench's may_fail list of the sign-off configuration.
+    """
+    result = simulate(body, workdir, corner, vdd, cells)
+    errors = [line for line in result.stderr.splitlines()
+              if "rror" in line and not (line.startswith("Error: measure") and line.split()[2] in may_fail)]
+    failed = [line for line in result.stdout.splitlines()
+              if "failed" in line and not (line.split()[:1] == ["meas"] and line.split()[2] in may_fail)]
+    if result.returncode != 0 or errors or failed:
         raise SimulationError(f"ngspice failed in {workdir}: {result.stderr[-500:]}")
     return parse_figures(result.stdout)

@@ -6,15 +6,19 @@ import math
 
 import pytest
 
-from spice import ROOT, SimulationError, run_all
+from spice import ROOT, SimulationError, parse_figures, run_all, simulate
 
 RECT = (ROOT / "benches/rect.sp").read_text()
 CASES = ROOT / "tests/cases"
 BRIDGE = [CASES / "rect_ideal_bridge.spice"]
+STOPS = [CASES / "rect_stops.spice"]
 FORCED = [ROOT / f"cells/{name}.spice" for name in (
     "pumrect_switch_nmos_w10_l0p45_f10", "pumrect_switch_pmos_w10_l0p45_f30_r3", "pumrect_nvc")]
 FORCED.append(CASES / "rect_forced_offset.spice")
 FIGURES = ("vce_pct", "pce_pct", "reverse_pct", "drift_mv", "startup_us", "closings", "transitions")
+
+# the measures that the rect bench may fail, as in its may_fail list of the sign-off configuration
+MAY_FAIL = ("reached",)
 
 # Norton source and load of the bench
 FREQ = 20e3
@@ -36,7 +40,7 @@ def replaced(body: str, old: str, new: str) -> str:
 
 
 def rect(workdir: Path, cells: list[Path], body: str = RECT, **params: float) -> dict[str, float]:
-    found = run_all(with_params(body, vin=2.5, **params), workdir, cells=cells)
+    found = run_all(with_params(body, vin=2.5, **params), workdir, cells=cells, may_fail=MAY_FAIL)
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise SimulationError(f"{' '.join(missing)} not printed")
@@ -109,11 +113,34 @@ def test_closings_count_chatter(tmp_path: Path) -> None:
     assert found["closings"] > 1
 
 
-def test_startup_that_never_reaches_80_percent_fails(tmp_path: Path) -> None:
-    # a 2 kohm load holds the ideal bridge at 4 f Cp R / (1 + 4 f Cp R) = 62 % of vin
+def test_startup_that_never_reaches_80_percent_prints_no_startup(tmp_path: Path) -> None:
+    # A 2 kohm load holds the ideal bridge's peak at 76 % of vin. With no startup_us the startup row
+    # has no figure and fails, while the other figures still stand for a low-input row.
     heavy = replaced(RECT, "Rload load 0 20k", "Rload load 0 2k")
+    found = run_all(with_params(heavy, vin=2.5), tmp_path, cells=BRIDGE, may_fail=MAY_FAIL)
+    assert "startup_us" not in found
+    assert 40 < found["vce_pct"][0] < 76
+    assert all(len(found[name]) == 1 for name in FIGURES if name != "startup_us")
     with pytest.raises(SimulationError):
-        rect(tmp_path, BRIDGE, heavy)
+        run_all(with_params(heavy, vin=2.5), tmp_path / "strict", cells=BRIDGE)
+
+
+def test_startup_printed_once_the_target_is_reached(tmp_path: Path) -> None:
+    # the same run's peak is 1.90 V, 0.76 of the 2.5 V source peak
+    heavy = replaced(RECT, "Rload load 0 20k", "Rload load 0 2k")
+    for fraction, printed in ((0.74, True), (0.78, False)):
+        body = replaced(heavy, "let target = 0.8 * vin", f"let target = {fraction} * vin")
+        found = run_all(with_params(body, vin=2.5), tmp_path / str(fraction), cells=BRIDGE, may_fail=MAY_FAIL)
+        assert ("startup_us" in found) == printed
+        assert "vce_pct" in found
+
+
+def test_stopped_transient_prints_no_figure(tmp_path: Path) -> None:
+    result = simulate(with_params(RECT, vin=2.5), tmp_path, cells=STOPS)
+    assert "rect: transient stopped at 0.0002" in result.stdout
+    assert parse_figures(result.stdout) == {}
+    with pytest.raises(SimulationError):
+        rect(tmp_path / "judged", STOPS)
 
 
 def test_missing_rectifier_fails(tmp_path: Path) -> None:

@@ -21,15 +21,21 @@ Cload load 0 10n
 
 * Gear integration, because the trapezoidal rule rings from point to point in the load capacitor's
 * current, which the reverse figure integrates (4.5 % against 0.18 % with Gear, both at 5 ns steps).
-* Steps are held to 20 ns. With 50 ns, one run in three stopped at a switch edge when the models
-* returned NaN. With the default charge tolerance one run in ten or fifteen still did, and with
-* chgtol=1e-16 all five corners and all ten mismatch samples finish.
-.option method=gear chgtol=1e-16
+*
+* trtol=1 (default 7) shortens the steps before each comparator snap. The loop Y, YB, OUT and XCF back
+* to Y flips in about 1 ns, and with the default the truncation-error estimate still allowed 17 ns
+* steps while YB rose towards its threshold. Over such a step the loop gain is far above one, so a
+* Newton update swung Y by about 1e5 V, and PSP103, which limits no junction voltage, returned NaN
+* that every shorter retry started from ("Timestep too small", reported at pzn). With trtol=1 the
+* step is 1 to 6 ns as YB nears its threshold and under 0.1 ns in the snap, every stopped sample
+* finishes, and the step cap rises from 20 ns to 50 ns. chgtol=1e-16 was the earlier mitigation and
+* stays because the figures were compared against a 5 ns reference with it.
+.option method=gear chgtol=1e-16 trtol=1
 
 .control
 set num_threads=1
 save v(vout) v(inp) v(inn) i(vinp) i(vload) v(xdut.xdiode.gate)
-tran 20n 1.5125m 0 20n
+tran 50n 1.5125m 0 50n
 
 let stop = 1.5125m
 let tend = time[length(time) - 1]

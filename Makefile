@@ -5,7 +5,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 PINNED := import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*project["dependencies"], *project["optional-dependencies"]["test"])
 
-.PHONY: all views test signoff clean distclean
+.PHONY: all views test signoff kept clean distclean
 
 # every GDS, SPICE and LEF view into build/
 all: $(VENV)/installed
@@ -21,6 +21,11 @@ test: $(VENV)/installed
 
 signoff: all
 	signoff run signoff/rectifier.toml
+
+# the rect samples that once stopped, rerun outside CI and judged against their draws
+CORES ?= 2
+kept: $(VENV)/installed
+	$(PYTHON) -m pumrect.kept tests/cases/kept_runs.csv --out build/kept -j $(CORES)
 
 $(VENV)/installed: pyproject.toml
 	$(BASE_PYTHON) -m venv --clear $(VENV)

@@ -22,15 +22,16 @@ Cload load 0 10n
 * Gear integration, because the trapezoidal rule rings from point to point in the load capacitor's
 * current, which the reverse figure integrates (4.5 % against 0.18 % with Gear, both at 5 ns steps).
 *
-* trtol=1 (default 7) shortens the steps before each comparator snap. The loop Y, YB, OUT and XCF back
-* to Y flips in about 1 ns, and with the default the truncation-error estimate still allowed 17 ns
-* steps while YB rose towards its threshold. Over such a step the loop gain is far above one, so a
-* Newton update swung Y by about 1e5 V, and PSP103, which limits no junction voltage, returned NaN
-* that every shorter retry started from ("Timestep too small", reported at pzn). With trtol=1 the
-* step is 1 to 6 ns as YB nears its threshold and under 0.1 ns in the snap, every stopped sample
-* finishes, and the step cap rises from 20 ns to 50 ns. chgtol=1e-16 was the earlier mitigation and
-* stays because the figures were compared against a 5 ns reference with it.
-.option method=gear chgtol=1e-16 trtol=1
+* Every comparator snap is a fold for the solver. The loop Y, YB, OUT and XCF back to Y flips in about
+* 1 ns, and over any step of a few nanoseconds its gain is far above one, so the Jacobian is nearly
+* singular where YB crosses a buffer threshold. A Newton update through that matrix swung Y by about
+* 1e5 V, PSP103 (which limits no junction voltage) returned NaN, and every shorter retry started from
+* it ("Timestep too small", reported at pzn). pivtol=1e-10 (default 1e-13) makes the factorisation
+* refuse a pivot that small, so the step is rejected and retried shorter, and no figure of a run that
+* finished either way moved. trtol=1 (default 7) shortens the steps as YB nears its
+* threshold, which brings the figures closer to a 5 ns reference run and lets the step cap rise from
+* 20 ns to 50 ns. trtol=1 alone still stopped 3 runs in 84.
+.option method=gear chgtol=1e-16 trtol=1 pivtol=1e-10
 
 .control
 set num_threads=1

@@ -91,7 +91,9 @@ def test_draw_judges_the_kept_sample_against_the_others(tmp_path: Path) -> None:
 
 def test_kept_list(tmp_path: Path) -> None:
     kept = read_kept(Path(__file__).parent / "cases/kept_runs.csv")
-    assert CASE in kept and all(case.sample_seed // 10000 == 61224 for case in kept)
+    assert CASE in kept
+    # the run folders of signoff sim name these sample seeds
+    assert {612240003, 310010010, 310020013} <= {case.sample_seed for case in kept}
     path = tmp_path / "kept.csv"
     path.write_text("seed,sample,corner\n1,2,tt\n")
     with pytest.raises(KeptError, match="columns"):

@@ -23,15 +23,15 @@ Cload load 0 10n
 * current, which the reverse figure integrates (4.5 % against 0.18 % with Gear, both at 5 ns steps).
 *
 * Every comparator snap is a fold for the solver. The loop Y, YB, OUT and XCF back to Y flips in about
-* 1 ns, and over any step of a few nanoseconds its gain is far above one, so the Jacobian is nearly
+* 1 ns, and over a step of a few nanoseconds its gain is far above one, so the Jacobian is nearly
 * singular where YB crosses a buffer threshold. A Newton update through that matrix swung Y by about
 * 1e5 V, PSP103 (which limits no junction voltage) returned NaN, and every shorter retry started from
-* it ("Timestep too small", reported at pzn). pivtol=1e-10 (default 1e-13) makes the factorisation
-* refuse a pivot that small, so the step is rejected and retried shorter, and no figure of a run that
-* finished either way moved. trtol=1 (default 7) shortens the steps as YB nears its
-* threshold, which brings the figures closer to a 5 ns reference run and lets the step cap rise from
-* 20 ns to 50 ns. trtol=1 alone still stopped 3 runs in 84.
-.option method=gear chgtol=1e-16 trtol=1 pivtol=1e-10
+* it ("Timestep too small", reported at pzn). pivtol=1e-8 (default 1e-13) makes the factorisation
+* refuse such a pivot, so the step is rejected and retried shorter. It lies below C/h of the smallest
+* node capacitance (about 0.5 fF) at the 50 ns cap. trtol=1 (default 7) shortens the steps as YB nears
+* its threshold, which brings the figures closer to a 5 ns reference run and lets the step cap rise
+* from 20 ns to 50 ns. The draws that chose these values are in the rect runs report.
+.option method=gear chgtol=1e-16 trtol=1 pivtol=1e-8
 
 .control
 set num_threads=1

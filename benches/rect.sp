@@ -27,10 +27,9 @@ Cload load 0 10n
 * singular where YB crosses a buffer threshold. A Newton update through that matrix swung Y by about
 * 1e5 V, PSP103 (which limits no junction voltage) returned NaN, and every shorter retry started from
 * it ("Timestep too small", reported at pzn). pivtol=1e-8 (default 1e-13) makes the factorisation
-* refuse such a pivot, so the step is rejected and retried shorter. It lies below C/h of the smallest
-* node capacitance (about 0.5 fF) at the 50 ns cap. trtol=1 (default 7) shortens the steps as YB nears
-* its threshold, which brings the figures closer to a 5 ns reference run and lets the step cap rise
-* from 20 ns to 50 ns. The draws that chose these values are in the rect runs report.
+* refuse such a pivot, so the step is rejected and retried shorter. trtol=1 (default 7) shortens the
+* steps as YB nears its threshold, which brings the figures closer to a 5 ns reference run and lets
+* the step cap rise from 20 ns to 50 ns. The draws that chose these values are in the rect runs report.
 .option method=gear chgtol=1e-16 trtol=1 pivtol=1e-8
 
 .control

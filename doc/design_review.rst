@@ -101,6 +101,54 @@ Cases of the second review
 2. A pull-up on the switch gate would fight the driver's last inverter. The pull-up XMPU sits on the starved inverter's output Y, four plain inverters follow, and READY turns it off once the bias runs (case R3 above).
 3. rect prints the most gate closings in any half-period, and our chatter row holds it to one at every corner. A row over the mismatch samples needs an item that the locked pending list does not hold while the rectifier has no layout, so it comes with the layout. This case stays in ``signoff/pending`` under ``pumrect:review:chatter``.
 
+Findings of the third review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Rect runs stopped on seeds that CI does not draw, with "Timestep too small" and NaN in the solution, and one stopped run printed figures.
+     - high
+     - The cause is a fold of the solver at each comparator snap, where PSP103's missing junction limiting turns one long Newton update into NaN (see the rect runs report, Cause). The bench now runs Gear with trtol=1 and pivtol=1e-8 and a 50 ns step cap. A transient that stops before its stop time prints no figure.
+     - R14_COVER
+   * - R15
+     - Our tests re-derived LU.b, Mn.e and the grid, which the kit's deck that signoff runs already checks.
+     - medium
+     - The helpers and their tests are gone, and so are the pending rows for own LU.b and wide-spacing checks.
+     - signoff's drc on every cell in CI.
+   * - R16
+     - At a 0.8 V source peak the start-up measure found nothing, and the bench's other figures rested on it, so vce_low_input was not measured at three corners.
+     - low
+     - The bench prints no start-up time where VOUT never reaches 80 % of the peak, which leaves the startup row without a figure and so fails it, and prints every other figure.
+     - R16_COVER
+   * - R17
+     - The plan described a well regulator and a comparator well other than the ones built.
+     - low
+     - The plan follows the built design.
+     - The plan's Active diode and Comparator sections, and the active diode page.
+   * - R18
+     - Every rect row was planned on the extracted netlist before the stops were fixed, and a finishing share of 30 runs cannot tell fixes apart.
+     - high
+     - Stops fixed before the extracted rect rows. Every stopped run is kept as a case, and fixes are scored on fresh draws of at least 200 runs.
+     - R18_COVER
+   * - R19
+     - Fixes were scored by finishing share, not by processor time.
+     - medium
+     - Each option set is scored on both, and the chosen one lets the step cap rise from 20 ns to 50 ns.
+     - R19_COVER
+   * - R20
+     - The regulator's second device barely takes the well towards NVC, so the NVC-side diffusions are forward biased during start-up and before each turn-on.
+     - low
+     - The active diode page says what the circuit does and records the junction current and its cost. The regulator stays as drawn.
+     - ``tests/test_well.py`` runs the active diode's schematic at tt, ff 125 C and ss -40 C with NVC 0.6 V above VOUT and holds the junction current within a factor of two of the diode equation. The current in the well is 32 nA at tt, 6.8 uA at ff 125 C and 25 pA at ss -40 C. The 2.5 to 20 uA of the review is the regulator's channel current, which flows on to VOUT. A resized regulator that lets VB follow NVC was run on the schematic and costs 240 to 300 mV more bypass drop at 1 mA (active diode page, A resized regulator).
+
 Fault margins
 -------------
 

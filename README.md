@@ -27,6 +27,7 @@ The kit's PCell library prints `Python package 'psutil' not found!` while it loa
 | `make test` | type-checks the package (mypy) and runs the tests (pytest) |
 | `make views` | rebuilds and copies the generated SPICE into `cells/` and the LEF into `lef/` |
 | `make signoff` | builds and runs `signoff run signoff/rectifier.toml` |
+| `make kept` | reruns the rect runs that once stopped, outside CI (`make kept CORES=8` for more cores) |
 | `make distclean` | removes `build/` and `.venv` |
 
 ## Run times

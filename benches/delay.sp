@@ -18,32 +18,48 @@ Xswitch nvc gate vout vb pumrect_ad_switch
 * Trapezoidal integration. Gear stopped at the switch gate's edge with a time step too small, on
 * NBIAS or inside the rppd string, in about one run of forty, with or without shunts and tighter
 * tolerances, and the trapezoidal rule finished every one of those runs within 10 ns of Gear.
-.option method=trap
+* The trapezoidal rule still stopped 2 of 600 offset runs and 1 of 25 delay runs of a fresh draw, on
+* NBIAS as VOUT rose or at the gate edge, where a nearly singular Jacobian let a Newton update run
+* away and PSP103, which limits no junction voltage, returned NaN. pivtol=1e-8 (default 1e-13) makes
+* the factorisation refuse such a pivot, so the step is rejected and retried shorter.
+.option method=trap pivtol=1e-8
 
 .control
 set num_threads=1
 tran 200n 500u
-meas tran vdd_run find v(vout) at=149u
-let half = vdd_run / 2
-meas tran vtrip find v(nvc) when v(gate)=$&half fall=1 from=150u
-let step = vtrip - vdd_run + 0.02
-alterparam on_step = $&step
-reset
 
-tran 20n 140u
-meas tran vdd_run find v(vout) at=59u
-let half = vdd_run / 2
-meas tran gate_on find v(gate) at=59.9u
-meas tran gate_off find v(gate) at=99.9u
-if gate_on < 0.1 * vdd_run and gate_off > 0.9 * vdd_run
-  meas tran t_off when v(gate)=$&half rise=1 from=60u
-  meas tran t_on when v(gate)=$&half fall=1 from=100u
-  let off_edge = (t_off - 60u) * 1e9
-  let on_edge = (t_on - 100u) * 1e9
-  echo "delay_ns = $&off_edge"
-  echo "delay_ns = $&on_edge"
+* no figure over data that ends before the stop time
+let tend = time[length(time) - 1]
+if tend < 500u - 1n
+  echo "delay: transient stopped at $&tend s, before 500u s"
 else
-  echo "delay: the gate was not low before the turn-off step and high before the turn-on step"
+  meas tran vdd_run find v(vout) at=149u
+  let half = vdd_run / 2
+  meas tran vtrip find v(nvc) when v(gate)=$&half fall=1 from=150u
+  let step = vtrip - vdd_run + 0.02
+  alterparam on_step = $&step
+  reset
+
+  tran 20n 140u
+  let tend = time[length(time) - 1]
+  if tend < 140u - 1n
+    echo "delay: transient stopped at $&tend s, before 140u s"
+  else
+    meas tran vdd_run find v(vout) at=59u
+    let half = vdd_run / 2
+    meas tran gate_on find v(gate) at=59.9u
+    meas tran gate_off find v(gate) at=99.9u
+    if gate_on < 0.1 * vdd_run and gate_off > 0.9 * vdd_run
+      meas tran t_off when v(gate)=$&half rise=1 from=60u
+      meas tran t_on when v(gate)=$&half fall=1 from=100u
+      let off_edge = (t_off - 60u) * 1e9
+      let on_edge = (t_on - 100u) * 1e9
+      echo "delay_ns = $&off_edge"
+      echo "delay_ns = $&on_edge"
+    else
+      echo "delay: the gate was not low before the turn-off step and high before the turn-on step"
+    end
+  end
 end
 .endc
 .end

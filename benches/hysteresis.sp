@@ -12,20 +12,31 @@ Xswitch nvc gate vout vb pumrect_ad_switch
 * Trapezoidal integration. Gear stopped at the switch gate's edge with a time step too small, on
 * NBIAS or inside the rppd string, in about one run of forty, with or without shunts and tighter
 * tolerances, and the trapezoidal rule finished every one of those runs within 10 ns of Gear.
-.option method=trap
+* The trapezoidal rule still stopped 2 of 600 offset runs and 1 of 25 delay runs of a fresh draw, on
+* NBIAS as VOUT rose or at the gate edge, where a nearly singular Jacobian let a Newton update run
+* away and PSP103, which limits no junction voltage, returned NaN. pivtol=1e-8 (default 1e-13) makes
+* the factorisation refuse such a pivot, so the step is rejected and retried shorter.
+.option method=trap pivtol=1e-8
 
 .control
 set num_threads=1
 tran 200n 400u
-meas tran vdd_run find v(vout) at=49u
-let half = vdd_run / 2
-meas tran gate_off find v(gate) at=49u
-if gate_off > 0.9 * vdd_run
-  meas tran vtrip find v(nvc) when v(gate)=$&half fall=1 from=50u
-  let hysteresis = (vtrip - vdd_run) * 1e3
-  echo "turn_on_mv = $&hysteresis"
+
+* no figure over data that ends before the stop time
+let tend = time[length(time) - 1]
+if tend < 400u - 1n
+  echo "hysteresis: transient stopped at $&tend s, before 400u s"
 else
-  echo "hysteresis: the gate was not high before the sweep"
+  meas tran vdd_run find v(vout) at=49u
+  let half = vdd_run / 2
+  meas tran gate_off find v(gate) at=49u
+  if gate_off > 0.9 * vdd_run
+    meas tran vtrip find v(nvc) when v(gate)=$&half fall=1 from=50u
+    let hysteresis = (vtrip - vdd_run) * 1e3
+    echo "turn_on_mv = $&hysteresis"
+  else
+    echo "hysteresis: the gate was not high before the sweep"
+  end
 end
 .endc
 .end

@@ -7,23 +7,34 @@ Vnvc nvc 0 pwl(0 0 40u 0 45u {vdd + 0.3} 60u {vdd + 0.3} 65u {vdd + 0.1} 120u {v
 * the comparator's well is tied to VOUT, as in the active diode
 Xdut nvc vout vout vout gate 0 pumrect_controller
 
+* A nearly singular Jacobian as the bias starts can let a Newton update run away, and PSP103, which
+* limits no junction voltage, then returns NaN. pivtol=1e-8 (default 1e-13) makes the factorisation
+* refuse such a pivot, so the step is rejected and retried shorter, as in the other benches.
+.option pivtol=1e-8
 .control
 set num_threads=1
 tran 100n 180u
-meas tran vdd_run find v(vout) at=115u
-meas tran gate_on find v(gate) at=115u
-meas tran gate_off find v(gate) at=175u
 
-let drawn = -(i(vout) + i(vnvc))
-meas tran on_state avg drawn from=105u to=115u
-meas tran off_state avg drawn from=165u to=175u
-if gate_on < 0.1 * vdd_run and gate_off > 0.9 * vdd_run
-  let iq_on = on_state * 1e9
-  let iq_off = off_state * 1e9
-  echo "iq_na = $&iq_on"
-  echo "iq_na = $&iq_off"
+* no figure over data that ends before the stop time
+let tend = time[length(time) - 1]
+if tend < 180u - 1n
+  echo "iq: transient stopped at $&tend s, before 180u s"
 else
-  echo "iq: the gate was not low at 100 mV above VOUT and high at 100 mV below"
+  meas tran vdd_run find v(vout) at=115u
+  meas tran gate_on find v(gate) at=115u
+  meas tran gate_off find v(gate) at=175u
+
+  let drawn = -(i(vout) + i(vnvc))
+  meas tran on_state avg drawn from=105u to=115u
+  meas tran off_state avg drawn from=165u to=175u
+  if gate_on < 0.1 * vdd_run and gate_off > 0.9 * vdd_run
+    let iq_on = on_state * 1e9
+    let iq_off = off_state * 1e9
+    echo "iq_na = $&iq_on"
+    echo "iq_na = $&iq_off"
+  else
+    echo "iq: the gate was not low at 100 mV above VOUT and high at 100 mV below"
+  end
 end
 .endc
 .end

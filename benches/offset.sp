@@ -13,20 +13,31 @@ Xswitch nvc gate vout vb pumrect_ad_switch
 * Trapezoidal integration. Gear stopped at the switch gate's edge with a time step too small, on
 * NBIAS or inside the rppd string, in about one run of forty, with or without shunts and tighter
 * tolerances, and the trapezoidal rule finished every one of those runs within 10 ns of Gear.
-.option method=trap
+* The trapezoidal rule still stopped 2 of 600 offset runs and 1 of 25 delay runs of a fresh draw, on
+* NBIAS as VOUT rose or at the gate edge, where a nearly singular Jacobian let a Newton update run
+* away and PSP103, which limits no junction voltage, returned NaN. pivtol=1e-8 (default 1e-13) makes
+* the factorisation refuse such a pivot, so the step is rejected and retried shorter.
+.option method=trap pivtol=1e-8
 
 .control
 set num_threads=1
 tran 200n 370u
-meas tran vdd_run find v(vout) at=49u
-let half = vdd_run / 2
-meas tran gate_on find v(gate) at=49u
-if gate_on < 0.1 * vdd_run
-  meas tran vtrip find v(nvc) when v(gate)=$&half rise=1 from=50u
-  let offset = (vtrip - vdd_run) * 1e3
-  echo "offset_mv = $&offset"
+
+* no figure over data that ends before the stop time
+let tend = time[length(time) - 1]
+if tend < 370u - 1n
+  echo "offset: transient stopped at $&tend s, before 370u s"
 else
-  echo "offset: the gate was not low before the sweep"
+  meas tran vdd_run find v(vout) at=49u
+  let half = vdd_run / 2
+  meas tran gate_on find v(gate) at=49u
+  if gate_on < 0.1 * vdd_run
+    meas tran vtrip find v(nvc) when v(gate)=$&half rise=1 from=50u
+    let offset = (vtrip - vdd_run) * 1e3
+    echo "offset_mv = $&offset"
+  else
+    echo "offset: the gate was not low before the sweep"
+  end
 end
 .endc
 .end

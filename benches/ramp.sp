@@ -12,21 +12,32 @@ Xswitch nvc gate vout vb pumrect_ad_switch
 * Trapezoidal integration. Gear stopped at the switch gate's edge with a time step too small, on
 * NBIAS or inside the rppd string, in about one run of forty, with or without shunts and tighter
 * tolerances, and the trapezoidal rule finished every one of those runs within 10 ns of Gear.
-.option method=trap
+* The trapezoidal rule still stopped 2 of 600 offset runs and 1 of 25 delay runs of a fresh draw, on
+* NBIAS as VOUT rose or at the gate edge, where a nearly singular Jacobian let a Newton update run
+* away and PSP103, which limits no junction voltage, returned NaN. pivtol=1e-8 (default 1e-13) makes
+* the factorisation refuse such a pivot, so the step is rejected and retried shorter.
+.option method=trap pivtol=1e-8
 
 .control
 set num_threads=1
 tran 20n 80u
-meas tran vdd_run find v(vout) at=44u
-let half = vdd_run / 2
-meas tran gate_on find v(gate) at=44u
-if gate_on < 0.1 * vdd_run
-  meas tran tcross when v(nvc)=$&vdd_run fall=1 from=45u
-  meas tran tgate when v(gate)=$&half rise=1 from=45u
-  let ramp = (tgate - tcross) * 1e9
-  echo "ramp_ns = $&ramp"
+
+* no figure over data that ends before the stop time
+let tend = time[length(time) - 1]
+if tend < 80u - 1n
+  echo "ramp: transient stopped at $&tend s, before 80u s"
 else
-  echo "ramp: the gate was not low before the ramp"
+  meas tran vdd_run find v(vout) at=44u
+  let half = vdd_run / 2
+  meas tran gate_on find v(gate) at=44u
+  if gate_on < 0.1 * vdd_run
+    meas tran tcross when v(nvc)=$&vdd_run fall=1 from=45u
+    meas tran tgate when v(gate)=$&half rise=1 from=45u
+    let ramp = (tgate - tcross) * 1e9
+    echo "ramp_ns = $&ramp"
+  else
+    echo "ramp: the gate was not low before the ramp"
+  end
 end
 .endc
 .end

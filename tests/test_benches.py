@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from spice import ROOT, SimulationError, run, run_all
+from spice import ROOT, SimulationError, parse_figures, run, run_all, simulate
 
 OFFSET = (ROOT / "benches/offset.sp").read_text()
 RAMP = (ROOT / "benches/ramp.sp").read_text()
@@ -183,3 +183,15 @@ def test_gate_held_off_while_the_bias_is_down(tmp_path: Path) -> None:
     assert found["held_mv"][0] < 10
     assert found["bias_na"][0] < 20
     assert "iq_na" not in found
+
+
+STOPS = [ROOT / "tests/cases/controller_stops.spice", ROOT / "cells/pumrect_ad_switch.spice"]
+
+
+@pytest.mark.parametrize("name, body, extra", [
+    ("offset", OFFSET, ""), ("ramp", RAMP, ".param slope=2.7\n"), ("hysteresis", HYSTERESIS, ""),
+    ("iq", IQ, ""), ("delay", DELAY, "")])
+def test_stopped_transient_prints_no_figure(tmp_path: Path, name: str, body: str, extra: str) -> None:
+    result = simulate(body.replace("\n", "\n" + extra, 1), tmp_path, vdd=2.2, cells=STOPS)
+    assert f"{name}: transient stopped at" in result.stdout
+    assert not parse_figures(result.stdout)

@@ -117,7 +117,7 @@ Findings of the third review
      - Rect runs stopped on seeds that CI does not draw, with "Timestep too small" and NaN in the solution, and one stopped run printed figures.
      - high
      - The cause is a fold of the solver at each comparator snap, where PSP103's missing junction limiting turns one long Newton update into NaN (see the rect runs report, Cause). The bench now runs Gear with trtol=1 and pivtol=1e-8 and a 50 ns step cap. A transient that stops before its stop time prints no figure.
-     - R14_COVER
+     - The after draw of the rect runs report: 0 of 210 fresh runs stopped (five corners, 2.5 V and 0.8 V, seeds 31001 to 31005), against 7 of 110 before. Every stopped run is a kept case that ``make kept`` reruns outside CI. ``tests/test_rect.py::test_stopped_transient_prints_no_figure`` and ``tests/test_benches.py::test_stopped_transient_prints_no_figure`` run each bench on a test-only netlist whose transient cannot finish and fail it when any figure is printed.
    * - R15
      - Our tests re-derived LU.b, Mn.e and the grid, which the kit's deck that signoff runs already checks.
      - medium
@@ -127,7 +127,7 @@ Findings of the third review
      - At a 0.8 V source peak the start-up measure found nothing, and the bench's other figures rested on it, so vce_low_input was not measured at three corners.
      - low
      - The bench prints no start-up time where VOUT never reaches 80 % of the peak, which leaves the startup row without a figure and so fails it, and prints every other figure.
-     - R16_COVER
+     - The vce_low_input row printed with its figure at every corner (missed at tt, ss -40 C and ff -40 C with 27.2, 6.6 and 40.0 %, met at ss 125 C and ff 125 C with 80.2 and 85.3 % in the after draw). ``tests/test_rect.py`` shows that a run which never reaches 80 % prints every figure but the start-up time, and that the start-up time is printed once VOUT gets there.
    * - R17
      - The plan described a well regulator and a comparator well other than the ones built.
      - low
@@ -137,12 +137,12 @@ Findings of the third review
      - Every rect row was planned on the extracted netlist before the stops were fixed, and a finishing share of 30 runs cannot tell fixes apart.
      - high
      - Stops fixed before the extracted rect rows. Every stopped run is kept as a case, and fixes are scored on fresh draws of at least 200 runs.
-     - R18_COVER
+     - Fifteen kept cases in ``tests/cases/kept_runs.csv``, of the review's draw, of the draw before the fix and of two rejected option sets. The after draw of 210 runs bounds the rate of stops under 1.4 % a run (2.9 % at 2.5 V). The draws on the extracted rectifier come with its layout.
    * - R19
      - Fixes were scored by finishing share, not by processor time.
      - medium
      - Each option set is scored on both, and the chosen one lets the step cap rise from 20 ns to 50 ns.
-     - R19_COVER
+     - The options table of the rect runs report gives the processor time of each option set, and the README gives the time of one rect run before and after and of the two-core ``.ci/run``.
    * - R20
      - The regulator's second device barely takes the well towards NVC, so the NVC-side diffusions are forward biased during start-up and before each turn-on.
      - low

@@ -32,7 +32,9 @@ The kit's PCell library prints `Python package 'psutil' not found!` while it loa
 
 ## Run times
 
-On the 8-core development machine, `make` builds all 29 cells in about 1 s once `.venv` exists, and `make test` takes a few minutes, of which the rect hand checks in `tests/test_rect.py` take about two. A whole `signoff run signoff/rectifier.toml` of commit 959da8c took 10 min 23 s of wall time and 66 min 36 s of processor time on eight cores. Of it, the specification rows took 397 s and the faults 225 s of wall time. The rows now include 20 rect runs on the schematic of about 65 s of processor time each, besides the 120 offset runs on the extracted controller, which the halved_pair fault runs again. Restricted to two cores (`taskset -c 0,1`), a whole `.ci/run` on a fresh clone of commit 31c566b took 38 min 59 s of wall time and 61 min 3 s of processor time, set-up and tests included. Of its signoff run, the specification rows took 1358 s and the faults 806 s.
+On the 8-core development machine, `make` builds all 29 cells in about 1 s once `.venv` exists, and `make test` takes about five minutes, of which the rect hand checks in `tests/test_rect.py` take about two. One rect run at 2.5 V on the schematic took 59.4 s of processor time at tt and 64.3 s at ff 125 C, the slowest corner, with the bench of commit badede0 (Gear, trtol=1, pivtol=1e-8, 50 ns step cap), against 63.8 s and 66.9 s with the bench of commit 4059e8f (Gear, 20 ns cap). Each ran alone on one core while other jobs loaded six of the eight cores. The rect runs report (`doc/rect_runs.md`) gives the times of the other option sets that were tried.
+
+Restricted to two cores (`taskset -c 0,1`), a whole `.ci/run` on a fresh clone of commit 2ecd973 took 50 min 9 s of wall time and 77 min 19 s of processor time, set-up and tests included, while the other six cores ran rect draws. Of its signoff run, the specification rows took 1676 s and the faults 1028 s. The rows include 20 rect runs on the schematic and 120 offset runs on the extracted controller, which the halved_pair fault runs again. Its signoff run failed only because signoff took the settled row's drift of 0.031 mV for a figure without its unit prefix, which the rect bench's `as_printed` entry now answers. A whole `.ci/run` of commit 31c566b, with the 20 ns step cap, took 38 min 59 s on two cores.
 
 ## Sign-off
 

@@ -37,22 +37,24 @@ Every bench powers VOUT up from 0 V in 10 us, so the bias starts as it does in t
 
 ## Figures
 
-All figures are from the `signoff run signoff/rectifier.toml` that `.ci/run` made on a fresh clone of commit 8537af0 on two cores, on the extracted controller, with 40 mismatch samples at tt for the offset row.
+All figures are from the `signoff run signoff/rectifier.toml -j 6` of commit 64b1a50, on the extracted controller, with 40 mismatch samples at tt for the offset row. That commit has the comparator's well on VOUT, the feedback capacitor XCF and the wider pull-up limit, and its benches set pivtol=1e-8 (see the rect runs report, Controller benches).
 
 | Figure | Condition | Value | Row |
 |---|---|---|---|
 | Current, on state | five corners, 3.3 V | 199 to 374 nA (263 nA at tt, 374 nA at ff 125 C) | iq, at most 500 nA |
 | Current, off state | five corners, 3.3 V | 122 to 231 nA (162 nA at tt) | iq |
-| Turn-off offset, mean | tt, 1.4 / 2.2 / 3.3 V | 5.4 / 5.0 / 5.0 mV | |
-| Turn-off offset, 1 sigma | tt, each supply | 1.29 mV | |
-| Offset, mean plus and minus 3 sigma | tt, 1.4 to 3.3 V | 1.17 to 9.23 mV | offset, -15 to 15 mV |
-| Ramp timing, 2.7 mV/us | five corners, 3.3 V | -1275 (ff 125 C) to -195 ns (ss -40 C) | ramp, -1500 to 400 ns |
-| Ramp timing, 5.2 mV/us | five corners, 3.3 V | -352 (ff 125 C) to +348 ns (ss -40 C) | ramp |
-| Turn-on threshold | five corners, 1.4 to 3.3 V | 124 to 216 mV | turn_on, 60 to 250 mV |
-| Delay, turn-off edge | five corners, 1.4 to 3.3 V | 172 to 412 ns | delay (stretch), at most 200 ns |
-| Delay, turn-on edge | five corners, 1.4 to 3.3 V | 1.05 to 2.93 us | delay (stretch) |
-| Wiring on X, Y and GATE | extraction | 6.97, 6.08 and 8.62 fF | |
+| Turn-off offset, mean | tt, 1.4 / 2.2 / 3.3 V | 5.7 / 5.4 / 5.4 mV | |
+| Turn-off offset, 1 sigma | tt, each supply | 1.45 mV | |
+| Offset, mean plus and minus 3 sigma | tt, 1.4 to 3.3 V | 1.05 to 10.09 mV | offset, -15 to 15 mV |
+| Ramp timing, 2.7 mV/us | five corners, 3.3 V | -1335 (ff 125 C) to -275 ns (ss -40 C) | ramp, -1500 to 400 ns |
+| Ramp timing, 5.2 mV/us | five corners, 3.3 V | -412 (ff 125 C) to +268 ns (ss -40 C) | ramp |
+| Turn-on threshold | five corners, 1.4 to 3.3 V | 123 to 199 mV | turn_on, 60 to 250 mV |
+| Delay, turn-off edge | five corners, 1.4 to 3.3 V | 132 to 352 ns | delay (stretch), at most 200 ns |
+| Delay, turn-on edge | five corners, 1.4 to 3.3 V | 0.84 to 3.65 us | delay (stretch) |
+| Wiring on X, Y and GATE | extraction | 6.98, 6.87 and 8.62 fF | |
 | Area | layout | 10885 um2 (90.30 um x 120.54 um), of which the bias generator takes 5610 um2 | |
+
+The wiring figures are the sums of the extracted capacitances that touch each net in that run's netlist.
 
 The hand check of the iq bench is `tests/test_benches.py::test_nvc_current_is_the_mirrored_branch`. At tt it finds the NVC current in the on state within 10 % of three times the generator current, which it takes as the drop across the rppd string over 90 segments at 260 ohm per square.
 
@@ -62,7 +64,7 @@ On the ramp, the late side is set at ss and -40 C on the fast slope and the earl
 
 The turn-on edge is slow. After a 20 mV step past the turn-on threshold the input branch is still starved by XMPD, and the starved inverter's output is pulled down by only XMNL (about 16 nA), so the gate falls 1 to 3 us after the step, the longer at the higher supply. In the rectifier NVC rises through the threshold at about 0.3 V/us, which overdrives the input branch much faster, but the bypass diode carries the current until the switch closes. Its cost is for the rect bench to show. A second pull-down limit of about 50 nA, switched in by OUT only while the switch is off, brought the turn-on edge from 2.4 to 1.5 us at tt and 3.3 V, and made the ramp 38 ns later, in a trial outside the repository on a copy of the schematic of commit 8b2af99 with 15 fF added on Y. It is not in the design.
 
-The ramp row holds the nominal part only. Its late side has 52 ns to spare, and a sample whose offset lies 1 sigma low opens about 250 ns later on the fast slope. The reverse_mismatch row on the rect bench will judge that.
+The ramp row holds the nominal part only. Its late side has 132 ns to spare, and a sample whose offset lies 1 sigma low opens about 250 ns later on the fast slope. The reverse_mismatch row judges this at tt only. In the fresh rect draws of the rect runs report, one of 20 samples at ss -40 C gave 1.73 % reverse charge against the 2 % limit, and the worst at tt gave 0.21 %.
 
 The start-up circuit arms once, at power-up. If the generator stopped while VOUT stayed up, READY would stay high and nothing would restart it. Nothing in the rectifier is known to stop it, and the amplitude-step run of the crossings will look at this.
 

@@ -41,14 +41,35 @@ trtol=1 alone finished all five decks, but in a draw at tt and ss -40 C (seeds 3
 
 ## Draws
 
-DRAWS
+Each draw ran `signoff sim signoff/rectifier.toml rect --schematic --samples N --seed S --corner C --at vin=2.5,0.8` once for each corner, with seed 31001 at tt, 31002 at ss -40 C, 31003 at ss 125 C, 31004 at ff -40 C and 31005 at ff 125 C. None of these seeds is CI's. A draw of N samples makes 2N mismatch runs and two nominal runs at each corner. The before draw ran the bench of commit 4059e8f with N = 10, and the after draw the bench of commit badede0 (the options of today's bench) with N = 20, whose first ten samples are the same as before.
+
+| Bench | Runs | Stopped at 2.5 V | Stopped at 0.8 V | Processor time of the draw |
+|---|---|---|---|---|
+| before (gear, chgtol=1e-16, 20 ns) | 110 | 7 of 55 | 0 of 55 | 7337 s, 67 s a run |
+| trtol=1 alone, 50 ns (commit 674328d), tt and ss -40 C only | 84 | 3 of 42 | 0 of 42 | 3641 s, 43 s a run |
+| trtol=1 and pivtol=1e-10, 50 ns (commit e3e0f37), tt and ss -40 C only | 84 | 1 of 42 | 0 of 42 | 4118 s, 49 s a run |
+| after (trtol=1 and pivtol=1e-8, 50 ns) | 210 | 0 of 105 | 0 of 105 | 11509 s, 55 s a run |
+
+The runs that stopped before the fix were samples 310040001, 310040004, 310040005, 310040009 and 310040010 at ff -40 C (at 325, 772, 496, 900 and 499 us) and 310050006 and 310050007 at ff 125 C (at 1296 and 1247 us), all at 2.5 V. At 0.8 V the controller never runs, so no snap happens and no run stopped with any bench. With trtol=1 alone, samples 310010010 and 310010016 at tt (372 and 1122 us) and 310020013 at ss -40 C (422 us) stopped, and with pivtol=1e-10 added, sample 310010018 at tt (647 us).
+
+The after draw finished every one of its 210 runs. A clean draw of n runs bounds the rate of stops under 3/n at 95 % confidence, so under 1.4 % a run over both amplitudes and under 2.9 % a run at 2.5 V, where every stop so far happened. The rate before was 7 of 55 at 2.5 V (13 %), and 5 of 10 at ff -40 C alone.
+
+Over the 48 runs at 2.5 V that finished in both draws, the new bench moved VCE by -0.005 to +0.044 %, PCE by -0.30 to +0.28 %, the reverse charge by -0.022 to +0.030 % and the drift by at most 0.3 mV. The spread between samples at one corner is larger (VCE 86.5 to 89.8 % at ff -40 C, PCE 94.1 to 95.5 % at ss -40 C). Every run closed the switch once in each half-period with both benches. At 0.8 V the figures at tt, ss 125 C and ff 125 C did not move (VCE within 0.02 %), but at -40 C VCE moved by up to 13 % at ss and 4 % at ff. There VOUT creeps up through the bypass alone and is still rising at the end of the run, and the figure depends on the solver's steps: a 5 ns reference run of the nominal decks gives 5.6 % at ss -40 C, 34.1 % at ff -40 C and 27.2 % at tt, against 6.6, 40.0 and 27.2 % with the new bench and 7.7, 37.8 and 27.2 % with the old one. The vce_low_input row is missed at those corners with either bench.
+
+The draws also show a margin that the locked rows do not judge. The reverse_mismatch row runs 10 samples at tt, where the after draw gave at most 0.21 %. At ss -40 C, sample 310020013 gave 1.73 % (1.726 % in a 5 ns reference run) and sample 310020001 gave 0.88 %, against the 2 % limit, because a sample whose offset lies low opens the switch late on the slow turn-off ramp at that corner. At ss 125 C the worst sample gave 0.60 %.
+
+### Controller benches
+
+The controller's benches share the failure. A draw on the schematic with the benches of commit badede0 (trapezoidal rule, no pivtol) stopped 2 of 600 offset runs (40 samples at each corner and supply, seed 31011: samples 310110032 at ss 125 C and 3.3 V and 310110031 at ff -40 C and 2.2 V, at 5.3 and 5.1 us on NBIAS while VOUT rose) and 1 of 25 delay runs (tt, 3.3 V, at 60.1 us in the first of its two transients). That delay run printed figures anyway, and its turn-on edge of 1073 ns came from a step that the stopped first transient had set wrongly (1850 ns once it finished). The same draw with pivtol=1e-8 in every controller bench and a check that prints no figure over a stopped transient (commit 64b1a50) finished all 600 offset runs, 35 ramp runs (seven slopes from 2 to 8 mV/us), 25 hysteresis runs, 25 delay runs and 20 iq runs (supplies from 1.4 to 3.3 V) at the five corners. Every figure that both draws printed is the same to within 0.06 mV for the offset, 0.12 mV for the turn-on threshold and 20 ns for the delay, the ramp did not move at the row's slopes (21 ns at 2 mV/us), and the median change is zero. The draw's processor time was 1570 s before and 1626 s after.
 
 ## Kept cases
 
 Every run that stopped in a draw or a screen is listed in `tests/cases/kept_runs.csv` with its seed, sample, corner, amplitude, netlist and the time at which it stopped. `make kept` reruns them outside CI with `signoff sim` on draws of 20 samples, and passes when each finished with every figure inside the range of the other samples of its draw, widened by half that range on each side. `tests/test_kept.py` tests that judgement on run logs written by the test.
 
-KEPT
+The list holds 15 runs: samples 3, 4 and 16 of the review's draw of seed 20261224 at tt, sample 13 of the same draw, which stopped in an early screen with chgtol=1e-18 and a 50 ns cap, the seven runs that stopped in the draw before the fix, and the four that stopped with trtol=1 alone or with pivtol=1e-10. The review's second draw (seed 4242) lost 3 of 30 runs, whose samples it did not name, and it was not repeated.
+
+`make kept CORES=6` on commit 64b1a50 (31 min of wall time, 120 processor-minutes) finished all 15. Fourteen lie inside the spread of their draws. Sample 310020013 at ss -40 C does not: its reverse charge of 1.73 % lies above the widened range of the other 19 samples (0.14 to 0.88 %, widened to 1.25 %), and `make kept` fails on it. That figure is the design's and not the solver's, since a 5 ns reference run of the same sample gives 1.726 %, so the case stays listed as a miss of `make kept` rather than being dropped (see Draws).
 
 ## Processor time
 
-TIMES
+One rect run at 2.5 V on the schematic, alone on one core while other jobs loaded six of the eight cores, took 63.8 s of processor time at tt and 66.9 s at ff 125 C with the old bench, and 59.4 s and 64.3 s with the new one. ff 125 C is the slowest corner in the after draw (2707 s for its 42 runs, against 2007 s at tt). The new bench is thus a little cheaper than the old, because the 50 ns cap lets the quiet parts of each period run in longer steps, and that pays for the shorter steps around each snap and for the steps that pivtol rejects. The extracted rectifier does not exist yet, so the review's ceiling of about 2.5 processor-minutes for one extracted run at the slowest corner is still to be checked. Its schematic run takes 43 % of it. The README gives the time of the two-core `.ci/run`.

@@ -6,7 +6,7 @@ The rect bench runs 30 periods of the piezo source from VOUT = 0, so every run h
 
 The comparator's output buffer closes a loop. Y (the starved inverter's output) drives the first buffer inverter to YB, YB drives the second to OUT, and XCF couples OUT back into Y. The loop snaps in about 1 ns. Over a time step of a few nanoseconds each inverter's gain is its full gain, so the loop gain of the discretised circuit is far above one, and the Jacobian is close to singular at the point where YB crosses the second inverter's threshold. That is a fold of the step's equations: the solution near the old point disappears, and Newton's first update goes a long way.
 
-We saved Y, YB and OUT up to the stop in three stopped runs (sample 612240003 of seed 20261224 with the old options, 310010010 of seed 31001 with trtol=1 alone, and 310010018 with pivtol=1e-10 as well). Each was on a turn-on edge. Y fell slowly through 1.0 V and YB rose from 0.2 V to about 0.55 V over the last four steps, and the step that stopped was 17 ns long with the old options and 3 to 6 ns with trtol=1. In an earlier examination of the same sample the Newton update at that step was about 1e5 V.
+We saved Y, YB and OUT up to the stop in three stopped runs (sample 612240003 of seed 20261224 with the old options, 310010010 of seed 31001 with trtol=1 alone, and 310010018 with pivtol=1e-10 as well). Each was on a turn-on edge. Y fell slowly through 1.0 V and YB rose from 0.2 V to about 0.55 V over the last four steps, and the last steps before the stop were about 17 ns long with the old options and 3 to 6 ns with trtol=1. In an earlier examination of the same sample the Newton update at that step was about 1e5 V.
 
 The kit's PSP103 model has no limiting of junction voltages, so at such a voltage its junction currents overflow and it returns NaN. ngspice then rejects the step and retries it at an eighth of its length, but the model reads its node voltages from the last Newton iterate (the OSDI interface has no predictor for a rejected step), so every retry starts from NaN, and the run stops at a step of about 1e-20 s. The error names node pzn only because the NaN reaches every node.
 
@@ -27,12 +27,12 @@ Five decks of the seed-20261224 draw at tt and 2.5 V were run with each set of o
 |---|---|---|---|---|
 | gear, chgtol=1e-16 (old bench) | 20 ns | 3 | about 73 s | VCE within 0.03 %, PCE up to 0.35 % high, reverse 0.005 to 0.014 % high |
 | as old, with `.option sparse` | 20 ns | 3, at the same times | 65 to 68 s | the old bench's figures exactly, so the option changed nothing here |
-| gear with maxord=1 (backward Euler) | 20 ns | 0 | 131 to 139 s | PCE 1.3 to 1.6 % low |
-| gear, trtol=2 | 50 ns | 2 | 47 to 54 s | |
+| gear with maxord=1 (backward Euler) | 20 ns | 0 | 131 to 139 s | PCE 1.5 to 1.6 % low |
+| gear, trtol=2 | 50 ns | 2 | 53 to 54 s | |
 | gear, trtol=1 | 50 ns | 0 | 59 to 65 s | VCE within 0.004 %, PCE up to 0.2 % high, reverse within 0.004 % |
-| gear, trtol=1 | 100 ns | 0 | 55 to 62 s | PCE up to 0.45 % high |
-| gear, trtol=1 | 200 ns | 0 | 48 to 59 s | VCE up to 0.03 % low |
-| gear, trtol=1, pivtol=1e-8 (new bench) | 50 ns | 0 | 66 to 72 s | VCE within 0.005 %, PCE up to 0.22 % high, reverse within 0.002 % |
+| gear, trtol=1 | 100 ns | 0 | 55 to 62 s | PCE up to 0.48 % high |
+| gear, trtol=1 | 200 ns | 0 | 48 to 59 s | VCE up to 0.04 % low |
+| gear, trtol=1, pivtol=1e-8 (new bench) | 50 ns | 0 | 66 to 77 s | VCE within 0.005 %, PCE up to 0.22 % high, reverse within 0.002 % |
 | reference: gear, chgtol=1e-18, reltol=1e-4 | 5 ns | 0 | 266 to 299 s | |
 
 The comparison with the reference covers samples 1, 2, 5, 13 and the nominal run for the old bench, and every deck that finished for the others. Processor times are of single ngspice runs with five to nine others running on the eight-core machine. The old bench's figure is the processor time of its 31-run `signoff sim` draw over the runs that finished.
@@ -41,7 +41,7 @@ trtol=1 alone finished all five decks, but in a draw at tt and ss -40 C (seeds 3
 
 ## Draws
 
-Each draw ran `signoff sim signoff/rectifier.toml rect --schematic --samples N --seed S --corner C --at vin=2.5,0.8` once for each corner, with seed 31001 at tt, 31002 at ss -40 C, 31003 at ss 125 C, 31004 at ff -40 C and 31005 at ff 125 C. None of these seeds is CI's. A draw of N samples makes 2N mismatch runs and two nominal runs at each corner. The before draw ran the bench of commit 4059e8f with N = 10, and the after draw the bench of commit badede0 (the options of today's bench) with N = 20, whose first ten samples are the same as before.
+Each draw ran `signoff sim signoff/rectifier.toml rect --schematic --samples N --seed S --corner C --at vin=2.5,0.8` once for each corner, with seed 31001 at tt, 31002 at ss -40 C, 31003 at ss 125 C, 31004 at ff -40 C and 31005 at ff 125 C. None of these seeds is CI's. A draw of N samples makes 2N mismatch runs and two nominal runs at each corner. The before draw ran the bench of commit 4059e8f with N = 10, and the after draw the bench of commit badede0 (the options the bench has now) with N = 20, whose first ten samples are the same as before.
 
 | Bench | Runs | Stopped at 2.5 V | Stopped at 0.8 V | Processor time of the draw |
 |---|---|---|---|---|

@@ -70,6 +70,7 @@ CELLS: list[Cell] = [
     Cell("pumrect_controller", "pumrect.blocks.controller:controller", schematic=True, power=("VOUT", "VDRV"), ground=("VSS",)),
     Cell("pumrect_nvc", "pumrect.blocks.nvc:nvc", schematic=True, power=("NVC",), ground=("VSS",)),
     Cell("pumrect_active_diode", "pumrect.blocks.active_diode:active_diode", schematic=True, power=("NVC", "VOUT"), ground=("VSS",)),
+    Cell("pumrect_rectifier", "pumrect.blocks.rectifier:rectifier", schematic=True, power=("VOUT",), ground=("VSS",)),
 ]
 
 

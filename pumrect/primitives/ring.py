@@ -23,11 +23,12 @@ def _contacts(start: int, stop: int, margin: int) -> list[int]:
     return [first + index * pitch for index in range(count)]
 
 
-def draw_ring(cell: db.Cell, inner: db.Box, kind: str, net: str, thick: bool = True) -> db.Box:
+def draw_ring(cell: db.Cell, inner: db.Box, kind: str, net: str, thick: bool = True, label: bool = True) -> db.Box:
     """Draw a closed tie ring whose active starts at the edge of inner, and label net on its top Metal1.
 
     Returns the outer edge of the ring's active. The n-well ring fills the whole ring with NWell, so the
-    devices inside sit in the same well.
+    devices inside sit in the same well. Without label the ring takes its net from the metal that the
+    caller joins to it.
     """
     if kind not in RING_KINDS:
         raise tech.LayoutError(f"unknown ring kind '{kind}' ({' or '.join(RING_KINDS)})")
@@ -65,5 +66,6 @@ def draw_ring(cell: db.Cell, inner: db.Box, kind: str, net: str, thick: bool = T
     if thick:
         route.draw(cell, tech.THICKGATEOX, outer.enlarged(RULES.tgo_over_activ, RULES.tgo_over_activ))
 
-    route.pin(cell, "Metal1", sides[1], net)
+    if label:
+        route.pin(cell, "Metal1", sides[1], net)
     return outer

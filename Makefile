@@ -7,9 +7,12 @@ PINNED := import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["
 
 .PHONY: all views test signoff kept clean distclean
 
-# every GDS, SPICE and LEF view into build/
+# every GDS, SPICE and LEF view into build/, and the rectifier's extracted netlist with its parallel
+# fingers merged, which the rect rows simulate
 all: $(VENV)/installed
 	$(PYTHON) -m pumrect.build --out build
+	signoff extract -D rectifier_netlist= signoff/rectifier.toml pumrect_rectifier --out build/extracted/log
+	$(PYTHON) -m pumrect.extracted build/extracted/pumrect_rectifier.spice build/netlists/pumrect_rectifier.spice
 
 # refresh the committed SPICE and LEF views of the generated cells
 views: all

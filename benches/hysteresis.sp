@@ -12,11 +12,13 @@ Xswitch nvc gate vout vb pumrect_ad_switch
 * Trapezoidal integration. Gear stopped at the switch gate's edge with a time step too small, on
 * NBIAS or inside the rppd string, in about one run of forty, with or without shunts and tighter
 * tolerances, and the trapezoidal rule finished every one of those runs within 10 ns of Gear.
-* The trapezoidal rule still stopped 2 of 600 offset runs and 1 of 25 delay runs of a fresh draw, on
-* NBIAS as VOUT rose or at the gate edge, where a nearly singular Jacobian let a Newton update run
-* away and PSP103, which limits no junction voltage, returned NaN. pivtol=1e-8 (default 1e-13) makes
-* the factorisation refuse such a pivot, so the step is rejected and retried shorter.
-.option method=trap pivtol=1e-8
+* With Sparse 1.3 the trapezoidal rule still stopped 2 of 600 offset runs and 1 of 25 delay runs of a
+* fresh draw, on NBIAS as VOUT rose or at the gate edge, where a nearly singular Jacobian let a Newton
+* update run away and PSP103, which limits no junction voltage, returned NaN. pivtol=1e-8 mended that
+* in Sparse. KLU factors the extracted controller and switch about two and a half times faster, with
+* the same figures, but it pivots by pivrel alone, so its own fresh draw stands in for pivtol (rect
+* runs report).
+.option klu method=trap
 
 .control
 set num_threads=1

@@ -7,10 +7,9 @@ Vnvc nvc 0 pwl(0 0 40u 0 45u {vdd + 0.3} 60u {vdd + 0.3} 65u {vdd + 0.1} 120u {v
 * the comparator's well is tied to VOUT, as in the active diode
 Xdut nvc vout vout vout gate 0 pumrect_controller
 
-* A nearly singular Jacobian as the bias starts can let a Newton update run away, and PSP103, which
-* limits no junction voltage, then returns NaN. pivtol=1e-8 (default 1e-13) makes the factorisation
-* refuse such a pivot, so the step is rejected and retried shorter, as in the other benches.
-.option pivtol=1e-8
+* KLU, as in the other benches. With Sparse 1.3 a nearly singular Jacobian as the bias started could
+* let a Newton update run away, and PSP103, which limits no junction voltage, then returned NaN.
+.option klu
 .control
 set num_threads=1
 tran 100n 180u

@@ -26,11 +26,17 @@ Cload load 0 10n
 * 1 ns, and over a step of a few nanoseconds its gain is far above one, so the Jacobian is nearly
 * singular where YB crosses a buffer threshold. A Newton update through that matrix swung Y by about
 * 1e5 V, PSP103 (which limits no junction voltage) returned NaN, and every shorter retry started from
-* it ("Timestep too small", reported at pzn). pivtol=1e-8 (default 1e-13) makes the factorisation
-* refuse such a pivot, so the step is rejected and retried shorter. trtol=1 (default 7) shortens the
-* steps as YB nears its threshold, which brings the figures closer to a 5 ns reference run and lets
-* the step cap rise from 20 ns to 50 ns. The draws that chose these values are in the rect runs report.
-.option method=gear chgtol=1e-16 trtol=1 pivtol=1e-8
+* it ("Timestep too small", reported at pzn). trtol=1 (default 7) shortens the steps as YB nears its
+* threshold, which brings the figures closer to a 5 ns reference run and lets the step cap rise from
+* 20 ns to 50 ns.
+*
+* KLU in place of Sparse 1.3. Each PSP103 transistor brings seven inner nodes, and the extracted
+* rectifier's wiring capacitors couple most nets, so Sparse spent 46 s of an 81 s run refactoring the
+* matrix where KLU takes 3 s, with the same figures. Sparse's pivtol=1e-8, which refused the pivot at
+* the fold on the schematic, still let a tt mismatch sample of the extracted rectifier stop there. KLU
+* pivots by pivrel alone and finished that sample. The draws behind these choices are in the rect runs
+* report.
+.option klu method=gear chgtol=1e-16 trtol=1
 
 .control
 set num_threads=1

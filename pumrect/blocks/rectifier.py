@@ -19,8 +19,9 @@ from pumrect.tech import RULES
 NAME = "pumrect_rectifier"
 PORTS = ("INP", "INN", "VOUT", "VSS")
 
-# Metal5 takes 2 mA/um (sg13g2_tech.lef). The straps are sized for twice the peak, which also keeps the
-# resistance of the long VSS column near 2 ohm.
+# Metal5 takes 2 mA/um (sg13g2_tech.lef), and the straps are sized for twice the peak. The long VSS column
+# carries only the controller's current and the gate driver's edges, because the load returns to the VSS
+# pin over the converter.
 METAL5_DENSITY = 2.0
 STRAP = em_width(2 * PEAK, METAL5_DENSITY)
 

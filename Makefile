@@ -8,11 +8,17 @@ PINNED := import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["
 .PHONY: all views test signoff kept clean distclean
 
 # every GDS, SPICE and LEF view into build/, and the rectifier's extracted netlist with its parallel
-# fingers merged, which the rect rows simulate
+# fingers merged, which the rect rows simulate. A layout that does not match its schematic leaves no
+# netlist, so that signoff's lvs reports it and no rect row runs on an old one.
+NETLIST := build/netlists/pumrect_rectifier.spice
 all: $(VENV)/installed
 	$(PYTHON) -m pumrect.build --out build
-	signoff extract -D rectifier_netlist= signoff/rectifier.toml pumrect_rectifier --out build/extracted/log
-	$(PYTHON) -m pumrect.extracted build/extracted/pumrect_rectifier.spice build/netlists/pumrect_rectifier.spice
+	rm -f $(NETLIST)
+	if signoff extract -D rectifier_netlist= signoff/rectifier.toml pumrect_rectifier --out build/extracted/log; then \
+	    $(PYTHON) -m pumrect.extracted build/extracted/pumrect_rectifier.spice $(NETLIST); \
+	else \
+	    echo "make: pumrect_rectifier was not extracted, so $(NETLIST) is missing" >&2; \
+	fi
 
 # refresh the committed SPICE and LEF views of the generated cells
 views: all

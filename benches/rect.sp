@@ -26,17 +26,19 @@ Cload load 0 10n
 * 1 ns, and over a step of a few nanoseconds its gain is far above one, so the Jacobian is nearly
 * singular where YB crosses a buffer threshold. A Newton update through that matrix swung Y by about
 * 1e5 V, PSP103 (which limits no junction voltage) returned NaN, and every shorter retry started from
-* it ("Timestep too small", reported at pzn). trtol=1 (default 7) shortens the steps as YB nears its
-* threshold, which brings the figures closer to a 5 ns reference run and lets the step cap rise from
-* 20 ns to 50 ns.
+* it ("Timestep too small", reported at pzn). A small trtol (default 7) shortens the steps as YB nears
+* its threshold, which brings the figures closer to a 5 ns reference run and lets the step cap rise
+* from 20 ns to 50 ns.
 *
 * KLU in place of Sparse 1.3. Each PSP103 transistor brings seven inner nodes, and the extracted
 * rectifier's wiring capacitors couple most nets, so Sparse spent 46 s of an 81 s run refactoring the
-* matrix where KLU takes 3 s, with the same figures. Sparse's pivtol=1e-8, which refused the pivot at
-* the fold on the schematic, still let a tt mismatch sample of the extracted rectifier stop there. KLU
-* pivots by pivrel alone and finished that sample. The draws behind these choices are in the rect runs
-* report.
-.option klu method=gear chgtol=1e-16 trtol=1
+* matrix where KLU takes 3 s, with the same figures. Sparse refused a pivot under pivtol=1e-8 and
+* ordered the matrix again, which caught the fold on the schematic. KLU refactors with the pivot order
+* of its last full factorisation and checks no pivot, and with trtol=1 a Newton update ran away at a
+* snap of the extracted rectifier (CI's tt sample 7). trtol=0.5 shortens the steps into each snap, so
+* the loop's conductances change less over one step, and that run finished. The draws behind these
+* choices are in the rect runs report.
+.option klu method=gear chgtol=1e-16 trtol=0.5
 
 .control
 set num_threads=1

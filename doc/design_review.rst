@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any layout was drawn, and every finding was accepted. This table follows each finding to the test or run that covers it in this repository. A finding is marked open where its test belongs to a block that is not built yet, and its row stands in ``signoff/pending`` until then. Figures of our own runs on this page come from the ``signoff run signoff/rectifier.toml`` that ``.ci/run`` made on a fresh clone of commit 8537af0 on two cores, on the extracted controller, unless a paragraph names another run. Rect figures are on the schematic of the whole rectifier, from the ``/schematic`` items of the ``signoff run signoff/rectifier.toml`` of commit 959da8c on eight cores. The figures in the failing cases are the reviewers' own.
+The architecture was reviewed before any layout was drawn, and every finding was accepted. This table follows each finding to the test or run that covers it in this repository. A finding is marked open where its test belongs to a block that is not built yet, and its row stands in ``signoff/pending`` until then. Figures of our own runs on this page come from the ``signoff run signoff/rectifier.toml`` that ``.ci/run`` made on a fresh clone of commit bed0ac8 on two cores, on the extracted controller and the extracted rectifier, unless a paragraph names another run. The figures in the failing cases are the reviewers' own.
 
 Findings of the first review
 ----------------------------
@@ -19,7 +19,7 @@ Findings of the first review
      - The comparator sees turn-off as a ramp of 2.7 to 8 mV/us, not a step, and a plain common-gate comparator opens the switch 1 to 2 us late.
      - high
      - The turn-off threshold sits a few millivolts above VOUT, and the second stage trips close to the first stage's high level so that node X needs a short swing.
-     - Offset row on the extracted controller. Our binding ramp row on the extracted controller with pumrect_ad_switch as its load and its own bias, both slopes, five corners: -1275 to +348 ns at 8537af0, and -1335 to +268 ns at 959da8c, where the starved inverter's pull-up limit is twice as wide. The reverse row on the schematic gives 0.147 to 0.216 % at five corners. It is open on extraction until the rectifier is laid out.
+     - Offset row on the extracted controller. Our binding ramp row on the extracted controller with pumrect_ad_switch as its load and its own bias, both slopes, five corners: -1275 to +348 ns at 8537af0, and -1335 to +268 ns at 959da8c, where the starved inverter's pull-up limit is twice as wide. The reverse row on the extracted rectifier gives 0.125 to 0.189 % at five corners.
    * - R2
      - The planned offset window of -8 to 0 mV was late in the offset bench's own sign.
      - high
@@ -29,7 +29,7 @@ Findings of the first review
      - Start-up was never judged, and the starved inverter's output floats until the bias runs.
      - high
      - rect starts from VOUT = 0, the startup row, offset and delay at 1.4 V, and a weak pull-up.
-     - The controller's benches power VOUT up from 0 V, and the turn_on row and the delay stretch row run at 1.4 V at all five corners, so the bias generator starts from 1.4 V at every corner. The offset row runs at 1.4 V at tt with mismatch. The pull-up XMPU on the starved inverter's output is followed by four plain inverters. ``tests/test_benches.py`` holds the gate at VOUT with the generator's start-up device removed, and shows READY within 10 mV of VOUT once the generator runs (tt, ss -40 C and ff 125 C at 1.4 V), so the pull-up carries no current against the starved pull-down. The startup row on the schematic: VOUT reaches 2.0 V in 18.1 to 18.3 us at five corners. The amplitude step stays open with the crossing runs.
+     - The controller's benches power VOUT up from 0 V, and the turn_on row and the delay stretch row run at 1.4 V at all five corners, so the bias generator starts from 1.4 V at every corner. The offset row runs at 1.4 V at tt with mismatch. The pull-up XMPU on the starved inverter's output is followed by four plain inverters. ``tests/test_benches.py`` holds the gate at VOUT with the generator's start-up device removed, and shows READY within 10 mV of VOUT once the generator runs (tt, ss -40 C and ff 125 C at 1.4 V), so the pull-up carries no current against the starved pull-down. The startup row on the extracted rectifier: VOUT reaches 2.0 V in 18.2 to 20.3 us at five corners. AMPLITUDE_STEP
    * - R4
      - The iq bench missed the current that the input branch draws from NVC.
      - medium
@@ -54,12 +54,12 @@ Findings of the first review
      - After an early turn-off the last forward current lifts NVC above VOUT again, and a plain comparator chatters.
      - medium
      - Hysteresis. While the switch is off, the input device's source is fed through a long PMOS whose gate shares the pair's gate, which raises the turn-on threshold to about 120 to 220 mV.
-     - Our binding row turn_on on the extracted controller, 124 to 216 mV at five corners from 1.4 to 3.3 V. rect prints the most switch closings in one half-period, and our chatter row holds it to one on the schematic at five corners. The ten mismatch samples also closed once a half-period. Without the feedback capacitor XCF from OUT to Y, the switch closed up to eight times a half-period at ff and -40 C in a rect run outside the repository.
+     - Our binding row turn_on on the extracted controller, 124 to 216 mV at five corners from 1.4 to 3.3 V. rect prints the most switch closings in one half-period, and our chatter row holds it to one on the extracted rectifier at five corners, and our chatter_mismatch row in each of the 10 mismatch samples at tt. Without the feedback capacitor XCF from OUT to Y, the switch closed up to eight times a half-period at ff and -40 C in a rect run outside the repository.
    * - R9
      - The rect rows run without mismatch.
      - medium
      - The reverse_mismatch row over 10 samples.
-     - On the schematic, 0.156 to 0.181 % over the 10 samples. Open on extraction until the rectifier is laid out.
+     - On the extracted rectifier, 0.110 to 0.151 % over the 10 samples. A fresh draw of 20 samples at each corner found two samples over 2 % at ss -40 C (2.19 and 2.64 %), which no row gates (datasheet, Mismatch at the other corners).
    * - R10
      - drift_mv was signed.
      - low
@@ -82,24 +82,24 @@ Findings of the second review
      - The ramp window was met with a fixed bias from the bench, and the generated bias falls at cold and rises at hot.
      - high
      - The ramp row runs on the controller with its own bias. The offset is made flatter over temperature, with part of it from a threshold difference that falls with temperature.
-     - Our ramp row at five corners and both slopes on the extracted controller. The reverse rows hold on the schematic and stay open on extraction until the rectifier is laid out.
+     - Our ramp row at five corners and both slopes on the extracted controller, -1335 to +268 ns. The reverse and reverse_mismatch rows on the extracted rectifier, at most 0.189 % and 0.151 %. The late side is not held over mismatch at ss -40 C, where 2 of 20 samples of a fresh draw went over 2 % reverse charge. No row gates that corner with mismatch, and it stays open for the crossing runs.
    * - R12
      - A separate generator branch to feed the comparator's mirror pushed the controller past 500 nA at ff and 125 C.
      - medium
      - The generator's diode is the reference of the comparator's sinks, so the controller draws 2 Igen + 2.1 Ibranch.
-     - iq row at five corners on the extracted controller.
+     - iq row at five corners on the extracted controller, at most 374 nA (ff 125 C, on state), 126 nA under the limit.
    * - R13
      - A sense line that also feeds the gate driver dips the comparator's reference during the gate edge.
      - low
      - The driver has its own supply pin VDRV, tied to the VOUT strap at the level above.
-     - Open until the rectifier is laid out and its rc comparison run is made.
+     - RC_RUN
 
 Cases of the second review
 --------------------------
 
 1. The iq bench could read the off state twice. It now takes NVC to 0 V, then to VOUT + 300 mV, then settles at +100 mV and later at -100 mV, and it prints no figure unless the gate is below 10 % of VOUT in the first reading and above 90 % in the second. ``tests/test_benches.py::test_iq_in_the_wrong_state_fails`` runs both wrong cases.
 2. A pull-up on the switch gate would fight the driver's last inverter. The pull-up XMPU sits on the starved inverter's output Y, four plain inverters follow, and READY turns it off once the bias runs (case R3 above).
-3. rect prints the most gate closings in any half-period, and our chatter row holds it to one at every corner. A row over the mismatch samples needs an item that the locked pending list does not hold while the rectifier has no layout, so it comes with the layout. This case stays in ``signoff/pending`` under ``pumrect:review:chatter``.
+3. rect prints the most gate closings in any half-period, and our chatter row holds it to one at every corner. Our chatter_mismatch row holds it to one in each of the reverse_mismatch row's 10 samples, on the extracted rectifier, and every sample closed the switch once a half-period. The case is closed, and its pending row is gone.
 
 Findings of the third review
 ----------------------------
@@ -116,8 +116,8 @@ Findings of the third review
    * - R14
      - Rect runs stopped on seeds that CI does not draw, with "Timestep too small" and NaN in the solution, and one stopped run printed figures.
      - high
-     - The cause is a fold of the solver at each comparator snap, where PSP103's missing junction limiting turns one long Newton update into NaN (see the rect runs report, Cause). The bench now runs Gear with trtol=1 and pivtol=1e-8 and a 50 ns step cap. A transient that stops before its stop time prints no figure.
-     - The after draw of the rect runs report: 0 of 210 fresh runs stopped (five corners, 2.5 V and 0.8 V, seeds 31001 to 31005), against 7 of 110 before. Every stopped run is a kept case that ``make kept`` reruns outside CI. ``tests/test_rect.py::test_stopped_transient_prints_no_figure`` and ``tests/test_benches.py::test_stopped_transient_prints_no_figure`` run each bench on a test-only netlist whose transient cannot finish and fail it when any figure is printed. The controller's benches shared the failure and now set pivtol=1e-8 as well, and a fresh draw of 705 controller runs finished every one (rect runs report, Controller benches).
+     - The cause is a fold of the solver at each comparator snap, where PSP103's missing junction limiting turns one long Newton update into NaN (see the rect runs report, Cause). On the schematic the bench ran Gear with trtol=1 and pivtol=1e-8 and a 50 ns step cap. On the extracted rectifier it runs KLU with trtol=0.5, because Sparse with pivtol=1e-8 still stopped there and was too slow, and KLU checks no pivot (rect runs report, The extracted rectifier). A transient that stops before its stop time prints no figure.
+     - The after draw of the rect runs report: 0 of 210 fresh runs stopped (five corners, 2.5 V and 0.8 V, seeds 31001 to 31005), against 7 of 110 before. Every stopped run is a kept case that ``make kept`` reruns outside CI. ``tests/test_rect.py::test_stopped_transient_prints_no_figure`` and ``tests/test_benches.py::test_stopped_transient_prints_no_figure`` run each bench on a test-only netlist whose transient cannot finish and fail it when any figure is printed. The controller's benches shared the failure and set pivtol=1e-8 as well, and a fresh draw of 705 controller runs finished every one (rect runs report, Controller benches). They now run KLU, and CTL_DRAW. On the extracted rectifier, EXT_DRAW
    * - R15
      - Our tests re-derived LU.b, Mn.e and the grid, which the kit's deck that signoff runs already checks.
      - medium
@@ -137,12 +137,12 @@ Findings of the third review
      - Every rect row was planned on the extracted netlist before the stops were fixed, and a finishing share of 30 runs cannot tell fixes apart.
      - high
      - Stops fixed before the extracted rect rows. Every stopped run is kept as a case, and fixes are scored on fresh draws of at least 200 runs.
-     - Fifteen kept cases in ``tests/cases/kept_runs.csv``, of the review's draw, of the draw before the fix and of two rejected option sets. The after draw of 210 runs bounds the rate of stops under 1.4 % a run (2.9 % at 2.5 V). The draws on the extracted rectifier come with its layout.
+     - Fifteen kept cases in ``tests/cases/kept_runs.csv``, of the review's draw, of the draw before the fix and of two rejected option sets. The after draw of 210 runs bounds the rate of stops under 1.4 % a run (2.9 % at 2.5 V). Two more stopped runs of the extracted rectifier (tt sample 6 with Sparse and tt sample 7 with KLU and trtol=1) are named in the rect runs report but not kept as cases, because `make kept` runs the schematic. EXT_DRAW_R18
    * - R19
      - Fixes were scored by finishing share, not by processor time.
      - medium
      - Each option set is scored on both, and the chosen one lets the step cap rise from 20 ns to 50 ns.
-     - The options table of the rect runs report gives the processor time of each option set, and the README gives the time of one rect run before and after and of the two-core ``.ci/run``.
+     - The options table of the rect runs report gives the processor time of each option set, and the README gives the time of one rect run before and after and of the two-core ``.ci/run``. One extracted rect run took 65 to 78 s of processor time at 2.5 V in CI's two-core run (ss -40 C the slowest), under the review's ceiling of about 2.5 minutes, once the bench ran KLU and the rows simulated the rectifier with its parallel fingers merged (193 to 202 s with KLU alone, about 500 s with neither).
    * - R20
      - The regulator's second device barely takes the well towards NVC, so the NVC-side diffusions are forward biased during start-up and before each turn-on.
      - low

@@ -9,7 +9,7 @@ import argparse
 import csv
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 FIGURES = ("vce_pct", "pce_pct", "reverse_pct", "drift_mv", "startup_us", "closings", "transitions")
@@ -44,11 +44,13 @@ def read_kept(path: Path) -> list[Kept]:
     if not path.is_file():
         raise KeptError(f"{path}: no list of kept runs")
     with path.open(newline="") as stream:
-        reader = csv.DictReader(line for line in stream if not line.startswith("#"))
+        lines = stream.read().splitlines()
+        comments = next((index for index, line in enumerate(lines) if not line.startswith("#")), len(lines))
+        reader = csv.DictReader(lines[comments:])
         if tuple(reader.fieldnames or ()) != COLUMNS:
             raise KeptError(f"{path}: columns {reader.fieldnames}, expected {', '.join(COLUMNS)}")
         kept = []
-        for number, row in enumerate(reader, start=2):
+        for number, row in enumerate(reader, start=comments + 2):
             try:
                 case = Kept(int(row["seed"]), int(row["sample"]), row["corner"], float(row["vin"]), row["netlist"])
             except (TypeError, ValueError) as error:
@@ -114,9 +116,8 @@ def judge_draw(out: Path, cases: list[Kept], samples: int) -> list[str]:
     for sample in range(1, samples + 1):
         if any(case.sample == sample for case in cases):
             continue
-        seed = (first.seed % 100000) * 10000 + sample
         try:
-            others.append(read_figures(run_folder(out, first, seed) / "run.log"))
+            others.append(read_figures(run_folder(out, first, replace(first, sample=sample).sample_seed) / "run.log"))
         except KeptError:
             continue
     failures = []

@@ -188,10 +188,9 @@ def test_gate_held_off_while_the_bias_is_down(tmp_path: Path) -> None:
 STOPS = [ROOT / "tests/cases/controller_stops.spice", ROOT / "cells/pumrect_ad_switch.spice"]
 
 
-@pytest.mark.parametrize("name, body, extra", [
-    ("offset", OFFSET, ""), ("ramp", RAMP, ".param slope=2.7\n"), ("hysteresis", HYSTERESIS, ""),
-    ("iq", IQ, ""), ("delay", DELAY, "")])
-def test_stopped_transient_prints_no_figure(tmp_path: Path, name: str, body: str, extra: str) -> None:
-    result = simulate(body.replace("\n", "\n" + extra, 1), tmp_path, vdd=2.2, cells=STOPS)
+@pytest.mark.parametrize("name, body", [
+    ("offset", OFFSET), ("ramp", with_slope(RAMP, 2.7)), ("hysteresis", HYSTERESIS), ("iq", IQ), ("delay", DELAY)])
+def test_stopped_transient_prints_no_figure(tmp_path: Path, name: str, body: str) -> None:
+    result = simulate(body, tmp_path, vdd=2.2, cells=STOPS)
     assert f"{name}: transient stopped at" in result.stdout
     assert not parse_figures(result.stdout)

@@ -101,6 +101,10 @@ def test_kept_list(tmp_path: Path) -> None:
     path.write_text("seed,sample,corner,vin,netlist,stopped_at_s,found\nx,3,tt,2.5,schematic,,\n")
     with pytest.raises(KeptError, match="row 2"):
         read_kept(path)
+    # rows keep their line numbers under comment lines
+    path.write_text("# one\n# two\nseed,sample,corner,vin,netlist,stopped_at_s,found\n1,3,tt,2.5,schematic,,\n1,0,tt,2.5,schematic,,\n")
+    with pytest.raises(KeptError, match="row 5 names no sample"):
+        read_kept(path)
     path.write_text("seed,sample,corner,vin,netlist,stopped_at_s,found\n")
     with pytest.raises(KeptError, match="no kept runs"):
         read_kept(path)

@@ -6,7 +6,7 @@ The rectifier follows the two-stage scheme of the reference thesis (Rectificatio
 
 ## Status
 
-The guard rings, the common-centroid pair, the current mirror, the power switch, the rppd resistor, the comparator, the bias generator, the controller, the negative-voltage converter and the active diode are drawn and signed off, and the controller's rows (iq, offset, ramp, turn_on and the delay stretch row) run on its extracted netlist. The rectifier exists as a schematic, and the rect rows run on it at every corner and over the mismatch samples (see `doc/datasheet.md`). Its layout comes next. What is not met yet is listed in `signoff/pending`, which CI prints.
+The guard rings, the common-centroid pair, the current mirror, the power switch, the rppd resistor, the comparator, the bias generator, the controller, the negative-voltage converter, the active diode and the whole rectifier are drawn and signed off. The controller's rows (iq, offset, ramp, turn_on and the delay stretch row) run on the extracted controller, and the rect rows on the extracted rectifier at every corner and over the mismatch samples (see `doc/datasheet.md` and `doc/rectifier.md`). What is not met yet is listed in `signoff/pending`, which CI prints.
 
 ## Setting up
 
@@ -17,13 +17,13 @@ make
 make test
 ```
 
-The first `make` creates a virtual environment in `.venv` from `python3` and installs the packages pinned in `pyproject.toml` (klayout, pytest and mypy), then builds every view. It makes the environment again whenever `pyproject.toml` is newer than it. Any Python from 3.11 to 3.13 will do, including a system Python that refuses `pip install` outside a virtual environment. On Debian that Python needs the `python3-venv` package. To use another interpreter, give `make BASE_PYTHON=python3.13`.
+The first `make` creates a virtual environment in `.venv` from `python3` and installs the packages pinned in `pyproject.toml` (klayout, pytest and mypy), then builds every view. It also has `signoff extract` write the rectifier's extracted netlist and merges the parallel fingers of each transistor in it (`pumrect.extracted`), which gives the netlist that the rect rows simulate. It makes the environment again whenever `pyproject.toml` is newer than it. Any Python from 3.11 to 3.13 will do, including a system Python that refuses `pip install` outside a virtual environment. On Debian that Python needs the `python3-venv` package. To use another interpreter, give `make BASE_PYTHON=python3.13`.
 
 The kit's PCell library prints `Python package 'psutil' not found!` while it loads. It reads the names of its parent processes with psutil only to select its `#ifdef KLAYOUT` code when it runs inside the klayout program. Our builds run in Python, where that define is off with or without psutil, and every view came out byte for byte the same both ways, so psutil is not installed.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every GDS, SPICE and LEF view into `build/` |
+| `make` | builds every GDS, SPICE and LEF view into `build/`, and the rectifier's merged netlist into `build/netlists/` |
 | `make test` | type-checks the package (mypy) and runs the tests (pytest) |
 | `make views` | rebuilds and copies the generated SPICE into `cells/` and the LEF into `lef/` |
 | `make signoff` | builds and runs `signoff run signoff/rectifier.toml` |

@@ -1,6 +1,6 @@
 # Rect runs that finish
 
-The rect bench runs 30 periods of the piezo source from VOUT = 0, so every run holds about 60 comparator snaps. Before this change, about one run in ten at 2.5 V stopped in one of them with "Timestep too small" and NaN in the solution, and at ff and -40 C half the runs did. A stopped run voids its row, so we found the cause, changed the bench's solver options, and scored the change in draws of fresh seeds. The rectifier has no layout yet, so every run on this page is on the schematic. The same draws on the extracted rectifier come with its layout.
+The rect bench runs 30 periods of the piezo source from VOUT = 0, so every run holds about 60 comparator snaps. Before this change, about one run in ten at 2.5 V stopped in one of them with "Timestep too small" and NaN in the solution, and at ff and -40 C half the runs did. A stopped run voids its row, so we found the cause, changed the bench's solver options, and scored the change in draws of fresh seeds. The sections up to Processor time are on the schematic, before the rectifier was laid out. The last section, The extracted rectifier, follows the same failure onto the extracted netlist, where the options changed once more.
 
 ## Cause
 

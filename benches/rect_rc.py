@@ -1,4 +1,4 @@
-"""rect on the rectifier extracted with wire resistance, and the dip of the comparator's and the driver's VOUT pieces at the gate edges."""
+"""rect on the rectifier extracted with wire resistance, and the dips of the comparator's and driver's VOUT pieces."""
 
 from __future__ import annotations
 
@@ -21,8 +21,9 @@ SWITCH_GATE = "xdiode_gate"
 COMPARATOR_REFERENCE = "xdiode_xcontroller_xcomparator_g"
 DRIVER_INPUT = "xdiode_xcontroller_outb"
 
-# Gate edges run from 10 % to 90 % of VOUT. The buffer ahead of the driver switches a few nanoseconds
-# before the gate moves, so each edge is widened by this much on both sides.
+# Gate edges run from 10 % to 90 % of VOUT. The comparator's buffer and the driver's first stage switch
+# just before the gate moves, and on the extracted rectifier the comparator's piece dips most about 1 ns
+# before the gate starts to rise, so each edge is widened by 20 ns on both sides.
 EDGE_LOW = 0.1
 EDGE_HIGH = 0.9
 MARGIN = 20e-9
@@ -162,6 +163,12 @@ def dip(times: list[float], pin: list[float], piece: list[float], windows: list[
     return max(drops)
 
 
+def allowed(line: str) -> bool:
+    """Whether an ngspice message is about a measure that the rect bench may fail."""
+    words = line.split()
+    return len(words) > 2 and words[2] in MAY_FAIL
+
+
 def main() -> int:
     try:
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -187,25 +194,29 @@ def main() -> int:
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, capture_output=True, text=True)
     (workdir / "run.log").write_text(result.stdout + result.stderr)
     errors = [line for line in result.stderr.splitlines()
-              if "rror" in line and not (line.startswith("Error: measure") and line.split()[2] in MAY_FAIL)]
+              if "rror" in line and not (line.startswith("Error: measure") and allowed(line))]
     failed = [line for line in result.stdout.splitlines()
-              if "failed" in line and not (line.split()[:1] == ["meas"] and line.split()[2] in MAY_FAIL)]
+              if "failed" in line and not (line.startswith("meas") and allowed(line))]
     window = WINDOW.search(result.stdout)
     if result.returncode != 0 or errors or failed or not window:
         print(f"rect_rc: ngspice failed or stopped, see {workdir / 'run.log'}", file=sys.stderr)
         return 1
 
     # wrdata writes every vector after a time column of its own
-    rows = [[float(value) for value in line.split()] for line in (workdir / "edges.txt").read_text().splitlines()]
-    start = float(window.group(1))
-    last = [row for row in rows if row[0] >= start]
-    times = [row[0] for row in last]
-    pin = [row[1] for row in last]
-    windows = edges(times, pin, [row[3] for row in last], start)
-    if not windows:
-        print("rect_rc: no gate edge in the last period", file=sys.stderr)
+    try:
+        rows = [[float(value) for value in line.split()] for line in (workdir / "edges.txt").read_text().splitlines()]
+        start = float(window.group(1))
+        last = [row for row in rows if row[0] >= start]
+        times = [row[0] for row in last]
+        pin = [row[1] for row in last]
+        windows = edges(times, pin, [row[3] for row in last], start)
+        if not windows:
+            raise BenchError("no gate edge in the last period")
+        dips = [dip(times, pin, [row[5 + 2 * column] for row in last], windows)
+                for column in range(len(comparator + driver))]
+    except (BenchError, ValueError, IndexError, OSError) as error:
+        print(f"rect_rc: {error}", file=sys.stderr)
         return 1
-    dips = [dip(times, pin, [row[5 + 2 * column] for row in last], windows) for column in range(len(comparator + driver))]
 
     printed = {match.group(1): match.group(2) for match in map(FIGURE.match, result.stdout.splitlines()) if match}
     for name in FIGURES:

@@ -50,12 +50,14 @@ def test_dip_of_a_hand_made_waveform() -> None:
     piece = [2.2, 2.2, 2.17, 2.2, 2.0, 2.2, 2.14, 2.2, 2.16, 2.2, 2.2, 2.2, 2.15, 2.2]
     windows = rect_rc.edges(times, pin, gate, 0.0)
     margin = rect_rc.MARGIN
-    assert windows == [pytest.approx((10e-9 - margin, 20e-9 + margin)), pytest.approx((500e-9 - margin, 600e-9 + margin)),
+    assert windows == [pytest.approx((10e-9 - margin, 20e-9 + margin)),
+                       pytest.approx((500e-9 - margin, 600e-9 + margin)),
                        pytest.approx((800e-9 - margin, 801e-9 + margin))]
     assert rect_rc.dip(times, pin, piece, windows) == pytest.approx(0.06)
     assert rect_rc.dip(times, pin, piece, windows[:1]) == pytest.approx(0.03)
     assert rect_rc.dip(times, pin, piece, windows[2:]) == pytest.approx(0.05)
-    assert rect_rc.dip(times, pin, piece, [(begin + margin, end - margin) for begin, end in windows]) == pytest.approx(0.06)
+    narrow = [(begin + margin, end - margin) for begin, end in windows]
+    assert rect_rc.dip(times, pin, piece, narrow) == pytest.approx(0.06)
     assert rect_rc.edges(times, pin, gate, 850e-9) == []
 
 

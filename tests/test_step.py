@@ -67,7 +67,8 @@ def short_phases(tmp_path_factory: pytest.TempPathFactory) -> tuple[dict[str, fl
     return found, rows
 
 
-@pytest.mark.parametrize("name, end, peak", [("high", 162.5e-6, HIGH), ("low", 312.5e-6, LOW), ("back", 562.5e-6, HIGH)])
+@pytest.mark.parametrize("name, end, peak", [
+    ("high", 162.5e-6, HIGH), ("low", 312.5e-6, LOW), ("back", 562.5e-6, HIGH)])
 def test_phase_figures_from_the_written_vout(short_phases: tuple[dict[str, float], list[list[float]]],
                                              name: str, end: float, peak: float) -> None:
     found, rows = short_phases

@@ -184,6 +184,9 @@ def main() -> int:
         driver = supply_pieces(devices, DRIVER_INPUT, SWITCH_GATE)
         if not comparator or not driver:
             raise BenchError(f"{netlist}: no VOUT piece at the comparator's reference pair or the driver")
+        # a netlist extracted with capacitance only has VOUT itself there, and every dip would be zero
+        if PIN in comparator + driver:
+            raise BenchError(f"{netlist}: VOUT is not split into pieces, so it holds no wire resistance")
         if not any(SWITCH_GATE in device.nodes for device in devices):
             raise BenchError(f"{netlist}: no net {SWITCH_GATE}")
         (workdir / "run.sp").write_text(deck(header, netlist, comparator + driver))

@@ -33,8 +33,8 @@ Vload vout load 0
 Rload load 0 20k
 Cload load 0 10n
 
-* Gear and the step options as in rect, whose comment gives their reasons
-.option method=gear chgtol=1e-16 trtol=1 pivtol=1e-8
+* KLU, Gear and the step options as in rect, whose comment gives their reasons
+.option klu method=gear chgtol=1e-16 trtol=0.5
 
 .control
 set num_threads=1

@@ -104,6 +104,14 @@ def test_netlist_without_the_piece_fails(tmp_path: Path, edits: list[tuple[str, 
     assert parse_figures(result.stdout) == {}
 
 
+def test_netlist_without_wire_resistance_fails(tmp_path: Path) -> None:
+    # the reference device X59 on VOUT itself, as in a netlist extracted with capacitance only
+    result = command(tmp_path, edited(tmp_path, "X59 VOUT__label0xt2 ", "X59 VOUT "))
+    assert result.returncode != 0
+    assert "no wire resistance" in result.stderr
+    assert parse_figures(result.stdout) == {}
+
+
 @pytest.mark.parametrize("old, new", [
     ("xdiode_xcontroller_xcomparator_g__a_1t1 VOUT sg13_hv_pmos", "VOUT sg13_hv_pmos"),
     ("Rw2 VOUT VOUT__label0xt2 200", "Rw2 VOUT VOUT__label0xt2 two"),

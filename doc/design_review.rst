@@ -24,12 +24,12 @@ Findings of the first review
      - The planned offset window of -8 to 0 mV was late in the offset bench's own sign.
      - high
      - The turn-off offset is designed for +4 to +7 mV in the bench's sign, mean plus 3 sigma under 13 mV.
-     - Offset row, mean plus and minus 3 sigma between 1.17 and 9.23 mV at tt from 1.4 V to 3.3 V. ``tests/test_benches.py`` pins the sign of the offset, ramp and turn-on figures of the controller's benches with a forced +5 mV source. ``tests/test_rect.py`` runs the rect bench on the converter followed by an ideal switch whose turn-off offset is forced: +4 mV gives less than half the reverse charge of -4 mV, and the -4 mV figure lies within 30 % of the hand estimate.
+     - Offset row on the extracted controller, mean plus and minus 3 sigma between 1.05 and 10.09 mV at tt from 1.4 V to 3.3 V. ``tests/test_benches.py`` pins the sign of the offset, ramp and turn-on figures of the controller's benches with a forced +5 mV source. ``tests/test_rect.py`` runs the rect bench on the converter followed by an ideal switch whose turn-off offset is forced: +4 mV gives less than half the reverse charge of -4 mV, and the -4 mV figure lies within 30 % of the hand estimate.
    * - R3
      - Start-up was never judged, and the starved inverter's output floats until the bias runs.
      - high
      - rect starts from VOUT = 0, the startup row, offset and delay at 1.4 V, and a weak pull-up.
-     - The controller's benches power VOUT up from 0 V, and the turn_on row and the delay stretch row run at 1.4 V at all five corners, so the bias generator starts from 1.4 V at every corner. The offset row runs at 1.4 V at tt with mismatch. The pull-up XMPU on the starved inverter's output is followed by four plain inverters. ``tests/test_benches.py`` holds the gate at VOUT with the generator's start-up device removed, and shows READY within 10 mV of VOUT once the generator runs (tt, ss -40 C and ff 125 C at 1.4 V), so the pull-up carries no current against the starved pull-down. The startup row on the extracted rectifier: VOUT reaches 2.0 V in 18.2 to 20.3 us at five corners. AMPLITUDE_STEP
+     - The controller's benches power VOUT up from 0 V, and the turn_on row and the delay stretch row run at 1.4 V at all five corners, so the bias generator starts from 1.4 V at every corner. The offset row runs at 1.4 V at tt with mismatch. The pull-up XMPU on the starved inverter's output is followed by four plain inverters. ``tests/test_benches.py`` holds the gate at VOUT with the generator's start-up device removed, and shows READY within 10 mV of VOUT once the generator runs (tt, ss -40 C and ff 125 C at 1.4 V), so the pull-up carries no current against the starved pull-down. The startup row on the extracted rectifier: VOUT reaches 2.0 V in 18.2 to 20.3 us at five corners. The amplitude-step run outside CI on the extracted rectifier at commit 12cecaf (amplitude-step page): after 1.1 ms at a 0.8 V source peak, where the controller stops, VOUT reaches 2.0 V again 32.8 us after the step back at tt and 58.6 us at ss -40 C, and the switch closes once in each half-period.
    * - R4
      - The iq bench missed the current that the input branch draws from NVC.
      - medium
@@ -54,7 +54,7 @@ Findings of the first review
      - After an early turn-off the last forward current lifts NVC above VOUT again, and a plain comparator chatters.
      - medium
      - Hysteresis. While the switch is off, the input device's source is fed through a long PMOS whose gate shares the pair's gate, which raises the turn-on threshold to about 120 to 220 mV.
-     - Our binding row turn_on on the extracted controller, 124 to 216 mV at five corners from 1.4 to 3.3 V. rect prints the most switch closings in one half-period, and our chatter row holds it to one on the extracted rectifier at five corners, and our chatter_mismatch row in each of the 10 mismatch samples at tt. Without the feedback capacitor XCF from OUT to Y, the switch closed up to eight times a half-period at ff and -40 C in a rect run outside the repository.
+     - Our binding row turn_on on the extracted controller, 122.8 to 198.8 mV at five corners from 1.4 to 3.3 V. rect prints the most switch closings in one half-period, and our chatter row holds it to one on the extracted rectifier at five corners, and our chatter_mismatch row in each of the 10 mismatch samples at tt. Without the feedback capacitor XCF from OUT to Y, the switch closed up to eight times a half-period at ff and -40 C in a rect run outside the repository.
    * - R9
      - The rect rows run without mismatch.
      - medium
@@ -92,13 +92,13 @@ Findings of the second review
      - A sense line that also feeds the gate driver dips the comparator's reference during the gate edge.
      - low
      - The driver has its own supply pin VDRV, tied to the VOUT strap at the level above.
-     - RC_RUN
+     - The rc comparison run outside CI at commit 12cecaf (datasheet, Wire resistance): at tt on the rectifier extracted with wire resistance, the comparator's VOUT piece dips 7.87 mV below the pin during the gate edges, while the driver's own piece dips 42.12 mV. The rect figures stay within 0.23 points of the capacitance-only extraction, with one closing in each half-period.
 
 Cases of the second review
 --------------------------
 
-1. The iq bench could read the off state twice. It now takes NVC to 0 V, then to VOUT + 300 mV, then settles at +100 mV and later at -100 mV, and it prints no figure unless the gate is below 10 % of VOUT in the first reading and above 90 % in the second. ``tests/test_benches.py::test_iq_in_the_wrong_state_fails`` runs both wrong cases.
-2. A pull-up on the switch gate would fight the driver's last inverter. The pull-up XMPU sits on the starved inverter's output Y, four plain inverters follow, and READY turns it off once the bias runs (case R3 above).
+1. The iq bench could read the off state twice. It now takes NVC to 0 V, then to VOUT + 300 mV, then settles at +100 mV and later at -100 mV, and it prints no figure unless the gate is below 10 % of VOUT in the first reading and above 90 % in the second. ``tests/test_benches.py::test_iq_in_the_wrong_state_fails`` runs both wrong cases. The case is closed by the iq row, which reads both states on the extracted controller at five corners (122 to 374 nA).
+2. A pull-up on the switch gate would fight the driver's last inverter. The pull-up XMPU sits on the starved inverter's output Y, four plain inverters follow, and READY turns it off once the bias runs (case R3 above). The case is closed by the iq row, whose on-state reading would carry any current of a pull-up that fought the driver (at most 374 nA, ff 125 C), and by the test of R3 that shows READY at VOUT once the generator runs.
 3. rect prints the most gate closings in any half-period, and our chatter row holds it to one at every corner. Our chatter_mismatch row holds it to one in each of the reverse_mismatch row's 10 samples, on the extracted rectifier, and every sample closed the switch once a half-period. The case is closed, and its pending row is gone.
 
 Findings of the third review
@@ -137,7 +137,7 @@ Findings of the third review
      - Every rect row was planned on the extracted netlist before the stops were fixed, and a finishing share of 30 runs cannot tell fixes apart.
      - high
      - Stops fixed before the extracted rect rows. Every stopped run is kept as a case, and fixes are scored on fresh draws of at least 200 runs.
-     - Fifteen kept cases in ``tests/cases/kept_runs.csv``, of the review's draw, of the draw before the fix and of two rejected option sets. The after draw of 210 runs bounds the rate of stops under 1.4 % a run (2.9 % at 2.5 V). Two more stopped runs of the extracted rectifier (tt sample 6 with Sparse and tt sample 7 with KLU and trtol=1) are named in the rect runs report but not kept as cases, because `make kept` runs the schematic. EXT_DRAW_R18
+     - Seventeen kept cases in ``tests/cases/kept_runs.csv``: fifteen on the schematic, of the review's draw, of the draw before the fix and of two rejected option sets, and the two stopped runs of the extracted rectifier (CI's tt sample 6 with Sparse and sample 7 with KLU and trtol=1), which ``make kept`` reruns on the extracted netlist. The after draw of 210 runs bounds the rate of stops under 1.4 % a run (2.9 % at 2.5 V). EXT_DRAW_R18
    * - R19
      - Fixes were scored by finishing share, not by processor time.
      - medium
@@ -154,8 +154,8 @@ Fault margins
 
 Both figures are from extracted netlists of commit 8537af0 unless named otherwise with 40 mismatch samples at tt, over the offset row's three supplies.
 
-The ``halved_pair`` fault halves XMPI, the device whose source is at NVC, from 3.7 um to 1.85 um a finger. It now runs on the controller. The ``signoff run signoff/rectifier.toml`` that ``.ci/run`` made on a fresh clone of that commit on two cores reports its mean plus and minus 3 sigma between 20.7 and 31.9 mV, so the nearest edge lies 5.7 mV outside the 15 mV limit (15.1 mV for the comparator alone at commit 288ca04). The shift adds to the designed positive offset, as R6 expects. At commit 959da8c, with the feedback capacitor and the wider pull-up limit, the same run on eight cores gives 20.6 to 32.2 mV, caught by 5.6 mV.
+The ``halved_pair`` fault halves XMPI, the device whose source is at NVC, from 3.7 um to 1.85 um a finger. It now runs on the controller. The ``signoff run signoff/rectifier.toml`` that ``.ci/run`` made on a fresh clone of that commit on two cores reports its mean plus and minus 3 sigma between 20.7 and 31.9 mV, so the nearest edge lies 5.7 mV outside the 15 mV limit (15.1 mV for the comparator alone at commit 288ca04). The shift adds to the designed positive offset, as R6 expects. At commit 959da8c, with the feedback capacitor and the wider pull-up limit, the same run on eight cores gives 20.6 to 32.2 mV, caught by 5.6 mV, and so does the two-core run of commit bed0ac8 (20.59 to 32.24 mV).
 
 Halving XMPR instead was run once outside CI, with ``signoff sim signoff/rectifier.toml offset`` on a copy of that commit in which both XMPR fingers were 1.5 um in the schematic and the generator. The mean moved to -15.0 to -15.6 mV, and the edges of mean plus and minus 3 sigma lay between -20.5 and -10.1 mV. The row catches this fault by 5.5 mV at its worst edge, while the other edges lie inside the limit. This is the weak case that R6 describes, and it is why the NVC-side device is the planted one.
 
-The turn-on threshold of 124 to 216 mV means that Cp and CL share up to that much voltage when the switch closes, which costs about 117 pJ a half-period at 216 mV (0.5 Cp CL / (Cp + CL) times the square of the step), about 2 % of the energy delivered. The slow turn-on edge of the controller (see the controller page) can add to it. On the rect bench, with this charge sharing, the slow turn-on edge and the converter's drops all included, PCE was 94.0 to 95.3 % at the five corners on the schematic.
+The turn-on threshold of 122.8 to 198.8 mV means that Cp and CL share up to that much voltage when the switch closes, which costs about 99 pJ a half-period at 198.8 mV (0.5 Cp CL / (Cp + CL) times the square of the step, with Cp = CL = 10 nF), about 1.6 % of the 6.3 nJ that a 20 kohm load takes in a half-period at 2.24 V. The slow turn-on edge of the controller (see the controller page) adds to it: in the last period of the tt rect run, rerun with NVC saved (datasheet, Extracted against schematic), the switch closes with NVC 310 mV above VOUT on the schematic and 386 mV on the extracted rectifier, which costs 240 and 373 pJ a half-period, the largest single loss. On the rect bench, with this charge sharing and the converter's drops included, PCE is 92.29 to 93.64 % at the five corners on the extracted rectifier.

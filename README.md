@@ -32,9 +32,22 @@ The kit's PCell library prints `Python package 'psutil' not found!` while it loa
 
 ## Run times
 
-On the 8-core development machine, `make` builds all 29 cells in about 1 s once `.venv` exists, and `make test` takes about five minutes, of which the rect hand checks in `tests/test_rect.py` take about two. One rect run at 2.5 V on the schematic took 59.4 s of processor time at tt and 64.3 s at ff 125 C, the slowest corner, with the bench of commit badede0 (Gear, trtol=1, pivtol=1e-8, 50 ns step cap), against 63.8 s and 66.9 s with the bench of commit 4059e8f (Gear, 20 ns cap). Each ran alone on one core while other jobs loaded six of the eight cores. The rect runs report (`doc/rect_runs.md`) gives the times of the other option sets that were tried.
+On the 8-core development machine, `make` builds all 29 cells and the rectifier's merged netlist in about 14 s once `.venv` exists, and `make test` took 5 min 36 s at commit 12cecaf (374 tests), of which the rect hand checks in `tests/test_rect.py` take about two minutes.
 
-Restricted to two cores (`taskset -c 0,1`), a whole `.ci/run` on a fresh clone of commit 2ecd973 took 50 min 9 s of wall time and 77 min 19 s of processor time, set-up and tests included, while the other six cores ran rect draws. Of its signoff run, the specification rows took 1676 s and the faults 1028 s. The rows include 20 rect runs on the schematic and 120 offset runs on the extracted controller, which the halved_pair fault runs again. Its signoff run failed only because signoff took the settled row's drift of 0.031 mV for a figure without its unit prefix, which the rect bench's `as_printed` entry now answers. A whole `.ci/run` of commit 31c566b, with the 20 ns step cap, took 38 min 59 s on two cores.
+One rect run on the extracted rectifier at 2.5 V takes CI_RECT_RUN of processor time in the two-core CI run below. Before the rows simulated the merged netlist with KLU it took about 500 s (rect runs report, The extracted rectifier).
+
+Restricted to two cores (`taskset -c 0,1`), a whole `.ci/run` on a fresh clone of commit CI_COMMIT took CI_WALL of wall time and CI_CPU of processor time, set-up and tests included, while other jobs of ours ran on the other six cores. CI_SPLIT
+
+## Runs outside CI
+
+These runs are part of the design's record but not of CI. Each names its page.
+
+| Command | What it runs | Page |
+|---|---|---|
+| `signoff sim signoff/outside.toml step --corner tt` (and `ss_cold`) | the amplitude step from 2.5 V to 0.8 V and back, on the extracted rectifier | amplitude-step page |
+| `signoff sim -D rectifier_netlist= signoff/rc.toml rect_rc --corner tt --at vin=2.5` | the rect bench on the rectifier extracted with wire resistance, and the dips of the comparator's and the driver's VOUT pieces | datasheet, Wire resistance |
+| `signoff sim signoff/rectifier.toml rect --samples 20 --seed 32002 --corner ss_cold --at vin=2.5,0.8` | a fresh mismatch draw of the rect rows on the extracted rectifier, here at ss -40 C | rect runs report, The extracted rectifier |
+| `make kept` | the rect runs that once stopped | rect runs report, Kept cases |
 
 ## Sign-off
 

@@ -25,29 +25,29 @@ A run in which VOUT never reaches 2.0 V after the step fails, and a transient th
 
 ## Results
 
-The extracted runs were made at commit 6bc3e72 with the rectifier extracted with capacitance only:
+The extracted runs were made at commit 12cecaf, whose step bench runs KLU with the rect bench's options, on the rectifier extracted with capacitance only and its parallel fingers merged, the netlist that CI's rect rows simulate:
 
 ```
-taskset -c 6,7 signoff sim signoff/outside.toml step --corner tt -j 1 --out /work/runs/step/tt
-taskset -c 6,7 signoff sim signoff/outside.toml step --corner ss_cold -j 1 --out /work/runs/step/ss_cold
+taskset -c 1 signoff sim signoff/outside.toml step --corner tt -j 1 --out /work/runs/step/tt
+taskset -c 1 signoff sim signoff/outside.toml step --corner ss_cold -j 1 --out /work/runs/step/ss_cold
 ```
 
-The schematic runs were made at commit 0d3bac3, where the deck is unchanged, with `taskset -c 6,7 signoff sim signoff/outside.toml step --schematic --corner tt,ss_cold -j 1 --out /work/runs/step/schematic`.
+The schematic runs were made at the same commit with `taskset -c 1 signoff sim signoff/outside.toml step --schematic --corner tt,ss_cold -j 1 --out /work/runs/step/schematic`.
 
 | Figure | Extracted, tt | Extracted, ss -40 C | Schematic, tt | Schematic, ss -40 C |
 |---|---|---|---|---|
-| vce_high_pct | 89.5052 | 89.5311 | 89.4715 | 89.7182 |
-| drift_high_mv | 0.023 | 0.116 | 0.029 | 0.014 |
-| vce_low_pct | 27.9586 | 6.87051 | 27.2382 | 6.909 |
-| drift_low_mv | 0.0631 | 2.73102 | 0.205 | 2.2828 |
-| vce_back_pct | 89.5041 | 89.5301 | 89.4717 | 89.719 |
-| drift_back_mv | 0.151 | 0.126 | 0.025 | 0.008 |
-| recovery_us | 32.795 | 58.589 | 31.459 | 33.696 |
+| vce_high_pct | 89.501 | 89.526 | 89.47 | 89.719 |
+| drift_high_mv | 0.002 | 0.265 | 0.024 | 0.022 |
+| vce_low_pct | 27.96 | 6.8704 | 27.238 | 6.9092 |
+| drift_low_mv | 0.0639 | 2.7296 | 0.2092 | 2.2837 |
+| vce_back_pct | 89.501 | 89.532 | 89.471 | 89.72 |
+| drift_back_mv | 0.006 | 0.009 | 0.047 | 0.008 |
+| recovery_us | 32.795 | 58.601 | 31.46 | 33.696 |
 | closings | 1 | 1 | 1 | 1 |
 | closings_least | 1 | 1 | 1 | 1 |
 
-At both corners the rectifier returns to active operation, with one closing in each half-period and the same VCE as before the step to within 0.002 %. At 0.8 V VOUT is far below the controller's range, and at ss -40 C it is still falling by 2.7 mV a period (5 % of its value) at the end of the low phase. That phase only has to leave the controller unpowered, so we did not lengthen it.
+At both corners the rectifier returns to active operation, with one closing in each half-period and the same VCE as before the step to within 0.006 points. At 0.8 V VOUT is far below the controller's range, and at ss -40 C it is still falling by 2.7 mV a period (5 % of its value) at the end of the low phase. That phase only has to leave the controller unpowered, so we did not lengthen it.
 
-The extracted run at ss -40 C takes 25 us longer to reach 2.0 V than the schematic. We ran ngspice once more on copies of both ss -40 C decks, with the bias and comparator nets saved and the run stopped at 1512.5 us, and that shows why. On the schematic the controller first closes the switch 32.7 us after the step, in the third half-period, and VOUT reaches 2.16 V in it. On the extracted rectifier the first closing comes at 41.4 us, late in the same half-period, after the bypass has taken VOUT to 1.87 V, and VOUT peaks at 1.95 V, just short of the target, so 80 % is reached only in the next half-period. The figure thus moves in steps of a half-period, and a start-up that is later by 9 us moved it by one.
+The extracted run at ss -40 C takes 25 us longer to reach 2.0 V than the schematic. The step bench of commit 6bc3e72 (Sparse, trtol=1, pivtol=1e-8) gave 58.589 us extracted and 33.696 us on the schematic there. We ran ngspice once more on copies of both ss -40 C decks of those runs, with the bias and comparator nets saved and the run stopped at 1512.5 us, and that shows why. On the schematic the controller first closes the switch 32.7 us after the step, in the third half-period, and VOUT reaches 2.16 V in it. On the extracted rectifier the first closing comes at 41.4 us, late in the same half-period, after the bypass has taken VOUT to 1.87 V, and VOUT peaks at 1.95 V, just short of the target, so 80 % is reached only in the next half-period. The figure thus moves in steps of a half-period, and a start-up that is later by 9 us moved it by one.
 
-The extracted runs took 447 s of processor time at tt and 425 s at ss -40 C for 1.8125 ms, with other jobs of ours on the same two cores for part of the time. The two schematic runs took 114 s together.
+The extracted runs took 62.5 s of processor time at tt and 68.7 s at ss -40 C for 1.8125 ms, with other jobs of ours on all eight cores, against 447 s and 425 s with the bench and netlist of commit 6bc3e72. The two schematic runs took 128 s together.

@@ -41,21 +41,56 @@ All figures in this section come from the `signoff run signoff/rectifier.toml` t
 | Reverse charge over forward charge (reverse_mismatch) | at most 2 % | 0.110 % | 0.151 % | 1.85 points (sample 10) |
 | Switch closings in one half-period (our chatter_mismatch row) | at most 1 | 1 | 1 | met |
 
-At a 0.8 V source peak (stretch row vce_low_input) the controller cannot run, because VOUT stays under its 1.4 V floor. VCE is 28.0 % at tt, 46.6 % at ss -40 C, 41.3 % at ss 125 C and 32.1 % at ff -40 C, where VOUT was still falling at the end of the run (0.051 V over the last period), and 84.9 % at ff 125 C, where the controller still starts and closes the switch once a half-period at a VOUT of 0.68 V.
+At a 0.8 V source peak (stretch row vce_low_input) the controller cannot run as designed, because VOUT stays under its 1.4 V floor. VCE is 28.0 % at tt, 46.6 % at ss -40 C, 41.3 % at ss 125 C and 32.1 % at ff -40 C, where VOUT was still falling at the end of the run (0.051 V over the last period), and 84.9 % at ff 125 C, where the controller still starts and closes the switch once a half-period at a VOUT of 0.68 V.
 
 The bench's figures were checked against hand calculations in `tests/test_rect.py` on test-only rectifiers. A bridge of near-ideal diodes with a 100 nF load gives VCE within 0.5 % of 4 f Cp R / (1 + 4 f Cp R), corrected for the diode drops and the ripple. The bench's PCE equals the load and input powers integrated apart from its own data within 0.1 %. With the converter and an ideal switch whose turn-off offset is forced, +4 mV gives less than half the reverse charge of -4 mV, and the -4 mV figure lies within 30 % of (4 mV / 15 ohm)^2 / (2 Ip w CL / (Cp + CL)) over the forward charge.
 
 ### Extracted against schematic
 
-The schematic figures below are from the nominal runs of `signoff sim signoff/rectifier.toml rect --schematic --samples 10 --at vin=2.5` at each corner with the bench of commit aa9461f (the same bench as the extracted figures above).
+The schematic figures below are from the nominal runs of `signoff sim signoff/rectifier.toml rect --schematic --samples 0 --at vin=2.5,0.8` at each corner, made at commit 12cecaf, whose rect bench is the one of the extracted figures above (unchanged since commit aa9461f). Each cell gives the schematic figure, then the extracted one.
 
-SCHEMATIC_TABLE
+| Row, 2.5 V, schematic / extracted | tt | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|
+| VCE | 89.47 / 89.50 % | 89.72 / 89.53 % | 89.60 / 89.52 % | 88.59 / 88.88 % | 88.95 / 89.13 % |
+| PCE | 94.81 / 92.99 % | 94.73 / 92.29 % | 94.01 / 92.63 % | 95.33 / 93.40 % | 94.73 / 93.64 % |
+| Reverse charge | 0.164 / 0.125 % | 0.144 / 0.153 % | 0.142 / 0.137 % | 0.202 / 0.156 % | 0.194 / 0.189 % |
+| Start-up to 2.0 V | 18.18 / 18.73 us | 18.15 / 20.34 us | 18.34 / 18.72 us | 18.09 / 18.42 us | 18.24 / 18.23 us |
+| Drift of mean VOUT | 0.009 / 0.003 mV | 0 / 0.102 mV | 0.022 / 0.017 mV | 0.034 / 0.086 mV | 0.009 / 0.005 mV |
+| Switch closings in one half-period | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| VCE at 0.8 V (vce_low_input) | 27.23 / 27.96 % | 6.62 / 46.6 % | 80.15 / 41.3 % | 40.05 / 32.1 % | 85.27 / 84.9 % |
 
-Extraction adds 1287 fF of wiring, of which about 830 fF sits inside the controller. The straps add a few tenths of an ohm in series with the switch (rectifier layout page, Straps), against its 14 to 26 ohm, so VCE and PCE barely move. The comparator senses the switch at its own strips, so strap resistance cannot move the sensed zero, and CI extracts capacitance only. The wiring on the comparator's nodes X and Y slows the snap a little, which is where the reverse charge moves.
+VCE moves by at most 0.3 points. The straps add a few tenths of an ohm in series with the switch (rectifier layout page, Straps), against its 14 to 26 ohm, and the comparator senses the switch at its own strips, so strap resistance cannot move the sensed zero. CI extracts capacitance only, so strap resistance is not in these runs at all (see Wire resistance for the run that has it).
+
+PCE falls by 1.1 to 2.4 points, and at tt, where we looked, the whole fall is the later closing of the switch. We ran ngspice once more on copies of the two tt decks of these runs, with NVC and the gate saved, and integrated the last period. The extracted rectifier takes 13.46 nJ from the source against 13.19 nJ on the schematic, for the same 12.52 and 12.51 nJ in the load. Its gate falls through half of VOUT 0.66 us later in the half-period (at 9.78 against 9.12 us), when NVC has risen to 386 mV above VOUT against 310 mV. When the switch closes, the piezo capacitance and the load capacitor share that step, which costs 0.5 Cp CL / (Cp + CL) times its square, 373 against 240 pJ a half-period with Cp = CL = 10 nF. The difference, 0.27 nJ a period, is the 0.26 nJ that the extracted rectifier loses more. The bypass diode carries almost nothing (0.014 nC of the 5.59 nC forward charge flows while the switch is open). The turn-on threshold itself is 122.8 to 198.8 mV (Controller figures), so most of the step is the controller's slow turn-on edge while NVC rises at about 0.2 V/us, and the extracted controller, with 837 fF of wiring (Blocks), is 0.66 us slower there. Which of its nodes adds the most was not run apart. The same charge sharing is the largest single loss on the schematic too (0.48 of the 0.68 nJ lost a period at tt), so a turn-on edge that closed the switch at the static threshold would be worth up to about 3 points of PCE. The delay stretch row, which the turn-on edge misses, measures the same edge.
+
+At 0.8 V the two columns cannot be read as the effect of extraction. The controller needs 1.4 V, VOUT has not settled at every corner (the extracted rectifier at ff -40 C falls 51 mV over the last period, the schematic at ss -40 C 3.7 mV), and each figure is where its run stands after 1.5 ms from VOUT = 0. The runs of the extracted rectifier at 0.8 V, made at commit 12cecaf with `signoff sim signoff/rectifier.toml rect --samples 0 --at vin=0.8`, gave the figures of the CI run. At ss 125 C the schematic's controller still runs at a VOUT of 0.64 V and closes the switch once a half-period, and the extracted one does not close it at all, which halves VCE there. At ss -40 C it is the other way round: the schematic takes a tenth of the extracted rectifier's input power (1.6 against 14.5 uW) and holds VOUT at 53 mV, where the bench still counts one gate edge a half-period, while the extracted rectifier counts none. We did not look further into these runs.
+
+The reverse charge stays under 0.2 % at every corner, and the start-up changes by -0.01 to +2.2 us, the most at ss -40 C, where the first closing comes later in the same way (amplitude-step page).
 
 ### Mismatch at the other corners
 
 The reverse_mismatch row holds samples at tt only. A fresh draw of 20 samples at each corner on the extracted rectifier (rect runs report, The extracted rectifier) gave at most 0.87 % at tt, 0.52 % at ss 125 C, 0.23 % at ff -40 C and DRAW_FF_HOT at ff 125 C, but at ss -40 C two samples went over the 2 % limit (2.19 % and 2.64 %, samples 320020010 and 320020008) and two more over 1 %. At ss -40 C the generated bias is at about 0.71 of its tt value, the comparator is slowest, and the ramp row's nominal opening is already 268 ns late at 5.2 mV/us. A sample whose offset lies 3 sigma low (about 4.5 mV) opens the switch a further 1 to 1.5 us late on the slow turn-off ramp. This is design review finding R11's late side over mismatch, and the limit is not held there. It is not gated by any row, and it is the first design item for the crossing runs (see Open items).
+
+## Wire resistance
+
+CI extracts capacitance only. Outside CI, the rect bench ran once at tt and 2.5 V on the rectifier extracted with wire resistance as well, with `signoff sim -D rectifier_netlist= signoff/rc.toml rect_rc --corner tt --at vin=2.5` at commit 12cecaf (1750 resistors in the extraction, 329 s of processor time with it). `benches/rect_rc.py` runs the rect bench's deck on that netlist, finds the pieces of VOUT that feed the comparator's reference pair and the gate driver, and prints how far each falls below the VOUT pin during the gate edges of the last period (10 to 90 % of VOUT, widened by 20 ns on each side).
+
+| Figure at tt, 2.5 V | With wire resistance | CI, capacitance only (commit bed0ac8) |
+|---|---|---|
+| VCE | 89.46 % | 89.50 % |
+| PCE | 92.76 % | 92.99 % |
+| Reverse charge | 0.124 % | 0.125 % |
+| Start-up to 2.0 V | 18.87 us | 18.73 us |
+| Drift of mean VOUT | 0.019 mV | 0.003 mV |
+| Switch closings in one half-period | 1 | 1 |
+| Dip of the comparator's VOUT piece during the gate edges | 7.87 mV | |
+| Dip of the gate driver's VOUT piece during the gate edges | 42.12 mV | |
+
+Wire resistance costs 0.23 points of PCE and 0.04 points of VCE, and leaves the reverse charge as it was, because the comparator senses the switch at its own strips. The driver's edge current pulls its own piece of VOUT down by 42 mV, and the comparator's reference piece moves by a fifth of that (design review R13). That dip comes while the gate moves, after the comparator has switched, and it is far under the 122.8 mV by which NVC would have to rise to close the switch again, so the run still shows one closing in each half-period.
+
+## Amplitude step
+
+Outside CI, the source peak stepped from 2.5 V to 0.8 V for 1.1 ms and back (amplitude-step page), on the extracted rectifier at commit 12cecaf with `signoff sim signoff/outside.toml step`. At 0.8 V the controller stops at both corners. After the step back, VOUT reaches 2.0 V in 32.8 us at tt and 58.6 us at ss -40 C, and the switch closes once in each half-period again, with VCE 89.50 % at tt and 89.53 % at ss -40 C, as before the step.
 
 ## Controller figures
 

@@ -62,6 +62,10 @@ The draws also show a margin that the locked rows do not judge. The reverse_mism
 
 The controller's benches share the failure. A draw on the schematic with the benches of commit badede0 (trapezoidal rule, no pivtol) stopped 2 of 600 offset runs (40 samples at each corner and supply, seed 31011: samples 310110032 at ss 125 C and 3.3 V and 310110031 at ff -40 C and 2.2 V, at 5.3 and 5.1 us on NBIAS while VOUT rose) and 1 of 25 delay runs (tt, 3.3 V, at 60.1 us in the first of its two transients). That delay run printed figures anyway, and its turn-on edge of 1073 ns came from a step that the stopped first transient had set wrongly (1850 ns once it finished). The same draw with pivtol=1e-8 in every controller bench and a check that prints no figure over a stopped transient (commit 64b1a50) finished all 600 offset runs, 35 ramp runs (seven slopes from 2 to 8 mV/us), 25 hysteresis runs, 25 delay runs and 20 iq runs (supplies from 1.4 to 3.3 V) at the five corners. Every figure that both draws printed is the same to within 0.06 mV for the offset, 0.12 mV for the turn-on threshold and 20 ns for the delay, the ramp did not move at the row's slopes (21 ns at 2 mV/us), and the median change is zero. The draw's processor time was 1570 s before and 1626 s after.
 
+The controller's benches now run KLU on the extracted controller. At commit 12cecaf a fresh draw of `signoff sim signoff/rectifier.toml offset delay ramp hysteresis iq --samples 8 --seed S --corner C -j 2`, seeds 33011 to 33015 for tt, ss -40 C, ss 125 C, ff -40 C and ff 125 C, finished all 285 runs of the offset, delay, hysteresis and iq benches and of the nominal ramp (1494 s of processor time). Its 40 ramp samples did not run: `signoff sim` gave them no slope, and ngspice stopped on "Undefined parameter [slope]" before any analysis. The same seeds with `ramp --at slope=2.7,5.2` then finished all 90 ramp runs (620 s). No run of either draw stopped.
+
+The draw shows margins that the rows, which run the ramp and iq benches without mismatch, do not judge. Over the 8 samples the controller's current stays under 500 nA at every corner (414 nA the most, at ff 125 C). The ramp window does not hold: sample 330110007 at tt opens the switch 468 ns late at 5.2 mV/us, past the row's +400 ns edge, and seven samples at 2.7 mV/us open it earlier than -1500 ns, down to -1915 ns (sample 330150002 at ff 125 C). The late side is the one that costs reverse charge, and it is the same finding as the reverse charge at ss -40 C in the draw of the extracted rectifier below (design review R11).
+
 ## Kept cases
 
 Every run that stopped in a draw or a screen is listed in `tests/cases/kept_runs.csv` with its seed, sample, corner, amplitude, netlist and the time at which it stopped. `make kept` reruns them outside CI with `signoff sim` on draws of 20 samples, and passes when each finished with every figure inside the range of the other samples of its draw, widened by half that range on each side. `tests/test_kept.py` tests that judgement on run logs written by the test.
@@ -73,3 +77,36 @@ The list holds 15 runs: samples 3, 4 and 16 of the review's draw of seed 2026122
 ## Processor time
 
 One rect run at 2.5 V on the schematic, alone on one core while other jobs loaded six of the eight cores, took 63.8 s of processor time at tt and 66.9 s at ff 125 C with the old bench, and 59.4 s and 64.3 s with the new one. ff 125 C is the slowest corner in the after draw (2707 s for its 42 runs, against 2007 s at tt). The new bench is thus a little cheaper than the old, because the 50 ns cap lets the quiet parts of each period run in longer steps, and that pays for the shorter steps around each snap and for the steps that pivtol rejects. The extracted rectifier does not exist yet, so the review's ceiling of about 2.5 processor-minutes for one extracted run at the slowest corner is still to be checked. Its schematic run takes 43 % of it. The README gives the time of the two-core `.ci/run`.
+
+## The extracted rectifier
+
+Once the rectifier was laid out, the rect rows moved onto its extracted netlist, and two things changed: the runs became far slower, and the same fold stopped runs again.
+
+### Processor time
+
+Magic writes every gate finger as a transistor of its own, and PSP103 gives each seven inner nodes, so the extracted rectifier has 182 transistors and about 1500 nodes against some 50 devices on the schematic, with 676 wiring capacitors coupling most nets. With the schematic's bench (Sparse, pivtol=1e-8) a tt run at 2.5 V took about 500 s of processor time, against about 60 s on the schematic. `rusage` on a run cut to 0.3 ms showed where the time went.
+
+| Netlist and solver | 0.3 ms run | of which matrix factor | of which device load | Whole run at tt |
+|---|---|---|---|---|
+| Magic's netlist, Sparse 1.3 | 81.6 s | 46.2 s | 29.5 s | about 500 s (eight runs at once) |
+| Magic's netlist, KLU | 32.8 s | 3.0 s | 26.1 s | 193 s (tt), 202 s (ff 125 C) |
+| parallel fingers merged, Sparse 1.3 | 74.5 s | 54.1 s | 14.7 s | |
+| parallel fingers merged, KLU | 12.5 s | 1.6 s | 9.1 s | 69 s |
+
+The bench therefore runs KLU, and the rows simulate Magic's netlist with the parallel fingers of each transistor merged into one multi-finger device (`pumrect.extracted`, run by `make`, and set as the rectifier's extracted netlist in `signoff/rectifier.toml`). The merge keeps every wiring capacitor and adds up width, junction areas and perimeters, so the model sees the same device, and the kit's wrapper passes the finger count on to PSP103. `tests/test_extracted.py` checks the sums on a hand-written netlist and compares the drain current of four fingers with that of the merged device in two bias points (within 0.1 %). On the whole rectifier, a tt run gave VCE 89.50 %, PCE 93.09 %, 0.125 % reverse charge and 18.73 us start-up merged, against 89.51 %, 93.40 %, 0.123 % and 18.73 us on Magic's netlist, both with KLU and trtol=1. A 5 ns reference run on Magic's netlist gave 89.50 %, 92.95 %, 0.125 % and 18.73 us.
+
+The controller's benches run KLU as well. On the extracted controller and switch the offset, delay and ramp runs printed the same figures with both solvers and took 2.8, 15.7 and 5.4 s with KLU against 7.7, 39.0 and 14.0 s with Sparse.
+
+### Stops
+
+On Magic's netlist with the schematic's bench (Sparse, pivtol=1e-8), CI's tt mismatch sample 6 stopped at 672.1 us, and on the merged netlist with KLU and trtol=1 its sample 7 stopped at 222.2 us. Both were the fold of the Cause section on a turn-on edge: Y fell slowly through 1.0 V while YB rose from 0.19 to 0.50 V over the last four steps, and the solution went to NaN.
+
+Sparse caught the fold on the schematic because a pivot under pivtol made it order the matrix again, so the step was rejected and retried from a finite point. KLU refactors with the pivot order of its last full factorisation and checks no pivot at all (ngspice passes it pivrel only), so at a snap, where the loop's conductances change by orders of magnitude within one step, the factorisation can lose all accuracy. In runs cut at 0.3 ms, sample 7 went past its stop with trtol=0.5, with reltol=3e-4, with pivrel=1 and with maxord=1, and stopped at the same point with gmin=1e-10. The bench takes trtol=0.5, which shortens the steps into each snap and keeps the figures at those of the 5 ns reference (tt: VCE 89.50 %, PCE 92.99 %, 0.125 % reverse charge, against 89.50, 92.95 and 0.125 %). A run costs about the same as with trtol=1 (65 to 78 s at 2.5 V in CI's two-core run).
+
+A retry inside the deck, which ran the transient again with a tighter trtol after a stop, finished the run, but signoff voids any run whose log holds an ngspice error, so it was not kept.
+
+### Draws
+
+EXT_DRAW_TABLE
+
+Every run that stopped on the extracted rectifier is in `tests/cases/kept_runs.csv` with its netlist. Both are CI's own samples, and both finished in CI's run of commit bed0ac8. `make kept` was not run again with the new bench.

@@ -82,12 +82,12 @@ Findings of the second review
      - The ramp window was met with a fixed bias from the bench, and the generated bias falls at cold and rises at hot.
      - high
      - The ramp row runs on the controller with its own bias. The offset is made flatter over temperature, with part of it from a threshold difference that falls with temperature.
-     - Our ramp row at five corners and both slopes on the extracted controller, -1335 to +268 ns. The reverse and reverse_mismatch rows on the extracted rectifier, at most 0.189 % and 0.151 %. The late side is not held over mismatch at ss -40 C, where 2 of 20 samples of a fresh draw went over 2 % reverse charge. No row gates that corner with mismatch, and it stays open for the crossing runs.
+     - Our ramp row at five corners and both slopes on the extracted controller, -1335 to +268 ns. The reverse and reverse_mismatch rows on the extracted rectifier, at most 0.189 % and 0.151 %. The late side is not held over mismatch at ss -40 C, where 2 of 20 samples of a fresh draw went over 2 % reverse charge. The ramp window is not held over mismatch either: 8 of the 80 ramp samples of the controller's draw at commit 12cecaf leave it, one late (+468 ns at tt and 5.2 mV/us) and seven early (down to -1915 ns at ff 125 C and 2.7 mV/us). No row gates either with mismatch, both stand in the pending row ``pumrect:review:r11``, and they stay open for the crossing runs.
    * - R12
      - A separate generator branch to feed the comparator's mirror pushed the controller past 500 nA at ff and 125 C.
      - medium
      - The generator's diode is the reference of the comparator's sinks, so the controller draws 2 Igen + 2.1 Ibranch.
-     - iq row at five corners on the extracted controller, at most 374 nA (ff 125 C, on state), 126 nA under the limit.
+     - iq row at five corners on the extracted controller, at most 374 nA (ff 125 C, on state), 126 nA under the limit. Over mismatch, the iq runs of the controller's draw at commit 12cecaf (8 samples at each corner, seeds 33011 to 33015) stay at or under 414 nA (ff 125 C), which no row gates (rect runs report, Controller benches).
    * - R13
      - A sense line that also feeds the gate driver dips the comparator's reference during the gate edge.
      - low
@@ -117,7 +117,7 @@ Findings of the third review
      - Rect runs stopped on seeds that CI does not draw, with "Timestep too small" and NaN in the solution, and one stopped run printed figures.
      - high
      - The cause is a fold of the solver at each comparator snap, where PSP103's missing junction limiting turns one long Newton update into NaN (see the rect runs report, Cause). On the schematic the bench ran Gear with trtol=1 and pivtol=1e-8 and a 50 ns step cap. On the extracted rectifier it runs KLU with trtol=0.5, because Sparse with pivtol=1e-8 still stopped there and was too slow, and KLU checks no pivot (rect runs report, The extracted rectifier). A transient that stops before its stop time prints no figure.
-     - The after draw of the rect runs report: 0 of 210 fresh runs stopped (five corners, 2.5 V and 0.8 V, seeds 31001 to 31005), against 7 of 110 before. Every stopped run is a kept case that ``make kept`` reruns outside CI. ``tests/test_rect.py::test_stopped_transient_prints_no_figure`` and ``tests/test_benches.py::test_stopped_transient_prints_no_figure`` run each bench on a test-only netlist whose transient cannot finish and fail it when any figure is printed. The controller's benches shared the failure and set pivtol=1e-8 as well, and a fresh draw of 705 controller runs finished every one (rect runs report, Controller benches). They now run KLU, and CTL_DRAW. On the extracted rectifier, EXT_DRAW
+     - The after draw of the rect runs report: 0 of 210 fresh runs stopped (five corners, 2.5 V and 0.8 V, seeds 31001 to 31005), against 7 of 110 before. Every stopped run is a kept case that ``make kept`` reruns outside CI. ``tests/test_rect.py::test_stopped_transient_prints_no_figure`` and ``tests/test_benches.py::test_stopped_transient_prints_no_figure`` run each bench on a test-only netlist whose transient cannot finish and fail it when any figure is printed. The controller's benches shared the failure and set pivtol=1e-8 as well, and a fresh draw of 705 controller runs finished every one (rect runs report, Controller benches). They now run KLU, and a fresh draw on the extracted controller at commit 12cecaf, seeds 33011 to 33015, finished all 285 runs of the offset, delay, hysteresis, iq and nominal ramp benches and all 90 ramp samples, none stopped (rect runs report, Controller benches). On the extracted rectifier, a fresh draw at commit 12cecaf of 20 samples at 2.5 V and 0.8 V at tt, ss -40 C, ss 125 C and ff 125 C (seeds 32001, 32002, 32003 and 32005) finished all 168 runs, none stopped (rect runs report, Draws); the draw at ff -40 C was cut by machine restarts.
    * - R15
      - Our tests re-derived LU.b, Mn.e and the grid, which the kit's deck that signoff runs already checks.
      - medium
@@ -137,7 +137,7 @@ Findings of the third review
      - Every rect row was planned on the extracted netlist before the stops were fixed, and a finishing share of 30 runs cannot tell fixes apart.
      - high
      - Stops fixed before the extracted rect rows. Every stopped run is kept as a case, and fixes are scored on fresh draws of at least 200 runs.
-     - Seventeen kept cases in ``tests/cases/kept_runs.csv``: fifteen on the schematic, of the review's draw, of the draw before the fix and of two rejected option sets, and the two stopped runs of the extracted rectifier (CI's tt sample 6 with Sparse and sample 7 with KLU and trtol=1), which ``make kept`` reruns on the extracted netlist. The after draw of 210 runs bounds the rate of stops under 1.4 % a run (2.9 % at 2.5 V). EXT_DRAW_R18
+     - Seventeen kept cases in ``tests/cases/kept_runs.csv``: fifteen on the schematic, of the review's draw, of the draw before the fix and of two rejected option sets, and the two stopped runs of the extracted rectifier (CI's tt sample 6 with Sparse and sample 7 with KLU and trtol=1), which ``make kept`` reruns on the extracted netlist. The after draw of 210 runs bounds the rate of stops under 1.4 % a run (2.9 % at 2.5 V). On the extracted rectifier the draw of 168 runs at four corners stopped none (rect runs report, Draws).
    * - R19
      - Fixes were scored by finishing share, not by processor time.
      - medium
@@ -159,3 +159,39 @@ The ``halved_pair`` fault halves XMPI, the device whose source is at NVC, from 3
 Halving XMPR instead was run once outside CI, with ``signoff sim signoff/rectifier.toml offset`` on a copy of that commit in which both XMPR fingers were 1.5 um in the schematic and the generator. The mean moved to -15.0 to -15.6 mV, and the edges of mean plus and minus 3 sigma lay between -20.5 and -10.1 mV. The row catches this fault by 5.5 mV at its worst edge, while the other edges lie inside the limit. This is the weak case that R6 describes, and it is why the NVC-side device is the planted one.
 
 The turn-on threshold of 122.8 to 198.8 mV means that Cp and CL share up to that much voltage when the switch closes, which costs about 99 pJ a half-period at 198.8 mV (0.5 Cp CL / (Cp + CL) times the square of the step, with Cp = CL = 10 nF), about 1.6 % of the 6.3 nJ that a 20 kohm load takes in a half-period at 2.24 V. The slow turn-on edge of the controller (see the controller page) adds to it: in the last period of the tt rect run, rerun with NVC saved (datasheet, Extracted against schematic), the switch closes with NVC 310 mV above VOUT on the schematic and 386 mV on the extracted rectifier, which costs 240 and 373 pJ a half-period, the largest single loss. On the rect bench, with this charge sharing and the converter's drops included, PCE is 92.29 to 93.64 % at the five corners on the extracted rectifier.
+
+Rows out of reach
+-----------------
+
+The specification's stretch row vce_low_input asks for VCE of at least 60 % at a 0.8 V source peak, at every corner. It stays in ``signoff/pending`` as missed, with its figures on the extracted rectifier.
+
+Analysis. The controller needs a VOUT of 1.4 V, so at a 0.8 V peak the switch never closes as designed and the current reaches VOUT through the converter and the diode-connected bypass alone. 60 % means a mean VOUT of 0.48 V into 20 kohm (24 uA), so the converter's pair and the bypass together may drop no more than 0.32 V at the peak. At 0.8 V the converter's devices see at most 0.8 V of gate drive and the bypass sees only its own drop, so both work near or under threshold, where each tenfold width buys about n Vt ln 10 of drop: some 80 to 100 mV at 27 C and 60 to 80 mV at -40 C. On the schematic the corner that decides is ss -40 C, where the bypass alone holds VOUT lowest (6.6 %). The extracted rectifier gives 46.6 % there and 28.0 % at tt, the lowest of its corners. That run takes nine times the schematic's input power at ss -40 C, which was not looked into (datasheet, Extracted against schematic), so the attempts were judged at both tt and ss -40 C.
+
+Three attempts were run on copies of the schematic of commit 07506b9, outside the repository's history, each with ``signoff sim signoff/rectifier.toml rect --schematic --samples 0 --corner tt,ss_cold --at vin=0.8`` (two runs of about 60 s each). The design in this repository was not changed by them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Attempt
+     - VCE at tt
+     - VCE at ss -40 C
+     - Reading
+   * - Design as drawn (bypass 40 um, converter as drawn)
+     - 27.2 %
+     - 6.6 %
+     - VOUT 0.22 V at tt
+   * - 1: bypass 300 um (pumrect_switch_pmos_w10_l0p45_f30_r3 in place of the 40 um device)
+     - 32.1 %
+     - 11.2 %
+     - 7.5 times the width gains 39 mV at tt, because the converter's drop stays
+   * - 2: attempt 1 and each of the converter's four devices three times (repeated instances)
+     - 33.7 %
+     - 12.4 %
+     - three times the converter gains 13 mV at tt: the bypass holds most of the drop
+   * - 3: attempt 2 with a bypass of ten 300 um devices (3000 um)
+     - 46.3 %
+     - 22.3 %
+     - ten times the bypass gains 100 mV at tt and 79 mV at ss -40 C, as the analysis expects
+
+Extrapolated at the same slopes, 60 % at tt (0.48 V against 0.37 V) would take more than another tenfold bypass (over 30 mm of gate width, 75 times the 400 um switch), and at ss -40 C (0.48 V against 0.18 V) nearly four more decades. The row is out of reach with a bypass diode and 3.3 V devices. A structural change would be needed: a start-up that closes the switch below the controller's 1.4 V floor breaks R3's rule that the gate rests at VOUT until the controller runs, and the kit's thin-oxide devices, with their lower threshold, do not stand the 2.5 V peak of the other rows. Neither was tried. None of the attempts was laid out or run at the other three corners or at 2.5 V, where a wider bypass adds leakage and junction capacitance at NVC.

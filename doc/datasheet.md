@@ -69,7 +69,9 @@ The reverse charge stays under 0.2 % at every corner, and the start-up changes b
 
 ### Mismatch at the other corners
 
-The reverse_mismatch row holds samples at tt only. A fresh draw of 20 samples at each corner on the extracted rectifier (rect runs report, The extracted rectifier) gave at most 0.87 % at tt, 0.52 % at ss 125 C, 0.23 % at ff -40 C and DRAW_FF_HOT at ff 125 C, but at ss -40 C two samples went over the 2 % limit (2.19 % and 2.64 %, samples 320020010 and 320020008) and two more over 1 %. At ss -40 C the generated bias is at about 0.71 of its tt value, the comparator is slowest, and the ramp row's nominal opening is already 268 ns late at 5.2 mV/us. A sample whose offset lies 3 sigma low (about 4.5 mV) opens the switch a further 1 to 1.5 us late on the slow turn-off ramp. This is design review finding R11's late side over mismatch, and the limit is not held there. It is not gated by any row, and it is the first design item for the crossing runs (see Open items).
+The reverse_mismatch row holds samples at tt only. A fresh draw of 20 samples at each corner on the extracted rectifier (rect runs report, The extracted rectifier) gave at most 0.87 % at tt, 0.52 % at ss 125 C, 0.23 % at ff -40 C and 0.22 % at ff 125 C, but at ss -40 C two samples went over the 2 % limit (2.19 % and 2.64 %, samples 320020010 and 320020008) and two more over 1 %. At ss -40 C the generated bias is at about 0.71 of its tt value, the comparator is slowest, and the ramp row's nominal opening is already 268 ns late at 5.2 mV/us. A sample whose offset lies 3 sigma low (about 4.5 mV) opens the switch a further 1 to 1.5 us late on the slow turn-off ramp. This is design review finding R11's late side over mismatch, and the limit is not held there. It is not gated by any row, and it is the first design item for the crossing runs (see Open items).
+
+The controller's own draw over mismatch (rect runs report, Controller benches: 8 samples at each corner on the extracted controller, seeds 33011 to 33015, at commit 12cecaf) shows the same side. On the ramp bench, 8 of its 80 samples open the switch outside our ramp row's window, one late (+468 ns at tt and 5.2 mV/us, past the +400 ns edge) and seven early (down to -1915 ns at ff 125 C and 2.7 mV/us). The controller's current stays under the 500 nA limit in every sample, 414 nA the most (ff 125 C, a margin of 86 nA), which the iq row, run without mismatch, does not judge. Both stand in the pending list as design review R11.
 
 ## Wire resistance
 
@@ -118,5 +120,5 @@ Areas and wiring capacitance from the same run.
 ## Open items
 
 - At ss -40 C, 2 of 20 mismatch samples of a fresh draw exceed the 2 % reverse-charge limit (see Mismatch at the other corners). No row gates it.
-- At a 0.8 V source peak VCE is under the 60 % stretch limit at four corners.
+- At a 0.8 V source peak VCE is under the 60 % stretch limit at four corners. Three attempts on the schematic (design review, Rows out of reach) reached at best 46.3 % at tt and 22.3 % at ss -40 C with a 3000 um bypass, and the row is out of reach with a bypass diode and 3.3 V devices.
 - The turn-on edge after a 20 mV step is far slower than the 200 ns stretch limit (controller page).

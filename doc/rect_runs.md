@@ -70,13 +70,13 @@ The draw shows margins that the rows, which run the ramp and iq benches without 
 
 Every run that stopped in a draw or a screen is listed in `tests/cases/kept_runs.csv` with its seed, sample, corner, amplitude, netlist and the time at which it stopped. `make kept` reruns them outside CI with `signoff sim` on draws of 20 samples, and passes when each finished with every figure inside the range of the other samples of its draw, widened by half that range on each side. `tests/test_kept.py` tests that judgement on run logs written by the test.
 
-The list holds 15 runs: samples 3, 4 and 16 of the review's draw of seed 20261224 at tt, sample 13 of the same draw, which stopped in an early screen with chgtol=1e-18 and a 50 ns cap, the seven runs that stopped in the draw before the fix, and the four that stopped with trtol=1 alone or with pivtol=1e-10. The review's second draw (seed 4242) lost 3 of 30 runs, whose samples it did not name, and it was not repeated.
+The list holds 17 runs: samples 3, 4 and 16 of the review's draw of seed 20261224 at tt, sample 13 of the same draw, which stopped in an early screen with chgtol=1e-18 and a 50 ns cap, the seven runs that stopped in the draw before the fix, the four that stopped with trtol=1 alone or with pivtol=1e-10, and the two runs that stopped on the extracted rectifier (see The extracted rectifier, Stops). The review's second draw (seed 4242) lost 3 of 30 runs, whose samples it did not name, and it was not repeated.
 
 `make kept CORES=6` on commit 64b1a50 (31 min of wall time, 120 processor-minutes) finished all 15. Fourteen lie inside the spread of their draws. Sample 310020013 at ss -40 C does not: its reverse charge of 1.73 % lies above the widened range of the other 19 samples (0.14 to 0.88 %, widened to 1.25 %), and `make kept` fails on it. That figure is the design's and not the solver's, since a 5 ns reference run of the same sample gives 1.726 %, so the case stays listed as a miss of `make kept` rather than being dropped (see Draws).
 
 ## Processor time
 
-One rect run at 2.5 V on the schematic, alone on one core while other jobs loaded six of the eight cores, took 63.8 s of processor time at tt and 66.9 s at ff 125 C with the old bench, and 59.4 s and 64.3 s with the new one. ff 125 C is the slowest corner in the after draw (2707 s for its 42 runs, against 2007 s at tt). The new bench is thus a little cheaper than the old, because the 50 ns cap lets the quiet parts of each period run in longer steps, and that pays for the shorter steps around each snap and for the steps that pivtol rejects. The extracted rectifier does not exist yet, so the review's ceiling of about 2.5 processor-minutes for one extracted run at the slowest corner is still to be checked. Its schematic run takes 43 % of it. The README gives the time of the two-core `.ci/run`.
+One rect run at 2.5 V on the schematic, alone on one core while other jobs loaded six of the eight cores, took 63.8 s of processor time at tt and 66.9 s at ff 125 C with the old bench, and 59.4 s and 64.3 s with the new one. ff 125 C is the slowest corner in the after draw (2707 s for its 42 runs, against 2007 s at tt). The new bench is thus a little cheaper than the old, because the 50 ns cap lets the quiet parts of each period run in longer steps, and that pays for the shorter steps around each snap and for the steps that pivtol rejects. These figures were taken before the rectifier was laid out. The review's ceiling of about 2.5 processor-minutes for one extracted run at the slowest corner is checked in The extracted rectifier, Processor time. The README gives the time of the two-core `.ci/run`.
 
 ## The extracted rectifier
 
@@ -107,6 +107,16 @@ A retry inside the deck, which ran the transient again with a tighter trtol afte
 
 ### Draws
 
-EXT_DRAW_TABLE
+At commit 12cecaf each corner ran `signoff sim signoff/rectifier.toml rect --samples 20 --seed S --corner C --at vin=2.5,0.8 -j 3` on the extracted rectifier, 42 runs a corner (the nominal run and 20 samples at each amplitude).
+
+| Corner | Seed | Runs | Stopped | Processor time | Highest reverse charge at 2.5 V (sample) |
+|---|---|---|---|---|---|
+| tt | 32001 | 42 | 0 | 1998 s | 0.865 % (320010018) |
+| ss -40 C | 32002 | 42 | 0 | 2425 s | 2.640 % (320020008), 2.192 % (320020010) |
+| ss 125 C | 32003 | 42 | 0 | 2308 s | not read before a restart emptied the run folder |
+| ff -40 C | 32004 | | | | cut by machine restarts, not finished |
+| ff 125 C | 32005 | 42 | 0 | 5007 s | 0.218 % (320050019) |
+
+At ss -40 C two more samples went over 1 % (320020007 with 1.390 % and 320020011 with 1.124 %). At ff 125 C the lowest VCE at 2.5 V was 87.92 % (320050010), every sample closed the switch once a half-period, and at 0.8 V the reverse charge reached 0.355 %, VCE 84.94 % and start-up 147.3 us.
 
 Every run that stopped on the extracted rectifier is in `tests/cases/kept_runs.csv` with its netlist. Both are CI's own samples, and both finished in CI's run of commit bed0ac8. `make kept` was not run again with the new bench.

@@ -117,7 +117,7 @@ Findings of the third review
      - Rect runs stopped on seeds that CI does not draw, with "Timestep too small" and NaN in the solution, and one stopped run printed figures.
      - high
      - The cause is a fold of the solver at each comparator snap, where PSP103's missing junction limiting turns one long Newton update into NaN (see the rect runs report, Cause). On the schematic the bench ran Gear with trtol=1 and pivtol=1e-8 and a 50 ns step cap. On the extracted rectifier it runs KLU with trtol=0.5, because Sparse with pivtol=1e-8 still stopped there and was too slow, and KLU checks no pivot (rect runs report, The extracted rectifier). A transient that stops before its stop time prints no figure.
-     - The after draw of the rect runs report: 0 of 210 fresh runs stopped (five corners, 2.5 V and 0.8 V, seeds 31001 to 31005), against 7 of 110 before. Every stopped run is a kept case that ``make kept`` reruns outside CI. ``tests/test_rect.py::test_stopped_transient_prints_no_figure`` and ``tests/test_benches.py::test_stopped_transient_prints_no_figure`` run each bench on a test-only netlist whose transient cannot finish and fail it when any figure is printed. The controller's benches shared the failure and set pivtol=1e-8 as well, and a fresh draw of 705 controller runs finished every one (rect runs report, Controller benches). They now run KLU, and a fresh draw on the extracted controller at commit 12cecaf, seeds 33011 to 33015, finished all 285 runs of the offset, delay, hysteresis, iq and nominal ramp benches and all 90 ramp samples, none stopped (rect runs report, Controller benches). On the extracted rectifier, a fresh draw at commit 12cecaf of 20 samples at 2.5 V and 0.8 V at tt, ss -40 C, ss 125 C and ff 125 C (seeds 32001, 32002, 32003 and 32005) finished all 168 runs, none stopped (rect runs report, Draws); the draw at ff -40 C was cut by machine restarts.
+     - The after draw of the rect runs report: 0 of 210 fresh runs stopped (five corners, 2.5 V and 0.8 V, seeds 31001 to 31005), against 7 of 110 before. Every stopped run is a kept case that ``make kept`` reruns outside CI. ``tests/test_rect.py::test_stopped_transient_prints_no_figure`` and ``tests/test_benches.py::test_stopped_transient_prints_no_figure`` run each bench on a test-only netlist whose transient cannot finish and fail it when any figure is printed. The controller's benches shared the failure and set pivtol=1e-8 as well, and a fresh draw of 705 controller runs finished every one (rect runs report, Controller benches). They now run KLU, and a fresh draw on the extracted controller at commit 12cecaf, seeds 33011 to 33015, finished all 285 runs of the offset, delay, hysteresis, iq and nominal ramp benches and all 90 ramp samples, none stopped (rect runs report, Controller benches). On the extracted rectifier, a fresh draw of 20 samples at 2.5 V and 0.8 V at each corner (seeds 32001 to 32005, commits 12cecaf and 8ad3d9a with the same benches) finished all 210 runs, none stopped (rect runs report, The extracted rectifier, Draws).
    * - R15
      - Our tests re-derived LU.b, Mn.e and the grid, which the kit's deck that signoff runs already checks.
      - medium
@@ -137,7 +137,7 @@ Findings of the third review
      - Every rect row was planned on the extracted netlist before the stops were fixed, and a finishing share of 30 runs cannot tell fixes apart.
      - high
      - Stops fixed before the extracted rect rows. Every stopped run is kept as a case, and fixes are scored on fresh draws of at least 200 runs.
-     - Seventeen kept cases in ``tests/cases/kept_runs.csv``: fifteen on the schematic, of the review's draw, of the draw before the fix and of two rejected option sets, and the two stopped runs of the extracted rectifier (CI's tt sample 6 with Sparse and sample 7 with KLU and trtol=1), which ``make kept`` reruns on the extracted netlist. The after draw of 210 runs bounds the rate of stops under 1.4 % a run (2.9 % at 2.5 V). On the extracted rectifier the draw of 168 runs at four corners stopped none (rect runs report, Draws).
+     - Seventeen kept cases in ``tests/cases/kept_runs.csv``: fifteen on the schematic, of the review's draw, of the draw before the fix and of two rejected option sets, and the two stopped runs of the extracted rectifier (CI's tt sample 6 with Sparse and sample 7 with KLU and trtol=1), which ``make kept`` reruns on the extracted netlist. The after draw of 210 runs bounds the rate of stops under 1.4 % a run (2.9 % at 2.5 V). On the extracted rectifier a draw of 210 runs at five corners stopped none (rect runs report, The extracted rectifier, Draws).
    * - R19
      - Fixes were scored by finishing share, not by processor time.
      - medium

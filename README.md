@@ -34,9 +34,9 @@ The kit's PCell library prints `Python package 'psutil' not found!` while it loa
 
 On the 8-core development machine, `make` builds all 29 cells and the rectifier's merged netlist in about 14 s once `.venv` exists, and `make test` took 5 min 36 s at commit 12cecaf (374 tests), of which the rect hand checks in `tests/test_rect.py` take about two minutes.
 
-One rect run on the extracted rectifier at 2.5 V takes CI_RECT_RUN of processor time in the two-core CI run below. Before the rows simulated the merged netlist with KLU it took about 500 s (rect runs report, The extracted rectifier).
+One rect run on the extracted rectifier at 2.5 V takes about 70 s of processor time: the tt and ff 125 C runs of the CI run below, run again alone on one core each from their run folders, took 72.2 s and 67.1 s and printed the same figures. Before the rows simulated the merged netlist with KLU it took about 500 s (rect runs report, The extracted rectifier).
 
-Restricted to two cores (`taskset -c 0,1`), a whole `.ci/run` on a fresh clone of commit CI_COMMIT took CI_WALL of wall time and CI_CPU of processor time, set-up and tests included, while other jobs of ours ran on the other six cores. CI_SPLIT
+Restricted to two cores (`taskset -c 0,1`), a whole `.ci/run` on a fresh clone of commit 8ad3d9a took 29 min 25 s of wall time and 2805 s of processor time (2760 s user, 45 s system), set-up and tests included, while other jobs of ours ran on the other six cores for its first 12 minutes. `make test` took 5 min 0 s of it (374 tests). signoff's report gives 1038 s for the spec check, which runs every row's benches, 408 s for the faults, 179 s each for pex and lvs and 91 s for drc.
 
 ## Runs outside CI
 

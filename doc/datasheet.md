@@ -25,7 +25,7 @@ The rectifier is laid out (99.40 x 211.85 um, see the rectifier layout page) and
 
 ## Rectifier figures
 
-All figures in this section come from the `signoff run signoff/rectifier.toml` that `.ci/run` made on a fresh clone of commit bed0ac8 on two cores, on the extracted rectifier (capacitance only), with vin = 2.5 V. The rect bench starts from VOUT = 0 with no initial condition and runs 30 periods. The mismatch rows hold 10 fixed-seed samples at tt.
+All figures in this section come from the `signoff run signoff/rectifier.toml` that `.ci/run` made on a fresh clone of commit bed0ac8 on two cores, on the extracted rectifier (capacitance only), with vin = 2.5 V. The same run on a fresh clone of commit 8ad3d9a (README, Run times) printed the same figures in every rect row and the same iq, offset, ramp and turn-on figures. The rect bench starts from VOUT = 0 with no initial condition and runs 30 periods. The mismatch rows hold 10 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss -40 C | ss 125 C | ff -40 C | ff 125 C | Margin |
 |---|---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The reverse charge stays under 0.2 % at every corner, and the start-up changes b
 
 ### Mismatch at the other corners
 
-The reverse_mismatch row holds samples at tt only. A fresh draw of 20 samples at each corner on the extracted rectifier (rect runs report, The extracted rectifier) gave at most 0.87 % at tt, 0.52 % at ss 125 C, 0.23 % at ff -40 C and 0.22 % at ff 125 C, but at ss -40 C two samples went over the 2 % limit (2.19 % and 2.64 %, samples 320020010 and 320020008) and two more over 1 %. At ss -40 C the generated bias is at about 0.71 of its tt value, the comparator is slowest, and the ramp row's nominal opening is already 268 ns late at 5.2 mV/us. A sample whose offset lies 3 sigma low (about 4.5 mV) opens the switch a further 1 to 1.5 us late on the slow turn-off ramp. This is design review finding R11's late side over mismatch, and the limit is not held there. It is not gated by any row, and it is the first design item for the crossing runs (see Open items).
+The reverse_mismatch row holds samples at tt only. A fresh draw of 20 samples at each corner on the extracted rectifier at 2.5 V (rect runs report, The extracted rectifier, Draws) gave at most 0.87 % at tt, 0.52 % at ss 125 C, 0.23 % at ff -40 C and 0.22 % at ff 125 C, but at ss -40 C two samples went over the 2 % limit (2.19 % and 2.64 %, samples 320020010 and 320020008) and two more over 1 %. At ss -40 C the generated bias is at about 0.71 of its tt value, the comparator is slowest, and the ramp row's nominal opening is already 268 ns late at 5.2 mV/us. A sample whose offset lies 3 sigma low (about 4.5 mV) opens the switch a further 1 to 1.5 us late on the slow turn-off ramp. This is design review finding R11's late side over mismatch, and the limit is not held there. It is not gated by any row, and it is the first design item for the crossing runs (see Open items).
 
 The controller's own draw over mismatch (rect runs report, Controller benches: 8 samples at each corner on the extracted controller, seeds 33011 to 33015, at commit 12cecaf) shows the same side. On the ramp bench, 8 of its 80 samples open the switch outside our ramp row's window, one late (+468 ns at tt and 5.2 mV/us, past the +400 ns edge) and seven early (down to -1915 ns at ff 125 C and 2.7 mV/us). The controller's current stays under the 500 nA limit in every sample, 414 nA the most (ff 125 C, a margin of 86 nA), which the iq row, run without mismatch, does not judge. Both stand in the pending list as design review R11.
 

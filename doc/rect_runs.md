@@ -107,16 +107,18 @@ A retry inside the deck, which ran the transient again with a tighter trtol afte
 
 ### Draws
 
-At commit 12cecaf each corner ran `signoff sim signoff/rectifier.toml rect --samples 20 --seed S --corner C --at vin=2.5,0.8 -j 3` on the extracted rectifier, 42 runs a corner (the nominal run and 20 samples at each amplitude).
+Each corner ran `signoff sim signoff/rectifier.toml rect --samples 20 --seed S --corner C --at vin=2.5,0.8` on the extracted rectifier, 42 runs a corner (the nominal run and 20 samples at each amplitude), at commit 12cecaf for tt, ss -40 C and ff 125 C and at commit 8ad3d9a for ss 125 C and ff -40 C. The two commits hold the same benches and netlists; 8ad3d9a changed documents only. The ss 125 C and ff -40 C draws ran with `-j 3` on three cores and took 12 min of wall time each. Processor time is the sum over the corner's 42 runs.
 
-| Corner | Seed | Runs | Stopped | Processor time | Highest reverse charge at 2.5 V (sample) |
-|---|---|---|---|---|---|
-| tt | 32001 | 42 | 0 | 1998 s | 0.865 % (320010018) |
-| ss -40 C | 32002 | 42 | 0 | 2425 s | 2.640 % (320020008), 2.192 % (320020010) |
-| ss 125 C | 32003 | 42 | 0 | 2308 s | not read before a restart emptied the run folder |
-| ff -40 C | 32004 | | | | cut by machine restarts, not finished |
-| ff 125 C | 32005 | 42 | 0 | 5007 s | 0.218 % (320050019) |
+| Corner | Seed | Runs | Stopped | Processor time | Highest reverse charge at 2.5 V (sample) | Lowest VCE at 2.5 V (sample) |
+|---|---|---|---|---|---|---|
+| tt | 32001 | 42 | 0 | 1998 s | 0.865 % (320010018) | not read before a restart emptied the run folder |
+| ss -40 C | 32002 | 42 | 0 | 2425 s | 2.640 % (320020008), 2.192 % (320020010) | not read before a restart emptied the run folder |
+| ss 125 C | 32003 | 42 | 0 | 2071 s | 0.520 % (320030020) | 89.41 % (320030018) |
+| ff -40 C | 32004 | 42 | 0 | 2157 s | 0.233 % (320040007) | 87.24 % (320040005) |
+| ff 125 C | 32005 | 42 | 0 | 5007 s | 0.218 % (320050019) | 87.92 % (320050010) |
 
-At ss -40 C two more samples went over 1 % (320020007 with 1.390 % and 320020011 with 1.124 %). At ff 125 C the lowest VCE at 2.5 V was 87.92 % (320050010), every sample closed the switch once a half-period, and at 0.8 V the reverse charge reached 0.355 %, VCE 84.94 % and start-up 147.3 us.
+No run of the 210 stopped. At ss -40 C two more samples went over 1 % at 2.5 V (320020007 with 1.390 % and 320020011 with 1.124 %). At 2.5 V every sample of ss 125 C, ff -40 C and ff 125 C closed the switch once a half-period.
+
+At 0.8 V the draw's reverse_mismatch figure is not the turn-off's. At ff -40 C sample 320040007 printed 28.8 % reverse charge: its VOUT was still falling (0.654 V to 0.552 V over the last period, 101 mV), so the last period took only 0.45 pC forward, against 150 pC or more in the other samples, and the switch did not close in that period, where it closed in the other 20 runs at ff -40 C and 0.8 V. At ss 125 C sample 320030017 printed 2.06 %. The 0.8 V runs at ss 125 C print no start-up time, because VOUT never reaches 80 % of the peak there, and the startup row fails for want of a figure. At ff 125 C the 0.8 V samples reached at most 0.355 % reverse charge.
 
 Every run that stopped on the extracted rectifier is in `tests/cases/kept_runs.csv` with its netlist. Both are CI's own samples, and both finished in CI's run of commit bed0ac8. `make kept` was not run again with the new bench.

@@ -1,4 +1,4 @@
-"""The wire-resistance rect script: its dip measure by hand, and its failures."""
+"""The wire-resistance rect script: its dip measure against a hand calculation, and its failures."""
 
 import importlib.util
 import os

@@ -1,5 +1,5 @@
 * Test-only flat rectifier in the form of an extraction with wire resistance: a near-ideal bridge, a
-* switch gate drawn by hand and currents drawn from three VOUT pieces at set times. The two reference
+* switch gate set by a piecewise-linear source and currents drawn from three VOUT pieces at set times. The two reference
 * devices on net G feed from pieces behind 100 and 200 ohm, and the two driver devices from one behind
 * 300 ohm. Magic names diffusions in either order, and so does this file.
 *

@@ -1,4 +1,4 @@
-* Test-only rectifier: the near-ideal bridge with a switch gate drawn by hand. In the last period of
+* Test-only rectifier: the near-ideal bridge with a switch gate set by a piecewise-linear source. In the last period of
 * the step bench (1762.5 us to 1812.5 us) the gate falls at 1765 us and 1775 us, rises between them,
 * and rises again at 1795 us, in the second half-period.
 .model near_ideal d(is=1e-15 n=0.01)

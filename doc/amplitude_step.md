@@ -28,11 +28,11 @@ A run in which VOUT never reaches 2.0 V after the step fails, and a transient th
 The extracted runs were made at commit 12cecaf, whose step bench runs KLU with the rect bench's options, on the rectifier extracted with capacitance only and its parallel fingers merged, the netlist that CI's rect rows simulate:
 
 ```
-taskset -c 1 signoff sim signoff/outside.toml step --corner tt -j 1 --out /work/runs/step/tt
-taskset -c 1 signoff sim signoff/outside.toml step --corner ss_cold -j 1 --out /work/runs/step/ss_cold
+taskset -c 1 signoff sim signoff/outside.toml step --corner tt -j 1
+taskset -c 1 signoff sim signoff/outside.toml step --corner ss_cold -j 1
 ```
 
-The schematic runs were made at the same commit with `taskset -c 1 signoff sim signoff/outside.toml step --schematic --corner tt,ss_cold -j 1 --out /work/runs/step/schematic`.
+The schematic runs were made at the same commit with `taskset -c 1 signoff sim signoff/outside.toml step --schematic --corner tt,ss_cold -j 1`. Each run wrote to a run folder of its own outside the checkout (`--out`).
 
 | Figure | Extracted, tt | Extracted, ss -40 C | Schematic, tt | Schematic, ss -40 C |
 |---|---|---|---|---|

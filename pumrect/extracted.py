@@ -95,7 +95,8 @@ def merge(text: str) -> tuple[str, int, int]:
             count += round(value(found.get("ng", "1"), name))
         written = {summed: f"{totals[summed]:.6g}" for summed in SUMMED} | {"ng": str(count)}
         names = order + (["ng"] if "ng" not in order else [])
-        line = " ".join(f"{parameter}={written.get(parameter, first[parameter] if parameter in first else '')}" for parameter in names)
+        values = first | written
+        line = " ".join(f"{parameter}={values[parameter]}" for parameter in names)
         merged[members[0]] = f"{name} {' '.join(nets)} {line}"
 
     lines = []

@@ -6,7 +6,7 @@ The rectifier follows the two-stage scheme of the reference thesis (Rectificatio
 
 ## Status
 
-The guard rings, the common-centroid pair, the current mirror, the power switch, the rppd resistor, the comparator, the bias generator, the controller, the negative-voltage converter, the active diode and the whole rectifier are drawn and signed off. The controller's rows (iq, offset, ramp, turn_on and the delay stretch row) run on the extracted controller, and the rect rows on the extracted rectifier at every corner and over the mismatch samples (see `doc/datasheet.md` and `doc/rectifier.md`). What is not met yet is listed in `signoff/pending`, which CI prints.
+The guard rings, the common-centroid pair, the current mirror, the power switch, the rppd resistor, the comparator, the bias generator, the controller, the negative-voltage converter, the active diode and the whole rectifier are drawn and signed off. The controller's rows (iq, offset, ramp, turn_on and the delay stretch row) run on the extracted controller, and the rect rows on the extracted rectifier at every corner and over the mismatch samples (see `doc/datasheet.md` and `doc/rectifier.md`). Outside CI, the controller benches and the rect bench also ran at ten crossings of the ranges, such as ff 125 C with the controller at 1.4 V (`doc/crossings.md`). What is not met yet is listed in `signoff/pending`, which CI prints.
 
 ## Setting up
 
@@ -47,6 +47,8 @@ These runs are part of the design's record but not of CI. Each names its page.
 | `signoff sim signoff/outside.toml step --corner tt` (and `ss_cold`) | the amplitude step from 2.5 V to 0.8 V and back, on the extracted rectifier | amplitude-step page |
 | `signoff sim -D rectifier_netlist= signoff/rc.toml rect_rc --corner tt --at vin=2.5` | the rect bench on the rectifier extracted with wire resistance, and the dips of the comparator's and the driver's VOUT pieces | datasheet, Wire resistance |
 | `signoff sim signoff/rectifier.toml rect --samples 20 --seed 32002 --corner ss_cold --at vin=2.5,0.8` | a fresh mismatch draw of the rect rows on the extracted rectifier, here at ss -40 C | rect runs report, The extracted rectifier |
+| `signoff sim signoff/crossings.toml iq offset hysteresis delay ramp --corner ff_hot_1v4` (and each other crossing) | the controller benches at a crossing of the ranges, on the extracted controller | crossing runs |
+| `signoff sim signoff/crossings.toml rect --corner ss_cold_bcs --at vin=2.5` (and each other crossing) | the rect rows and the reverse_mismatch row's samples at a crossing, on the extracted rectifier | crossing runs |
 | `make kept` | the rect runs that once stopped | rect runs report, Kept cases |
 
 ## Sign-off

@@ -66,6 +66,6 @@ The turn-on edge is slow. After a 20 mV step past the turn-on threshold the inpu
 
 The ramp row holds the nominal part only. Its late side has 132 ns to spare, and a sample whose offset lies 1 sigma low opens about 250 ns later on the fast slope. The reverse_mismatch row judges this at tt only. In the fresh rect draws of the rect runs report, one of 20 samples at ss -40 C gave 1.73 % reverse charge against the 2 % limit, and the worst at tt gave 0.21 %.
 
-The start-up circuit arms once, at power-up. If the generator stopped while VOUT stayed up, READY would stay high and nothing would restart it. Nothing in the rectifier is known to stop it, and the amplitude-step run of the crossings will look at this.
+The start-up circuit arms once, at power-up. If the generator stopped while VOUT stayed up, READY would stay high and nothing would restart it. Nothing in the rectifier is known to stop it. In the amplitude-step runs at every binding corner and crossing (amplitude-step page, and crossing runs, Amplitude step at the crossings) the switch closed once a half-period again after the step back, whether the controller had kept running through the 0.8 V phase (at 125 C) or stopped with VOUT under 0.3 V (at -40 C). A fall of VOUT that stops the generator while READY stays up did not occur there and was not looked for otherwise.
 
 The benches drive the switch's well from an ideal source at the higher of NVC and VOUT, in place of the active diode's bulk regulator.

@@ -69,7 +69,7 @@ The reverse charge stays under 0.2 % at every corner, and the start-up changes b
 
 ### Mismatch at the other corners
 
-The reverse_mismatch row holds samples at tt only. A fresh draw of 20 samples at each corner on the extracted rectifier at 2.5 V (rect runs report, The extracted rectifier, Draws) gave at most 0.87 % at tt, 0.52 % at ss 125 C, 0.23 % at ff -40 C and 0.22 % at ff 125 C, but at ss -40 C two samples went over the 2 % limit (2.19 % and 2.64 %, samples 320020010 and 320020008) and two more over 1 %. At ss -40 C the generated bias is at about 0.71 of its tt value, the comparator is slowest, and the ramp row's nominal opening is already 268 ns late at 5.2 mV/us. A sample whose offset lies 3 sigma low (about 4.5 mV) opens the switch a further 1 to 1.5 us late on the slow turn-off ramp. This is design review finding R11's late side over mismatch, and the limit is not held there. It is not gated by any row, and it is the first design item for the crossing runs (see Open items).
+The reverse_mismatch row holds samples at tt only. A fresh draw of 20 samples at each corner on the extracted rectifier at 2.5 V (rect runs report, The extracted rectifier, Draws) gave at most 0.87 % at tt, 0.52 % at ss 125 C, 0.23 % at ff -40 C and 0.22 % at ff 125 C, but at ss -40 C two samples went over the 2 % limit (2.19 % and 2.64 %, samples 320020010 and 320020008) and two more over 1 %. At ss -40 C the generated bias is at about 0.71 of its tt value, the comparator is slowest, and the ramp row's nominal opening is already 268 ns late at 5.2 mV/us. A sample whose offset lies 3 sigma low (about 4.5 mV) opens the switch a further 1 to 1.5 us late on the slow turn-off ramp. This is design review finding R11's late side over mismatch, and the limit is not held there. It is not gated by any row (see Open items). The crossing runs ran the row's own 10 fixed-seed samples at ss -40 C as well, where the worst gave 1.25 % (crossing runs, Rectifier at 2.5 V).
 
 The controller's own draw over mismatch (rect runs report, Controller benches: 8 samples at each corner on the extracted controller, seeds 33011 to 33015, at commit 12cecaf) shows the same side. On the ramp bench, 8 of its 80 samples open the switch outside our ramp row's window, one late (+468 ns at tt and 5.2 mV/us, past the +400 ns edge) and seven early (down to -1915 ns at ff 125 C and 2.7 mV/us). The controller's current stays under the 500 nA limit in every sample, 414 nA the most (ff 125 C, a margin of 86 nA), which the iq row, run without mismatch, does not judge. Both stand in the pending list as design review R11.
 
@@ -92,7 +92,11 @@ Wire resistance costs 0.23 points of PCE and 0.04 points of VCE, and leaves the 
 
 ## Amplitude step
 
-Outside CI, the source peak stepped from 2.5 V to 0.8 V for 1.1 ms and back (amplitude-step page), on the extracted rectifier at commit 12cecaf with `signoff sim signoff/outside.toml step`. At 0.8 V the controller stops at both corners. After the step back, VOUT reaches 2.0 V in 32.8 us at tt and 58.6 us at ss -40 C, and the switch closes once in each half-period again, with VCE 89.50 % at tt and 89.53 % at ss -40 C, as before the step.
+Outside CI, the source peak stepped from 2.5 V to 0.8 V for 1.1 ms and back (amplitude-step page), on the extracted rectifier at commit 12cecaf with `signoff sim signoff/outside.toml step`. At 0.8 V the controller stops at both corners. After the step back, VOUT reaches 2.0 V in 32.8 us at tt and 58.6 us at ss -40 C, and the switch closes once in each half-period again, with VCE 89.50 % at tt and 89.53 % at ss -40 C, as before the step. The same run at the other three binding corners and at the crossings below recovered within 59 us as well (crossing runs, Amplitude step at the crossings).
+
+## Crossings
+
+Outside CI, every controller bench and the rect bench ran at ten crossings of the ranges on the extracted netlists (crossing runs page): ss -40 C and ff 125 C with the controller at 1.4 V, ss with bcs and ff with wcs passives at -40 C and 125 C, and sf and fs at -40 C and 125 C. Every binding row holds at each of them. The least VCE is 89.17 % and the least PCE 92.24 % (ff -40 C with wcs passives), the reverse charge is at most 0.194 % without mismatch and 0.451 % over the reverse_mismatch row's 10 samples at the passive crossings and fs -40 C, and the controller current is at most 380.2 nA (ss 125 C with bcs passives). Our ramp row misses at ff 125 C with the controller at 1.4 V, where the switch opens 1602 ns before NVC falls through VOUT on the 2.7 mV/us ramp, against the row's 1500 ns, and the rectifier there still holds every rect row with VOUT at 1.42 V. At ss -40 C a 1.6 V source peak does not start the controller, which then runs from 1.52 V with a 1.7 V source, and keeps running down to a VOUT of 1.39 V once started.
 
 ## Controller figures
 
@@ -121,4 +125,5 @@ Areas and wiring capacitance from the same run.
 
 - At ss -40 C, 2 of 20 mismatch samples of a fresh draw exceed the 2 % reverse-charge limit (see Mismatch at the other corners). No row gates it.
 - At a 0.8 V source peak VCE is under the 60 % stretch limit at four corners. Three attempts on the schematic (design review, Rows out of reach) reached at best 46.3 % at tt and 22.3 % at ss -40 C with a 3000 um bypass, and the row is out of reach with a bypass diode and 3.3 V devices.
-- The turn-on edge after a 20 mV step is far slower than the 200 ns stretch limit (controller page).
+- The turn-on edge after a 20 mV step is far slower than the 200 ns stretch limit (controller page), 3.83 us at the slowest crossing.
+- Our ramp row is missed at ff 125 C with the controller at 1.4 V, by 102 ns on the early side (crossing runs, Ramp against supply).

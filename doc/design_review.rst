@@ -82,12 +82,12 @@ Findings of the second review
      - The ramp window was met with a fixed bias from the bench, and the generated bias falls at cold and rises at hot.
      - high
      - The ramp row runs on the controller with its own bias. The offset is made flatter over temperature, with part of it from a threshold difference that falls with temperature.
-     - Our ramp row at five corners and both slopes on the extracted controller, -1335 to +268 ns. The reverse and reverse_mismatch rows on the extracted rectifier, at most 0.189 % and 0.151 %. The late side is not held over mismatch at ss -40 C, where 2 of 20 samples of a fresh draw went over 2 % reverse charge. The ramp window is not held over mismatch either: 8 of the 80 ramp samples of the controller's draw at commit 12cecaf leave it, one late (+468 ns at tt and 5.2 mV/us) and seven early (down to -1915 ns at ff 125 C and 2.7 mV/us). No row gates either with mismatch, and both stand in the pending row ``pumrect:review:r11``. The crossing runs ran the reverse_mismatch row's 10 samples at ss -40 C and at the four crossings with the passives moved against the transistors, at most 1.25 % (ss -40 C, sample 10), and left R11 open.
+     - Our ramp row at five corners and both slopes on the extracted controller, -1335 to +268 ns. The reverse and reverse_mismatch rows on the extracted rectifier, at most 0.189 % and 0.151 %. The late side is not held over mismatch at ss -40 C, where 2 of 20 samples of a fresh draw went over 2 % reverse charge. The ramp window is not held over mismatch either: 8 of the 80 ramp samples of the controller's draw at commit 12cecaf leave it, one late (+468 ns at tt and 5.2 mV/us) and seven early (down to -1915 ns at ff 125 C and 2.7 mV/us). No row gates either with mismatch, and both stand in the pending row ``pumrect:review:r11``. The crossing runs ran the reverse_mismatch row's 10 samples at ss -40 C and at the four crossings with the passives moved against the transistors, at most 1.25 % (ss -40 C, sample 10), and left R11 open. Our ramp row itself misses at ff 125 C with the controller at 1.4 V, -1602 ns on the slow ramp (crossing runs, Ramp against supply).
    * - R12
      - A separate generator branch to feed the comparator's mirror pushed the controller past 500 nA at ff and 125 C.
      - medium
      - The generator's diode is the reference of the comparator's sinks, so the controller draws 2 Igen + 2.1 Ibranch.
-     - iq row at five corners on the extracted controller, at most 374 nA (ff 125 C, on state), 126 nA under the limit. Over mismatch, the iq runs of the controller's draw at commit 12cecaf (8 samples at each corner, seeds 33011 to 33015) stay at or under 414 nA (ff 125 C), which no row gates (rect runs report, Controller benches).
+     - iq row at five corners on the extracted controller, at most 374 nA (ff 125 C, on state), 126 nA under the limit. Over mismatch, the iq runs of the controller's draw at commit 12cecaf (8 samples at each corner, seeds 33011 to 33015) stay at or under 414 nA (ff 125 C), which no row gates (rect runs report, Controller benches). At the crossings the most is 380 nA without mismatch (ss 125 C with bcs passives), and a draw of 20 samples there gives a mean plus 3 sigma of 474.6 nA (crossing runs, Controller).
    * - R13
      - A sense line that also feeds the gate driver dips the comparator's reference during the gate edge.
      - low

@@ -30,6 +30,7 @@ All runs were on the extracted netlists, capacitance only, with the rectifier's 
 | Controller benches at each crossing C | `signoff sim signoff/crossings.toml iq offset hysteresis delay ramp --corner C -j 1` | ed1aca9 (first six), 01d0894 (sf, fs) |
 | Ramp against supply | `signoff sim signoff/crossings.toml ramp --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot --at vdd=1.4,2.2,3.3 --at slope=2.7,5.2 -j 1` | 01d0894 |
 | Controller current at 3.3 V | `signoff sim signoff/crossings.toml iq --corner ss_cold,ff_hot -j 1` | 01d0894 |
+| Controller current over mismatch | `signoff sim signoff/crossings.toml iq --corner ss_hot_bcs,ff_hot --samples 20 --seed 34001 -j 6` | 1774621 |
 | Rect, nominal | `signoff sim signoff/crossings.toml rect --samples 0 --at vin=2.5 --corner ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs -j 2`, and the same with `sf_cold,sf_hot,fs_cold,fs_hot` | ed1aca9, 01d0894 |
 | Rect with the reverse_mismatch row's 10 samples | `signoff sim signoff/crossings.toml rect --corner C --at vin=2.5 -j 2` for each passive crossing, and for ss_cold, ff_hot and fs_cold | ed1aca9 (passive crossings), 01d0894 (ss_cold, ff_hot), d6c55ca (fs_cold) |
 | Rect at a weaker source | `signoff sim signoff/crossings.toml rect --samples 0 --at vin=1.6 --corner ss_cold,ff_hot -j 2` | ed1aca9 |
@@ -90,9 +91,11 @@ On the extracted controller. The controller current is the greater of the two st
 
 At 3.3 V the controller current at ss -40 C and ff 125 C is that of the binding corners, 199.2 and 373.7 nA, as in CI. The resistor corner moves the generated bias more than the transistor corner does. ss 125 C with bcs passives draws 380.2 nA, the most of any corner and a little more than the binding ff 125 C corner, and ff -40 C with wcs passives draws 195.2 nA, the least at 3.3 V and a little less than the binding ss -40 C corner. The turn-on edge follows this current, so ff -40 C with wcs passives gives the slowest turn-on edge of any corner.
 
+The iq row runs without mismatch. A draw of 20 samples with a fresh seed at the two corners of the greatest current, `signoff sim signoff/crossings.toml iq --corner ss_hot_bcs,ff_hot --samples 20 --seed 34001 -j 6` at commit 1774621, gave an on-state current of 387.4 nA mean and 29.1 nA sigma at ss 125 C with bcs passives (430.2 nA the most), and 381.1 nA and 29.3 nA at ff 125 C (424.0 nA). Mean plus 3 sigma is 474.6 nA at the crossing and 468.9 nA at the binding corner, under the 500 nA limit by 25 and 31 nA. We took the mean and sigma from the 20 run logs of each corner.
+
 ## Ramp against supply
 
-Our ramp row runs at the corner's supply, 3.3 V at every binding corner. The crossings at 1.4 V showed that the opening moves earlier as the supply falls, so the ramp bench ran at every corner at 1.4, 2.2 and 3.3 V. Figures in ns, the switch gate crossing half supply against NVC falling through VOUT, with the row's window of -1500 to +400 ns.
+Our ramp row runs at the corner's supply, 3.3 V at every binding corner. The crossings at 1.4 V showed that the opening moves earlier as the supply falls, so the ramp bench ran at every corner at 1.4, 2.2 and 3.3 V. The figures are in ns, from NVC falling through VOUT to the switch gate crossing half supply, and the row's window is -1500 to +400 ns.
 
 | Corner | 2.7 mV/us, 1.4 V | 2.2 V | 3.3 V | 5.2 mV/us, 1.4 V | 2.2 V | 3.3 V |
 |---|---|---|---|---|---|---|
@@ -112,7 +115,7 @@ Our ramp row runs at the corner's supply, 3.3 V at every binding corner. The cro
 
 The opening is 80 to 270 ns earlier at 1.4 V than at 3.3 V, most of all at 125 C. Two things add up. The mean offset over the 40 samples is higher at 1.4 V, by 0.26 mV at ss_cold_1v4 and 0.50 mV at ff_hot_1v4, and on the 2.7 mV/us ramp 0.5 mV alone is 185 ns. The rest, 25 to 80 ns, is the shorter delay of the gate's smaller swing to half supply. The late side is set at 3.3 V and the early side at 1.4 V. Over all corners and supplies the openings span -1602 to +268 ns, 1870 ns against the 1900 ns window, so no shift of the whole window holds both edges with a useful margin, and the late side is the one that the reverse charge needs (design review, R11). Mending the early edge means an offset and a delay that vary less with supply. That is a change of the comparator, not made here, and the miss stands in the pending list as `pumrect:crossings:ramp_ff_hot_1v4`.
 
-What the early opening costs shows in the rect runs at a weaker source below: at ff 125 C with VOUT at 1.42 V, every rect row holds with 0.28 % reverse charge and 91.8 % PCE.
+The rect runs at a weaker source below show what the early opening costs. At ff 125 C with VOUT at 1.42 V, every rect row holds with 0.28 % reverse charge and 91.8 % PCE.
 
 ## Controller at a VOUT of 1.4 V
 
@@ -159,4 +162,4 @@ After the step back the controller starts again at every corner, VOUT reaches 2.
 - Our ramp row misses at ff 125 C with the controller at 1.4 V: -1602 ns against -1500 ns at 2.7 mV/us. Pending as `pumrect:crossings:ramp_ff_hot_1v4`.
 - The delay stretch row's turn-on edge is slowest at ff -40 C with wcs passives, 3833 ns at 3.3 V, past the 3648 ns of the binding ss -40 C corner. The pending stretch row gives both.
 - Design review R11, the late turn-off over mismatch at ss -40 C, is unchanged by the crossings and stays pending.
-- The controller current over mismatch was not run at the crossings. ss 125 C with bcs passives draws the most without mismatch (380 nA), and the controller's draw at ff 125 C (datasheet, Mismatch at the other corners) reached 414 nA.
+- The controller current over mismatch is not gated by a row. At ss 125 C with bcs passives its mean plus 3 sigma is 474.6 nA, 25 nA under the limit (Controller).

@@ -25,7 +25,7 @@ The rectifier is laid out (99.40 x 211.85 um, see the rectifier layout page) and
 
 ## Rectifier figures
 
-All figures in this section come from the `signoff run signoff/rectifier.toml` that `.ci/run` made on a fresh clone of commit bed0ac8 on two cores, on the extracted rectifier (capacitance only), with vin = 2.5 V. The same run on a fresh clone of commit 8ad3d9a (README, Run times) printed the same figures in every rect row and the same iq, offset, ramp and turn-on figures. The rect bench starts from VOUT = 0 with no initial condition and runs 30 periods. The mismatch rows hold 10 fixed-seed samples at tt.
+All figures in this section come from the `signoff run signoff/rectifier.toml` that `.ci/run` made on a fresh clone of commit bed0ac8 on two cores, on the extracted rectifier (capacitance only), with vin = 2.5 V. The same run on fresh clones of commits 8ad3d9a and 1774621 printed the same figures in every rect row and the same iq, offset, ramp and turn-on figures (README, Run times, gives the time of the latter). The rect bench starts from VOUT = 0 with no initial condition and runs 30 periods. The mismatch rows hold 10 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss -40 C | ss 125 C | ff -40 C | ff 125 C | Margin |
 |---|---|---|---|---|---|---|---|

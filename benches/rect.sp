@@ -2,9 +2,13 @@
 
 * Norton piezo source at 20 kHz, open-circuit peak {vin}, with a DC path to ground on each side
 .param freq = 20k
+.param cp = 10n
+.param rload = 20k
 .csparam vin = {vin}
 .csparam freq = {freq}
-.param cp = 10n
+.csparam rload = {rload}
+* 30.25 periods, so that the run ends at a zero crossing of the source voltage
+.csparam stop = {30.25 / freq}
 Ipiezo pzn pzp sin(0 {6.283185307 * freq * cp * vin} {freq})
 Cpiezo pzp pzn {cp}
 Rpiezo pzp pzn 10Meg
@@ -16,7 +20,7 @@ Vinp pzp inp 0
 Xdut inp inn vout 0 pumrect_rectifier
 Vinn pzn inn 0
 Vload vout load 0
-Rload load 0 20k
+Rload load 0 {rload}
 Cload load 0 10n
 
 * Gear integration, because the trapezoidal rule rings from point to point in the load capacitor's
@@ -43,9 +47,8 @@ Cload load 0 10n
 .control
 set num_threads=1
 save v(vout) v(inp) v(inn) i(vinp) i(vload) v(xdut.xdiode.gate)
-tran 50n 1.5125m 0 50n
+tran 50n $&stop 0 50n
 
-let stop = 1.5125m
 let tend = time[length(time) - 1]
 
 * A transient that ngspice gave up on leaves data that ends early, and every figure over it would be
@@ -64,7 +67,7 @@ else
   let vce = 100 * vout_last / vin
   echo "vce_pct = $&vce"
 
-  let pload = v(vout) * v(vout) / 20k
+  let pload = v(vout) * v(vout) / rload
   let pin = (v(inp) - v(inn)) * i(vinp)
   meas tran load_power avg pload from=$&last to=$&stop
   meas tran input_power avg pin from=$&last to=$&stop

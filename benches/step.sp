@@ -7,6 +7,7 @@
 * low phase is the longest.
 .param freq = 20k
 .param cp = 10n
+.param rload = 20k
 .param high = 2.5
 .param low = 0.8
 .param down = 312.5u
@@ -30,7 +31,7 @@ Vinp pzp inp 0
 Xdut inp inn vout 0 pumrect_rectifier
 Vinn pzn inn 0
 Vload vout load 0
-Rload load 0 20k
+Rload load 0 {rload}
 Cload load 0 10n
 
 * KLU, Gear and the step options as in rect, whose comment gives their reasons

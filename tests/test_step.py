@@ -45,9 +45,9 @@ def test_lines_kept_in_step_with_rect() -> None:
     kept = ("Cpiezo", "Rpiezo", "Rgroundp", "Rgroundn", "Vinp", "Xdut", "Vinn", "Vload", "Rload", "Cload",
             ".option", "set", ".param")
     lines = [line for line in RECT.splitlines() if line.split()[:1] and line.split()[0] in kept]
-    assert len(lines) == 14
+    assert len(lines) == 15
     assert all(line in STEP.splitlines() for line in lines)
-    assert "tran 50n 1.5125m 0 50n" in RECT
+    assert "tran 50n $&stop 0 50n" in RECT
     assert "tran 50n $&stop 0 50n" in STEP
 
 

@@ -7,8 +7,9 @@
 .csparam vin = {vin}
 .csparam freq = {freq}
 .csparam rload = {rload}
-* 30.25 periods, so that the run ends at a zero crossing of the source voltage
-.csparam stop = {30.25 / freq}
+* 30.25 periods, so that the run ends at a zero crossing of the source voltage, rounded to 50 ns so
+* that the stop time passes exactly to tran and the stop check below
+.csparam stop = {50n * floor(30.25 / freq / 50n + 0.5)}
 Ipiezo pzn pzp sin(0 {6.283185307 * freq * cp * vin} {freq})
 Cpiezo pzp pzn {cp}
 Rpiezo pzp pzn 10Meg
@@ -79,8 +80,12 @@ else
   let backward = -iout * (iout lt 0)
   meas tran charge_forward integ forward from=$&last to=$&stop
   meas tran charge_backward integ backward from=$&last to=$&stop
-  let reverse = 100 * charge_backward / charge_forward
-  echo "reverse_pct = $&reverse"
+* A light load can leave the switch open for the whole last period, with no forward charge to
+* divide by, and then no reverse figure is printed.
+  if charge_forward > 0
+    let reverse = 100 * charge_backward / charge_forward
+    echo "reverse_pct = $&reverse"
+  end
 
   let drift = abs(vout_last - vout_before) * 1e3
   echo "drift_mv = $&drift"

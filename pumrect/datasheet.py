@@ -9,16 +9,21 @@ import re
 import statistics
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 CONFIG = "signoff/datasheet.toml"
-CORNERS = ("tt", "ss_cold", "ff_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 CORNER_NAMES = {"tt": "tt 27 C", "ss_cold": "ss -40 C", "ss_hot": "ss 125 C", "ff_cold": "ff -40 C", "ff_hot": "ff 125 C"}
 SUPPLIES = (1.4, 2.2, 3.3)
 VIN = "2.5"
 LOAD = 20e3
-FIGURES = ("vce", "pce", "reverse", "startup")
+FIGURES = ("vce", "pce", "reverse", "startup", "settled")
+PRINTED = {"vce": "vce_pct", "pce": "pce_pct", "reverse": "reverse_pct", "startup": "startup_us", "settled": "drift_mv"}
+PRINTED_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+MAY_FAIL = ("reached",)
+LIMITS = Path(__file__).resolve().parents[1] / "signoff/rectifier.limits.toml"
 BEGIN = "<!-- sweeps: written by python -m pumrect.datasheet, do not edit -->"
 END = "<!-- end of sweeps -->"
 
@@ -67,7 +72,7 @@ class Point:
 
     @property
     def failed(self) -> bool:
-        return not all(name in self.figures for name in ("vce", "pce", "reverse"))
+        return not all(name in self.figures for name in ("vce", "pce"))
 
 
 def number(text: str) -> float:
@@ -78,7 +83,7 @@ def number(text: str) -> float:
     return float(found.group(1)) * SCALE[found.group(2)]
 
 
-def read_values(path: Path) -> list[Value]:
+def read_values(path: Path, empty: bool = False) -> list[Value]:
     """The values of signoff's spec/values.csv, which must come from the extracted netlists."""
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
@@ -93,9 +98,15 @@ def read_values(path: Path) -> list[Value]:
         name, where, text, _, netlist = row
         if netlist != "layout":
             raise DatasheetError(f"{path} line {line} is a {netlist} value, not one of the extracted netlists")
-        words = where.split()
+        # a row over samples names the sample, or its statistic after a comma
+        place, _, statistic = where.partition(", ")
+        words = place.split()
+        if len(words) >= 2 and words[-2] == "sample" and words[-1].isdigit():
+            words[-2:] = [f"sample={words[-1]}"]
         if not words or any("=" not in word for word in words[1:]):
             raise DatasheetError(f"{path} line {line} has an unread condition '{where}'")
+        if statistic:
+            words.append(f"statistic={statistic}")
         try:
             value = float(text)
         except ValueError:
@@ -104,7 +115,7 @@ def read_values(path: Path) -> list[Value]:
             raise DatasheetError(f"{path} line {line} has a value '{text}' that is not finite")
         conditions = dict(word.split("=", 1) for word in words[1:])
         values.append(Value(name, words[0], conditions, value))
-    if not values:
+    if not values and not empty:
         raise DatasheetError(f"{path} holds no values")
     return values
 
@@ -145,25 +156,62 @@ def controller_current(values: list[Value], corner: str) -> dict[float, float]:
     return found
 
 
-def collect(sweep: Sweep, values: list[Value], current: dict[str, dict[float, float]]) -> list[Point]:
-    """Every point of the sweep at every corner, those that the run did not print marked failed."""
-    points = {(corner, setting): Point(sweep.name, corner, setting) for corner in CORNERS for setting in sweep.values}
+def run_name(sweep: Sweep, corner: str, setting: str) -> str:
+    """The folder of signoff's run of one point: the corner, then each condition by name."""
+    conditions = {sweep.parameter: setting} if sweep.parameter == "vin" else {sweep.parameter: setting, "vin": VIN}
+    return "_".join([corner] + [f"{name}_{value}" for name, value in sorted(conditions.items())])
+
+
+def read_run(log: Path) -> dict[str, float] | None:
+    """The figures that one rect run printed, or None where the run is missing, stopped or voided.
+
+    signoff voids a run at any ngspice error but a failed measure that the bench may fail, and a run
+    that stopped prints no figure.
+    """
+    if not log.is_file():
+        return None
+    figures: dict[str, float] = {}
+    for line in log.read_text(errors="replace").splitlines():
+        if line.startswith("Error:") and not any(f"measure  {name} " in line for name in MAY_FAIL):
+            return None
+        found = PRINTED_LINE.match(line)
+        if found:
+            if found.group(1) in figures:
+                raise DatasheetError(f"{log} prints {found.group(1)} twice")
+            figures[found.group(1)] = float(found.group(2))
+    return {name: figures[printed] for name, printed in PRINTED.items() if printed in figures}
+
+
+def collect(sweep: Sweep, folder: Path, current: dict[str, dict[float, float]]) -> list[Point]:
+    """Every point of the sweep at every corner from its run's log, those that printed nothing marked failed.
+
+    signoff's values.csv leaves out every value of a row where one of its runs printed none, so the logs
+    are read, and each value that values.csv does hold must agree with them.
+    """
+    values = read_values(folder / "spec" / "values.csv", empty=True)
+    points = {}
+    for corner in CORNERS:
+        for setting in sweep.values:
+            figures = read_run(folder / "spec" / "rect" / run_name(sweep, corner, setting) / "run.log")
+            points[(corner, setting)] = Point(sweep.name, corner, setting, figures or {})
+    if all(point.failed for point in points.values()):
+        raise DatasheetError(f"{sweep.name}: no run of the sweep printed its figures in {folder}")
     wanted = {number(setting): setting for setting in sweep.values}
     for value in values:
         if value.row not in FIGURES or value.corner not in CORNERS:
             continue
         if value.conditions.get("vin") != VIN and sweep.parameter != "vin":
             raise DatasheetError(f"{sweep.name}: a {value.row} value at vin={value.conditions.get('vin')}, not {VIN}")
-        setting = value.conditions.get(sweep.parameter)
-        if setting is None:
+        given = value.conditions.get(sweep.parameter)
+        if given is None:
             raise DatasheetError(f"{sweep.name}: a {value.row} value without {sweep.parameter}")
-        key = wanted.get(number(setting))
+        key = wanted.get(number(given))
         if key is None:
-            raise DatasheetError(f"{sweep.name}: {sweep.parameter}={setting} is not a point of the sweep")
-        point = points[(value.corner, key)]
-        if value.row in point.figures:
-            raise DatasheetError(f"{sweep.name}: two {value.row} values at {value.corner} {sweep.parameter}={setting}")
-        point.figures[value.row] = value.number
+            raise DatasheetError(f"{sweep.name}: {sweep.parameter}={given} is not a point of the sweep")
+        logged = points[(value.corner, key)].figures.get(value.row)
+        if logged is None or not math.isclose(logged, value.number, rel_tol=1e-4, abs_tol=1e-9):
+            raise DatasheetError(f"{sweep.name}: {value.row} at {value.corner} {sweep.parameter}={given} is {value.number} "
+                                 f"in values.csv and {logged} in the run's log")
     for point in points.values():
         point.share_pct = share_pct(point, current.get(point.corner, {}))
     return list(points.values())
@@ -173,32 +221,56 @@ def offsets(values: list[Value]) -> dict[float, list[float]]:
     """The offset samples at each supply."""
     found: dict[float, list[float]] = {}
     for value in values:
-        if value.row == "offset_samples":
+        if value.row == "offset_samples" and "sample" in value.conditions:
             found.setdefault(number(value.conditions.get("vdd", "nan")), []).append(value.number)
     if not found or any(len(samples) < 2 for samples in found.values()):
         raise DatasheetError("the offset samples are missing")
     return found
 
 
+def limits(path: Path = LIMITS) -> dict[str, tuple[float | None, float | None]]:
+    """The least and greatest value of each binding rect row of the specification."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    rows = tomllib.loads(path.read_text()).get("spec", [])
+    found = {row["name"]: (row.get("min"), row.get("max")) for row in rows
+             if row.get("name") in FIGURES and not row.get("stretch") and not row.get("samples")}
+    if sorted(found) != sorted(FIGURES):
+        raise DatasheetError(f"{path} lacks a binding row of {', '.join(sorted(set(FIGURES) - set(found)))}")
+    return found
+
+
+def missed(point: Point, bounds: dict[str, tuple[float | None, float | None]]) -> list[str]:
+    """The binding rows that the point misses, a figure that was not printed counting as missed."""
+    rows = []
+    for name in FIGURES:
+        low, high = bounds[name]
+        value = point.figures.get(name)
+        if value is None or (low is not None and value < low) or (high is not None and value > high):
+            rows.append(name)
+    return rows
+
+
 def cell(value: float | None, digits: int) -> str:
-    return "failed" if value is None else f"{value:.{digits}f}"
+    return "not printed" if value is None else f"{value:.{digits}f}"
 
 
-def table(sweep: Sweep, points: list[Point]) -> list[str]:
+def table(sweep: Sweep, points: list[Point], bounds: dict[str, tuple[float | None, float | None]]) -> list[str]:
     heading = sweep.label[0].upper() + sweep.label[1:]
-    lines = [f"| {heading} | Corner | VCE (%) | PCE (%) | Reverse (%) | Start-up (us) | Controller share (%) |",
-             "|---|---|---|---|---|---|---|"]
+    lines = [f"| {heading} | Corner | VCE (%) | PCE (%) | Reverse (%) | Start-up (us) | Drift (mV) | Controller share (%) | Binding rows |",
+             "|---|---|---|---|---|---|---|---|---|"]
     order = {setting: index for index, setting in enumerate(sweep.values)}
     for point in sorted(points, key=lambda point: (order[point.setting], CORNERS.index(point.corner))):
         shown = f"{number(point.setting) / sweep.unit:g}"
         if point.failed:
-            lines.append(f"| {shown} | {CORNER_NAMES[point.corner]} | failed | failed | failed | failed | failed |")
+            lines.append(f"| {shown} | {CORNER_NAMES[point.corner]} | failed | failed | failed | failed | failed | failed | run failed |")
             continue
         startup = point.figures.get("startup")
         lines.append(" | ".join([
             f"| {shown}", CORNER_NAMES[point.corner], cell(point.figures["vce"], 2), cell(point.figures["pce"], 2),
-            cell(point.figures["reverse"], 3), "not reached" if startup is None else f"{startup:.1f}",
-            cell(point.share_pct, 3)]) + " |")
+            cell(point.figures.get("reverse"), 3), "not reached" if startup is None else f"{startup:.1f}",
+            cell(point.figures.get("settled"), 3), cell(point.share_pct, 3),
+            "met" if not missed(point, bounds) else "missed: " + ", ".join(missed(point, bounds))]) + " |")
     return lines
 
 
@@ -207,28 +279,32 @@ def plot(sweeps: dict[str, list[Point]], samples: dict[float, list[float]], fold
 
     matplotlib.use("Agg")
     from matplotlib import pyplot
+    from matplotlib.ticker import NullFormatter
 
     folder.mkdir(parents=True, exist_ok=True)
     made = []
-    colours = dict(zip(CORNERS, ("black", "tab:blue", "tab:orange", "tab:red")))
+    colours = dict(zip(CORNERS, ("black", "tab:blue", "tab:purple", "tab:orange", "tab:red")))
     for figures, name, label in ((("vce", "pce"), "efficiency", "efficiency (%)"), (("reverse",), "reverse", "reverse charge (%)")):
         figure, axes = pyplot.subplots(2, 2, figsize=(9, 6.5))
         for axis, sweep in zip(axes.flat, SWEEPS):
             points = sweeps[sweep.name]
             for corner in CORNERS:
                 mine = sorted((point for point in points if point.corner == corner), key=lambda point: number(point.setting))
-                good = [point for point in mine if not point.failed]
-                xs = [number(point.setting) / sweep.unit for point in good]
                 for figure_name, style in zip(figures, ("-o", "--s")):
-                    ys = [point.figures[figure_name] for point in good]
-                    axis.plot(xs, ys, style, color=colours[corner], markersize=3,
+                    good = [point for point in mine if figure_name in point.figures]
+                    axis.plot([number(point.setting) / sweep.unit for point in good], [point.figures[figure_name] for point in good],
+                              style, color=colours[corner], markersize=3,
                               label=f"{figure_name.upper() if figure_name != 'reverse' else 'reverse'} {CORNER_NAMES[corner]}")
-                bad = [number(point.setting) / sweep.unit for point in mine if point.failed]
+                bad = [number(point.setting) / sweep.unit for point in mine if any(name not in point.figures for name in figures)]
+                # failed runs along the bottom edge, whatever the figures' scale
                 if bad:
-                    axis.plot(bad, [0] * len(bad), "x", color=colours[corner], markersize=9, markeredgewidth=2,
-                              label=f"failed run {CORNER_NAMES[corner]}")
+                    axis.plot(bad, [0.04] * len(bad), "x", color=colours[corner], markersize=9, markeredgewidth=2,
+                              transform=axis.get_xaxis_transform(), label=f"failed run or no figure {CORNER_NAMES[corner]}")
             if sweep.log:
                 axis.set_xscale("log")
+                axis.xaxis.set_minor_formatter(NullFormatter())
+                ticks = [number(setting) / sweep.unit for setting in sweep.values]
+                axis.set_xticks(ticks, [f"{tick:g}" for tick in ticks])
             if name == "reverse":
                 axis.axhline(2, color="grey", linewidth=0.8)
             axis.set_xlabel(sweep.label)
@@ -246,11 +322,12 @@ def plot(sweeps: dict[str, list[Point]], samples: dict[float, list[float]], fold
     for axis, supply in zip(list(axes.flat) if len(samples) > 1 else [axes], sorted(samples)):
         found = samples[supply]
         mean, sigma = statistics.mean(found), statistics.stdev(found)
-        axis.hist(found, bins=12, color="tab:blue")
-        for edge in (mean - 3 * sigma, mean + 3 * sigma):
-            axis.axvline(edge, color="tab:red", linestyle="--")
-        for limit in (-15, 15):
-            axis.axvline(limit, color="grey")
+        axis.hist(found, bins=12, color="tab:blue", label=f"{len(found)} samples")
+        for index, edge in enumerate((mean - 3 * sigma, mean + 3 * sigma)):
+            axis.axvline(edge, color="tab:red", linestyle="--", label="mean - 3 sigma and mean + 3 sigma" if not index else None)
+        for index, limit in enumerate((-15, 15)):
+            axis.axvline(limit, color="grey", label="offset row's limits" if not index else None)
+        axis.legend(fontsize=6, loc="upper left")
         axis.set_title(f"VOUT {supply:g} V: mean {mean:.2f}, sigma {sigma:.2f} mV", fontsize=8)
         axis.set_xlabel("turn-off offset (mV)")
     figure.text(0.01, 0.005, stamp, fontsize=6)
@@ -262,12 +339,13 @@ def plot(sweeps: dict[str, list[Point]], samples: dict[float, list[float]], fold
     return made
 
 
-def sweep_section(sweeps: dict[str, list[Point]], samples: dict[float, list[float]], plots: list[Path], page: Path, stamp: str) -> str:
+def sweep_section(sweeps: dict[str, list[Point]], samples: dict[float, list[float]], plots: list[Path], page: Path, stamp: str,
+                  bounds: dict[str, tuple[float | None, float | None]]) -> str:
     lines = [BEGIN, "", f"The tables and plots of this part are written by `python -m pumrect.datasheet` ({stamp}).", ""]
     for path in plots:
         lines += [f"![{path.stem}]({path.relative_to(page.parent).as_posix()})", ""]
     for sweep in SWEEPS:
-        lines += [f"#### Against {sweep.label.split(' (')[0]}", ""] + table(sweep, sweeps[sweep.name]) + [""]
+        lines += [f"#### Against {sweep.label.split(' (')[0]}", ""] + table(sweep, sweeps[sweep.name], bounds) + [""]
     lines += ["#### Offset samples", "", "| VOUT (V) | Samples | Mean (mV) | Sigma (mV) | Least (mV) | Greatest (mV) |", "|---|---|---|---|---|---|"]
     for supply in sorted(samples):
         found = samples[supply]
@@ -284,7 +362,7 @@ def write_page(page: Path, section: str) -> None:
     page.write_text(head + section + rest.split(END, 1)[1])
 
 
-def run_sweeps(out: Path, cores: int) -> None:
+def run_sweeps(out: Path, cores: int, only: set[str] | None = None) -> None:
     corners = ",".join(CORNERS)
     calls = [(sweep.name, ["rect", "--samples", "0", "--corner", corners]
               + (["--at", f"vin={','.join(sweep.values)}"] if sweep.parameter == "vin"
@@ -293,9 +371,12 @@ def run_sweeps(out: Path, cores: int) -> None:
     calls.append(("controller", ["iq", "--samples", "0", "--corner", corners]))
     calls.append(("offset", ["offset", "--samples", "40", "--corner", "tt"]))
     for name, arguments in calls:
+        if only is not None and name not in only:
+            continue
         command = ["signoff", "sim", CONFIG, *arguments, "-j", str(cores), "--out", str(out / name)]
         print(" ".join(command), flush=True)
-        if subprocess.run(command).returncode != 0:
+        # signoff sim exits with 1 where a row is missed, which most sweeps do somewhere
+        if subprocess.run(command).returncode not in (0, 1):
             raise DatasheetError(f"{' '.join(command)} failed")
 
 
@@ -307,16 +388,17 @@ def stamp_of(command: str) -> str:
     return f"commit {head.stdout.strip()}{'-dirty' if dirty.stdout.strip() else ''}, {command}"
 
 
-def draw(out: Path, plots: Path, page: Path, stamp: str) -> None:
+def draw(out: Path, plots: Path, page: Path, stamp: str, limits_file: Path = LIMITS) -> None:
+    bounds = limits(limits_file)
     controller = read_values(out / "controller" / "spec" / "values.csv")
     current = {corner: controller_current(controller, corner) for corner in CORNERS}
     missing = [corner for corner, found in current.items() if sorted(found) != list(SUPPLIES)]
     if missing:
         raise DatasheetError(f"the controller's current is missing at {', '.join(missing)}")
-    sweeps = {sweep.name: collect(sweep, read_values(out / sweep.name / "spec" / "values.csv"), current) for sweep in SWEEPS}
+    sweeps = {sweep.name: collect(sweep, out / sweep.name, current) for sweep in SWEEPS}
     samples = offsets(read_values(out / "offset" / "spec" / "values.csv"))
     made = plot(sweeps, samples, plots, stamp)
-    write_page(page, sweep_section(sweeps, samples, made, page, stamp))
+    write_page(page, sweep_section(sweeps, samples, made, page, stamp, bounds))
     failed = sum(point.failed for points in sweeps.values() for point in points)
     print(f"pumrect.datasheet: {len(made)} plots, {failed} failed points, {page} written")
 

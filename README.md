@@ -17,7 +17,7 @@ make
 make test
 ```
 
-The first `make` creates a virtual environment in `.venv` from `python3` and installs the packages pinned in `pyproject.toml` (klayout, pytest and mypy), then builds every view. It also has `signoff extract` write the rectifier's extracted netlist and merges the parallel fingers of each transistor in it (`pumrect.extracted`), which gives the netlist that the rect rows simulate. It makes the environment again whenever `pyproject.toml` is newer than it. Any Python from 3.11 to 3.13 will do, including a system Python that refuses `pip install` outside a virtual environment. On Debian that Python needs the `python3-venv` package. To use another interpreter, give `make BASE_PYTHON=python3.13`.
+The first `make` creates a virtual environment in `.venv` from `python3` and installs the packages pinned in `pyproject.toml` (klayout, matplotlib, pytest and mypy), then builds every view. It also has `signoff extract` write the rectifier's extracted netlist and merges the parallel fingers of each transistor in it (`pumrect.extracted`), which gives the netlist that the rect rows simulate. It makes the environment again whenever `pyproject.toml` is newer than it. Any Python from 3.11 to 3.13 will do, including a system Python that refuses `pip install` outside a virtual environment. On Debian that Python needs the `python3-venv` package. To use another interpreter, give `make BASE_PYTHON=python3.13`.
 
 The kit's PCell library prints `Python package 'psutil' not found!` while it loads. It reads the names of its parent processes with psutil only to select its `#ifdef KLAYOUT` code when it runs inside the klayout program. Our builds run in Python, where that define is off with or without psutil, and every view came out byte for byte the same both ways, so psutil is not installed.
 
@@ -28,6 +28,7 @@ The kit's PCell library prints `Python package 'psutil' not found!` while it loa
 | `make views` | rebuilds and copies the generated SPICE into `cells/` and the LEF into `lef/` |
 | `make signoff` | builds and runs `signoff run signoff/rectifier.toml` |
 | `make kept` | reruns the rect runs that once stopped, outside CI (`make kept CORES=8` for more cores) |
+| `make datasheet` | runs the datasheet's sweeps on the extracted rectifier outside CI and draws their plots into `doc/plots/` and their tables into `doc/datasheet.md` (`make datasheet CORES=8`) |
 | `make distclean` | removes `build/` and `.venv` |
 
 ## Run times
@@ -50,6 +51,7 @@ These runs are part of the design's record but not of CI. Each names its page.
 | `signoff sim signoff/crossings.toml iq offset hysteresis delay ramp --corner ff_hot_1v4` (and each other crossing) | the controller benches at a crossing of the ranges, on the extracted controller | crossing runs |
 | `signoff sim signoff/crossings.toml rect --corner ss_cold_bcs --at vin=2.5` (and each other crossing) | the rect rows and the reverse_mismatch row's samples at a crossing, on the extracted rectifier | crossing runs |
 | `make kept` | the rect runs that once stopped | rect runs report, Kept cases |
+| `make datasheet` | the rect bench against source amplitude, frequency, load and source capacitance at every corner, the controller's current at three supplies and the offset row's 40 samples, on the extracted netlists | datasheet, Characterisation |
 
 ## Sign-off
 

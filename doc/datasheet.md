@@ -73,6 +73,15 @@ The reverse_mismatch row holds samples at tt only. A fresh draw of 20 samples at
 
 The controller's own draw over mismatch (rect runs report, Controller benches: 8 samples at each corner on the extracted controller, seeds 33011 to 33015, at commit 12cecaf) shows the same side. On the ramp bench, 8 of its 80 samples open the switch outside our ramp row's window, one late (+468 ns at tt and 5.2 mV/us, past the +400 ns edge) and seven early (down to -1915 ns at ff 125 C and 2.7 mV/us). The controller's current stays under the 500 nA limit in every sample, 414 nA the most (ff 125 C, a margin of 86 nA), which the iq row, run without mismatch, does not judge. Both stand in the pending list as design review R11.
 
+## Characterisation
+
+The rect bench ran on the extracted rectifier at every corner against the source amplitude, the frequency, the load and the source capacitance, each from VOUT = 0 for 30.25 periods, with `make datasheet` (outside CI).
+
+### Sweep figures
+
+<!-- sweeps: written by python -m pumrect.datasheet, do not edit -->
+<!-- end of sweeps -->
+
 ## Wire resistance
 
 CI extracts capacitance only. Outside CI, the rect bench ran once at tt and 2.5 V on the rectifier extracted with wire resistance as well, with `signoff sim -D rectifier_netlist= signoff/rc.toml rect_rc --corner tt --at vin=2.5` at commit 12cecaf (1750 resistors in the extraction, 329 s of processor time with it). `benches/rect_rc.py` runs the rect bench's deck on that netlist, finds the pieces of VOUT that feed the comparator's reference pair and the gate driver, and prints how far each falls below the VOUT pin during the gate edges of the last period (10 to 90 % of VOUT, widened by 20 ns on each side).

@@ -284,17 +284,24 @@ def plot(sweeps: dict[str, list[Point]], samples: dict[float, list[float]], fold
     folder.mkdir(parents=True, exist_ok=True)
     made = []
     colours = dict(zip(CORNERS, ("black", "tab:blue", "tab:purple", "tab:orange", "tab:red")))
-    for figures, name, label in ((("vce", "pce"), "efficiency", "efficiency (%)"), (("reverse",), "reverse", "reverse charge (%)")):
+    # Runs that have not settled in 30 periods at a light load print figures far off any scale, such as a
+    # PCE of thousands of percent, so the axes are fixed and such points drawn as triangles on the top edge.
+    panels = ((("vce", "pce"), "efficiency", "efficiency (%)", 110.0), (("reverse",), "reverse", "reverse charge (%)", 20.0))
+    for figures, name, label, top in panels:
         figure, axes = pyplot.subplots(2, 2, figsize=(9, 6.5))
         for axis, sweep in zip(axes.flat, SWEEPS):
             points = sweeps[sweep.name]
             for corner in CORNERS:
                 mine = sorted((point for point in points if point.corner == corner), key=lambda point: number(point.setting))
                 for figure_name, style in zip(figures, ("-o", "--s")):
-                    good = [point for point in mine if figure_name in point.figures]
+                    good = [point for point in mine if figure_name in point.figures and point.figures[figure_name] <= top]
                     axis.plot([number(point.setting) / sweep.unit for point in good], [point.figures[figure_name] for point in good],
                               style, color=colours[corner], markersize=3,
                               label=f"{figure_name.upper() if figure_name != 'reverse' else 'reverse'} {CORNER_NAMES[corner]}")
+                    over = [number(point.setting) / sweep.unit for point in mine if point.figures.get(figure_name, 0) > top]
+                    if over:
+                        axis.plot(over, [0.97] * len(over), "^", color=colours[corner], markersize=6,
+                                  transform=axis.get_xaxis_transform())
                 bad = [number(point.setting) / sweep.unit for point in mine if any(name not in point.figures for name in figures)]
                 # failed runs along the bottom edge, whatever the figures' scale
                 if bad:
@@ -305,6 +312,7 @@ def plot(sweeps: dict[str, list[Point]], samples: dict[float, list[float]], fold
                 axis.xaxis.set_minor_formatter(NullFormatter())
                 ticks = [number(setting) / sweep.unit for setting in sweep.values]
                 axis.set_xticks(ticks, [f"{tick:g}" for tick in ticks])
+            axis.set_ylim(0, top)
             if name == "reverse":
                 axis.axhline(2, color="grey", linewidth=0.8)
             axis.set_xlabel(sweep.label)

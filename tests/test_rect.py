@@ -116,7 +116,7 @@ def test_closings_count_chatter(tmp_path: Path) -> None:
 def test_startup_that_never_reaches_80_percent_prints_no_startup(tmp_path: Path) -> None:
     # A 2 kohm load holds the ideal bridge's peak at 76 % of vin. With no startup_us the startup row
     # has no figure and fails, while the other figures still stand for a low-input row.
-    heavy = replaced(RECT, "Rload load 0 20k", "Rload load 0 2k")
+    heavy = replaced(RECT, ".param rload = 20k", ".param rload = 2k")
     found = run_all(with_params(heavy, vin=2.5), tmp_path, cells=BRIDGE, may_fail=MAY_FAIL)
     assert "startup_us" not in found
     assert 40 < found["vce_pct"][0] < 76
@@ -127,7 +127,7 @@ def test_startup_that_never_reaches_80_percent_prints_no_startup(tmp_path: Path)
 
 def test_startup_printed_once_the_target_is_reached(tmp_path: Path) -> None:
     # the same run's peak is 1.90 V, 0.76 of the 2.5 V source peak
-    heavy = replaced(RECT, "Rload load 0 20k", "Rload load 0 2k")
+    heavy = replaced(RECT, ".param rload = 20k", ".param rload = 2k")
     for fraction, printed in ((0.74, True), (0.78, False)):
         body = replaced(heavy, "let target = 0.8 * vin", f"let target = {fraction} * vin")
         found = run_all(with_params(body, vin=2.5), tmp_path / str(fraction), cells=BRIDGE, may_fail=MAY_FAIL)

@@ -110,7 +110,7 @@ def test_closings_counted_on_falls_in_each_half_period(tmp_path: Path) -> None:
 
 def test_no_return_fails(tmp_path: Path) -> None:
     # A 2 kohm load holds the ideal bridge at 76 % of the peak, so VOUT never reaches 80 % again.
-    heavy = replaced(STEP, "Rload load 0 20k", "Rload load 0 2k")
+    heavy = replaced(STEP, ".param rload = 20k", ".param rload = 2k")
     with pytest.raises(SimulationError):
         step(tmp_path, BRIDGE, heavy)
 

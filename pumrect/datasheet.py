@@ -347,13 +347,25 @@ def plot(sweeps: dict[str, list[Point]], samples: dict[float, list[float]], fold
     return made
 
 
+def holding(sweep: Sweep, points: list[Point], bounds: dict[str, tuple[float | None, float | None]]) -> str:
+    """A sentence naming the points of the sweep at which every binding row holds at every corner."""
+    met = [setting for setting in sweep.values
+           if all(not point.failed and not missed(point, bounds) for point in points if point.setting == setting)]
+    unit = sweep.label.split("(")[-1].rstrip(")")
+    if not met:
+        return "Every binding row holds at every corner at none of these points."
+    shown = ", ".join(f"{number(setting) / sweep.unit:g}" for setting in met)
+    return f"Every binding row holds at every corner at {shown} {unit}."
+
+
 def sweep_section(sweeps: dict[str, list[Point]], samples: dict[float, list[float]], plots: list[Path], page: Path, stamp: str,
                   bounds: dict[str, tuple[float | None, float | None]]) -> str:
     lines = [BEGIN, "", f"The tables and plots of this part are written by `python -m pumrect.datasheet` ({stamp}).", ""]
     for path in plots:
         lines += [f"![{path.stem}]({path.relative_to(page.parent).as_posix()})", ""]
     for sweep in SWEEPS:
-        lines += [f"#### Against {sweep.label.split(' (')[0]}", ""] + table(sweep, sweeps[sweep.name], bounds) + [""]
+        lines += [f"#### Against {sweep.label.split(' (')[0]}", "", holding(sweep, sweeps[sweep.name], bounds), ""]
+        lines += table(sweep, sweeps[sweep.name], bounds) + [""]
     lines += ["#### Offset samples", "", "| VOUT (V) | Samples | Mean (mV) | Sigma (mV) | Least (mV) | Greatest (mV) |", "|---|---|---|---|---|---|"]
     for supply in sorted(samples):
         found = samples[supply]

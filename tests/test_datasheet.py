@@ -12,7 +12,7 @@ from spice import ROOT, parse_figures
 
 CASES = ROOT / "tests/cases/datasheet"
 HEADER = "row,where,value,unit,netlist\n"
-PAGE = f"# Datasheet\n\n## Sweeps\n\n{datasheet.BEGIN}\nold\n{datasheet.END}\n\n## After\n"
+PAGE = f"# Datasheet\n\n## Sweeps\n\n{datasheet.BEGIN}\nstale table\n{datasheet.END}\n\n## After\n"
 
 
 def figures_of(index: int) -> dict[str, float]:
@@ -73,7 +73,7 @@ def test_every_plot_and_table_is_drawn(tmp_path: Path) -> None:
     made = sorted(path.name for path in (tmp_path / "doc/plots").iterdir())
     assert made == ["offset_histogram.png", "sweep_efficiency.png", "sweep_reverse.png"]
     text = page.read_text()
-    assert "old" not in text and text.endswith(f"{datasheet.END}\n\n## After\n")
+    assert "stale table" not in text and text.endswith(f"{datasheet.END}\n\n## After\n")
     assert "](plots/sweep_efficiency.png)" in text
     assert text.count("| tt 27 C |") == sum(len(sweep.values) for sweep in SWEEPS)
     assert "failed" not in text and "missed" not in text
@@ -263,3 +263,17 @@ def test_plotted_point_is_the_bench_figure() -> None:
         assert point.figures[name] == pytest.approx(printed[bench][0], rel=1e-6)
         assert name not in values or point.figures[name] == pytest.approx(values[name], rel=1e-4)
     assert point.figures["vce"] == pytest.approx(89.5007) and point.figures["startup"] == pytest.approx(18.7327)
+
+
+def test_points_that_hold_every_row_are_named() -> None:
+    bounds = datasheet.limits()
+    good = {"vce": 89.0, "pce": 93.0, "reverse": 0.2, "startup": 20.0, "settled": 0.01}
+    sweep = SWEEPS[1]
+    points = [Point("frequency", corner, setting, dict(good)) for corner in CORNERS for setting in sweep.values]
+    assert datasheet.holding(sweep, points, bounds) == "Every binding row holds at every corner at 5, 10, 15, 20, 30, 50 kHz."
+    next(point for point in points if point.corner == "ss_hot" and point.setting == "10k").figures["reverse"] = 2.5
+    next(point for point in points if point.corner == "tt" and point.setting == "50k").figures.pop("pce")
+    assert datasheet.holding(sweep, points, bounds) == "Every binding row holds at every corner at 5, 15, 20, 30 kHz."
+    for point in points:
+        point.figures["vce"] = 79.0
+    assert datasheet.holding(sweep, points, bounds) == "Every binding row holds at every corner at none of these points."

@@ -432,7 +432,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--no-run", action="store_true", help="draw from the runs already in --out")
     arguments = parser.parse_args(argv)
     try:
-        stamp = stamp_of("make datasheet")
+        stamp = stamp_of("python -m pumrect.datasheet --no-run, from the runs of make datasheet" if arguments.no_run else "make datasheet")
         if not arguments.no_run:
             run_sweeps(arguments.out, arguments.cores)
         draw(arguments.out, arguments.plots, arguments.page, stamp)

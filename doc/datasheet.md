@@ -112,7 +112,7 @@ The script reads each point's figures from its run's own log and holds them to e
 
 <!-- sweeps: written by python -m pumrect.datasheet, do not edit -->
 
-The tables and plots of this part are written by `python -m pumrect.datasheet` (commit 6a1a1ef, make datasheet).
+The tables and plots of this part are written by `python -m pumrect.datasheet` (commit 127b170, python -m pumrect.datasheet --no-run, from the runs of make datasheet).
 
 ![sweep_efficiency](plots/sweep_efficiency.png)
 

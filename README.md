@@ -6,7 +6,7 @@ The rectifier follows the two-stage scheme of the reference thesis (Rectificatio
 
 ## Status
 
-The guard rings, the common-centroid pair, the current mirror, the power switch, the rppd resistor, the comparator, the bias generator, the controller, the negative-voltage converter, the active diode and the whole rectifier are drawn and signed off. The controller's rows (iq, offset, ramp, turn_on and the delay stretch row) run on the extracted controller, and the rect rows on the extracted rectifier at every corner and over the mismatch samples (see `doc/datasheet.md` and `doc/rectifier.md`). Outside CI, the controller benches and the rect bench also ran at ten crossings of the ranges, such as ff 125 C with the controller at 1.4 V (`doc/crossings.md`). What is not met yet is listed in `signoff/pending`, which CI prints.
+The guard rings, the common-centroid pair, the current mirror, the power switch, the rppd resistor, the comparator, the bias generator, the controller, the negative-voltage converter, the active diode and the whole rectifier are drawn and signed off. The controller's rows (iq, offset, ramp, turn_on and the delay stretch row) run on the extracted controller, and the rect rows on the extracted rectifier at every corner and over the mismatch samples (see `doc/datasheet.md` and `doc/rectifier.md`). Outside CI, the controller benches and the rect bench also ran at ten crossings of the ranges, such as ff 125 C with the controller at 1.4 V (`doc/crossings.md`). Outside CI, `make datasheet` characterises the extracted rectifier over source peak, frequency, load and source capacitance at every corner (datasheet, Characterisation). What is not met yet is listed in `signoff/pending`, which CI prints.
 
 ## Setting up
 
@@ -41,7 +41,7 @@ Restricted to two cores (`taskset -c 0,1`), a whole `.ci/run` on a fresh clone o
 
 ## Runs outside CI
 
-These runs are part of the design's record but not of CI. Each names its page.
+These runs are part of the design's record but not of CI. Each names its page. `make datasheet CORES=7` on a fresh clone of commit 11e35ef took 26 min of wall time and 158 processor-minutes for its 135 rect runs and the controller runs.
 
 | Command | What it runs | Page |
 |---|---|---|

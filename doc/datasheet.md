@@ -75,7 +75,7 @@ The controller's own draw over mismatch (rect runs report, Controller benches: 8
 
 ## Characterisation
 
-The rows above hold the rectifier at one operating point, a 2.5 V, 20 kHz source of 10 nF into 20 kohm. This section shows how it behaves as the harvester moves away from that point. `make datasheet` runs the rect bench on the extracted rectifier at all five corners against the source peak, the frequency, the load and the source capacitance, one at a time with the others at their nominal values, and every point is a run of its own from VOUT = 0 over 30.25 source periods (`signoff sim signoff/datasheet.toml rect --samples 0 --at ...`). The same command runs the iq bench at 1.4, 2.2 and 3.3 V at every corner and the offset row's 40 samples at tt. The figures below come from `make datasheet CORES=7` on a fresh clone of commit 11e35ef (26 min of wall time, 158 processor-minutes), drawn at commit 6a1a1ef, whose bench and design are those of 11e35ef. Not one of its 135 rect runs stopped.
+The rows above hold the rectifier at one operating point, a 2.5 V, 20 kHz source of 10 nF into 20 kohm. This section shows how it behaves as the harvester moves away from that point. `make datasheet` runs the rect bench on the extracted rectifier at all five corners against the source peak, the frequency, the load and the source capacitance, one at a time with the others at their nominal values, and every point is a run of its own from VOUT = 0 over 30.25 source periods (`signoff sim signoff/datasheet.toml rect --samples 0 --at ...`). The same command runs the iq bench at 1.4, 2.2 and 3.3 V at every corner and the offset row's 40 samples at tt. The figures below come from `make datasheet CORES=7` on a fresh clone of commit 11e35ef (26 min of wall time, 158 processor-minutes), drawn at commit 127b170 with `python -m pumrect.datasheet --no-run` from that run's folder. The bench and the design of both commits are the same. Not one of its 135 rect runs stopped.
 
 The controller's share of the input power is not printed by the bench, because the controller draws its current from VOUT inside the block. The script takes the larger of the iq bench's two states at the point's mean VOUT, interpolated between the three supplies and held at the 1.4 V figure below it, and divides its power by the input power, which it takes as the load power from the mean VOUT over PCE. It is an upper bound in that sense, and 0.16 to 0.31 % at the nominal point.
 

@@ -35,3 +35,15 @@ The first layout (commit 7552fae) placed all four cells in one line under a shar
 ## Figures
 
 The comparator is measured inside the controller, with the generated bias and the switch as the load, and its figures are on the controller page. The block is 68.72 um x 48.68 um (3345 um2, with 141.7 fF of wiring) in the signoff run of commit eb6cb85.
+
+## Sizing against the turn-off tail
+
+The turn-off over mismatch (design review R21) is still open. We tried first whether gate area alone can shrink the random part of the opening time enough. These were `signoff sim signoff/rectifier.toml ramp offset --schematic` runs on copies of the schematic of commit 3c99f6e outside the repository, with the ramp bench at each corner's own sensed slope (the switch's DC on-resistance at a 2.2 V gate drive times 0.197 mA/us: 3.6 mV/us at tt, 3.8 at ss -40 C, 5.1 at ss 125 C, 2.7 at ff -40 C and 3.7 at ff 125 C) and 40 samples at 2.2 V. Nothing of them was laid out or extracted.
+
+| Schematic | Opening at ss -40 C, mean and sigma | Mean + 3.2 sigma |
+|---|---|---|
+| as drawn (offset sigma 1.77 mV at tt) | -294 ns, 456 ns | +1167 ns |
+| four fingers a pair device, XMPI 4.44 um / 2.4 um, XMPL four fingers | -263 ns, 328 ns | +788 ns |
+| the same with six fingers each | -63 ns, 346 ns | +1046 ns |
+
+The extracted controller opens about 260 to 300 ns later than its schematic on the ramp, so the schematic's mean + 3.2 sigma has to stay under about +480 ns to keep the 2 % reverse limit (0.78 us at 0.2 mA/us) in a fresh draw, and none of these does. Two things limit the sizing. The sinks' share of the offset sigma at tt is 0.97 mV and the pair's 1.44 mV (runs with the other group's mismatch switched off by mm_ok=0), and the sinks are already at the 10 um length that the kit's nmosHV PCell allows, so at the branch current their area cannot grow without series devices or a larger mirror ratio. And every square micron of XMPI adds about 4 ns of lag, because its gate capacitance hangs on X while it leaves the triode region, whereas XMPR's area costs nothing (four times the area gave 20 ns less lag) and the sinks' very little. A larger pair therefore trades sigma for lag, and six fingers were no better than four. The mend needs one of the other ways of the plan as well: a bias that varies less over the corners, a faster sensed slope, or a turn-off point that the circuit trims from cycle to cycle.

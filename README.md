@@ -41,7 +41,7 @@ Restricted to two cores (`taskset -c 0,1`), a whole `.ci/run` on a fresh clone o
 
 ## Runs outside CI
 
-These runs are part of the design's record but not of CI. Each names its page. `make datasheet CORES=7` on a fresh clone of commit 11e35ef took 26 min of wall time and 158 processor-minutes for its 135 rect runs and the controller runs.
+These runs are part of the design's record but not of CI. Each names its page. `make datasheet CORES=8` on a fresh clone of commit 105b78f took 27 min 45 s of wall time and 185 processor-minutes for its 135 rect runs and the controller runs.
 
 | Command | What it runs | Page |
 |---|---|---|

@@ -75,7 +75,7 @@ The controller's own draw over mismatch (rect runs report, Controller benches: 8
 
 ## Characterisation
 
-The rows above hold the rectifier at one operating point, a 2.5 V, 20 kHz source of 10 nF into 20 kohm. This section shows how it behaves as the harvester moves away from that point. `make datasheet` runs the rect bench on the extracted rectifier at all five corners against the source peak, the frequency, the load and the source capacitance, one at a time with the others at their nominal values, and every point is a run of its own from VOUT = 0 over 30.25 source periods (`signoff sim signoff/datasheet.toml rect --samples 0 --at ...`). The same command runs the iq bench at 1.4, 2.2 and 3.3 V at every corner and the offset row's 40 samples at tt. The figures below come from `make datasheet CORES=7` on a fresh clone of commit 11e35ef (26 min of wall time, 158 processor-minutes), drawn at commit 127b170 with `python -m pumrect.datasheet --no-run` from that run's folder. The bench and the design of both commits are the same. Not one of its 135 rect runs stopped.
+The rows above hold the rectifier at one operating point, a 2.5 V, 20 kHz source of 10 nF into 20 kohm. This section shows how it behaves as the harvester moves away from that point. `make datasheet` runs the rect bench on the extracted rectifier at all five corners against the source peak, the frequency, the load and the source capacitance, one at a time with the others at their nominal values, and every point is a run of its own from VOUT = 0 over 30.25 source periods (`signoff sim signoff/datasheet.toml rect --samples 0 --at ...`). The same command runs the iq bench at 1.4, 2.2 and 3.3 V at every corner and the offset row's 40 samples at tt. The figures below come from `make datasheet CORES=8` on a fresh clone of commit 105b78f (27 min 45 s of wall time, 185 processor-minutes), and not one of its 135 rect runs stopped. An earlier run on a fresh clone of commit 11e35ef, with the same bench and design, gave the same figure in every table.
 
 The controller's share of the input power is not printed by the bench, because the controller draws its current from VOUT inside the block. The script takes the larger of the iq bench's two states at the point's mean VOUT, interpolated between the three supplies and held at the 1.4 V figure below it, and divides its power by the input power, which it takes as the load power from the mean VOUT over PCE. It is an upper bound in that sense, and 0.16 to 0.31 % at the nominal point.
 
@@ -112,7 +112,7 @@ The script reads each point's figures from its run's own log and holds them to e
 
 <!-- sweeps: written by python -m pumrect.datasheet, do not edit -->
 
-The tables and plots of this part are written by `python -m pumrect.datasheet` (commit 127b170, python -m pumrect.datasheet --no-run, from the runs of make datasheet).
+The tables and plots of this part are written by `python -m pumrect.datasheet` (commit 105b78f, make datasheet).
 
 ![sweep_efficiency](plots/sweep_efficiency.png)
 

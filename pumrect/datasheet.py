@@ -266,11 +266,12 @@ def table(sweep: Sweep, points: list[Point], bounds: dict[str, tuple[float | Non
             lines.append(f"| {shown} | {CORNER_NAMES[point.corner]} | failed | failed | failed | failed | failed | failed | run failed |")
             continue
         startup = point.figures.get("startup")
+        rows = missed(point, bounds)
         lines.append(" | ".join([
             f"| {shown}", CORNER_NAMES[point.corner], cell(point.figures["vce"], 2), cell(point.figures["pce"], 2),
             cell(point.figures.get("reverse"), 3), "not reached" if startup is None else f"{startup:.1f}",
             cell(point.figures.get("settled"), 3), cell(point.share_pct, 3),
-            "met" if not missed(point, bounds) else "missed: " + ", ".join(missed(point, bounds))]) + " |")
+            "missed: " + ", ".join(rows) if rows else "met"]) + " |")
     return lines
 
 

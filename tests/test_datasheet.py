@@ -250,13 +250,17 @@ def test_values_off_the_sweep_fail(tmp_path: Path) -> None:
             collect(sweep, folder, {})
 
 
-def test_plotted_point_is_the_bench_figure() -> None:
-    # values.csv and the run's own log of the tt point at 2.5 V of one make datasheet run; values.csv
-    # has no start-up figures, because three runs of that sweep never reached 80 % of their source peak
-    folder = CASES / "amplitude"
+def test_plotted_point_is_the_bench_figure(tmp_path: Path) -> None:
+    # values.csv and the run's own printed output of the tt point at 2.5 V of one make datasheet run,
+    # laid out as signoff's run folder; values.csv has no start-up figures, because three runs of that
+    # sweep never reached 80 % of their source peak
+    folder = tmp_path / "amplitude"
+    write(folder / "spec/values.csv", (CASES / "values.csv").read_text())
+    output = (CASES / "tt_vin_2.5.out").read_text()
+    write(folder / "spec/rect/tt_vin_2.5/run.log", output)
     points = collect(SWEEPS[0], folder, {})
     point = next(point for point in points if point.corner == "tt" and point.setting == "2.5")
-    printed = parse_figures((folder / "spec/rect/tt_vin_2.5/run.log").read_text())
+    printed = parse_figures(output)
     values = {value.row: value.number for value in read_values(folder / "spec/values.csv")}
     assert sorted(values) == ["pce", "reverse", "settled", "vce"]
     for name, bench in datasheet.PRINTED.items():

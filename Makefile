@@ -5,7 +5,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 PINNED := import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*project["dependencies"], *project["optional-dependencies"]["test"])
 
-.PHONY: all views test signoff kept datasheet clean distclean
+.PHONY: all views test signoff kept kept-reverse datasheet clean distclean
 
 # every GDS, SPICE and LEF view into build/, and the rectifier's extracted netlist with its parallel
 # fingers merged, which the rect rows simulate. A layout that does not match its schematic leaves no
@@ -35,6 +35,11 @@ signoff: all
 CORES ?= 2
 kept: $(VENV)/installed
 	$(PYTHON) -m pumrect.kept tests/cases/kept_runs.csv --out build/kept -j $(CORES)
+
+# the rect samples whose reverse charge once went past the reverse row's limit, rerun outside CI on a
+# freshly extracted rectifier and judged against that limit
+kept-reverse: all
+	$(PYTHON) -m pumrect.kept_reverse tests/cases/kept_reverse.csv --out build/kept_reverse -j $(CORES)
 
 # the datasheet's sweeps on the extracted rectifier, outside CI, then their plots in doc/plots and their
 # tables in doc/datasheet.md (make datasheet CORES=8 for more cores)

@@ -2,32 +2,42 @@
 * Each finger of the layout is its own instance, so the narrow-width effect of the fingers is simulated.
 
 .subckt pumrect_comparator NVC VOUT VB NBIAS READY OUT VSS
-* branch sinks, three fingers of 1 um each from the bias generator's diode, and the starved pull-down limit
-XMNR1 G NBIAS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XMNR2 G NBIAS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XMNR3 G NBIAS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XMNI1 X NBIAS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XMNI2 X NBIAS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XMNI3 X NBIAS VSS VSS sg13_hv_nmos w=1u l=10u ng=1
+* branch sinks, each two stacks of two 3 um / 10 um devices in series, three times the bias generator's
+* diode in W/L and four times the gate area of three 1 um / 10 um fingers, which halves their share of the
+* random offset; and the starved pull-down limit
+XMNR1A NR1 NBIAS VSS VSS sg13_hv_nmos w=3u l=10u ng=1
+XMNR1B G NBIAS NR1 VSS sg13_hv_nmos w=3u l=10u ng=1
+XMNR2A NR2 NBIAS VSS VSS sg13_hv_nmos w=3u l=10u ng=1
+XMNR2B G NBIAS NR2 VSS sg13_hv_nmos w=3u l=10u ng=1
+XMNI1A NI1 NBIAS VSS VSS sg13_hv_nmos w=3u l=10u ng=1
+XMNI1B X NBIAS NI1 VSS sg13_hv_nmos w=3u l=10u ng=1
+XMNI2A NI2 NBIAS VSS VSS sg13_hv_nmos w=3u l=10u ng=1
+XMNI2B X NBIAS NI2 VSS sg13_hv_nmos w=3u l=10u ng=1
 XMNL B NBIAS VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
 
-* common-gate pair, reference diode at VOUT and input at NVC; the input's longer channel gives
-* part of the early offset from a threshold difference, which falls with temperature, to offset
-* the part from the width ratio, which rises
+* common-gate pair of four fingers a device, reference diode at VOUT and input at NVC; the input's
+* longer channel gives part of the early offset from a threshold difference, which falls with
+* temperature, to offset the part from the width ratio, which rises
 XMPR1 G G VOUT VB sg13_hv_pmos w=3u l=1.5u ng=1
 XMPR2 G G VOUT VB sg13_hv_pmos w=3u l=1.5u ng=1
-XMPI1 X G SI VB sg13_hv_pmos w=3.7u l=2u ng=1
-XMPI2 X G SI VB sg13_hv_pmos w=3.7u l=2u ng=1
+XMPR3 G G VOUT VB sg13_hv_pmos w=3u l=1.5u ng=1
+XMPR4 G G VOUT VB sg13_hv_pmos w=3u l=1.5u ng=1
+XMPI1 X G SI VB sg13_hv_pmos w=4.52u l=2.4u ng=1
+XMPI2 X G SI VB sg13_hv_pmos w=4.52u l=2.4u ng=1
+XMPI3 X G SI VB sg13_hv_pmos w=4.52u l=2.4u ng=1
+XMPI4 X G SI VB sg13_hv_pmos w=4.52u l=2.4u ng=1
 
 * hysteresis: XMPD is switched into the input's source while the output is high
 XMPH SI OUT NVC VB sg13_hv_pmos w=2u l=0.5u ng=1
 XMPD SI G NVC VB sg13_hv_pmos w=1u l=6u ng=1
 
 * Current-starved inverter, held high by XMPU until the bias is ready. Its pull-up limit XMPL is
-* two reference branches wide. It carries current only while Y moves, and the wider limit cuts the
+* twice the reference diode XMPR wide. It carries current only while Y moves, and the wider limit cuts the
 * lag on a slow turn-off ramp.
 XMPL1 A G VOUT VB sg13_hv_pmos w=6u l=1.5u ng=1
 XMPL2 A G VOUT VB sg13_hv_pmos w=6u l=1.5u ng=1
+XMPL3 A G VOUT VB sg13_hv_pmos w=6u l=1.5u ng=1
+XMPL4 A G VOUT VB sg13_hv_pmos w=6u l=1.5u ng=1
 XMPS Y X A VB sg13_hv_pmos w=1u l=0.5u ng=1
 XMNS Y X B VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
 XMPU Y READY VOUT VB sg13_hv_pmos w=0.3u l=2u ng=1

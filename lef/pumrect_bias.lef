@@ -186,13 +186,13 @@ MACRO pumrect_bias
       RECT 0.270 54.780 84.610 55.080 ;
       RECT 5.920 55.080 6.220 55.180 ;
       RECT 5.920 56.770 6.220 56.870 ;
-      RECT 1.270 56.870 61.950 57.170 ;
+      RECT 1.270 56.870 60.950 57.170 ;
       RECT 1.270 57.170 1.570 64.860 ;
       RECT 5.920 57.170 6.220 57.270 ;
-      RECT 61.650 57.170 61.950 65.160 ;
+      RECT 60.650 57.170 60.950 65.160 ;
       RECT 8.280 58.170 8.540 59.970 ;
       RECT 41.220 58.170 41.480 59.970 ;
-      RECT 59.180 58.770 59.440 59.970 ;
+      RECT 58.680 58.770 58.940 59.970 ;
       RECT 19.260 59.370 19.520 59.970 ;
       RECT 30.240 59.370 30.500 59.970 ;
       RECT 52.200 59.370 52.460 59.970 ;
@@ -201,7 +201,7 @@ MACRO pumrect_bias
       RECT 25.480 59.970 35.260 60.230 ;
       RECT 36.460 59.970 46.240 60.230 ;
       RECT 47.440 59.970 57.220 60.230 ;
-      RECT 58.330 59.970 60.290 60.230 ;
+      RECT 58.340 59.970 59.280 60.230 ;
       RECT 3.090 60.460 3.350 63.860 ;
       RECT 13.470 60.460 13.730 63.860 ;
       RECT 14.070 60.460 14.330 63.860 ;
@@ -213,8 +213,8 @@ MACRO pumrect_bias
       RECT 47.010 60.460 47.270 63.860 ;
       RECT 57.390 60.460 57.650 63.260 ;
       RECT 57.990 60.460 58.250 63.860 ;
-      RECT 60.370 60.460 60.630 62.060 ;
-      RECT 1.270 64.860 61.650 65.160 ;
+      RECT 59.370 60.460 59.630 62.060 ;
+      RECT 1.270 64.860 60.650 65.160 ;
     LAYER Metal2 ;
       RECT 10.580 22.360 10.880 22.860 ;
       RECT 12.180 42.640 12.480 43.140 ;
@@ -232,13 +232,13 @@ MACRO pumrect_bias
       RECT 0.270 53.480 84.910 53.780 ;
       RECT 5.920 54.680 6.220 55.180 ;
       RECT 5.920 56.770 6.220 57.270 ;
-      RECT 1.270 58.170 61.950 58.470 ;
-      RECT 4.920 58.770 59.460 59.070 ;
+      RECT 1.270 58.170 60.950 58.470 ;
+      RECT 4.920 58.770 58.960 59.070 ;
       RECT 3.920 59.370 52.480 59.670 ;
-      RECT 2.920 61.760 60.650 62.060 ;
+      RECT 2.920 61.760 59.650 62.060 ;
       RECT 3.920 62.360 35.710 62.660 ;
       RECT 4.920 62.960 57.670 63.260 ;
-      RECT 1.270 63.560 61.950 63.860 ;
+      RECT 1.270 63.560 60.950 63.860 ;
     LAYER Metal3 ;
       RECT 10.480 22.360 10.980 22.860 ;
       RECT 12.180 42.640 12.480 45.220 ;

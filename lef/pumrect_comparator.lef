@@ -9,13 +9,13 @@ MACRO pumrect_comparator
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN pumrect_comparator ;
-  SIZE 68.720 BY 48.680 ;
+  SIZE 68.720 BY 65.710 ;
   PIN NBIAS
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 14.330 36.510 14.630 ;
+        RECT 0.000 24.960 36.510 25.260 ;
     END
   END NBIAS
   PIN NVC
@@ -23,7 +23,7 @@ MACRO pumrect_comparator
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 44.980 32.150 68.720 32.450 ;
+        RECT 44.980 49.180 68.720 49.480 ;
     END
   END NVC
   PIN OUT
@@ -31,7 +31,7 @@ MACRO pumrect_comparator
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 29.750 41.430 30.050 ;
+        RECT 0.000 46.780 41.430 47.080 ;
     END
   END OUT
   PIN READY
@@ -39,7 +39,7 @@ MACRO pumrect_comparator
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 38.980 30.950 68.720 31.250 ;
+        RECT 38.980 47.980 68.720 48.280 ;
     END
   END READY
   PIN VB
@@ -47,7 +47,7 @@ MACRO pumrect_comparator
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 33.210 13.130 68.720 13.430 ;
+        RECT 33.210 23.760 68.720 24.060 ;
     END
   END VB
   PIN VOUT
@@ -55,7 +55,7 @@ MACRO pumrect_comparator
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 37.210 14.330 68.720 14.630 ;
+        RECT 37.210 24.960 68.720 25.260 ;
     END
   END VOUT
   PIN VSS
@@ -63,312 +63,366 @@ MACRO pumrect_comparator
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 14.930 33.510 15.230 ;
+        RECT 0.000 25.560 33.510 25.860 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 25.770 0.620 43.950 0.920 ;
-      RECT 49.690 0.720 56.950 1.020 ;
-      RECT 25.770 0.920 26.070 11.310 ;
-      RECT 43.650 0.920 43.950 11.610 ;
-      RECT 49.690 1.020 49.990 11.310 ;
-      RECT 56.650 1.020 56.950 11.310 ;
-      RECT 28.030 1.920 28.290 3.120 ;
-      RECT 41.430 1.920 41.690 3.120 ;
-      RECT 51.950 2.020 52.210 2.620 ;
-      RECT 54.430 2.020 54.690 2.620 ;
-      RECT 30.510 2.520 30.770 3.120 ;
-      RECT 33.240 2.520 33.500 3.120 ;
-      RECT 36.220 2.520 36.480 3.120 ;
-      RECT 38.950 2.520 39.210 3.120 ;
-      RECT 51.440 2.620 52.720 2.880 ;
-      RECT 53.920 2.620 55.200 2.880 ;
-      RECT 51.010 3.110 51.270 9.710 ;
-      RECT 52.890 3.110 53.150 10.310 ;
-      RECT 53.490 3.110 53.750 9.710 ;
-      RECT 55.370 3.110 55.630 10.310 ;
-      RECT 27.520 3.120 28.800 3.380 ;
-      RECT 30.000 3.120 31.280 3.380 ;
-      RECT 32.390 3.120 34.350 3.380 ;
-      RECT 35.370 3.120 37.330 3.380 ;
-      RECT 38.440 3.120 39.720 3.380 ;
-      RECT 40.920 3.120 42.200 3.380 ;
-      RECT 27.090 3.610 27.350 10.310 ;
-      RECT 28.970 3.610 29.230 10.310 ;
-      RECT 29.570 3.610 29.830 7.910 ;
-      RECT 31.450 3.610 31.710 8.510 ;
-      RECT 32.050 3.610 32.310 9.110 ;
-      RECT 34.430 3.610 34.690 9.710 ;
-      RECT 35.030 3.610 35.290 9.710 ;
-      RECT 37.410 3.610 37.670 9.110 ;
-      RECT 38.010 3.610 38.270 8.510 ;
-      RECT 39.890 3.610 40.150 7.910 ;
-      RECT 40.490 3.610 40.750 10.310 ;
-      RECT 42.370 3.610 42.630 10.310 ;
-      RECT 33.210 11.210 33.510 11.310 ;
-      RECT 54.670 11.210 54.970 11.310 ;
-      RECT 25.770 11.310 43.650 11.610 ;
-      RECT 49.690 11.310 56.950 11.610 ;
-      RECT 33.210 11.610 33.510 11.710 ;
-      RECT 54.670 11.610 54.970 11.710 ;
-      RECT 33.210 15.700 33.510 15.800 ;
-      RECT 0.270 15.800 68.450 16.100 ;
-      RECT 0.270 16.100 0.570 28.880 ;
-      RECT 33.210 16.100 33.510 16.200 ;
-      RECT 68.150 16.100 68.450 29.180 ;
-      RECT 17.760 17.100 18.020 18.300 ;
-      RECT 50.700 17.100 50.960 18.300 ;
-      RECT 28.740 17.700 29.000 18.300 ;
-      RECT 39.720 17.700 39.980 18.300 ;
-      RECT 13.000 18.300 22.780 18.560 ;
-      RECT 23.980 18.300 33.760 18.560 ;
-      RECT 34.960 18.300 44.740 18.560 ;
-      RECT 45.940 18.300 55.720 18.560 ;
-      RECT 12.570 18.790 12.830 22.190 ;
-      RECT 22.950 18.790 23.210 22.190 ;
-      RECT 23.550 18.790 23.810 20.390 ;
-      RECT 33.930 18.790 34.190 21.590 ;
-      RECT 34.530 18.790 34.790 20.990 ;
-      RECT 44.910 18.790 45.170 20.390 ;
-      RECT 45.510 18.790 45.770 22.190 ;
-      RECT 55.890 18.790 56.150 22.190 ;
-      RECT 1.590 22.790 1.850 26.190 ;
-      RECT 11.970 22.790 12.230 26.190 ;
-      RECT 56.490 22.790 56.750 26.190 ;
-      RECT 66.870 22.790 67.130 26.190 ;
-      RECT 33.930 23.390 34.190 26.190 ;
-      RECT 34.530 23.390 34.790 26.190 ;
-      RECT 22.950 23.990 23.210 26.190 ;
-      RECT 45.510 23.990 45.770 26.190 ;
-      RECT 12.570 24.590 12.830 26.190 ;
-      RECT 23.550 24.590 23.810 26.190 ;
-      RECT 44.910 24.590 45.170 26.190 ;
-      RECT 55.890 24.590 56.150 26.190 ;
-      RECT 2.020 26.420 11.800 26.680 ;
-      RECT 13.000 26.420 22.780 26.680 ;
-      RECT 23.980 26.420 33.760 26.680 ;
-      RECT 34.960 26.420 44.740 26.680 ;
-      RECT 45.940 26.420 55.720 26.680 ;
-      RECT 56.920 26.420 66.700 26.680 ;
-      RECT 6.780 26.680 7.040 27.880 ;
-      RECT 17.760 26.680 18.020 27.280 ;
-      RECT 28.740 26.680 29.000 27.280 ;
-      RECT 39.720 26.680 39.980 27.280 ;
-      RECT 50.700 26.680 50.960 27.280 ;
-      RECT 61.680 26.680 61.940 27.880 ;
-      RECT 0.270 28.880 68.150 29.180 ;
-      RECT 31.640 33.520 31.940 33.620 ;
-      RECT 13.890 33.620 33.590 33.920 ;
-      RECT 37.130 33.870 37.430 33.970 ;
-      RECT 13.890 33.920 14.190 42.910 ;
-      RECT 31.640 33.920 31.940 34.020 ;
-      RECT 33.290 33.920 33.590 43.210 ;
-      RECT 35.480 33.970 61.140 34.270 ;
-      RECT 35.480 34.270 35.780 47.760 ;
-      RECT 37.130 34.270 37.430 34.370 ;
-      RECT 60.840 34.270 61.140 48.060 ;
-      RECT 15.650 34.920 15.910 38.180 ;
-      RECT 56.370 35.270 56.630 39.470 ;
-      RECT 21.880 35.520 22.140 37.920 ;
-      RECT 49.390 35.870 49.650 39.470 ;
-      RECT 28.110 36.120 28.370 38.180 ;
-      RECT 45.160 36.470 45.420 39.730 ;
-      RECT 29.590 36.720 29.850 38.180 ;
-      RECT 43.680 37.070 43.940 39.730 ;
-      RECT 31.070 37.320 31.330 38.180 ;
-      RECT 41.450 37.670 41.710 39.470 ;
-      RECT 17.120 37.920 26.900 38.180 ;
-      RECT 39.220 38.270 39.480 39.730 ;
-      RECT 15.210 38.410 15.470 41.910 ;
-      RECT 16.090 38.410 16.350 41.910 ;
-      RECT 16.690 38.410 16.950 41.910 ;
-      RECT 27.070 38.410 27.330 40.110 ;
-      RECT 27.670 38.410 27.930 41.310 ;
-      RECT 28.550 38.410 28.810 41.910 ;
-      RECT 29.150 38.410 29.410 40.710 ;
-      RECT 30.030 38.410 30.290 41.910 ;
-      RECT 30.630 38.410 30.890 40.110 ;
-      RECT 31.510 38.410 31.770 39.510 ;
-      RECT 37.740 38.870 38.000 39.730 ;
-      RECT 40.600 39.470 42.560 39.730 ;
-      RECT 46.670 39.470 52.370 39.730 ;
-      RECT 53.650 39.470 59.350 39.730 ;
-      RECT 37.300 39.960 37.560 42.560 ;
-      RECT 38.180 39.960 38.440 43.160 ;
-      RECT 38.780 39.960 39.040 43.760 ;
-      RECT 39.660 39.960 39.920 44.360 ;
-      RECT 40.260 39.960 40.520 43.160 ;
-      RECT 42.640 39.960 42.900 43.760 ;
-      RECT 43.240 39.960 43.500 43.760 ;
-      RECT 44.120 39.960 44.380 44.960 ;
-      RECT 44.720 39.960 44.980 45.560 ;
-      RECT 45.600 39.960 45.860 46.160 ;
-      RECT 46.200 39.960 46.460 45.560 ;
-      RECT 52.580 39.960 52.840 46.160 ;
-      RECT 53.180 39.960 53.440 46.760 ;
-      RECT 59.560 39.960 59.820 46.760 ;
-      RECT 13.890 42.910 33.290 43.210 ;
-      RECT 35.480 47.760 60.840 48.060 ;
+      RECT 24.470 0.620 45.250 0.920 ;
+      RECT 24.470 0.920 24.770 21.940 ;
+      RECT 44.950 0.920 45.250 21.940 ;
+      RECT 27.630 1.920 27.890 3.120 ;
+      RECT 41.830 1.920 42.090 3.120 ;
+      RECT 50.990 2.460 58.250 2.760 ;
+      RECT 30.110 2.520 30.370 3.120 ;
+      RECT 33.040 2.520 33.300 3.120 ;
+      RECT 36.420 2.520 36.680 3.120 ;
+      RECT 39.350 2.520 39.610 3.120 ;
+      RECT 50.990 2.760 51.290 21.940 ;
+      RECT 57.950 2.760 58.250 21.940 ;
+      RECT 27.120 3.120 28.400 3.380 ;
+      RECT 29.600 3.120 30.880 3.380 ;
+      RECT 32.020 3.120 34.320 3.380 ;
+      RECT 35.400 3.120 37.700 3.380 ;
+      RECT 38.840 3.120 40.120 3.380 ;
+      RECT 41.320 3.120 42.600 3.380 ;
+      RECT 26.690 3.610 26.950 11.130 ;
+      RECT 28.570 3.610 28.830 11.130 ;
+      RECT 29.170 3.610 29.430 8.730 ;
+      RECT 31.050 3.610 31.310 9.330 ;
+      RECT 31.650 3.610 31.910 9.930 ;
+      RECT 34.430 3.610 34.690 10.530 ;
+      RECT 35.030 3.610 35.290 10.530 ;
+      RECT 37.810 3.610 38.070 9.930 ;
+      RECT 38.410 3.610 38.670 9.330 ;
+      RECT 40.290 3.610 40.550 8.730 ;
+      RECT 40.890 3.610 41.150 11.130 ;
+      RECT 42.770 3.610 43.030 11.130 ;
+      RECT 53.250 3.760 53.510 4.360 ;
+      RECT 55.730 3.760 55.990 4.360 ;
+      RECT 52.740 4.360 54.020 4.620 ;
+      RECT 55.220 4.360 56.500 4.620 ;
+      RECT 52.310 4.850 52.570 11.450 ;
+      RECT 54.190 4.850 54.450 12.050 ;
+      RECT 54.790 4.850 55.050 11.450 ;
+      RECT 56.670 4.850 56.930 12.050 ;
+      RECT 25.790 11.730 26.050 19.250 ;
+      RECT 28.570 11.730 28.830 19.250 ;
+      RECT 40.890 11.730 41.150 19.250 ;
+      RECT 43.670 11.730 43.930 19.250 ;
+      RECT 34.430 12.330 34.690 19.250 ;
+      RECT 35.030 12.330 35.290 19.250 ;
+      RECT 54.190 12.650 54.450 19.850 ;
+      RECT 56.670 12.650 56.930 19.850 ;
+      RECT 32.550 12.930 32.810 19.250 ;
+      RECT 36.910 12.930 37.170 19.250 ;
+      RECT 52.310 13.250 52.570 19.850 ;
+      RECT 54.790 13.250 55.050 19.850 ;
+      RECT 31.950 13.530 32.210 19.250 ;
+      RECT 37.510 13.530 37.770 19.250 ;
+      RECT 29.170 14.130 29.430 19.250 ;
+      RECT 40.290 14.130 40.550 19.250 ;
+      RECT 26.160 19.480 28.460 19.740 ;
+      RECT 29.540 19.480 31.840 19.740 ;
+      RECT 32.980 19.480 34.260 19.740 ;
+      RECT 35.460 19.480 36.740 19.740 ;
+      RECT 37.880 19.480 40.180 19.740 ;
+      RECT 41.260 19.480 43.560 19.740 ;
+      RECT 27.180 19.740 27.440 20.940 ;
+      RECT 30.560 19.740 30.820 20.340 ;
+      RECT 33.490 19.740 33.750 20.340 ;
+      RECT 35.970 19.740 36.230 20.340 ;
+      RECT 38.900 19.740 39.160 20.340 ;
+      RECT 42.280 19.740 42.540 20.940 ;
+      RECT 52.740 20.080 54.020 20.340 ;
+      RECT 55.220 20.080 56.500 20.340 ;
+      RECT 53.250 20.340 53.510 20.940 ;
+      RECT 55.730 20.340 55.990 20.940 ;
+      RECT 33.210 21.840 33.510 21.940 ;
+      RECT 55.970 21.840 56.270 21.940 ;
+      RECT 24.470 21.940 45.250 22.240 ;
+      RECT 50.990 21.940 58.250 22.240 ;
+      RECT 33.210 22.240 33.510 22.340 ;
+      RECT 55.970 22.240 56.270 22.340 ;
+      RECT 33.210 26.330 33.510 26.430 ;
+      RECT 0.270 26.430 68.450 26.730 ;
+      RECT 0.270 26.730 0.570 45.910 ;
+      RECT 33.210 26.730 33.510 26.830 ;
+      RECT 68.150 26.730 68.450 46.210 ;
+      RECT 6.780 27.730 7.040 28.930 ;
+      RECT 61.680 27.730 61.940 28.930 ;
+      RECT 17.760 28.330 18.020 28.930 ;
+      RECT 28.740 28.330 29.000 28.930 ;
+      RECT 39.720 28.330 39.980 28.930 ;
+      RECT 50.700 28.330 50.960 28.930 ;
+      RECT 2.020 28.930 11.800 29.190 ;
+      RECT 13.000 28.930 22.780 29.190 ;
+      RECT 23.980 28.930 33.760 29.190 ;
+      RECT 34.960 28.930 44.740 29.190 ;
+      RECT 45.940 28.930 55.720 29.190 ;
+      RECT 56.920 28.930 66.700 29.190 ;
+      RECT 1.590 29.420 1.850 36.020 ;
+      RECT 11.970 29.420 12.230 36.020 ;
+      RECT 12.570 29.420 12.830 33.020 ;
+      RECT 22.950 29.420 23.210 34.820 ;
+      RECT 23.550 29.420 23.810 34.820 ;
+      RECT 33.930 29.420 34.190 35.420 ;
+      RECT 34.530 29.420 34.790 34.220 ;
+      RECT 44.910 29.420 45.170 33.620 ;
+      RECT 45.510 29.420 45.770 33.620 ;
+      RECT 55.890 29.420 56.150 33.020 ;
+      RECT 56.490 29.420 56.750 36.020 ;
+      RECT 66.870 29.420 67.130 36.020 ;
+      RECT 1.590 36.620 1.850 43.220 ;
+      RECT 11.970 36.620 12.230 43.220 ;
+      RECT 56.490 36.620 56.750 43.220 ;
+      RECT 66.870 36.620 67.130 43.220 ;
+      RECT 33.930 37.220 34.190 43.220 ;
+      RECT 22.950 37.820 23.210 43.220 ;
+      RECT 23.550 37.820 23.810 43.220 ;
+      RECT 34.530 38.420 34.790 43.220 ;
+      RECT 44.910 39.020 45.170 43.220 ;
+      RECT 45.510 39.020 45.770 43.220 ;
+      RECT 12.570 39.620 12.830 43.220 ;
+      RECT 55.890 39.620 56.150 43.220 ;
+      RECT 2.020 43.450 11.800 43.710 ;
+      RECT 13.000 43.450 22.780 43.710 ;
+      RECT 23.980 43.450 33.760 43.710 ;
+      RECT 34.960 43.450 44.740 43.710 ;
+      RECT 45.940 43.450 55.720 43.710 ;
+      RECT 56.920 43.450 66.700 43.710 ;
+      RECT 6.780 43.710 7.040 44.910 ;
+      RECT 17.760 43.710 18.020 44.310 ;
+      RECT 28.740 43.710 29.000 44.310 ;
+      RECT 39.720 43.710 39.980 44.310 ;
+      RECT 50.700 43.710 50.960 44.310 ;
+      RECT 61.680 43.710 61.940 44.910 ;
+      RECT 0.270 45.910 68.150 46.210 ;
+      RECT 31.640 50.550 31.940 50.650 ;
+      RECT 13.890 50.650 33.590 50.950 ;
+      RECT 37.130 50.900 37.430 51.000 ;
+      RECT 13.890 50.950 14.190 59.940 ;
+      RECT 31.640 50.950 31.940 51.050 ;
+      RECT 33.290 50.950 33.590 60.240 ;
+      RECT 35.480 51.000 61.140 51.300 ;
+      RECT 35.480 51.300 35.780 64.790 ;
+      RECT 37.130 51.300 37.430 51.400 ;
+      RECT 60.840 51.300 61.140 65.090 ;
+      RECT 15.650 51.950 15.910 55.210 ;
+      RECT 56.370 52.300 56.630 56.500 ;
+      RECT 21.880 52.550 22.140 54.950 ;
+      RECT 49.390 52.900 49.650 56.500 ;
+      RECT 28.110 53.150 28.370 55.210 ;
+      RECT 45.160 53.500 45.420 56.760 ;
+      RECT 29.590 53.750 29.850 55.210 ;
+      RECT 43.680 54.100 43.940 56.760 ;
+      RECT 31.070 54.350 31.330 55.210 ;
+      RECT 41.450 54.700 41.710 56.500 ;
+      RECT 17.120 54.950 26.900 55.210 ;
+      RECT 39.220 55.300 39.480 56.760 ;
+      RECT 15.210 55.440 15.470 58.940 ;
+      RECT 16.090 55.440 16.350 58.940 ;
+      RECT 16.690 55.440 16.950 58.940 ;
+      RECT 27.070 55.440 27.330 57.140 ;
+      RECT 27.670 55.440 27.930 58.340 ;
+      RECT 28.550 55.440 28.810 58.940 ;
+      RECT 29.150 55.440 29.410 57.740 ;
+      RECT 30.030 55.440 30.290 58.940 ;
+      RECT 30.630 55.440 30.890 57.140 ;
+      RECT 31.510 55.440 31.770 56.540 ;
+      RECT 37.740 55.900 38.000 56.760 ;
+      RECT 40.600 56.500 42.560 56.760 ;
+      RECT 46.670 56.500 52.370 56.760 ;
+      RECT 53.650 56.500 59.350 56.760 ;
+      RECT 37.300 56.990 37.560 59.590 ;
+      RECT 38.180 56.990 38.440 60.190 ;
+      RECT 38.780 56.990 39.040 60.790 ;
+      RECT 39.660 56.990 39.920 61.390 ;
+      RECT 40.260 56.990 40.520 60.190 ;
+      RECT 42.640 56.990 42.900 60.790 ;
+      RECT 43.240 56.990 43.500 60.790 ;
+      RECT 44.120 56.990 44.380 61.990 ;
+      RECT 44.720 56.990 44.980 62.590 ;
+      RECT 45.600 56.990 45.860 63.190 ;
+      RECT 46.200 56.990 46.460 62.590 ;
+      RECT 52.580 56.990 52.840 63.190 ;
+      RECT 53.180 56.990 53.440 63.790 ;
+      RECT 59.560 56.990 59.820 63.790 ;
+      RECT 13.890 59.940 33.290 60.240 ;
+      RECT 35.480 64.790 60.840 65.090 ;
     LAYER Metal2 ;
-      RECT 25.770 1.920 43.950 2.220 ;
-      RECT 51.670 2.020 54.710 2.320 ;
-      RECT 30.490 2.520 39.230 2.820 ;
-      RECT 29.550 7.610 40.170 7.910 ;
-      RECT 31.430 8.210 38.290 8.510 ;
-      RECT 32.030 8.810 37.690 9.110 ;
-      RECT 34.210 9.410 35.310 9.710 ;
-      RECT 50.990 9.410 53.770 9.710 ;
-      RECT 25.770 10.010 43.950 10.310 ;
-      RECT 52.870 10.010 55.650 10.310 ;
-      RECT 33.210 11.210 33.510 11.710 ;
-      RECT 54.670 11.210 54.970 11.710 ;
-      RECT 35.210 12.530 43.430 12.830 ;
-      RECT 32.210 13.730 51.970 14.030 ;
-      RECT 33.210 15.700 33.510 16.200 ;
-      RECT 0.270 17.100 68.450 17.400 ;
-      RECT 28.720 17.700 40.000 18.000 ;
-      RECT 23.530 20.090 45.190 20.390 ;
-      RECT 34.510 20.690 35.510 20.990 ;
-      RECT 33.910 21.290 34.510 21.590 ;
-      RECT 0.270 21.890 68.450 22.190 ;
-      RECT 0.270 22.790 68.450 23.090 ;
-      RECT 33.910 23.390 34.810 23.690 ;
-      RECT 22.930 23.990 45.790 24.290 ;
-      RECT 12.550 24.590 56.170 24.890 ;
-      RECT 17.740 26.980 50.980 27.280 ;
-      RECT 0.270 27.580 68.450 27.880 ;
-      RECT 28.640 30.350 40.430 30.650 ;
-      RECT 23.210 30.950 29.940 31.250 ;
-      RECT 30.640 31.550 38.430 31.850 ;
-      RECT 46.130 31.550 53.970 31.850 ;
-      RECT 24.210 32.750 31.940 33.050 ;
-      RECT 37.130 32.750 47.430 33.050 ;
-      RECT 31.640 33.520 31.940 34.020 ;
-      RECT 37.130 33.870 37.430 34.370 ;
-      RECT 13.890 34.920 33.590 35.220 ;
-      RECT 35.480 35.270 61.140 35.570 ;
-      RECT 21.860 35.520 29.940 35.820 ;
-      RECT 42.130 35.870 49.670 36.170 ;
-      RECT 28.090 36.120 28.940 36.420 ;
-      RECT 41.130 36.470 45.440 36.770 ;
-      RECT 29.570 36.720 30.940 37.020 ;
-      RECT 40.130 37.070 43.960 37.370 ;
-      RECT 30.900 37.320 34.360 37.620 ;
-      RECT 34.360 37.325 34.505 37.615 ;
-      RECT 39.130 37.670 41.730 37.970 ;
-      RECT 38.130 38.270 39.500 38.570 ;
-      RECT 34.360 38.870 38.170 39.170 ;
-      RECT 34.215 38.875 34.360 39.165 ;
-      RECT 30.640 39.210 31.790 39.510 ;
-      RECT 27.050 39.810 30.910 40.110 ;
-      RECT 28.640 40.410 29.430 40.710 ;
-      RECT 27.495 41.010 28.095 41.310 ;
-      RECT 13.890 41.610 33.590 41.910 ;
-      RECT 37.280 42.260 46.430 42.560 ;
-      RECT 38.130 42.860 40.540 43.160 ;
-      RECT 38.760 43.460 44.430 43.760 ;
-      RECT 39.640 44.060 40.430 44.360 ;
-      RECT 41.130 44.660 44.400 44.960 ;
-      RECT 44.700 45.260 46.480 45.560 ;
-      RECT 43.130 45.860 52.860 46.160 ;
-      RECT 35.480 46.460 61.140 46.760 ;
+      RECT 24.470 1.920 45.250 2.220 ;
+      RECT 30.090 2.520 39.630 2.820 ;
+      RECT 52.970 3.760 56.010 4.060 ;
+      RECT 29.150 8.430 40.570 8.730 ;
+      RECT 31.030 9.030 38.690 9.330 ;
+      RECT 31.630 9.630 38.090 9.930 ;
+      RECT 34.210 10.230 35.310 10.530 ;
+      RECT 24.470 10.830 45.250 11.130 ;
+      RECT 52.290 11.150 55.070 11.450 ;
+      RECT 24.470 11.730 45.250 12.030 ;
+      RECT 54.170 11.750 56.950 12.050 ;
+      RECT 34.410 12.330 36.510 12.630 ;
+      RECT 54.170 12.650 56.950 12.950 ;
+      RECT 32.530 12.930 37.510 13.230 ;
+      RECT 52.290 13.250 55.070 13.550 ;
+      RECT 31.930 13.530 37.790 13.830 ;
+      RECT 29.150 14.130 40.570 14.430 ;
+      RECT 30.540 20.040 39.180 20.340 ;
+      RECT 24.470 20.640 45.250 20.940 ;
+      RECT 52.970 20.640 56.010 20.940 ;
+      RECT 33.210 21.840 33.510 22.340 ;
+      RECT 55.970 21.840 56.270 22.340 ;
+      RECT 35.210 23.160 43.430 23.460 ;
+      RECT 32.210 24.360 53.270 24.660 ;
+      RECT 33.210 26.330 33.510 26.830 ;
+      RECT 0.270 27.730 68.450 28.030 ;
+      RECT 17.740 28.330 50.980 28.630 ;
+      RECT 12.550 32.720 56.170 33.020 ;
+      RECT 44.890 33.320 45.790 33.620 ;
+      RECT 34.210 33.920 34.810 34.220 ;
+      RECT 22.930 34.520 23.830 34.820 ;
+      RECT 33.910 35.120 35.510 35.420 ;
+      RECT 0.270 35.720 68.450 36.020 ;
+      RECT 0.270 36.620 68.450 36.920 ;
+      RECT 33.910 37.220 34.510 37.520 ;
+      RECT 22.930 37.820 23.830 38.120 ;
+      RECT 34.510 38.420 35.510 38.720 ;
+      RECT 44.890 39.020 45.790 39.320 ;
+      RECT 12.550 39.620 56.170 39.920 ;
+      RECT 17.740 44.010 50.980 44.310 ;
+      RECT 0.270 44.610 68.450 44.910 ;
+      RECT 28.640 47.380 40.430 47.680 ;
+      RECT 23.210 47.980 29.940 48.280 ;
+      RECT 30.640 48.580 38.430 48.880 ;
+      RECT 46.130 48.580 55.270 48.880 ;
+      RECT 24.210 49.780 31.940 50.080 ;
+      RECT 37.130 49.780 47.430 50.080 ;
+      RECT 31.640 50.550 31.940 51.050 ;
+      RECT 37.130 50.900 37.430 51.400 ;
+      RECT 13.890 51.950 33.590 52.250 ;
+      RECT 35.480 52.300 61.140 52.600 ;
+      RECT 21.860 52.550 29.940 52.850 ;
+      RECT 42.130 52.900 49.670 53.200 ;
+      RECT 28.090 53.150 28.940 53.450 ;
+      RECT 41.130 53.500 45.440 53.800 ;
+      RECT 29.570 53.750 30.940 54.050 ;
+      RECT 40.130 54.100 43.960 54.400 ;
+      RECT 30.900 54.350 34.360 54.650 ;
+      RECT 34.360 54.355 34.505 54.645 ;
+      RECT 39.130 54.700 41.730 55.000 ;
+      RECT 38.130 55.300 39.500 55.600 ;
+      RECT 34.360 55.900 38.170 56.200 ;
+      RECT 34.215 55.905 34.360 56.195 ;
+      RECT 30.640 56.240 31.790 56.540 ;
+      RECT 27.050 56.840 30.910 57.140 ;
+      RECT 28.640 57.440 29.430 57.740 ;
+      RECT 27.495 58.040 28.095 58.340 ;
+      RECT 13.890 58.640 33.590 58.940 ;
+      RECT 37.280 59.290 46.430 59.590 ;
+      RECT 38.130 59.890 40.540 60.190 ;
+      RECT 38.760 60.490 44.430 60.790 ;
+      RECT 39.640 61.090 40.430 61.390 ;
+      RECT 41.130 61.690 44.400 61.990 ;
+      RECT 44.700 62.290 46.480 62.590 ;
+      RECT 43.130 62.890 52.860 63.190 ;
+      RECT 35.480 63.490 61.140 63.790 ;
     LAYER Metal3 ;
-      RECT 51.670 2.020 51.970 11.210 ;
-      RECT 32.210 2.520 32.510 11.210 ;
-      RECT 37.210 7.610 37.510 11.210 ;
-      RECT 36.210 8.210 36.510 11.210 ;
-      RECT 35.210 8.810 35.510 11.210 ;
-      RECT 34.210 9.410 34.510 11.210 ;
-      RECT 52.670 9.410 52.970 11.210 ;
-      RECT 53.670 10.010 53.970 11.210 ;
-      RECT 32.110 11.210 32.610 11.710 ;
-      RECT 33.110 11.210 33.610 11.710 ;
-      RECT 34.110 11.210 34.610 11.710 ;
-      RECT 35.110 11.210 35.610 11.710 ;
-      RECT 36.110 11.210 36.610 11.710 ;
-      RECT 37.110 11.210 37.610 11.710 ;
-      RECT 51.570 11.210 52.070 11.710 ;
-      RECT 52.570 11.210 53.070 11.710 ;
-      RECT 53.570 11.210 54.070 11.710 ;
-      RECT 54.570 11.210 55.070 11.710 ;
-      RECT 32.210 11.710 32.510 14.030 ;
-      RECT 33.210 11.710 33.510 13.430 ;
-      RECT 34.210 11.710 34.510 15.700 ;
-      RECT 35.210 11.710 35.510 12.830 ;
-      RECT 36.210 11.710 36.510 14.030 ;
-      RECT 37.210 11.710 37.510 14.630 ;
-      RECT 51.670 11.710 51.970 14.030 ;
-      RECT 52.670 11.710 52.970 14.630 ;
-      RECT 53.670 11.710 53.970 31.850 ;
-      RECT 54.670 11.710 54.970 13.430 ;
-      RECT 43.130 12.530 43.430 33.870 ;
-      RECT 47.130 13.130 47.430 33.050 ;
-      RECT 35.210 13.730 35.510 15.700 ;
-      RECT 42.130 13.730 42.430 33.870 ;
-      RECT 23.210 14.330 23.510 31.250 ;
-      RECT 36.210 14.330 36.510 15.700 ;
-      RECT 44.130 14.330 44.430 33.870 ;
-      RECT 24.210 14.930 24.510 33.050 ;
-      RECT 32.210 14.930 32.510 15.700 ;
-      RECT 33.210 14.930 33.510 15.700 ;
-      RECT 32.110 15.700 32.610 16.200 ;
-      RECT 33.110 15.700 33.610 16.200 ;
-      RECT 34.110 15.700 34.610 16.200 ;
-      RECT 35.110 15.700 35.610 16.200 ;
-      RECT 36.110 15.700 36.610 16.200 ;
-      RECT 32.210 16.200 32.510 24.890 ;
-      RECT 34.210 16.200 34.510 39.170 ;
-      RECT 35.210 16.200 35.510 24.290 ;
-      RECT 36.210 16.200 36.510 27.280 ;
-      RECT 27.640 29.750 27.940 33.520 ;
-      RECT 41.130 29.750 41.430 33.870 ;
-      RECT 28.640 30.350 28.940 33.520 ;
-      RECT 40.130 30.350 40.430 33.870 ;
-      RECT 29.640 30.950 29.940 33.520 ;
-      RECT 39.130 30.950 39.430 33.870 ;
-      RECT 30.640 31.450 30.940 33.520 ;
-      RECT 38.130 31.550 38.430 33.870 ;
-      RECT 46.130 31.550 46.430 33.870 ;
-      RECT 45.130 32.150 45.430 33.870 ;
-      RECT 31.640 32.750 31.940 33.520 ;
-      RECT 37.130 32.750 37.430 33.870 ;
-      RECT 27.540 33.520 28.040 34.020 ;
-      RECT 28.540 33.520 29.040 34.020 ;
-      RECT 29.540 33.520 30.040 34.020 ;
-      RECT 30.540 33.520 31.040 34.020 ;
-      RECT 31.540 33.520 32.040 34.020 ;
-      RECT 37.030 33.870 37.530 34.370 ;
-      RECT 38.030 33.870 38.530 34.370 ;
-      RECT 39.030 33.870 39.530 34.370 ;
-      RECT 40.030 33.870 40.530 34.370 ;
-      RECT 41.030 33.870 41.530 34.370 ;
-      RECT 42.030 33.870 42.530 34.370 ;
-      RECT 43.030 33.870 43.530 34.370 ;
-      RECT 44.030 33.870 44.530 34.370 ;
-      RECT 45.030 33.870 45.530 34.370 ;
-      RECT 46.030 33.870 46.530 34.370 ;
-      RECT 27.640 34.020 27.940 41.310 ;
-      RECT 28.640 34.020 28.940 40.710 ;
-      RECT 29.640 34.020 29.940 35.820 ;
-      RECT 30.640 34.020 30.940 39.510 ;
-      RECT 38.130 34.370 38.430 43.160 ;
-      RECT 39.130 34.370 39.430 37.970 ;
-      RECT 40.130 34.370 40.430 44.360 ;
-      RECT 41.130 34.370 41.430 44.960 ;
-      RECT 42.130 34.370 42.430 36.170 ;
-      RECT 43.130 34.370 43.430 46.160 ;
-      RECT 44.130 34.370 44.430 43.760 ;
-      RECT 45.130 34.370 45.430 45.560 ;
-      RECT 46.130 34.370 46.430 42.560 ;
+      RECT 32.210 2.520 32.510 21.840 ;
+      RECT 52.970 3.760 53.270 21.840 ;
+      RECT 37.210 8.430 37.510 21.840 ;
+      RECT 36.210 9.030 36.510 21.840 ;
+      RECT 35.210 9.630 35.510 21.840 ;
+      RECT 34.210 10.230 34.510 21.840 ;
+      RECT 53.970 11.150 54.270 21.840 ;
+      RECT 54.970 11.750 55.270 21.840 ;
+      RECT 32.110 21.840 32.610 22.340 ;
+      RECT 33.110 21.840 33.610 22.340 ;
+      RECT 34.110 21.840 34.610 22.340 ;
+      RECT 35.110 21.840 35.610 22.340 ;
+      RECT 36.110 21.840 36.610 22.340 ;
+      RECT 37.110 21.840 37.610 22.340 ;
+      RECT 52.870 21.840 53.370 22.340 ;
+      RECT 53.870 21.840 54.370 22.340 ;
+      RECT 54.870 21.840 55.370 22.340 ;
+      RECT 55.870 21.840 56.370 22.340 ;
+      RECT 32.210 22.340 32.510 24.660 ;
+      RECT 33.210 22.340 33.510 24.060 ;
+      RECT 34.210 22.340 34.510 26.330 ;
+      RECT 35.210 22.340 35.510 23.460 ;
+      RECT 36.210 22.340 36.510 24.660 ;
+      RECT 37.210 22.340 37.510 25.260 ;
+      RECT 52.970 22.340 53.270 24.660 ;
+      RECT 53.970 22.340 54.270 25.260 ;
+      RECT 54.970 22.340 55.270 48.880 ;
+      RECT 55.970 22.340 56.270 24.060 ;
+      RECT 43.130 23.160 43.430 50.900 ;
+      RECT 47.130 23.760 47.430 50.080 ;
+      RECT 35.210 24.360 35.510 26.330 ;
+      RECT 42.130 24.360 42.430 50.900 ;
+      RECT 23.210 24.960 23.510 48.280 ;
+      RECT 36.210 24.960 36.510 26.330 ;
+      RECT 44.130 24.960 44.430 50.900 ;
+      RECT 24.210 25.560 24.510 50.080 ;
+      RECT 32.210 25.560 32.510 26.330 ;
+      RECT 33.210 25.560 33.510 26.330 ;
+      RECT 32.110 26.330 32.610 26.830 ;
+      RECT 33.110 26.330 33.610 26.830 ;
+      RECT 34.110 26.330 34.610 26.830 ;
+      RECT 35.110 26.330 35.610 26.830 ;
+      RECT 36.110 26.330 36.610 26.830 ;
+      RECT 32.210 26.830 32.510 39.920 ;
+      RECT 34.210 26.830 34.510 56.200 ;
+      RECT 35.210 26.830 35.510 38.720 ;
+      RECT 36.210 26.830 36.510 44.310 ;
+      RECT 27.640 46.780 27.940 50.550 ;
+      RECT 41.130 46.780 41.430 50.900 ;
+      RECT 28.640 47.380 28.940 50.550 ;
+      RECT 40.130 47.380 40.430 50.900 ;
+      RECT 29.640 47.980 29.940 50.550 ;
+      RECT 39.130 47.980 39.430 50.900 ;
+      RECT 30.640 48.480 30.940 50.550 ;
+      RECT 38.130 48.580 38.430 50.900 ;
+      RECT 46.130 48.580 46.430 50.900 ;
+      RECT 45.130 49.180 45.430 50.900 ;
+      RECT 31.640 49.780 31.940 50.550 ;
+      RECT 37.130 49.780 37.430 50.900 ;
+      RECT 27.540 50.550 28.040 51.050 ;
+      RECT 28.540 50.550 29.040 51.050 ;
+      RECT 29.540 50.550 30.040 51.050 ;
+      RECT 30.540 50.550 31.040 51.050 ;
+      RECT 31.540 50.550 32.040 51.050 ;
+      RECT 37.030 50.900 37.530 51.400 ;
+      RECT 38.030 50.900 38.530 51.400 ;
+      RECT 39.030 50.900 39.530 51.400 ;
+      RECT 40.030 50.900 40.530 51.400 ;
+      RECT 41.030 50.900 41.530 51.400 ;
+      RECT 42.030 50.900 42.530 51.400 ;
+      RECT 43.030 50.900 43.530 51.400 ;
+      RECT 44.030 50.900 44.530 51.400 ;
+      RECT 45.030 50.900 45.530 51.400 ;
+      RECT 46.030 50.900 46.530 51.400 ;
+      RECT 27.640 51.050 27.940 58.340 ;
+      RECT 28.640 51.050 28.940 57.740 ;
+      RECT 29.640 51.050 29.940 52.850 ;
+      RECT 30.640 51.050 30.940 56.540 ;
+      RECT 38.130 51.400 38.430 60.190 ;
+      RECT 39.130 51.400 39.430 55.000 ;
+      RECT 40.130 51.400 40.430 61.390 ;
+      RECT 41.130 51.400 41.430 61.990 ;
+      RECT 42.130 51.400 42.430 53.200 ;
+      RECT 43.130 51.400 43.430 63.190 ;
+      RECT 44.130 51.400 44.430 60.790 ;
+      RECT 45.130 51.400 45.430 62.590 ;
+      RECT 46.130 51.400 46.430 59.590 ;
     LAYER Metal4 ;
-      RECT 27.640 30.250 27.940 30.750 ;
-      RECT 30.640 31.450 30.940 31.950 ;
+      RECT 27.640 47.280 27.940 47.780 ;
+      RECT 30.640 48.480 30.940 48.980 ;
     LAYER Metal5 ;
-      RECT 27.180 30.200 30.180 33.200 ;
-      RECT 30.480 31.390 31.100 32.010 ;
+      RECT 27.180 47.230 30.180 50.230 ;
+      RECT 30.480 48.420 31.100 49.040 ;
     LAYER TopMetal1 ;
-      RECT 28.050 30.880 31.420 32.520 ;
+      RECT 28.050 47.910 31.420 49.550 ;
   END
 END pumrect_comparator
 

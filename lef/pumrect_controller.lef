@@ -9,13 +9,13 @@ MACRO pumrect_controller
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN pumrect_controller ;
-  SIZE 90.300 BY 120.540 ;
+  SIZE 90.300 BY 137.570 ;
   PIN GATE
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 86.580 102.210 90.300 102.510 ;
+        RECT 86.580 119.240 90.300 119.540 ;
     END
   END GATE
   PIN NVC
@@ -23,7 +23,7 @@ MACRO pumrect_controller
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 104.010 26.040 104.310 ;
+        RECT 0.000 121.040 26.040 121.340 ;
     END
   END NVC
   PIN VB
@@ -31,7 +31,7 @@ MACRO pumrect_controller
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 84.990 37.810 85.290 ;
+        RECT 0.000 95.620 37.810 95.920 ;
     END
   END VB
   PIN VDRV
@@ -39,8 +39,8 @@ MACRO pumrect_controller
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 84.430 113.120 84.730 120.040 ;
-        RECT 84.330 120.040 84.830 120.540 ;
+        RECT 84.430 130.150 84.730 137.070 ;
+        RECT 84.330 137.070 84.830 137.570 ;
     END
   END VDRV
   PIN VOUT
@@ -203,23 +203,23 @@ MACRO pumrect_controller
       RECT 2.570 54.780 86.910 55.080 ;
       RECT 81.260 55.080 81.560 55.180 ;
       RECT 81.260 56.770 81.560 56.870 ;
-      RECT 25.530 56.870 86.210 57.170 ;
-      RECT 25.530 57.170 25.830 64.860 ;
+      RECT 26.530 56.870 86.210 57.170 ;
+      RECT 26.530 57.170 26.830 64.860 ;
       RECT 81.260 57.170 81.560 57.270 ;
       RECT 85.910 57.170 86.210 65.160 ;
       RECT 46.000 58.170 46.260 59.970 ;
       RECT 78.940 58.170 79.200 59.970 ;
-      RECT 28.040 58.770 28.300 59.970 ;
+      RECT 28.540 58.770 28.800 59.970 ;
       RECT 35.020 59.370 35.280 59.970 ;
       RECT 56.980 59.370 57.240 59.970 ;
       RECT 67.960 59.370 68.220 59.970 ;
-      RECT 27.190 59.970 29.150 60.230 ;
+      RECT 28.200 59.970 29.140 60.230 ;
       RECT 30.260 59.970 40.040 60.230 ;
       RECT 41.240 59.970 51.020 60.230 ;
       RECT 52.220 59.970 62.000 60.230 ;
       RECT 63.200 59.970 72.980 60.230 ;
       RECT 74.180 59.970 83.960 60.230 ;
-      RECT 26.850 60.460 27.110 62.060 ;
+      RECT 27.850 60.460 28.110 62.060 ;
       RECT 29.230 60.460 29.490 63.860 ;
       RECT 29.830 60.460 30.090 63.260 ;
       RECT 40.210 60.460 40.470 63.860 ;
@@ -231,189 +231,229 @@ MACRO pumrect_controller
       RECT 73.150 60.460 73.410 63.860 ;
       RECT 73.750 60.460 74.010 63.860 ;
       RECT 84.130 60.460 84.390 63.860 ;
-      RECT 25.530 64.860 85.910 65.160 ;
-      RECT 27.070 72.480 45.250 72.780 ;
-      RECT 14.070 72.580 21.330 72.880 ;
-      RECT 27.070 72.780 27.370 83.170 ;
-      RECT 44.950 72.780 45.250 83.470 ;
-      RECT 14.070 72.880 14.370 83.170 ;
-      RECT 21.030 72.880 21.330 83.170 ;
-      RECT 29.330 73.780 29.590 74.980 ;
-      RECT 42.730 73.780 42.990 74.980 ;
-      RECT 16.330 73.880 16.590 74.480 ;
-      RECT 18.810 73.880 19.070 74.480 ;
-      RECT 31.810 74.380 32.070 74.980 ;
-      RECT 34.540 74.380 34.800 74.980 ;
-      RECT 37.520 74.380 37.780 74.980 ;
-      RECT 40.250 74.380 40.510 74.980 ;
-      RECT 15.820 74.480 17.100 74.740 ;
-      RECT 18.300 74.480 19.580 74.740 ;
-      RECT 15.390 74.970 15.650 82.170 ;
-      RECT 17.270 74.970 17.530 81.570 ;
-      RECT 17.870 74.970 18.130 82.170 ;
-      RECT 19.750 74.970 20.010 81.570 ;
-      RECT 28.820 74.980 30.100 75.240 ;
-      RECT 31.300 74.980 32.580 75.240 ;
-      RECT 33.690 74.980 35.650 75.240 ;
-      RECT 36.670 74.980 38.630 75.240 ;
-      RECT 39.740 74.980 41.020 75.240 ;
-      RECT 42.220 74.980 43.500 75.240 ;
-      RECT 28.390 75.470 28.650 82.170 ;
-      RECT 30.270 75.470 30.530 82.170 ;
-      RECT 30.870 75.470 31.130 79.770 ;
-      RECT 32.750 75.470 33.010 80.370 ;
-      RECT 33.350 75.470 33.610 80.970 ;
-      RECT 35.730 75.470 35.990 81.570 ;
-      RECT 36.330 75.470 36.590 81.570 ;
-      RECT 38.710 75.470 38.970 80.970 ;
-      RECT 39.310 75.470 39.570 80.370 ;
-      RECT 41.190 75.470 41.450 79.770 ;
-      RECT 41.790 75.470 42.050 82.170 ;
-      RECT 43.670 75.470 43.930 82.170 ;
-      RECT 16.050 83.070 16.350 83.170 ;
-      RECT 37.510 83.070 37.810 83.170 ;
-      RECT 14.070 83.170 21.330 83.470 ;
-      RECT 27.070 83.170 44.950 83.470 ;
-      RECT 16.050 83.470 16.350 83.570 ;
-      RECT 37.510 83.470 37.810 83.570 ;
-      RECT 37.510 87.560 37.810 87.660 ;
-      RECT 2.570 87.660 70.750 87.960 ;
-      RECT 2.570 87.960 2.870 100.740 ;
-      RECT 37.510 87.960 37.810 88.060 ;
-      RECT 70.450 87.960 70.750 101.040 ;
-      RECT 20.060 88.960 20.320 90.160 ;
-      RECT 53.000 88.960 53.260 90.160 ;
-      RECT 31.040 89.560 31.300 90.160 ;
-      RECT 42.020 89.560 42.280 90.160 ;
-      RECT 15.300 90.160 25.080 90.420 ;
-      RECT 26.280 90.160 36.060 90.420 ;
-      RECT 37.260 90.160 47.040 90.420 ;
-      RECT 48.240 90.160 58.020 90.420 ;
-      RECT 14.870 90.650 15.130 94.050 ;
-      RECT 25.250 90.650 25.510 94.050 ;
-      RECT 25.850 90.650 26.110 92.250 ;
-      RECT 36.230 90.650 36.490 92.850 ;
-      RECT 36.830 90.650 37.090 93.450 ;
-      RECT 47.210 90.650 47.470 92.250 ;
-      RECT 47.810 90.650 48.070 94.050 ;
-      RECT 58.190 90.650 58.450 94.050 ;
-      RECT 88.530 90.850 88.830 90.950 ;
-      RECT 82.440 90.950 89.680 91.250 ;
-      RECT 82.440 91.250 82.740 100.740 ;
-      RECT 88.530 91.250 88.830 91.350 ;
-      RECT 89.380 91.250 89.680 100.740 ;
-      RECT 85.680 92.250 85.940 93.710 ;
-      RECT 87.160 92.250 87.420 93.710 ;
-      RECT 84.200 92.850 84.460 93.710 ;
-      RECT 83.760 93.940 84.020 99.740 ;
-      RECT 84.640 93.940 84.900 98.540 ;
-      RECT 85.240 93.940 85.500 99.740 ;
-      RECT 86.120 93.940 86.380 99.140 ;
-      RECT 86.720 93.940 86.980 99.740 ;
-      RECT 87.600 93.940 87.860 99.140 ;
-      RECT 3.890 94.650 4.150 98.050 ;
-      RECT 14.270 94.650 14.530 98.050 ;
-      RECT 58.790 94.650 59.050 98.050 ;
-      RECT 69.170 94.650 69.430 98.050 ;
-      RECT 36.230 95.250 36.490 98.050 ;
-      RECT 36.830 95.250 37.090 98.050 ;
-      RECT 25.250 95.850 25.510 98.050 ;
-      RECT 47.810 95.850 48.070 98.050 ;
-      RECT 14.870 96.450 15.130 98.050 ;
-      RECT 25.850 96.450 26.110 98.050 ;
-      RECT 47.210 96.450 47.470 98.050 ;
-      RECT 58.190 96.450 58.450 98.050 ;
-      RECT 4.320 98.280 14.100 98.540 ;
-      RECT 15.300 98.280 25.080 98.540 ;
-      RECT 26.280 98.280 36.060 98.540 ;
-      RECT 37.260 98.280 47.040 98.540 ;
-      RECT 48.240 98.280 58.020 98.540 ;
-      RECT 59.220 98.280 69.000 98.540 ;
-      RECT 9.080 98.540 9.340 99.740 ;
-      RECT 20.060 98.540 20.320 99.140 ;
-      RECT 31.040 98.540 31.300 99.140 ;
-      RECT 42.020 98.540 42.280 99.140 ;
-      RECT 53.000 98.540 53.260 99.140 ;
-      RECT 63.980 98.540 64.240 99.740 ;
-      RECT 87.730 100.640 88.030 100.740 ;
-      RECT 2.570 100.740 70.450 101.040 ;
-      RECT 82.440 100.740 89.680 101.040 ;
-      RECT 87.730 101.040 88.030 101.140 ;
-      RECT 87.730 103.330 88.030 103.430 ;
-      RECT 79.480 103.430 89.680 103.730 ;
-      RECT 79.480 103.730 79.780 113.220 ;
-      RECT 87.730 103.730 88.030 103.830 ;
-      RECT 89.380 103.730 89.680 113.520 ;
-      RECT 82.720 104.730 82.980 106.190 ;
-      RECT 84.200 104.730 84.460 106.190 ;
-      RECT 85.680 104.730 85.940 106.190 ;
-      RECT 87.160 104.730 87.420 106.190 ;
-      RECT 81.240 105.330 81.500 106.190 ;
-      RECT 39.080 105.380 39.380 105.480 ;
-      RECT 37.430 105.480 57.130 105.780 ;
-      RECT 33.590 105.730 33.890 105.830 ;
-      RECT 37.430 105.780 37.730 114.770 ;
-      RECT 39.080 105.780 39.380 105.880 ;
-      RECT 56.830 105.780 57.130 115.070 ;
-      RECT 9.880 105.830 35.540 106.130 ;
-      RECT 9.880 106.130 10.180 119.620 ;
-      RECT 33.590 106.130 33.890 106.230 ;
-      RECT 35.240 106.130 35.540 119.920 ;
-      RECT 80.800 106.420 81.060 112.220 ;
-      RECT 81.680 106.420 81.940 111.020 ;
-      RECT 82.280 106.420 82.540 112.220 ;
-      RECT 83.160 106.420 83.420 111.620 ;
-      RECT 83.760 106.420 84.020 112.220 ;
-      RECT 84.640 106.420 84.900 111.620 ;
-      RECT 85.240 106.420 85.500 112.220 ;
-      RECT 86.120 106.420 86.380 111.620 ;
-      RECT 86.720 106.420 86.980 112.220 ;
-      RECT 87.600 106.420 87.860 111.620 ;
-      RECT 55.110 106.780 55.370 110.040 ;
-      RECT 14.390 107.130 14.650 111.330 ;
-      RECT 48.880 107.380 49.140 109.780 ;
-      RECT 21.370 107.730 21.630 111.330 ;
-      RECT 42.650 107.980 42.910 110.040 ;
-      RECT 25.600 108.330 25.860 111.590 ;
-      RECT 41.170 108.580 41.430 110.040 ;
-      RECT 27.080 108.930 27.340 111.590 ;
-      RECT 39.690 109.180 39.950 110.040 ;
-      RECT 29.310 109.530 29.570 111.330 ;
-      RECT 44.120 109.780 53.900 110.040 ;
-      RECT 31.540 110.130 31.800 111.590 ;
-      RECT 39.250 110.270 39.510 111.370 ;
-      RECT 40.130 110.270 40.390 111.970 ;
-      RECT 40.730 110.270 40.990 113.770 ;
-      RECT 41.610 110.270 41.870 112.570 ;
-      RECT 42.210 110.270 42.470 113.770 ;
-      RECT 43.090 110.270 43.350 113.170 ;
-      RECT 43.690 110.270 43.950 111.970 ;
-      RECT 54.070 110.270 54.330 113.770 ;
-      RECT 54.670 110.270 54.930 113.770 ;
-      RECT 55.550 110.270 55.810 113.770 ;
-      RECT 33.020 110.730 33.280 111.590 ;
-      RECT 11.670 111.330 17.370 111.590 ;
-      RECT 18.650 111.330 24.350 111.590 ;
-      RECT 28.460 111.330 30.420 111.590 ;
-      RECT 11.200 111.820 11.460 118.620 ;
-      RECT 17.580 111.820 17.840 118.620 ;
-      RECT 18.180 111.820 18.440 118.020 ;
-      RECT 24.560 111.820 24.820 117.420 ;
-      RECT 25.160 111.820 25.420 118.020 ;
-      RECT 26.040 111.820 26.300 117.420 ;
-      RECT 26.640 111.820 26.900 116.820 ;
-      RECT 27.520 111.820 27.780 115.620 ;
-      RECT 28.120 111.820 28.380 115.620 ;
-      RECT 30.500 111.820 30.760 115.020 ;
-      RECT 31.100 111.820 31.360 116.220 ;
-      RECT 31.980 111.820 32.240 115.620 ;
-      RECT 32.580 111.820 32.840 115.020 ;
-      RECT 33.460 111.820 33.720 114.420 ;
-      RECT 84.430 113.120 84.730 113.220 ;
-      RECT 79.480 113.220 89.380 113.520 ;
-      RECT 84.430 113.520 84.730 113.620 ;
-      RECT 37.430 114.770 56.830 115.070 ;
-      RECT 9.880 119.620 35.240 119.920 ;
+      RECT 26.530 64.860 85.910 65.160 ;
+      RECT 25.770 72.480 46.550 72.780 ;
+      RECT 25.770 72.780 26.070 93.800 ;
+      RECT 46.250 72.780 46.550 93.800 ;
+      RECT 28.930 73.780 29.190 74.980 ;
+      RECT 43.130 73.780 43.390 74.980 ;
+      RECT 12.770 74.320 20.030 74.620 ;
+      RECT 31.410 74.380 31.670 74.980 ;
+      RECT 34.340 74.380 34.600 74.980 ;
+      RECT 37.720 74.380 37.980 74.980 ;
+      RECT 40.650 74.380 40.910 74.980 ;
+      RECT 12.770 74.620 13.070 93.800 ;
+      RECT 19.730 74.620 20.030 93.800 ;
+      RECT 28.420 74.980 29.700 75.240 ;
+      RECT 30.900 74.980 32.180 75.240 ;
+      RECT 33.320 74.980 35.620 75.240 ;
+      RECT 36.700 74.980 39.000 75.240 ;
+      RECT 40.140 74.980 41.420 75.240 ;
+      RECT 42.620 74.980 43.900 75.240 ;
+      RECT 27.990 75.470 28.250 82.990 ;
+      RECT 29.870 75.470 30.130 82.990 ;
+      RECT 30.470 75.470 30.730 80.590 ;
+      RECT 32.350 75.470 32.610 81.190 ;
+      RECT 32.950 75.470 33.210 81.790 ;
+      RECT 35.730 75.470 35.990 82.390 ;
+      RECT 36.330 75.470 36.590 82.390 ;
+      RECT 39.110 75.470 39.370 81.790 ;
+      RECT 39.710 75.470 39.970 81.190 ;
+      RECT 41.590 75.470 41.850 80.590 ;
+      RECT 42.190 75.470 42.450 82.990 ;
+      RECT 44.070 75.470 44.330 82.990 ;
+      RECT 15.030 75.620 15.290 76.220 ;
+      RECT 17.510 75.620 17.770 76.220 ;
+      RECT 14.520 76.220 15.800 76.480 ;
+      RECT 17.000 76.220 18.280 76.480 ;
+      RECT 14.090 76.710 14.350 83.910 ;
+      RECT 15.970 76.710 16.230 83.310 ;
+      RECT 16.570 76.710 16.830 83.910 ;
+      RECT 18.450 76.710 18.710 83.310 ;
+      RECT 27.090 83.590 27.350 91.110 ;
+      RECT 29.870 83.590 30.130 91.110 ;
+      RECT 42.190 83.590 42.450 91.110 ;
+      RECT 44.970 83.590 45.230 91.110 ;
+      RECT 35.730 84.190 35.990 91.110 ;
+      RECT 36.330 84.190 36.590 91.110 ;
+      RECT 14.090 84.510 14.350 91.710 ;
+      RECT 16.570 84.510 16.830 91.710 ;
+      RECT 33.850 84.790 34.110 91.110 ;
+      RECT 38.210 84.790 38.470 91.110 ;
+      RECT 15.970 85.110 16.230 91.710 ;
+      RECT 18.450 85.110 18.710 91.710 ;
+      RECT 33.250 85.390 33.510 91.110 ;
+      RECT 38.810 85.390 39.070 91.110 ;
+      RECT 30.470 85.990 30.730 91.110 ;
+      RECT 41.590 85.990 41.850 91.110 ;
+      RECT 27.460 91.340 29.760 91.600 ;
+      RECT 30.840 91.340 33.140 91.600 ;
+      RECT 34.280 91.340 35.560 91.600 ;
+      RECT 36.760 91.340 38.040 91.600 ;
+      RECT 39.180 91.340 41.480 91.600 ;
+      RECT 42.560 91.340 44.860 91.600 ;
+      RECT 28.480 91.600 28.740 92.800 ;
+      RECT 31.860 91.600 32.120 92.200 ;
+      RECT 34.790 91.600 35.050 92.200 ;
+      RECT 37.270 91.600 37.530 92.200 ;
+      RECT 40.200 91.600 40.460 92.200 ;
+      RECT 43.580 91.600 43.840 92.800 ;
+      RECT 14.520 91.940 15.800 92.200 ;
+      RECT 17.000 91.940 18.280 92.200 ;
+      RECT 15.030 92.200 15.290 92.800 ;
+      RECT 17.510 92.200 17.770 92.800 ;
+      RECT 14.750 93.700 15.050 93.800 ;
+      RECT 37.510 93.700 37.810 93.800 ;
+      RECT 12.770 93.800 20.030 94.100 ;
+      RECT 25.770 93.800 46.550 94.100 ;
+      RECT 14.750 94.100 15.050 94.200 ;
+      RECT 37.510 94.100 37.810 94.200 ;
+      RECT 37.510 98.190 37.810 98.290 ;
+      RECT 2.570 98.290 70.750 98.590 ;
+      RECT 2.570 98.590 2.870 117.770 ;
+      RECT 37.510 98.590 37.810 98.690 ;
+      RECT 70.450 98.590 70.750 118.070 ;
+      RECT 9.080 99.590 9.340 100.790 ;
+      RECT 63.980 99.590 64.240 100.790 ;
+      RECT 20.060 100.190 20.320 100.790 ;
+      RECT 31.040 100.190 31.300 100.790 ;
+      RECT 42.020 100.190 42.280 100.790 ;
+      RECT 53.000 100.190 53.260 100.790 ;
+      RECT 4.320 100.790 14.100 101.050 ;
+      RECT 15.300 100.790 25.080 101.050 ;
+      RECT 26.280 100.790 36.060 101.050 ;
+      RECT 37.260 100.790 47.040 101.050 ;
+      RECT 48.240 100.790 58.020 101.050 ;
+      RECT 59.220 100.790 69.000 101.050 ;
+      RECT 3.890 101.280 4.150 107.880 ;
+      RECT 14.270 101.280 14.530 107.880 ;
+      RECT 14.870 101.280 15.130 104.880 ;
+      RECT 25.250 101.280 25.510 105.480 ;
+      RECT 25.850 101.280 26.110 105.480 ;
+      RECT 36.230 101.280 36.490 106.080 ;
+      RECT 36.830 101.280 37.090 107.280 ;
+      RECT 47.210 101.280 47.470 106.680 ;
+      RECT 47.810 101.280 48.070 106.680 ;
+      RECT 58.190 101.280 58.450 104.880 ;
+      RECT 58.790 101.280 59.050 107.880 ;
+      RECT 69.170 101.280 69.430 107.880 ;
+      RECT 88.530 107.880 88.830 107.980 ;
+      RECT 82.440 107.980 89.680 108.280 ;
+      RECT 82.440 108.280 82.740 117.770 ;
+      RECT 88.530 108.280 88.830 108.380 ;
+      RECT 89.380 108.280 89.680 117.770 ;
+      RECT 3.890 108.480 4.150 115.080 ;
+      RECT 14.270 108.480 14.530 115.080 ;
+      RECT 58.790 108.480 59.050 115.080 ;
+      RECT 69.170 108.480 69.430 115.080 ;
+      RECT 36.830 109.080 37.090 115.080 ;
+      RECT 85.680 109.280 85.940 110.740 ;
+      RECT 87.160 109.280 87.420 110.740 ;
+      RECT 47.210 109.680 47.470 115.080 ;
+      RECT 47.810 109.680 48.070 115.080 ;
+      RECT 84.200 109.880 84.460 110.740 ;
+      RECT 36.230 110.280 36.490 115.080 ;
+      RECT 25.250 110.880 25.510 115.080 ;
+      RECT 25.850 110.880 26.110 115.080 ;
+      RECT 83.760 110.970 84.020 116.770 ;
+      RECT 84.640 110.970 84.900 115.570 ;
+      RECT 85.240 110.970 85.500 116.770 ;
+      RECT 86.120 110.970 86.380 116.170 ;
+      RECT 86.720 110.970 86.980 116.770 ;
+      RECT 87.600 110.970 87.860 116.170 ;
+      RECT 14.870 111.480 15.130 115.080 ;
+      RECT 58.190 111.480 58.450 115.080 ;
+      RECT 4.320 115.310 14.100 115.570 ;
+      RECT 15.300 115.310 25.080 115.570 ;
+      RECT 26.280 115.310 36.060 115.570 ;
+      RECT 37.260 115.310 47.040 115.570 ;
+      RECT 48.240 115.310 58.020 115.570 ;
+      RECT 59.220 115.310 69.000 115.570 ;
+      RECT 9.080 115.570 9.340 116.770 ;
+      RECT 20.060 115.570 20.320 116.170 ;
+      RECT 31.040 115.570 31.300 116.170 ;
+      RECT 42.020 115.570 42.280 116.170 ;
+      RECT 53.000 115.570 53.260 116.170 ;
+      RECT 63.980 115.570 64.240 116.770 ;
+      RECT 87.730 117.670 88.030 117.770 ;
+      RECT 2.570 117.770 70.450 118.070 ;
+      RECT 82.440 117.770 89.680 118.070 ;
+      RECT 87.730 118.070 88.030 118.170 ;
+      RECT 87.730 120.360 88.030 120.460 ;
+      RECT 79.480 120.460 89.680 120.760 ;
+      RECT 79.480 120.760 79.780 130.250 ;
+      RECT 87.730 120.760 88.030 120.860 ;
+      RECT 89.380 120.760 89.680 130.550 ;
+      RECT 82.720 121.760 82.980 123.220 ;
+      RECT 84.200 121.760 84.460 123.220 ;
+      RECT 85.680 121.760 85.940 123.220 ;
+      RECT 87.160 121.760 87.420 123.220 ;
+      RECT 81.240 122.360 81.500 123.220 ;
+      RECT 39.080 122.410 39.380 122.510 ;
+      RECT 37.430 122.510 57.130 122.810 ;
+      RECT 33.590 122.760 33.890 122.860 ;
+      RECT 37.430 122.810 37.730 131.800 ;
+      RECT 39.080 122.810 39.380 122.910 ;
+      RECT 56.830 122.810 57.130 132.100 ;
+      RECT 9.880 122.860 35.540 123.160 ;
+      RECT 9.880 123.160 10.180 136.650 ;
+      RECT 33.590 123.160 33.890 123.260 ;
+      RECT 35.240 123.160 35.540 136.950 ;
+      RECT 80.800 123.450 81.060 129.250 ;
+      RECT 81.680 123.450 81.940 128.050 ;
+      RECT 82.280 123.450 82.540 129.250 ;
+      RECT 83.160 123.450 83.420 128.650 ;
+      RECT 83.760 123.450 84.020 129.250 ;
+      RECT 84.640 123.450 84.900 128.650 ;
+      RECT 85.240 123.450 85.500 129.250 ;
+      RECT 86.120 123.450 86.380 128.650 ;
+      RECT 86.720 123.450 86.980 129.250 ;
+      RECT 87.600 123.450 87.860 128.650 ;
+      RECT 55.110 123.810 55.370 127.070 ;
+      RECT 14.390 124.160 14.650 128.360 ;
+      RECT 48.880 124.410 49.140 126.810 ;
+      RECT 21.370 124.760 21.630 128.360 ;
+      RECT 42.650 125.010 42.910 127.070 ;
+      RECT 25.600 125.360 25.860 128.620 ;
+      RECT 41.170 125.610 41.430 127.070 ;
+      RECT 27.080 125.960 27.340 128.620 ;
+      RECT 39.690 126.210 39.950 127.070 ;
+      RECT 29.310 126.560 29.570 128.360 ;
+      RECT 44.120 126.810 53.900 127.070 ;
+      RECT 31.540 127.160 31.800 128.620 ;
+      RECT 39.250 127.300 39.510 128.400 ;
+      RECT 40.130 127.300 40.390 129.000 ;
+      RECT 40.730 127.300 40.990 130.800 ;
+      RECT 41.610 127.300 41.870 129.600 ;
+      RECT 42.210 127.300 42.470 130.800 ;
+      RECT 43.090 127.300 43.350 130.200 ;
+      RECT 43.690 127.300 43.950 129.000 ;
+      RECT 54.070 127.300 54.330 130.800 ;
+      RECT 54.670 127.300 54.930 130.800 ;
+      RECT 55.550 127.300 55.810 130.800 ;
+      RECT 33.020 127.760 33.280 128.620 ;
+      RECT 11.670 128.360 17.370 128.620 ;
+      RECT 18.650 128.360 24.350 128.620 ;
+      RECT 28.460 128.360 30.420 128.620 ;
+      RECT 11.200 128.850 11.460 135.650 ;
+      RECT 17.580 128.850 17.840 135.650 ;
+      RECT 18.180 128.850 18.440 135.050 ;
+      RECT 24.560 128.850 24.820 134.450 ;
+      RECT 25.160 128.850 25.420 135.050 ;
+      RECT 26.040 128.850 26.300 134.450 ;
+      RECT 26.640 128.850 26.900 133.850 ;
+      RECT 27.520 128.850 27.780 132.650 ;
+      RECT 28.120 128.850 28.380 132.650 ;
+      RECT 30.500 128.850 30.760 132.050 ;
+      RECT 31.100 128.850 31.360 133.250 ;
+      RECT 31.980 128.850 32.240 132.650 ;
+      RECT 32.580 128.850 32.840 132.050 ;
+      RECT 33.460 128.850 33.720 131.450 ;
+      RECT 84.430 130.150 84.730 130.250 ;
+      RECT 79.480 130.250 89.380 130.550 ;
+      RECT 84.430 130.550 84.730 130.650 ;
+      RECT 37.430 131.800 56.830 132.100 ;
+      RECT 9.880 136.650 35.240 136.950 ;
     LAYER Metal2 ;
       RECT 76.600 22.360 76.900 22.860 ;
       RECT 14.480 42.640 14.780 43.140 ;
@@ -435,101 +475,115 @@ MACRO pumrect_controller
       RECT 0.955 55.655 1.100 55.945 ;
       RECT 88.080 55.655 88.225 55.945 ;
       RECT 81.260 56.770 81.560 57.270 ;
-      RECT 25.530 58.170 86.210 58.470 ;
-      RECT 28.020 58.770 82.560 59.070 ;
+      RECT 26.530 58.170 86.210 58.470 ;
+      RECT 28.520 58.770 82.560 59.070 ;
       RECT 35.000 59.370 83.560 59.670 ;
-      RECT 26.830 61.760 84.560 62.060 ;
+      RECT 27.830 61.760 84.560 62.060 ;
       RECT 51.770 62.360 83.560 62.660 ;
       RECT 29.810 62.960 82.560 63.260 ;
-      RECT 25.530 63.560 86.210 63.860 ;
-      RECT 27.070 73.780 45.250 74.080 ;
-      RECT 16.310 73.880 19.350 74.180 ;
-      RECT 31.790 74.380 40.530 74.680 ;
-      RECT 30.850 79.470 41.470 79.770 ;
-      RECT 32.730 80.070 39.590 80.370 ;
-      RECT 33.330 80.670 38.990 80.970 ;
-      RECT 17.250 81.270 20.030 81.570 ;
-      RECT 35.710 81.270 36.810 81.570 ;
-      RECT 15.370 81.870 18.150 82.170 ;
-      RECT 27.070 81.870 45.250 82.170 ;
-      RECT 16.050 83.070 16.350 83.570 ;
-      RECT 37.510 83.070 37.810 83.570 ;
-      RECT 27.590 84.390 35.810 84.690 ;
-      RECT 19.050 85.590 38.810 85.890 ;
-      RECT 1.700 86.190 33.810 86.490 ;
-      RECT 34.510 86.190 88.080 86.490 ;
-      RECT 1.555 86.195 1.700 86.485 ;
-      RECT 88.080 86.195 88.225 86.485 ;
-      RECT 37.510 86.790 88.680 87.090 ;
-      RECT 88.680 86.795 88.825 87.085 ;
-      RECT 37.510 87.560 37.810 88.060 ;
-      RECT 2.570 88.960 70.750 89.260 ;
-      RECT 31.020 89.560 42.300 89.860 ;
-      RECT 88.530 90.850 88.830 91.350 ;
-      RECT 25.830 91.950 47.490 92.250 ;
-      RECT 85.660 92.250 87.440 92.550 ;
-      RECT 35.510 92.550 36.510 92.850 ;
-      RECT 84.180 92.850 85.030 93.150 ;
-      RECT 36.510 93.150 37.110 93.450 ;
-      RECT 2.570 93.750 70.750 94.050 ;
-      RECT 2.570 94.650 70.750 94.950 ;
-      RECT 36.210 95.250 37.110 95.550 ;
-      RECT 25.230 95.850 48.090 96.150 ;
-      RECT 14.850 96.450 58.470 96.750 ;
-      RECT 84.620 98.240 86.030 98.540 ;
-      RECT 20.040 98.840 53.280 99.140 ;
-      RECT 86.100 98.840 87.880 99.140 ;
-      RECT 2.570 99.440 70.750 99.740 ;
-      RECT 82.440 99.440 89.680 99.740 ;
-      RECT 87.730 100.640 88.030 101.140 ;
-      RECT 29.590 101.610 85.180 101.910 ;
-      RECT 30.590 102.210 42.380 102.510 ;
-      RECT 1.100 102.810 32.040 103.110 ;
-      RECT 41.080 102.810 47.810 103.110 ;
-      RECT 0.955 102.815 1.100 103.105 ;
-      RECT 87.730 103.330 88.030 103.830 ;
-      RECT 17.050 103.410 24.890 103.710 ;
-      RECT 32.590 103.410 40.380 103.710 ;
-      RECT 23.590 104.610 33.890 104.910 ;
-      RECT 39.080 104.610 46.810 104.910 ;
-      RECT 82.700 104.730 87.440 105.030 ;
-      RECT 81.220 105.330 85.030 105.630 ;
-      RECT 39.080 105.380 39.380 105.880 ;
-      RECT 33.590 105.730 33.890 106.230 ;
-      RECT 37.430 106.780 57.130 107.080 ;
-      RECT 9.880 107.130 35.540 107.430 ;
-      RECT 41.080 107.380 49.160 107.680 ;
-      RECT 21.350 107.730 28.890 108.030 ;
-      RECT 42.080 107.980 42.930 108.280 ;
-      RECT 25.580 108.330 29.890 108.630 ;
-      RECT 40.080 108.580 41.450 108.880 ;
-      RECT 27.060 108.930 30.890 109.230 ;
-      RECT 36.660 109.180 40.120 109.480 ;
-      RECT 36.515 109.185 36.660 109.475 ;
-      RECT 29.290 109.530 31.890 109.830 ;
-      RECT 31.520 110.130 32.890 110.430 ;
-      RECT 81.660 110.720 86.030 111.020 ;
-      RECT 32.850 110.730 36.660 111.030 ;
-      RECT 36.660 110.735 36.805 111.025 ;
-      RECT 39.230 111.070 40.380 111.370 ;
-      RECT 83.140 111.320 87.880 111.620 ;
-      RECT 40.110 111.670 43.970 111.970 ;
-      RECT 79.480 111.920 89.680 112.220 ;
-      RECT 41.590 112.270 42.380 112.570 ;
-      RECT 42.925 112.870 43.525 113.170 ;
-      RECT 84.430 113.120 84.730 113.620 ;
-      RECT 37.430 113.470 57.130 113.770 ;
-      RECT 24.590 114.120 33.740 114.420 ;
-      RECT 30.480 114.720 32.890 115.020 ;
-      RECT 26.590 115.320 32.260 115.620 ;
-      RECT 30.590 115.920 31.380 116.220 ;
-      RECT 26.620 116.520 29.890 116.820 ;
-      RECT 24.540 117.120 26.320 117.420 ;
-      RECT 18.160 117.720 27.890 118.020 ;
-      RECT 9.880 118.320 35.540 118.620 ;
+      RECT 26.530 63.560 86.210 63.860 ;
+      RECT 25.770 73.780 46.550 74.080 ;
+      RECT 31.390 74.380 40.930 74.680 ;
+      RECT 15.010 75.620 18.050 75.920 ;
+      RECT 30.450 80.290 41.870 80.590 ;
+      RECT 32.330 80.890 39.990 81.190 ;
+      RECT 32.930 81.490 39.390 81.790 ;
+      RECT 35.710 82.090 36.810 82.390 ;
+      RECT 25.770 82.690 46.550 82.990 ;
+      RECT 15.950 83.010 18.730 83.310 ;
+      RECT 25.770 83.590 46.550 83.890 ;
+      RECT 14.070 83.610 16.850 83.910 ;
+      RECT 34.510 84.190 36.610 84.490 ;
+      RECT 14.070 84.510 16.850 84.810 ;
+      RECT 33.510 84.790 38.490 85.090 ;
+      RECT 15.950 85.110 18.730 85.410 ;
+      RECT 33.230 85.390 39.090 85.690 ;
+      RECT 30.450 85.990 41.870 86.290 ;
+      RECT 31.840 91.900 40.480 92.200 ;
+      RECT 15.010 92.500 18.050 92.800 ;
+      RECT 25.770 92.500 46.550 92.800 ;
+      RECT 14.750 93.700 15.050 94.200 ;
+      RECT 37.510 93.700 37.810 94.200 ;
+      RECT 27.590 95.020 35.810 95.320 ;
+      RECT 17.750 96.220 38.810 96.520 ;
+      RECT 1.700 96.820 33.810 97.120 ;
+      RECT 34.510 96.820 88.080 97.120 ;
+      RECT 1.555 96.825 1.700 97.115 ;
+      RECT 88.080 96.825 88.225 97.115 ;
+      RECT 37.510 97.420 88.680 97.720 ;
+      RECT 88.680 97.425 88.825 97.715 ;
+      RECT 37.510 98.190 37.810 98.690 ;
+      RECT 2.570 99.590 70.750 99.890 ;
+      RECT 20.040 100.190 53.280 100.490 ;
+      RECT 14.850 104.580 58.470 104.880 ;
+      RECT 25.230 105.180 26.130 105.480 ;
+      RECT 36.210 105.780 36.810 106.080 ;
+      RECT 47.190 106.380 48.090 106.680 ;
+      RECT 35.510 106.980 37.110 107.280 ;
+      RECT 2.570 107.580 70.750 107.880 ;
+      RECT 88.530 107.880 88.830 108.380 ;
+      RECT 2.570 108.480 70.750 108.780 ;
+      RECT 36.510 109.080 37.110 109.380 ;
+      RECT 85.660 109.280 87.440 109.580 ;
+      RECT 47.190 109.680 48.090 109.980 ;
+      RECT 84.180 109.880 85.030 110.180 ;
+      RECT 35.510 110.280 36.510 110.580 ;
+      RECT 25.230 110.880 26.130 111.180 ;
+      RECT 14.850 111.480 58.470 111.780 ;
+      RECT 84.620 115.270 86.030 115.570 ;
+      RECT 20.040 115.870 53.280 116.170 ;
+      RECT 86.100 115.870 87.880 116.170 ;
+      RECT 2.570 116.470 70.750 116.770 ;
+      RECT 82.440 116.470 89.680 116.770 ;
+      RECT 87.730 117.670 88.030 118.170 ;
+      RECT 29.590 118.640 85.180 118.940 ;
+      RECT 30.590 119.240 42.380 119.540 ;
+      RECT 1.100 119.840 32.040 120.140 ;
+      RECT 41.080 119.840 47.810 120.140 ;
+      RECT 0.955 119.845 1.100 120.135 ;
+      RECT 87.730 120.360 88.030 120.860 ;
+      RECT 15.750 120.440 24.890 120.740 ;
+      RECT 32.590 120.440 40.380 120.740 ;
+      RECT 23.590 121.640 33.890 121.940 ;
+      RECT 39.080 121.640 46.810 121.940 ;
+      RECT 82.700 121.760 87.440 122.060 ;
+      RECT 81.220 122.360 85.030 122.660 ;
+      RECT 39.080 122.410 39.380 122.910 ;
+      RECT 33.590 122.760 33.890 123.260 ;
+      RECT 37.430 123.810 57.130 124.110 ;
+      RECT 9.880 124.160 35.540 124.460 ;
+      RECT 41.080 124.410 49.160 124.710 ;
+      RECT 21.350 124.760 28.890 125.060 ;
+      RECT 42.080 125.010 42.930 125.310 ;
+      RECT 25.580 125.360 29.890 125.660 ;
+      RECT 40.080 125.610 41.450 125.910 ;
+      RECT 27.060 125.960 30.890 126.260 ;
+      RECT 36.660 126.210 40.120 126.510 ;
+      RECT 36.515 126.215 36.660 126.505 ;
+      RECT 29.290 126.560 31.890 126.860 ;
+      RECT 31.520 127.160 32.890 127.460 ;
+      RECT 81.660 127.750 86.030 128.050 ;
+      RECT 32.850 127.760 36.660 128.060 ;
+      RECT 36.660 127.765 36.805 128.055 ;
+      RECT 39.230 128.100 40.380 128.400 ;
+      RECT 83.140 128.350 87.880 128.650 ;
+      RECT 40.110 128.700 43.970 129.000 ;
+      RECT 79.480 128.950 89.680 129.250 ;
+      RECT 41.590 129.300 42.380 129.600 ;
+      RECT 42.925 129.900 43.525 130.200 ;
+      RECT 84.430 130.150 84.730 130.650 ;
+      RECT 37.430 130.500 57.130 130.800 ;
+      RECT 24.590 131.150 33.740 131.450 ;
+      RECT 30.480 131.750 32.890 132.050 ;
+      RECT 26.590 132.350 32.260 132.650 ;
+      RECT 30.590 132.950 31.380 133.250 ;
+      RECT 26.620 133.550 29.890 133.850 ;
+      RECT 24.540 134.150 26.320 134.450 ;
+      RECT 18.160 134.750 27.890 135.050 ;
+      RECT 9.880 135.350 35.540 135.650 ;
     LAYER Metal3 ;
       RECT 88.535 0.355 88.825 0.500 ;
-      RECT 88.530 0.500 88.830 91.350 ;
+      RECT 88.530 0.500 88.830 108.380 ;
       RECT 76.500 22.360 77.000 22.860 ;
       RECT 14.480 42.640 14.780 46.190 ;
       RECT 75.000 42.640 75.300 45.220 ;
@@ -546,12 +600,12 @@ MACRO pumrect_controller
       RECT 82.260 55.180 82.560 56.770 ;
       RECT 83.260 55.180 83.560 56.770 ;
       RECT 84.260 55.180 84.560 56.770 ;
-      RECT 0.955 55.655 1.245 103.105 ;
-      RECT 87.935 55.655 88.225 86.485 ;
-      RECT 0.950 55.800 0.955 102.960 ;
-      RECT 1.245 55.800 1.250 102.960 ;
-      RECT 87.930 55.800 87.935 86.340 ;
-      RECT 88.225 55.800 88.230 86.340 ;
+      RECT 0.955 55.655 1.245 120.135 ;
+      RECT 87.935 55.655 88.225 97.115 ;
+      RECT 0.950 55.800 0.955 119.990 ;
+      RECT 1.245 55.800 1.250 119.990 ;
+      RECT 87.930 55.800 87.935 96.970 ;
+      RECT 88.225 55.800 88.230 96.970 ;
       RECT 81.160 56.770 81.660 57.270 ;
       RECT 82.160 56.770 82.660 57.270 ;
       RECT 83.160 56.770 83.660 57.270 ;
@@ -559,121 +613,121 @@ MACRO pumrect_controller
       RECT 82.260 57.270 82.560 63.260 ;
       RECT 83.260 57.270 83.560 62.660 ;
       RECT 84.260 57.270 84.560 62.060 ;
-      RECT 1.555 65.215 1.845 86.485 ;
-      RECT 1.550 65.360 1.555 86.340 ;
-      RECT 1.845 65.360 1.850 86.340 ;
-      RECT 19.050 73.880 19.350 83.070 ;
-      RECT 38.510 74.380 38.810 83.070 ;
-      RECT 33.510 79.470 33.810 83.070 ;
-      RECT 34.510 80.070 34.810 83.070 ;
-      RECT 35.510 80.670 35.810 83.070 ;
-      RECT 18.050 81.270 18.350 83.070 ;
-      RECT 36.510 81.270 36.810 83.070 ;
-      RECT 17.050 81.870 17.350 83.070 ;
-      RECT 15.950 83.070 16.450 83.570 ;
-      RECT 16.950 83.070 17.450 83.570 ;
-      RECT 17.950 83.070 18.450 83.570 ;
-      RECT 18.950 83.070 19.450 83.570 ;
-      RECT 33.410 83.070 33.910 83.570 ;
-      RECT 34.410 83.070 34.910 83.570 ;
-      RECT 35.410 83.070 35.910 83.570 ;
-      RECT 36.410 83.070 36.910 83.570 ;
-      RECT 37.410 83.070 37.910 83.570 ;
-      RECT 38.410 83.070 38.910 83.570 ;
-      RECT 16.050 83.570 16.350 85.290 ;
-      RECT 17.050 83.570 17.350 103.710 ;
-      RECT 18.050 83.570 18.350 86.490 ;
-      RECT 19.050 83.570 19.350 85.890 ;
-      RECT 33.510 83.570 33.810 86.490 ;
-      RECT 34.510 83.570 34.810 85.890 ;
-      RECT 35.510 83.570 35.810 84.690 ;
-      RECT 36.510 83.570 36.810 87.560 ;
-      RECT 37.510 83.570 37.810 85.290 ;
-      RECT 38.510 83.570 38.810 85.890 ;
-      RECT 27.590 84.390 27.890 105.730 ;
-      RECT 23.590 84.990 23.890 104.910 ;
-      RECT 28.590 85.590 28.890 105.730 ;
-      RECT 35.510 85.590 35.810 87.560 ;
-      RECT 26.590 86.190 26.890 105.730 ;
-      RECT 34.510 86.190 34.810 87.560 ;
-      RECT 47.510 86.190 47.810 103.110 ;
-      RECT 37.510 86.790 37.810 87.560 ;
-      RECT 38.510 86.790 38.810 87.560 ;
-      RECT 46.510 86.790 46.810 104.910 ;
-      RECT 34.410 87.560 34.910 88.060 ;
-      RECT 35.410 87.560 35.910 88.060 ;
-      RECT 36.410 87.560 36.910 88.060 ;
-      RECT 37.410 87.560 37.910 88.060 ;
-      RECT 38.410 87.560 38.910 88.060 ;
-      RECT 34.510 88.060 34.810 99.140 ;
-      RECT 35.510 88.060 35.810 96.150 ;
-      RECT 36.510 88.060 36.810 111.030 ;
-      RECT 38.510 88.060 38.810 96.750 ;
-      RECT 85.730 92.250 86.030 100.640 ;
-      RECT 84.730 92.850 85.030 100.640 ;
-      RECT 86.730 98.840 87.030 100.640 ;
-      RECT 84.630 100.640 85.130 101.140 ;
-      RECT 85.630 100.640 86.130 101.140 ;
-      RECT 86.630 100.640 87.130 101.140 ;
-      RECT 87.630 100.640 88.130 101.140 ;
-      RECT 84.730 101.140 85.030 103.330 ;
-      RECT 85.730 101.140 86.030 103.330 ;
-      RECT 86.730 101.140 87.030 103.330 ;
-      RECT 29.590 101.610 29.890 105.730 ;
-      RECT 43.080 101.610 43.380 105.380 ;
-      RECT 30.590 102.210 30.890 105.730 ;
-      RECT 42.080 102.210 42.380 105.380 ;
-      RECT 31.590 102.810 31.890 105.730 ;
-      RECT 41.080 102.810 41.380 105.380 ;
-      RECT 40.080 103.310 40.380 105.380 ;
-      RECT 84.630 103.330 85.130 103.830 ;
-      RECT 85.630 103.330 86.130 103.830 ;
-      RECT 86.630 103.330 87.130 103.830 ;
-      RECT 87.630 103.330 88.130 103.830 ;
-      RECT 24.590 103.410 24.890 105.730 ;
-      RECT 32.590 103.410 32.890 105.730 ;
-      RECT 84.730 103.830 85.030 105.630 ;
-      RECT 85.730 103.830 86.030 111.020 ;
-      RECT 86.730 103.830 87.030 111.620 ;
-      RECT 25.590 104.010 25.890 105.730 ;
-      RECT 33.590 104.610 33.890 105.730 ;
-      RECT 39.080 104.610 39.380 105.380 ;
-      RECT 38.980 105.380 39.480 105.880 ;
-      RECT 39.980 105.380 40.480 105.880 ;
-      RECT 40.980 105.380 41.480 105.880 ;
-      RECT 41.980 105.380 42.480 105.880 ;
-      RECT 42.980 105.380 43.480 105.880 ;
-      RECT 24.490 105.730 24.990 106.230 ;
-      RECT 25.490 105.730 25.990 106.230 ;
-      RECT 26.490 105.730 26.990 106.230 ;
-      RECT 27.490 105.730 27.990 106.230 ;
-      RECT 28.490 105.730 28.990 106.230 ;
-      RECT 29.490 105.730 29.990 106.230 ;
-      RECT 30.490 105.730 30.990 106.230 ;
-      RECT 31.490 105.730 31.990 106.230 ;
-      RECT 32.490 105.730 32.990 106.230 ;
-      RECT 33.490 105.730 33.990 106.230 ;
-      RECT 40.080 105.880 40.380 111.370 ;
-      RECT 41.080 105.880 41.380 107.680 ;
-      RECT 42.080 105.880 42.380 112.570 ;
-      RECT 43.080 105.880 43.380 113.170 ;
-      RECT 24.590 106.230 24.890 114.420 ;
-      RECT 25.590 106.230 25.890 117.420 ;
-      RECT 26.590 106.230 26.890 115.620 ;
-      RECT 27.590 106.230 27.890 118.020 ;
-      RECT 28.590 106.230 28.890 108.030 ;
-      RECT 29.590 106.230 29.890 116.820 ;
-      RECT 30.590 106.230 30.890 116.220 ;
-      RECT 31.590 106.230 31.890 109.830 ;
-      RECT 32.590 106.230 32.890 115.020 ;
+      RECT 1.555 65.215 1.845 97.115 ;
+      RECT 1.550 65.360 1.555 96.970 ;
+      RECT 1.845 65.360 1.850 96.970 ;
+      RECT 38.510 74.380 38.810 93.700 ;
+      RECT 17.750 75.620 18.050 93.700 ;
+      RECT 33.510 80.290 33.810 93.700 ;
+      RECT 34.510 80.890 34.810 93.700 ;
+      RECT 35.510 81.490 35.810 93.700 ;
+      RECT 36.510 82.090 36.810 93.700 ;
+      RECT 16.750 83.010 17.050 93.700 ;
+      RECT 15.750 83.610 16.050 93.700 ;
+      RECT 14.650 93.700 15.150 94.200 ;
+      RECT 15.650 93.700 16.150 94.200 ;
+      RECT 16.650 93.700 17.150 94.200 ;
+      RECT 17.650 93.700 18.150 94.200 ;
+      RECT 33.410 93.700 33.910 94.200 ;
+      RECT 34.410 93.700 34.910 94.200 ;
+      RECT 35.410 93.700 35.910 94.200 ;
+      RECT 36.410 93.700 36.910 94.200 ;
+      RECT 37.410 93.700 37.910 94.200 ;
+      RECT 38.410 93.700 38.910 94.200 ;
+      RECT 14.750 94.200 15.050 95.920 ;
+      RECT 15.750 94.200 16.050 120.740 ;
+      RECT 16.750 94.200 17.050 97.120 ;
+      RECT 17.750 94.200 18.050 96.520 ;
+      RECT 33.510 94.200 33.810 97.120 ;
+      RECT 34.510 94.200 34.810 96.520 ;
+      RECT 35.510 94.200 35.810 95.320 ;
+      RECT 36.510 94.200 36.810 98.190 ;
+      RECT 37.510 94.200 37.810 95.920 ;
+      RECT 38.510 94.200 38.810 96.520 ;
+      RECT 27.590 95.020 27.890 122.760 ;
+      RECT 23.590 95.620 23.890 121.940 ;
+      RECT 28.590 96.220 28.890 122.760 ;
+      RECT 35.510 96.220 35.810 98.190 ;
+      RECT 26.590 96.820 26.890 122.760 ;
+      RECT 34.510 96.820 34.810 98.190 ;
+      RECT 47.510 96.820 47.810 120.140 ;
+      RECT 37.510 97.420 37.810 98.190 ;
+      RECT 38.510 97.420 38.810 98.190 ;
+      RECT 46.510 97.420 46.810 121.940 ;
+      RECT 34.410 98.190 34.910 98.690 ;
+      RECT 35.410 98.190 35.910 98.690 ;
+      RECT 36.410 98.190 36.910 98.690 ;
+      RECT 37.410 98.190 37.910 98.690 ;
+      RECT 38.410 98.190 38.910 98.690 ;
+      RECT 34.510 98.690 34.810 116.170 ;
+      RECT 35.510 98.690 35.810 110.580 ;
+      RECT 36.510 98.690 36.810 128.060 ;
+      RECT 38.510 98.690 38.810 111.780 ;
+      RECT 85.730 109.280 86.030 117.670 ;
+      RECT 84.730 109.880 85.030 117.670 ;
+      RECT 86.730 115.870 87.030 117.670 ;
+      RECT 84.630 117.670 85.130 118.170 ;
+      RECT 85.630 117.670 86.130 118.170 ;
+      RECT 86.630 117.670 87.130 118.170 ;
+      RECT 87.630 117.670 88.130 118.170 ;
+      RECT 84.730 118.170 85.030 120.360 ;
+      RECT 85.730 118.170 86.030 120.360 ;
+      RECT 86.730 118.170 87.030 120.360 ;
+      RECT 29.590 118.640 29.890 122.760 ;
+      RECT 43.080 118.640 43.380 122.410 ;
+      RECT 30.590 119.240 30.890 122.760 ;
+      RECT 42.080 119.240 42.380 122.410 ;
+      RECT 31.590 119.840 31.890 122.760 ;
+      RECT 41.080 119.840 41.380 122.410 ;
+      RECT 40.080 120.340 40.380 122.410 ;
+      RECT 84.630 120.360 85.130 120.860 ;
+      RECT 85.630 120.360 86.130 120.860 ;
+      RECT 86.630 120.360 87.130 120.860 ;
+      RECT 87.630 120.360 88.130 120.860 ;
+      RECT 24.590 120.440 24.890 122.760 ;
+      RECT 32.590 120.440 32.890 122.760 ;
+      RECT 84.730 120.860 85.030 122.660 ;
+      RECT 85.730 120.860 86.030 128.050 ;
+      RECT 86.730 120.860 87.030 128.650 ;
+      RECT 25.590 121.040 25.890 122.760 ;
+      RECT 33.590 121.640 33.890 122.760 ;
+      RECT 39.080 121.640 39.380 122.410 ;
+      RECT 38.980 122.410 39.480 122.910 ;
+      RECT 39.980 122.410 40.480 122.910 ;
+      RECT 40.980 122.410 41.480 122.910 ;
+      RECT 41.980 122.410 42.480 122.910 ;
+      RECT 42.980 122.410 43.480 122.910 ;
+      RECT 24.490 122.760 24.990 123.260 ;
+      RECT 25.490 122.760 25.990 123.260 ;
+      RECT 26.490 122.760 26.990 123.260 ;
+      RECT 27.490 122.760 27.990 123.260 ;
+      RECT 28.490 122.760 28.990 123.260 ;
+      RECT 29.490 122.760 29.990 123.260 ;
+      RECT 30.490 122.760 30.990 123.260 ;
+      RECT 31.490 122.760 31.990 123.260 ;
+      RECT 32.490 122.760 32.990 123.260 ;
+      RECT 33.490 122.760 33.990 123.260 ;
+      RECT 40.080 122.910 40.380 128.400 ;
+      RECT 41.080 122.910 41.380 124.710 ;
+      RECT 42.080 122.910 42.380 129.600 ;
+      RECT 43.080 122.910 43.380 130.200 ;
+      RECT 24.590 123.260 24.890 131.450 ;
+      RECT 25.590 123.260 25.890 134.450 ;
+      RECT 26.590 123.260 26.890 132.650 ;
+      RECT 27.590 123.260 27.890 135.050 ;
+      RECT 28.590 123.260 28.890 125.060 ;
+      RECT 29.590 123.260 29.890 133.850 ;
+      RECT 30.590 123.260 30.890 133.250 ;
+      RECT 31.590 123.260 31.890 126.860 ;
+      RECT 32.590 123.260 32.890 132.050 ;
     LAYER Metal4 ;
-      RECT 43.080 102.110 43.380 102.610 ;
-      RECT 40.080 103.310 40.380 103.810 ;
+      RECT 43.080 119.140 43.380 119.640 ;
+      RECT 40.080 120.340 40.380 120.840 ;
     LAYER Metal5 ;
-      RECT 40.840 102.060 43.840 105.060 ;
-      RECT 39.920 103.250 40.540 103.870 ;
+      RECT 40.840 119.090 43.840 122.090 ;
+      RECT 39.920 120.280 40.540 120.900 ;
     LAYER TopMetal1 ;
-      RECT 39.600 102.740 42.970 104.380 ;
+      RECT 39.600 119.770 42.970 121.410 ;
   END
 END pumrect_controller
 

@@ -11,6 +11,7 @@ import subprocess
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
+from typing import TypeVar
 
 FIGURES = ("vce_pct", "pce_pct", "reverse_pct", "drift_mv", "startup_us", "closings", "transitions")
 COLUMNS = ("seed", "sample", "corner", "vin", "netlist", "stopped_at_s", "found")
@@ -40,27 +41,49 @@ class Kept:
         return (self.seed % 100000) * 10000 + self.sample
 
 
-def read_kept(path: Path) -> list[Kept]:
+Case = TypeVar("Case", bound=Kept)
+
+
+def read_rows(path: Path, columns: tuple[str, ...]) -> list[tuple[int, dict[str, str]]]:
+    """The rows of a hand-written list below its comment lines, each with its line number."""
     if not path.is_file():
         raise KeptError(f"{path}: no list of kept runs")
     with path.open(newline="") as stream:
         lines = stream.read().splitlines()
-        comments = next((index for index, line in enumerate(lines) if not line.startswith("#")), len(lines))
-        reader = csv.DictReader(lines[comments:])
-        if tuple(reader.fieldnames or ()) != COLUMNS:
-            raise KeptError(f"{path}: columns {reader.fieldnames}, expected {', '.join(COLUMNS)}")
-        kept = []
-        for number, row in enumerate(reader, start=comments + 2):
-            try:
-                case = Kept(int(row["seed"]), int(row["sample"]), row["corner"], float(row["vin"]), row["netlist"])
-            except (TypeError, ValueError) as error:
-                raise KeptError(f"{path}: row {number} cannot be read: {error}") from None
-            if case.sample < 1 or not case.corner or case.netlist not in ("schematic", "extracted"):
-                raise KeptError(f"{path}: row {number} names no sample, corner or netlist")
-            kept.append(case)
-    if not kept:
+    comments = next((index for index, line in enumerate(lines) if not line.startswith("#")), len(lines))
+    reader = csv.DictReader(lines[comments:])
+    if tuple(reader.fieldnames or ()) != columns:
+        raise KeptError(f"{path}: columns {reader.fieldnames}, expected {', '.join(columns)}")
+    rows = []
+    for number, row in enumerate(reader, start=comments + 2):
+        # DictReader files surplus fields under None and fills missing ones with None
+        if None in row or None in row.values():
+            raise KeptError(f"{path}: row {number} cannot be read: not {len(columns)} fields")
+        rows.append((number, row))
+    if not rows:
         raise KeptError(f"{path}: no kept runs listed")
-    return kept
+    return rows
+
+
+def read_case(path: Path, number: int, row: dict[str, str]) -> Kept:
+    try:
+        case = Kept(int(row["seed"]), int(row["sample"]), row["corner"], float(row["vin"]), row["netlist"])
+    except ValueError as error:
+        raise KeptError(f"{path}: row {number} cannot be read: {error}") from None
+    if case.sample < 1 or not case.corner or case.netlist not in ("schematic", "extracted"):
+        raise KeptError(f"{path}: row {number} names no sample, corner or netlist")
+    return case
+
+
+def read_kept(path: Path) -> list[Kept]:
+    return [read_case(path, number, row) for number, row in read_rows(path, COLUMNS)]
+
+
+def group_draws(cases: list[Case]) -> dict[tuple[int, str, float, str], list[Case]]:
+    draws: dict[tuple[int, str, float, str], list[Case]] = {}
+    for case in cases:
+        draws.setdefault(case.draw, []).append(case)
+    return draws
 
 
 def read_figures(log: Path) -> dict[str, float]:
@@ -109,6 +132,24 @@ def run_folder(out: Path, case: Kept, sample_seed: int) -> Path:
     return out / "spec/rect" / f"{case.corner}_vin_{case.vin:g}_sample_{sample_seed}"
 
 
+def draw_folder(out: Path, case: Kept) -> Path:
+    return out / f"{case.corner}_vin_{case.vin:g}_seed_{case.seed}_{case.netlist}"
+
+
+def sim_command(config: str, case: Kept, samples: int, cores: int, out: Path) -> list[str]:
+    command = ["signoff", "sim", config, "rect", "--samples", str(samples), "--seed", str(case.seed),
+               "--corner", case.corner, "--at", f"vin={case.vin:g}", "-j", str(cores), "--out", str(out)]
+    if case.netlist == "schematic":
+        command.append("--schematic")
+    return command
+
+
+def run_draw(command: list[str]) -> None:
+    print(" ".join(command), flush=True)
+    # signoff's own verdict on the rows is not the question here, so only a missing run folder fails
+    subprocess.run(command, stdout=subprocess.DEVNULL, check=False)
+
+
 def judge_draw(out: Path, cases: list[Kept], samples: int) -> list[str]:
     """Judge the kept cases of one finished draw whose runs are under out."""
     first = cases[0]
@@ -146,22 +187,13 @@ def main(argv: list[str] | None = None) -> int:
     except KeptError as error:
         print(error, file=sys.stderr)
         return 1
-    draws: dict[tuple[int, str, float, str], list[Kept]] = {}
-    for case in cases:
-        draws.setdefault(case.draw, []).append(case)
-
     failures = []
-    for (seed, corner, vin, netlist), group in draws.items():
+    for group in group_draws(cases).values():
+        first = group[0]
         samples = max(arguments.samples, max(case.sample for case in group))
-        out = arguments.out / f"{corner}_vin_{vin:g}_seed_{seed}_{netlist}"
-        command = ["signoff", "sim", arguments.config, "rect", "--samples", str(samples), "--seed", str(seed),
-                   "--corner", corner, "--at", f"vin={vin:g}", "-j", str(arguments.cores), "--out", str(out)]
-        if netlist == "schematic":
-            command.append("--schematic")
-        print(" ".join(command), flush=True)
-        # signoff's own verdict on the rows is not the question here, so only a missing run folder fails
-        subprocess.run(command, stdout=subprocess.DEVNULL, check=False)
-        failures += [f"{corner} vin={vin:g} seed {seed} {netlist}: {failure}"
+        out = draw_folder(arguments.out, first)
+        run_draw(sim_command(arguments.config, first, samples, arguments.cores, out))
+        failures += [f"{first.corner} vin={first.vin:g} seed {first.seed} {first.netlist}: {failure}"
                      for failure in judge_draw(out, group, samples)]
 
     for failure in failures:

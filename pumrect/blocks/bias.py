@@ -43,7 +43,7 @@ def pmos_row(layout: db.Layout, kit: str = tech.KIT) -> Built:
     pair = [Finger("XM3", 1000, 10000, "P", "VOUT", "NBIAS"), Finger("XM4", 1000, 10000, "P", "VOUT", "P")]
     fingers = with_dummies(pair, 1, "VOUT") + [
         Finger("XMR", 1000, 10000, "P", "VOUT", "READY"),
-        Finger("XMS", 300, 2000, "READY", "VOUT", "NBIAS"),
+        Finger("XMS", 1000, 1000, "READY", "VOUT", "NBIAS"),
     ]
     ports = ["NBIAS", "P", "READY", "VOUT"]
     return build_rows(f"{NAME}_pmos", tech.device_kind("pmos", kit), [Row(fingers)], ports, "VOUT", layout=layout,

@@ -74,11 +74,11 @@ def pmos_row(layout: db.Layout, kit: str = tech.KIT) -> tuple[Built, db.Point]:
 
 
 def load(layout: db.Layout, kit: str = tech.KIT) -> Built:
-    """XMPL1 and XMPL2, the starved inverter's pull-up limit, side by side in their own well beside the pair.
+    """XMPL1 to XMPL4, the starved inverter's pull-up limit, in two rows in their own well beside the pair.
 
-    They have no dummies, which keeps the cell only a little lower than the pair.
+    They have no dummies, which keeps the cell no taller than the pair.
     """
-    rows = [Row([Finger(name, 6000, 1500, "G", "VOUT", "A") for name in ("XMPL1", "XMPL2")])]
+    rows = [Row([Finger(f"XMPL{first + index}", 6000, 1500, "G", "VOUT", "A") for index in range(2)]) for first in (1, 3)]
     return build_rows(f"{NAME}_load", tech.device_kind("pmos", kit), rows, ["G", "VOUT", "A", "VB"], "VB", layout=layout,
                       generator=__name__)
 
@@ -177,8 +177,9 @@ def comparator(layout: db.Layout | None = None, kit: str = tech.KIT, source: Pat
     cell = layout.create_cell(NAME)
 
     # The pair's ring is its only well tie, so no other well may come near the pair.
-    pair = diffpair("pmos", width_a=3.0, width_b=3.7, length=1.5, length_b=2.0, fingers=2, layout=layout, kit=kit, pins=PAIR_PINS)
-    sinks = mirror("nmos", 1.0, 10.0, (3, 3), diode=False, rows=2, layout=layout, kit=kit, facing=True, pins=SINK_PINS)
+    pair = diffpair("pmos", width_a=3.0, width_b=4.52, length=1.5, length_b=2.4, fingers=4, layout=layout, kit=kit, pins=PAIR_PINS)
+    sinks = mirror("nmos", 3.0, 10.0, (2, 2), diode=False, rows=2, layout=layout, kit=kit, facing=True, pins=SINK_PINS,
+                   series=2)
     limit = load(layout, kit)
     pmos, pmos_gate = pmos_row(layout, kit)
     nmos, nmos_gate = nmos_row(layout, kit)

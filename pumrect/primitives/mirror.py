@@ -1,4 +1,5 @@
-"""Current mirror with its ratio set by finger counts, interdigitated, with dummies."""
+"""Current mirror with its ratio set by finger counts, interdigitated, with dummies, each finger a single
+transistor or a stack of transistors in series."""
 
 from __future__ import annotations
 
@@ -37,6 +38,17 @@ def split_rows(counts: Sequence[int], rows: int) -> list[list[int]]:
     return orders
 
 
+def _stack(name: str, width: int, length: int, drain: str, series: int, reversed: bool) -> list[Finger]:
+    """The transistors of one finger from S up to drain, each with a letter after name when there are several."""
+    if series == 1:
+        return [Finger(name, width, length, "G", "S", drain, reversed=reversed)]
+    inner = [f"{name}_N{step}" for step in range(1, series)]
+    sources = ["S"] + inner
+    drains = inner + [drain]
+    return [Finger(f"{name}{chr(ord('A') + step)}", width, length, "G", sources[step], drains[step], reversed=reversed)
+            for step in range(series)]
+
+
 def mirror(
     kind: str,
     width: float,
@@ -50,6 +62,7 @@ def mirror(
     kit: str = tech.KIT,
     facing: bool = False,
     pins: Sequence[str] | None = None,
+    series: int = 1,
 ) -> Built:
     """A reference and one or more outputs of equal fingers, ratio giving the finger count of each.
 
@@ -58,6 +71,11 @@ def mirror(
     of every device and is symmetric about its middle where the counts allow. With facing, the fingers
     right of the middle are drawn reversed, so every device's drains face the middle and the centre device's
     two drains sit side by side. pins orders the pins from left to right (the ports by default).
+
+    With series above 1, every finger is a stack of that many transistors side by side, the source of each
+    on the drain of the one before, joined by a track of its own. A stack conducts like one transistor of
+    series times the length and matches like one of series times the area. The order of every second row
+    is then reversed whole, so that two rows of one stack per device are cross-coupled.
     """
     found = tech.device_kind(kind, kit)
     if len(ratio) < 2 or any(not isinstance(count, int) or count < 1 for count in ratio):
@@ -67,6 +85,8 @@ def mirror(
     tech.check_size(found, width, length, max(ratio))
     if not isinstance(dummies, int) or dummies < 0:
         raise tech.LayoutError(f"dummy count {dummies} must be a whole number")
+    if isinstance(series, bool) or not isinstance(series, int) or series < 1:
+        raise tech.LayoutError(f"series count {series!r} must be a whole number of 1 or more")
     width_nm = tech.on_grid(width, "finger width")
     length_nm = tech.on_grid(length, "length")
 
@@ -76,16 +96,20 @@ def mirror(
     name = name or (
         f"pumrect_mirror_{found.name}_w{tech.tag(width_nm)}_l{tech.tag(length_nm)}_"
         + "to".join(map(str, ratio)) + ("" if diode else "_open") + (f"_r{rows}" if rows > 1 else "")
+        + (f"_s{series}" if series > 1 else "")
     )
 
     used = [0] * len(ratio)
     drawn = []
-    for order in split_rows(ratio, rows):
+    for index, order in enumerate(split_rows(ratio, rows)):
+        if series > 1 and index % 2:
+            order = order[::-1]
         fingers = []
         for position, device in enumerate(order):
             used[device] += 1
             right_half = facing and faces_middle(position, len(order))
-            fingers.append(Finger(f"M{device}_{used[device]}", width_nm, length_nm, "G", "S", drains[device], reversed=right_half))
+            stack = _stack(f"M{device}_{used[device]}", width_nm, length_nm, drains[device], series, right_half)
+            fingers += stack[::-1] if right_half else stack
         drawn.append(Row(with_dummies(fingers, dummies, "B")))
     return build_rows(name, found, drawn, ports, "B", list(pins) if pins else None, layout=layout,
                       generator="pumrect.primitives.mirror")

@@ -28,6 +28,7 @@ The kit's PCell library prints `Python package 'psutil' not found!` while it loa
 | `make views` | rebuilds and copies the generated SPICE into `cells/` and the LEF into `lef/` |
 | `make signoff` | builds and runs `signoff run signoff/rectifier.toml` |
 | `make kept` | reruns the rect runs that once stopped, outside CI (`make kept CORES=8` for more cores) |
+| `make kept-reverse` | builds, then reruns the extracted rect samples whose reverse charge once went past its limit, outside CI (`make kept-reverse CORES=8`) |
 | `make datasheet` | runs the datasheet's sweeps on the extracted rectifier outside CI and draws their plots into `doc/plots/` and their tables into `doc/datasheet.md` (`make datasheet CORES=8`) |
 | `make distclean` | removes `build/` and `.venv` |
 
@@ -51,6 +52,7 @@ These runs are part of the design's record but not of CI. Each names its page. `
 | `signoff sim signoff/crossings.toml iq offset hysteresis delay ramp --corner ff_hot_1v4` (and each other crossing) | the controller benches at a crossing of the ranges, on the extracted controller | crossing runs |
 | `signoff sim signoff/crossings.toml rect --corner ss_cold_bcs --at vin=2.5` (and each other crossing) | the rect rows and the reverse_mismatch row's samples at a crossing, on the extracted rectifier | crossing runs |
 | `make kept` | the rect runs that once stopped | rect runs report, Kept cases |
+| `make kept-reverse` | the extracted rect samples whose reverse charge once went past the reverse row's limit | rect runs report, Kept reverse-charge cases |
 | `make datasheet` | the rect bench against source amplitude, frequency, load and source capacitance at every corner, the controller's current at three supplies and the offset row's 40 samples, on the extracted netlists | datasheet, Characterisation |
 
 ## Sign-off

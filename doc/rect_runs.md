@@ -74,6 +74,14 @@ The list holds 17 runs: samples 3, 4 and 16 of the review's draw of seed 2026122
 
 `make kept CORES=6` on commit 64b1a50 (31 min of wall time, 120 processor-minutes) finished all 15. Fourteen lie inside the spread of their draws. Sample 310020013 at ss -40 C does not: its reverse charge of 1.73 % lies above the widened range of the other 19 samples (0.14 to 0.88 %, widened to 1.25 %), and `make kept` fails on it. That figure is the design's and not the solver's, since a 5 ns reference run of the same sample gives 1.726 %, so the case stays listed as a miss of `make kept` rather than being dropped (see Draws).
 
+### Kept reverse-charge cases
+
+Fresh mismatch draws on the extracted rectifier found samples whose reverse charge at 2.5 V went past the limit of the reverse row. Each is listed in `tests/cases/kept_reverse.csv` with its seed, sample, corner and the figure it printed when found, and it must come inside the limit on the mended rectifier. Sample 612250016 of a draw of 16 samples with seed 20261225 at commit 3c99f6e (issue 21) went past it at tt, ss -40 C, ss 125 C and ff -40 C, by the most at ss -40 C (6.05 %). At ff 125 C it gave 0.86 % and is not listed. Samples 320020008 and 320020010 are the two over the limit in the ss -40 C draw of The extracted rectifier, Draws.
+
+`make kept-reverse` builds the extracted netlist and runs `signoff sim signoff/rectifier.toml rect --samples N --seed S --corner C --at vin=2.5` for each draw, with N the highest sample listed for that draw, so that each listed sample gets the mismatch it had when found. A case passes when its own run log holds no stopped transient and a reverse_pct no higher than the max of the reverse row, which is read from `signoff/rectifier.limits.toml`. A missing log, a stopped run and a missing or garbled figure each fail the case. Unlike `make kept`, the other samples of the draw are not judged. `tests/test_kept_reverse.py` tests that judgement on run logs written by the test.
+
+The six cases make five draws with 79 runs on the extracted rectifier (74 samples and the nominal run of each draw), at roughly 70 s of processor time a run at tt, so the target runs outside CI. `make kept-reverse` has not yet been run on the mended rectifier, and its result is still to be recorded here.
+
 ## Processor time
 
 One rect run at 2.5 V on the schematic, alone on one core while other jobs loaded six of the eight cores, took 63.8 s of processor time at tt and 66.9 s at ff 125 C with the old bench, and 59.4 s and 64.3 s with the new one. ff 125 C is the slowest corner in the after draw (2707 s for its 42 runs, against 2007 s at tt). The new bench is thus a little cheaper than the old, because the 50 ns cap lets the quiet parts of each period run in longer steps, and that pays for the shorter steps around each snap and for the steps that pivtol rejects. These figures were taken before the rectifier was laid out. The review's ceiling of about 2.5 processor-minutes for one extracted run at the slowest corner is checked in The extracted rectifier, Processor time. The README gives the time of the two-core `.ci/run`.

@@ -9,13 +9,13 @@ MACRO pumrect_comparator
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN pumrect_comparator ;
-  SIZE 68.720 BY 65.710 ;
+  SIZE 68.720 BY 63.870 ;
   PIN NBIAS
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 24.960 36.510 25.260 ;
+        RECT 0.000 23.120 36.510 23.420 ;
     END
   END NBIAS
   PIN NVC
@@ -23,7 +23,7 @@ MACRO pumrect_comparator
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 44.980 49.180 68.720 49.480 ;
+        RECT 44.980 47.340 68.720 47.640 ;
     END
   END NVC
   PIN OUT
@@ -31,7 +31,7 @@ MACRO pumrect_comparator
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 46.780 41.430 47.080 ;
+        RECT 0.000 44.940 41.430 45.240 ;
     END
   END OUT
   PIN READY
@@ -39,7 +39,7 @@ MACRO pumrect_comparator
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 38.980 47.980 68.720 48.280 ;
+        RECT 38.980 46.140 68.720 46.440 ;
     END
   END READY
   PIN VB
@@ -47,7 +47,7 @@ MACRO pumrect_comparator
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 33.210 23.760 68.720 24.060 ;
+        RECT 33.210 21.920 68.720 22.220 ;
     END
   END VB
   PIN VOUT
@@ -55,7 +55,7 @@ MACRO pumrect_comparator
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 37.210 24.960 68.720 25.260 ;
+        RECT 37.210 23.120 68.720 23.420 ;
     END
   END VOUT
   PIN VSS
@@ -63,366 +63,351 @@ MACRO pumrect_comparator
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 25.560 33.510 25.860 ;
+        RECT 0.000 23.720 33.510 24.020 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 24.470 0.620 45.250 0.920 ;
-      RECT 24.470 0.920 24.770 21.940 ;
-      RECT 44.950 0.920 45.250 21.940 ;
-      RECT 27.630 1.920 27.890 3.120 ;
-      RECT 41.830 1.920 42.090 3.120 ;
-      RECT 50.990 2.460 58.250 2.760 ;
-      RECT 30.110 2.520 30.370 3.120 ;
-      RECT 33.040 2.520 33.300 3.120 ;
-      RECT 36.420 2.520 36.680 3.120 ;
-      RECT 39.350 2.520 39.610 3.120 ;
-      RECT 50.990 2.760 51.290 21.940 ;
-      RECT 57.950 2.760 58.250 21.940 ;
-      RECT 27.120 3.120 28.400 3.380 ;
-      RECT 29.600 3.120 30.880 3.380 ;
-      RECT 32.020 3.120 34.320 3.380 ;
-      RECT 35.400 3.120 37.700 3.380 ;
-      RECT 38.840 3.120 40.120 3.380 ;
-      RECT 41.320 3.120 42.600 3.380 ;
-      RECT 26.690 3.610 26.950 11.130 ;
-      RECT 28.570 3.610 28.830 11.130 ;
-      RECT 29.170 3.610 29.430 8.730 ;
-      RECT 31.050 3.610 31.310 9.330 ;
-      RECT 31.650 3.610 31.910 9.930 ;
-      RECT 34.430 3.610 34.690 10.530 ;
-      RECT 35.030 3.610 35.290 10.530 ;
-      RECT 37.810 3.610 38.070 9.930 ;
-      RECT 38.410 3.610 38.670 9.330 ;
-      RECT 40.290 3.610 40.550 8.730 ;
-      RECT 40.890 3.610 41.150 11.130 ;
-      RECT 42.770 3.610 43.030 11.130 ;
-      RECT 53.250 3.760 53.510 4.360 ;
-      RECT 55.730 3.760 55.990 4.360 ;
-      RECT 52.740 4.360 54.020 4.620 ;
-      RECT 55.220 4.360 56.500 4.620 ;
-      RECT 52.310 4.850 52.570 11.450 ;
-      RECT 54.190 4.850 54.450 12.050 ;
-      RECT 54.790 4.850 55.050 11.450 ;
-      RECT 56.670 4.850 56.930 12.050 ;
-      RECT 25.790 11.730 26.050 19.250 ;
-      RECT 28.570 11.730 28.830 19.250 ;
-      RECT 40.890 11.730 41.150 19.250 ;
-      RECT 43.670 11.730 43.930 19.250 ;
-      RECT 34.430 12.330 34.690 19.250 ;
-      RECT 35.030 12.330 35.290 19.250 ;
-      RECT 54.190 12.650 54.450 19.850 ;
-      RECT 56.670 12.650 56.930 19.850 ;
-      RECT 32.550 12.930 32.810 19.250 ;
-      RECT 36.910 12.930 37.170 19.250 ;
-      RECT 52.310 13.250 52.570 19.850 ;
-      RECT 54.790 13.250 55.050 19.850 ;
-      RECT 31.950 13.530 32.210 19.250 ;
-      RECT 37.510 13.530 37.770 19.250 ;
-      RECT 29.170 14.130 29.430 19.250 ;
-      RECT 40.290 14.130 40.550 19.250 ;
-      RECT 26.160 19.480 28.460 19.740 ;
-      RECT 29.540 19.480 31.840 19.740 ;
-      RECT 32.980 19.480 34.260 19.740 ;
-      RECT 35.460 19.480 36.740 19.740 ;
-      RECT 37.880 19.480 40.180 19.740 ;
-      RECT 41.260 19.480 43.560 19.740 ;
-      RECT 27.180 19.740 27.440 20.940 ;
-      RECT 30.560 19.740 30.820 20.340 ;
-      RECT 33.490 19.740 33.750 20.340 ;
-      RECT 35.970 19.740 36.230 20.340 ;
-      RECT 38.900 19.740 39.160 20.340 ;
-      RECT 42.280 19.740 42.540 20.940 ;
-      RECT 52.740 20.080 54.020 20.340 ;
-      RECT 55.220 20.080 56.500 20.340 ;
-      RECT 53.250 20.340 53.510 20.940 ;
-      RECT 55.730 20.340 55.990 20.940 ;
-      RECT 33.210 21.840 33.510 21.940 ;
-      RECT 55.970 21.840 56.270 21.940 ;
-      RECT 24.470 21.940 45.250 22.240 ;
-      RECT 50.990 21.940 58.250 22.240 ;
-      RECT 33.210 22.240 33.510 22.340 ;
-      RECT 55.970 22.240 56.270 22.340 ;
-      RECT 33.210 26.330 33.510 26.430 ;
-      RECT 0.270 26.430 68.450 26.730 ;
-      RECT 0.270 26.730 0.570 45.910 ;
-      RECT 33.210 26.730 33.510 26.830 ;
-      RECT 68.150 26.730 68.450 46.210 ;
-      RECT 6.780 27.730 7.040 28.930 ;
-      RECT 61.680 27.730 61.940 28.930 ;
-      RECT 17.760 28.330 18.020 28.930 ;
-      RECT 28.740 28.330 29.000 28.930 ;
-      RECT 39.720 28.330 39.980 28.930 ;
-      RECT 50.700 28.330 50.960 28.930 ;
-      RECT 2.020 28.930 11.800 29.190 ;
-      RECT 13.000 28.930 22.780 29.190 ;
-      RECT 23.980 28.930 33.760 29.190 ;
-      RECT 34.960 28.930 44.740 29.190 ;
-      RECT 45.940 28.930 55.720 29.190 ;
-      RECT 56.920 28.930 66.700 29.190 ;
-      RECT 1.590 29.420 1.850 36.020 ;
-      RECT 11.970 29.420 12.230 36.020 ;
-      RECT 12.570 29.420 12.830 33.020 ;
-      RECT 22.950 29.420 23.210 34.820 ;
-      RECT 23.550 29.420 23.810 34.820 ;
-      RECT 33.930 29.420 34.190 35.420 ;
-      RECT 34.530 29.420 34.790 34.220 ;
-      RECT 44.910 29.420 45.170 33.620 ;
-      RECT 45.510 29.420 45.770 33.620 ;
-      RECT 55.890 29.420 56.150 33.020 ;
-      RECT 56.490 29.420 56.750 36.020 ;
-      RECT 66.870 29.420 67.130 36.020 ;
-      RECT 1.590 36.620 1.850 43.220 ;
-      RECT 11.970 36.620 12.230 43.220 ;
-      RECT 56.490 36.620 56.750 43.220 ;
-      RECT 66.870 36.620 67.130 43.220 ;
-      RECT 33.930 37.220 34.190 43.220 ;
-      RECT 22.950 37.820 23.210 43.220 ;
-      RECT 23.550 37.820 23.810 43.220 ;
-      RECT 34.530 38.420 34.790 43.220 ;
-      RECT 44.910 39.020 45.170 43.220 ;
-      RECT 45.510 39.020 45.770 43.220 ;
-      RECT 12.570 39.620 12.830 43.220 ;
-      RECT 55.890 39.620 56.150 43.220 ;
-      RECT 2.020 43.450 11.800 43.710 ;
-      RECT 13.000 43.450 22.780 43.710 ;
-      RECT 23.980 43.450 33.760 43.710 ;
-      RECT 34.960 43.450 44.740 43.710 ;
-      RECT 45.940 43.450 55.720 43.710 ;
-      RECT 56.920 43.450 66.700 43.710 ;
-      RECT 6.780 43.710 7.040 44.910 ;
-      RECT 17.760 43.710 18.020 44.310 ;
-      RECT 28.740 43.710 29.000 44.310 ;
-      RECT 39.720 43.710 39.980 44.310 ;
-      RECT 50.700 43.710 50.960 44.310 ;
-      RECT 61.680 43.710 61.940 44.910 ;
-      RECT 0.270 45.910 68.150 46.210 ;
-      RECT 31.640 50.550 31.940 50.650 ;
-      RECT 13.890 50.650 33.590 50.950 ;
-      RECT 37.130 50.900 37.430 51.000 ;
-      RECT 13.890 50.950 14.190 59.940 ;
-      RECT 31.640 50.950 31.940 51.050 ;
-      RECT 33.290 50.950 33.590 60.240 ;
-      RECT 35.480 51.000 61.140 51.300 ;
-      RECT 35.480 51.300 35.780 64.790 ;
-      RECT 37.130 51.300 37.430 51.400 ;
-      RECT 60.840 51.300 61.140 65.090 ;
-      RECT 15.650 51.950 15.910 55.210 ;
-      RECT 56.370 52.300 56.630 56.500 ;
-      RECT 21.880 52.550 22.140 54.950 ;
-      RECT 49.390 52.900 49.650 56.500 ;
-      RECT 28.110 53.150 28.370 55.210 ;
-      RECT 45.160 53.500 45.420 56.760 ;
-      RECT 29.590 53.750 29.850 55.210 ;
-      RECT 43.680 54.100 43.940 56.760 ;
-      RECT 31.070 54.350 31.330 55.210 ;
-      RECT 41.450 54.700 41.710 56.500 ;
-      RECT 17.120 54.950 26.900 55.210 ;
-      RECT 39.220 55.300 39.480 56.760 ;
-      RECT 15.210 55.440 15.470 58.940 ;
-      RECT 16.090 55.440 16.350 58.940 ;
-      RECT 16.690 55.440 16.950 58.940 ;
-      RECT 27.070 55.440 27.330 57.140 ;
-      RECT 27.670 55.440 27.930 58.340 ;
-      RECT 28.550 55.440 28.810 58.940 ;
-      RECT 29.150 55.440 29.410 57.740 ;
-      RECT 30.030 55.440 30.290 58.940 ;
-      RECT 30.630 55.440 30.890 57.140 ;
-      RECT 31.510 55.440 31.770 56.540 ;
-      RECT 37.740 55.900 38.000 56.760 ;
-      RECT 40.600 56.500 42.560 56.760 ;
-      RECT 46.670 56.500 52.370 56.760 ;
-      RECT 53.650 56.500 59.350 56.760 ;
-      RECT 37.300 56.990 37.560 59.590 ;
-      RECT 38.180 56.990 38.440 60.190 ;
-      RECT 38.780 56.990 39.040 60.790 ;
-      RECT 39.660 56.990 39.920 61.390 ;
-      RECT 40.260 56.990 40.520 60.190 ;
-      RECT 42.640 56.990 42.900 60.790 ;
-      RECT 43.240 56.990 43.500 60.790 ;
-      RECT 44.120 56.990 44.380 61.990 ;
-      RECT 44.720 56.990 44.980 62.590 ;
-      RECT 45.600 56.990 45.860 63.190 ;
-      RECT 46.200 56.990 46.460 62.590 ;
-      RECT 52.580 56.990 52.840 63.190 ;
-      RECT 53.180 56.990 53.440 63.790 ;
-      RECT 59.560 56.990 59.820 63.790 ;
-      RECT 13.890 59.940 33.290 60.240 ;
-      RECT 35.480 64.790 60.840 65.090 ;
+      RECT 55.950 0.620 63.210 0.920 ;
+      RECT 55.950 0.920 56.250 20.100 ;
+      RECT 62.910 0.920 63.210 20.100 ;
+      RECT 58.210 1.920 58.470 2.520 ;
+      RECT 60.690 1.920 60.950 2.520 ;
+      RECT 57.700 2.520 58.980 2.780 ;
+      RECT 60.180 2.520 61.460 2.780 ;
+      RECT 57.270 3.010 57.530 9.610 ;
+      RECT 59.150 3.010 59.410 10.210 ;
+      RECT 59.750 3.010 60.010 9.610 ;
+      RECT 61.630 3.010 61.890 10.210 ;
+      RECT 19.510 7.390 50.210 7.690 ;
+      RECT 19.510 7.690 19.810 20.100 ;
+      RECT 49.910 7.690 50.210 20.400 ;
+      RECT 21.770 8.690 22.030 9.890 ;
+      RECT 47.690 8.690 47.950 9.890 ;
+      RECT 24.250 9.290 24.510 9.890 ;
+      RECT 27.180 9.290 27.440 9.890 ;
+      RECT 30.560 9.290 30.820 9.890 ;
+      RECT 33.490 9.290 33.750 9.890 ;
+      RECT 35.970 9.290 36.230 9.890 ;
+      RECT 38.900 9.290 39.160 9.890 ;
+      RECT 42.280 9.290 42.540 9.890 ;
+      RECT 45.210 9.290 45.470 9.890 ;
+      RECT 21.260 9.890 22.540 10.150 ;
+      RECT 23.740 9.890 25.020 10.150 ;
+      RECT 26.160 9.890 28.460 10.150 ;
+      RECT 29.540 9.890 31.840 10.150 ;
+      RECT 32.980 9.890 34.260 10.150 ;
+      RECT 35.460 9.890 36.740 10.150 ;
+      RECT 37.880 9.890 40.180 10.150 ;
+      RECT 41.260 9.890 43.560 10.150 ;
+      RECT 44.700 9.890 45.980 10.150 ;
+      RECT 47.180 9.890 48.460 10.150 ;
+      RECT 20.830 10.380 21.090 19.100 ;
+      RECT 22.710 10.380 22.970 19.100 ;
+      RECT 23.310 10.380 23.570 15.500 ;
+      RECT 25.190 10.380 25.450 16.100 ;
+      RECT 25.790 10.380 26.050 16.700 ;
+      RECT 28.570 10.380 28.830 17.900 ;
+      RECT 29.170 10.380 29.430 16.700 ;
+      RECT 31.950 10.380 32.210 17.900 ;
+      RECT 32.550 10.380 32.810 15.500 ;
+      RECT 34.430 10.380 34.690 16.100 ;
+      RECT 35.030 10.380 35.290 16.100 ;
+      RECT 36.910 10.380 37.170 15.500 ;
+      RECT 37.510 10.380 37.770 17.900 ;
+      RECT 40.290 10.380 40.550 16.700 ;
+      RECT 40.890 10.380 41.150 17.900 ;
+      RECT 43.670 10.380 43.930 16.700 ;
+      RECT 44.270 10.380 44.530 16.100 ;
+      RECT 46.150 10.380 46.410 15.500 ;
+      RECT 46.750 10.380 47.010 19.100 ;
+      RECT 48.630 10.380 48.890 19.100 ;
+      RECT 59.150 10.810 59.410 18.010 ;
+      RECT 61.630 10.810 61.890 18.010 ;
+      RECT 57.270 11.410 57.530 18.010 ;
+      RECT 59.750 11.410 60.010 18.010 ;
+      RECT 57.700 18.240 58.980 18.500 ;
+      RECT 60.180 18.240 61.460 18.500 ;
+      RECT 58.210 18.500 58.470 19.100 ;
+      RECT 60.690 18.500 60.950 19.100 ;
+      RECT 33.210 20.000 33.510 20.100 ;
+      RECT 60.930 20.000 61.230 20.100 ;
+      RECT 19.510 20.100 49.910 20.400 ;
+      RECT 55.950 20.100 63.210 20.400 ;
+      RECT 33.210 20.400 33.510 20.500 ;
+      RECT 60.930 20.400 61.230 20.500 ;
+      RECT 33.210 24.490 33.510 24.590 ;
+      RECT 0.270 24.590 68.450 24.890 ;
+      RECT 0.270 24.890 0.570 44.070 ;
+      RECT 33.210 24.890 33.510 24.990 ;
+      RECT 68.150 24.890 68.450 44.370 ;
+      RECT 6.780 25.890 7.040 27.090 ;
+      RECT 61.680 25.890 61.940 27.090 ;
+      RECT 17.760 26.490 18.020 27.090 ;
+      RECT 28.740 26.490 29.000 27.090 ;
+      RECT 39.720 26.490 39.980 27.090 ;
+      RECT 50.700 26.490 50.960 27.090 ;
+      RECT 2.020 27.090 11.800 27.350 ;
+      RECT 13.000 27.090 22.780 27.350 ;
+      RECT 23.980 27.090 33.760 27.350 ;
+      RECT 34.960 27.090 44.740 27.350 ;
+      RECT 45.940 27.090 55.720 27.350 ;
+      RECT 56.920 27.090 66.700 27.350 ;
+      RECT 1.590 27.580 1.850 34.180 ;
+      RECT 11.970 27.580 12.230 34.180 ;
+      RECT 12.570 27.580 12.830 31.180 ;
+      RECT 22.950 27.580 23.210 32.980 ;
+      RECT 23.550 27.580 23.810 32.980 ;
+      RECT 33.930 27.580 34.190 33.580 ;
+      RECT 34.530 27.580 34.790 32.380 ;
+      RECT 44.910 27.580 45.170 31.780 ;
+      RECT 45.510 27.580 45.770 31.780 ;
+      RECT 55.890 27.580 56.150 31.180 ;
+      RECT 56.490 27.580 56.750 34.180 ;
+      RECT 66.870 27.580 67.130 34.180 ;
+      RECT 1.590 34.780 1.850 41.380 ;
+      RECT 11.970 34.780 12.230 41.380 ;
+      RECT 56.490 34.780 56.750 41.380 ;
+      RECT 66.870 34.780 67.130 41.380 ;
+      RECT 33.930 35.380 34.190 41.380 ;
+      RECT 22.950 35.980 23.210 41.380 ;
+      RECT 23.550 35.980 23.810 41.380 ;
+      RECT 34.530 36.580 34.790 41.380 ;
+      RECT 44.910 37.180 45.170 41.380 ;
+      RECT 45.510 37.180 45.770 41.380 ;
+      RECT 12.570 37.780 12.830 41.380 ;
+      RECT 55.890 37.780 56.150 41.380 ;
+      RECT 2.020 41.610 11.800 41.870 ;
+      RECT 13.000 41.610 22.780 41.870 ;
+      RECT 23.980 41.610 33.760 41.870 ;
+      RECT 34.960 41.610 44.740 41.870 ;
+      RECT 45.940 41.610 55.720 41.870 ;
+      RECT 56.920 41.610 66.700 41.870 ;
+      RECT 6.780 41.870 7.040 43.070 ;
+      RECT 17.760 41.870 18.020 42.470 ;
+      RECT 28.740 41.870 29.000 42.470 ;
+      RECT 39.720 41.870 39.980 42.470 ;
+      RECT 50.700 41.870 50.960 42.470 ;
+      RECT 61.680 41.870 61.940 43.070 ;
+      RECT 0.270 44.070 68.150 44.370 ;
+      RECT 31.640 48.710 31.940 48.810 ;
+      RECT 13.890 48.810 33.590 49.110 ;
+      RECT 37.130 49.060 37.430 49.160 ;
+      RECT 13.890 49.110 14.190 58.100 ;
+      RECT 31.640 49.110 31.940 49.210 ;
+      RECT 33.290 49.110 33.590 58.400 ;
+      RECT 35.480 49.160 61.140 49.460 ;
+      RECT 35.480 49.460 35.780 62.950 ;
+      RECT 37.130 49.460 37.430 49.560 ;
+      RECT 60.840 49.460 61.140 63.250 ;
+      RECT 15.650 50.110 15.910 53.370 ;
+      RECT 56.370 50.460 56.630 54.660 ;
+      RECT 21.880 50.710 22.140 53.110 ;
+      RECT 49.390 51.060 49.650 54.660 ;
+      RECT 28.110 51.310 28.370 53.370 ;
+      RECT 45.160 51.660 45.420 54.920 ;
+      RECT 29.590 51.910 29.850 53.370 ;
+      RECT 43.680 52.260 43.940 54.920 ;
+      RECT 31.070 52.510 31.330 53.370 ;
+      RECT 41.450 52.860 41.710 54.660 ;
+      RECT 17.120 53.110 26.900 53.370 ;
+      RECT 39.220 53.460 39.480 54.920 ;
+      RECT 15.210 53.600 15.470 57.100 ;
+      RECT 16.090 53.600 16.350 57.100 ;
+      RECT 16.690 53.600 16.950 57.100 ;
+      RECT 27.070 53.600 27.330 55.300 ;
+      RECT 27.670 53.600 27.930 56.500 ;
+      RECT 28.550 53.600 28.810 57.100 ;
+      RECT 29.150 53.600 29.410 55.900 ;
+      RECT 30.030 53.600 30.290 57.100 ;
+      RECT 30.630 53.600 30.890 55.300 ;
+      RECT 31.510 53.600 31.770 54.700 ;
+      RECT 37.740 54.060 38.000 54.920 ;
+      RECT 40.600 54.660 42.560 54.920 ;
+      RECT 46.670 54.660 52.370 54.920 ;
+      RECT 53.650 54.660 59.350 54.920 ;
+      RECT 37.300 55.150 37.560 57.750 ;
+      RECT 38.180 55.150 38.440 58.350 ;
+      RECT 38.780 55.150 39.040 58.950 ;
+      RECT 39.660 55.150 39.920 59.550 ;
+      RECT 40.260 55.150 40.520 58.350 ;
+      RECT 42.640 55.150 42.900 58.950 ;
+      RECT 43.240 55.150 43.500 58.950 ;
+      RECT 44.120 55.150 44.380 60.150 ;
+      RECT 44.720 55.150 44.980 60.750 ;
+      RECT 45.600 55.150 45.860 61.350 ;
+      RECT 46.200 55.150 46.460 60.750 ;
+      RECT 52.580 55.150 52.840 61.350 ;
+      RECT 53.180 55.150 53.440 61.950 ;
+      RECT 59.560 55.150 59.820 61.950 ;
+      RECT 13.890 58.100 33.290 58.400 ;
+      RECT 35.480 62.950 60.840 63.250 ;
     LAYER Metal2 ;
-      RECT 24.470 1.920 45.250 2.220 ;
-      RECT 30.090 2.520 39.630 2.820 ;
-      RECT 52.970 3.760 56.010 4.060 ;
-      RECT 29.150 8.430 40.570 8.730 ;
-      RECT 31.030 9.030 38.690 9.330 ;
-      RECT 31.630 9.630 38.090 9.930 ;
-      RECT 34.210 10.230 35.310 10.530 ;
-      RECT 24.470 10.830 45.250 11.130 ;
-      RECT 52.290 11.150 55.070 11.450 ;
-      RECT 24.470 11.730 45.250 12.030 ;
-      RECT 54.170 11.750 56.950 12.050 ;
-      RECT 34.410 12.330 36.510 12.630 ;
-      RECT 54.170 12.650 56.950 12.950 ;
-      RECT 32.530 12.930 37.510 13.230 ;
-      RECT 52.290 13.250 55.070 13.550 ;
-      RECT 31.930 13.530 37.790 13.830 ;
-      RECT 29.150 14.130 40.570 14.430 ;
-      RECT 30.540 20.040 39.180 20.340 ;
-      RECT 24.470 20.640 45.250 20.940 ;
-      RECT 52.970 20.640 56.010 20.940 ;
-      RECT 33.210 21.840 33.510 22.340 ;
-      RECT 55.970 21.840 56.270 22.340 ;
-      RECT 35.210 23.160 43.430 23.460 ;
-      RECT 32.210 24.360 53.270 24.660 ;
-      RECT 33.210 26.330 33.510 26.830 ;
-      RECT 0.270 27.730 68.450 28.030 ;
-      RECT 17.740 28.330 50.980 28.630 ;
-      RECT 12.550 32.720 56.170 33.020 ;
-      RECT 44.890 33.320 45.790 33.620 ;
-      RECT 34.210 33.920 34.810 34.220 ;
-      RECT 22.930 34.520 23.830 34.820 ;
-      RECT 33.910 35.120 35.510 35.420 ;
-      RECT 0.270 35.720 68.450 36.020 ;
-      RECT 0.270 36.620 68.450 36.920 ;
-      RECT 33.910 37.220 34.510 37.520 ;
-      RECT 22.930 37.820 23.830 38.120 ;
-      RECT 34.510 38.420 35.510 38.720 ;
-      RECT 44.890 39.020 45.790 39.320 ;
-      RECT 12.550 39.620 56.170 39.920 ;
-      RECT 17.740 44.010 50.980 44.310 ;
-      RECT 0.270 44.610 68.450 44.910 ;
-      RECT 28.640 47.380 40.430 47.680 ;
-      RECT 23.210 47.980 29.940 48.280 ;
-      RECT 30.640 48.580 38.430 48.880 ;
-      RECT 46.130 48.580 55.270 48.880 ;
-      RECT 24.210 49.780 31.940 50.080 ;
-      RECT 37.130 49.780 47.430 50.080 ;
-      RECT 31.640 50.550 31.940 51.050 ;
-      RECT 37.130 50.900 37.430 51.400 ;
-      RECT 13.890 51.950 33.590 52.250 ;
-      RECT 35.480 52.300 61.140 52.600 ;
-      RECT 21.860 52.550 29.940 52.850 ;
-      RECT 42.130 52.900 49.670 53.200 ;
-      RECT 28.090 53.150 28.940 53.450 ;
-      RECT 41.130 53.500 45.440 53.800 ;
-      RECT 29.570 53.750 30.940 54.050 ;
-      RECT 40.130 54.100 43.960 54.400 ;
-      RECT 30.900 54.350 34.360 54.650 ;
-      RECT 34.360 54.355 34.505 54.645 ;
-      RECT 39.130 54.700 41.730 55.000 ;
-      RECT 38.130 55.300 39.500 55.600 ;
-      RECT 34.360 55.900 38.170 56.200 ;
-      RECT 34.215 55.905 34.360 56.195 ;
-      RECT 30.640 56.240 31.790 56.540 ;
-      RECT 27.050 56.840 30.910 57.140 ;
-      RECT 28.640 57.440 29.430 57.740 ;
-      RECT 27.495 58.040 28.095 58.340 ;
-      RECT 13.890 58.640 33.590 58.940 ;
-      RECT 37.280 59.290 46.430 59.590 ;
-      RECT 38.130 59.890 40.540 60.190 ;
-      RECT 38.760 60.490 44.430 60.790 ;
-      RECT 39.640 61.090 40.430 61.390 ;
-      RECT 41.130 61.690 44.400 61.990 ;
-      RECT 44.700 62.290 46.480 62.590 ;
-      RECT 43.130 62.890 52.860 63.190 ;
-      RECT 35.480 63.490 61.140 63.790 ;
+      RECT 57.930 1.920 60.970 2.220 ;
+      RECT 19.510 8.690 50.210 8.990 ;
+      RECT 24.230 9.290 45.490 9.590 ;
+      RECT 57.250 9.310 60.030 9.610 ;
+      RECT 59.130 9.910 61.910 10.210 ;
+      RECT 59.130 10.810 61.910 11.110 ;
+      RECT 57.250 11.410 60.030 11.710 ;
+      RECT 23.290 15.200 46.430 15.500 ;
+      RECT 25.170 15.800 44.550 16.100 ;
+      RECT 25.770 16.400 43.950 16.700 ;
+      RECT 28.550 17.600 41.170 17.900 ;
+      RECT 19.510 18.800 50.210 19.100 ;
+      RECT 57.930 18.800 60.970 19.100 ;
+      RECT 33.210 20.000 33.510 20.500 ;
+      RECT 60.930 20.000 61.230 20.500 ;
+      RECT 35.210 21.320 43.430 21.620 ;
+      RECT 32.210 22.520 58.230 22.820 ;
+      RECT 33.210 24.490 33.510 24.990 ;
+      RECT 0.270 25.890 68.450 26.190 ;
+      RECT 17.740 26.490 50.980 26.790 ;
+      RECT 12.550 30.880 56.170 31.180 ;
+      RECT 44.890 31.480 45.790 31.780 ;
+      RECT 34.210 32.080 34.810 32.380 ;
+      RECT 22.930 32.680 23.830 32.980 ;
+      RECT 33.910 33.280 35.510 33.580 ;
+      RECT 0.270 33.880 68.450 34.180 ;
+      RECT 0.270 34.780 68.450 35.080 ;
+      RECT 33.910 35.380 34.510 35.680 ;
+      RECT 22.930 35.980 23.830 36.280 ;
+      RECT 34.510 36.580 35.510 36.880 ;
+      RECT 44.890 37.180 45.790 37.480 ;
+      RECT 12.550 37.780 56.170 38.080 ;
+      RECT 17.740 42.170 50.980 42.470 ;
+      RECT 0.270 42.770 68.450 43.070 ;
+      RECT 28.640 45.540 40.430 45.840 ;
+      RECT 23.210 46.140 29.940 46.440 ;
+      RECT 30.640 46.740 38.430 47.040 ;
+      RECT 46.130 46.740 60.230 47.040 ;
+      RECT 24.210 47.940 31.940 48.240 ;
+      RECT 37.130 47.940 47.430 48.240 ;
+      RECT 31.640 48.710 31.940 49.210 ;
+      RECT 37.130 49.060 37.430 49.560 ;
+      RECT 13.890 50.110 33.590 50.410 ;
+      RECT 35.480 50.460 61.140 50.760 ;
+      RECT 21.860 50.710 29.940 51.010 ;
+      RECT 42.130 51.060 49.670 51.360 ;
+      RECT 28.090 51.310 28.940 51.610 ;
+      RECT 41.130 51.660 45.440 51.960 ;
+      RECT 29.570 51.910 30.940 52.210 ;
+      RECT 40.130 52.260 43.960 52.560 ;
+      RECT 30.900 52.510 34.360 52.810 ;
+      RECT 34.360 52.515 34.505 52.805 ;
+      RECT 39.130 52.860 41.730 53.160 ;
+      RECT 38.130 53.460 39.500 53.760 ;
+      RECT 34.360 54.060 38.170 54.360 ;
+      RECT 34.215 54.065 34.360 54.355 ;
+      RECT 30.640 54.400 31.790 54.700 ;
+      RECT 27.050 55.000 30.910 55.300 ;
+      RECT 28.640 55.600 29.430 55.900 ;
+      RECT 27.495 56.200 28.095 56.500 ;
+      RECT 13.890 56.800 33.590 57.100 ;
+      RECT 37.280 57.450 46.430 57.750 ;
+      RECT 38.130 58.050 40.540 58.350 ;
+      RECT 38.760 58.650 44.430 58.950 ;
+      RECT 39.640 59.250 40.430 59.550 ;
+      RECT 41.130 59.850 44.400 60.150 ;
+      RECT 44.700 60.450 46.480 60.750 ;
+      RECT 43.130 61.050 52.860 61.350 ;
+      RECT 35.480 61.650 61.140 61.950 ;
     LAYER Metal3 ;
-      RECT 32.210 2.520 32.510 21.840 ;
-      RECT 52.970 3.760 53.270 21.840 ;
-      RECT 37.210 8.430 37.510 21.840 ;
-      RECT 36.210 9.030 36.510 21.840 ;
-      RECT 35.210 9.630 35.510 21.840 ;
-      RECT 34.210 10.230 34.510 21.840 ;
-      RECT 53.970 11.150 54.270 21.840 ;
-      RECT 54.970 11.750 55.270 21.840 ;
-      RECT 32.110 21.840 32.610 22.340 ;
-      RECT 33.110 21.840 33.610 22.340 ;
-      RECT 34.110 21.840 34.610 22.340 ;
-      RECT 35.110 21.840 35.610 22.340 ;
-      RECT 36.110 21.840 36.610 22.340 ;
-      RECT 37.110 21.840 37.610 22.340 ;
-      RECT 52.870 21.840 53.370 22.340 ;
-      RECT 53.870 21.840 54.370 22.340 ;
-      RECT 54.870 21.840 55.370 22.340 ;
-      RECT 55.870 21.840 56.370 22.340 ;
-      RECT 32.210 22.340 32.510 24.660 ;
-      RECT 33.210 22.340 33.510 24.060 ;
-      RECT 34.210 22.340 34.510 26.330 ;
-      RECT 35.210 22.340 35.510 23.460 ;
-      RECT 36.210 22.340 36.510 24.660 ;
-      RECT 37.210 22.340 37.510 25.260 ;
-      RECT 52.970 22.340 53.270 24.660 ;
-      RECT 53.970 22.340 54.270 25.260 ;
-      RECT 54.970 22.340 55.270 48.880 ;
-      RECT 55.970 22.340 56.270 24.060 ;
-      RECT 43.130 23.160 43.430 50.900 ;
-      RECT 47.130 23.760 47.430 50.080 ;
-      RECT 35.210 24.360 35.510 26.330 ;
-      RECT 42.130 24.360 42.430 50.900 ;
-      RECT 23.210 24.960 23.510 48.280 ;
-      RECT 36.210 24.960 36.510 26.330 ;
-      RECT 44.130 24.960 44.430 50.900 ;
-      RECT 24.210 25.560 24.510 50.080 ;
-      RECT 32.210 25.560 32.510 26.330 ;
-      RECT 33.210 25.560 33.510 26.330 ;
-      RECT 32.110 26.330 32.610 26.830 ;
-      RECT 33.110 26.330 33.610 26.830 ;
-      RECT 34.110 26.330 34.610 26.830 ;
-      RECT 35.110 26.330 35.610 26.830 ;
-      RECT 36.110 26.330 36.610 26.830 ;
-      RECT 32.210 26.830 32.510 39.920 ;
-      RECT 34.210 26.830 34.510 56.200 ;
-      RECT 35.210 26.830 35.510 38.720 ;
-      RECT 36.210 26.830 36.510 44.310 ;
-      RECT 27.640 46.780 27.940 50.550 ;
-      RECT 41.130 46.780 41.430 50.900 ;
-      RECT 28.640 47.380 28.940 50.550 ;
-      RECT 40.130 47.380 40.430 50.900 ;
-      RECT 29.640 47.980 29.940 50.550 ;
-      RECT 39.130 47.980 39.430 50.900 ;
-      RECT 30.640 48.480 30.940 50.550 ;
-      RECT 38.130 48.580 38.430 50.900 ;
-      RECT 46.130 48.580 46.430 50.900 ;
-      RECT 45.130 49.180 45.430 50.900 ;
-      RECT 31.640 49.780 31.940 50.550 ;
-      RECT 37.130 49.780 37.430 50.900 ;
-      RECT 27.540 50.550 28.040 51.050 ;
-      RECT 28.540 50.550 29.040 51.050 ;
-      RECT 29.540 50.550 30.040 51.050 ;
-      RECT 30.540 50.550 31.040 51.050 ;
-      RECT 31.540 50.550 32.040 51.050 ;
-      RECT 37.030 50.900 37.530 51.400 ;
-      RECT 38.030 50.900 38.530 51.400 ;
-      RECT 39.030 50.900 39.530 51.400 ;
-      RECT 40.030 50.900 40.530 51.400 ;
-      RECT 41.030 50.900 41.530 51.400 ;
-      RECT 42.030 50.900 42.530 51.400 ;
-      RECT 43.030 50.900 43.530 51.400 ;
-      RECT 44.030 50.900 44.530 51.400 ;
-      RECT 45.030 50.900 45.530 51.400 ;
-      RECT 46.030 50.900 46.530 51.400 ;
-      RECT 27.640 51.050 27.940 58.340 ;
-      RECT 28.640 51.050 28.940 57.740 ;
-      RECT 29.640 51.050 29.940 52.850 ;
-      RECT 30.640 51.050 30.940 56.540 ;
-      RECT 38.130 51.400 38.430 60.190 ;
-      RECT 39.130 51.400 39.430 55.000 ;
-      RECT 40.130 51.400 40.430 61.390 ;
-      RECT 41.130 51.400 41.430 61.990 ;
-      RECT 42.130 51.400 42.430 53.200 ;
-      RECT 43.130 51.400 43.430 63.190 ;
-      RECT 44.130 51.400 44.430 60.790 ;
-      RECT 45.130 51.400 45.430 62.590 ;
-      RECT 46.130 51.400 46.430 59.590 ;
+      RECT 57.930 1.920 58.230 20.000 ;
+      RECT 32.210 9.290 32.510 20.000 ;
+      RECT 58.930 9.310 59.230 20.000 ;
+      RECT 59.930 9.910 60.230 20.000 ;
+      RECT 37.210 15.200 37.510 20.000 ;
+      RECT 36.210 15.800 36.510 20.000 ;
+      RECT 35.210 16.400 35.510 20.000 ;
+      RECT 34.210 17.600 34.510 20.000 ;
+      RECT 32.110 20.000 32.610 20.500 ;
+      RECT 33.110 20.000 33.610 20.500 ;
+      RECT 34.110 20.000 34.610 20.500 ;
+      RECT 35.110 20.000 35.610 20.500 ;
+      RECT 36.110 20.000 36.610 20.500 ;
+      RECT 37.110 20.000 37.610 20.500 ;
+      RECT 57.830 20.000 58.330 20.500 ;
+      RECT 58.830 20.000 59.330 20.500 ;
+      RECT 59.830 20.000 60.330 20.500 ;
+      RECT 60.830 20.000 61.330 20.500 ;
+      RECT 32.210 20.500 32.510 22.820 ;
+      RECT 33.210 20.500 33.510 22.220 ;
+      RECT 34.210 20.500 34.510 24.490 ;
+      RECT 35.210 20.500 35.510 21.620 ;
+      RECT 36.210 20.500 36.510 22.820 ;
+      RECT 37.210 20.500 37.510 23.420 ;
+      RECT 57.930 20.500 58.230 22.820 ;
+      RECT 58.930 20.500 59.230 23.420 ;
+      RECT 59.930 20.500 60.230 47.040 ;
+      RECT 60.930 20.500 61.230 22.220 ;
+      RECT 43.130 21.320 43.430 49.060 ;
+      RECT 47.130 21.920 47.430 48.240 ;
+      RECT 35.210 22.520 35.510 24.490 ;
+      RECT 42.130 22.520 42.430 49.060 ;
+      RECT 23.210 23.120 23.510 46.440 ;
+      RECT 36.210 23.120 36.510 24.490 ;
+      RECT 44.130 23.120 44.430 49.060 ;
+      RECT 24.210 23.720 24.510 48.240 ;
+      RECT 32.210 23.720 32.510 24.490 ;
+      RECT 33.210 23.720 33.510 24.490 ;
+      RECT 32.110 24.490 32.610 24.990 ;
+      RECT 33.110 24.490 33.610 24.990 ;
+      RECT 34.110 24.490 34.610 24.990 ;
+      RECT 35.110 24.490 35.610 24.990 ;
+      RECT 36.110 24.490 36.610 24.990 ;
+      RECT 32.210 24.990 32.510 38.080 ;
+      RECT 34.210 24.990 34.510 54.360 ;
+      RECT 35.210 24.990 35.510 36.880 ;
+      RECT 36.210 24.990 36.510 42.470 ;
+      RECT 27.640 44.940 27.940 48.710 ;
+      RECT 41.130 44.940 41.430 49.060 ;
+      RECT 28.640 45.540 28.940 48.710 ;
+      RECT 40.130 45.540 40.430 49.060 ;
+      RECT 29.640 46.140 29.940 48.710 ;
+      RECT 39.130 46.140 39.430 49.060 ;
+      RECT 30.640 46.640 30.940 48.710 ;
+      RECT 38.130 46.740 38.430 49.060 ;
+      RECT 46.130 46.740 46.430 49.060 ;
+      RECT 45.130 47.340 45.430 49.060 ;
+      RECT 31.640 47.940 31.940 48.710 ;
+      RECT 37.130 47.940 37.430 49.060 ;
+      RECT 27.540 48.710 28.040 49.210 ;
+      RECT 28.540 48.710 29.040 49.210 ;
+      RECT 29.540 48.710 30.040 49.210 ;
+      RECT 30.540 48.710 31.040 49.210 ;
+      RECT 31.540 48.710 32.040 49.210 ;
+      RECT 37.030 49.060 37.530 49.560 ;
+      RECT 38.030 49.060 38.530 49.560 ;
+      RECT 39.030 49.060 39.530 49.560 ;
+      RECT 40.030 49.060 40.530 49.560 ;
+      RECT 41.030 49.060 41.530 49.560 ;
+      RECT 42.030 49.060 42.530 49.560 ;
+      RECT 43.030 49.060 43.530 49.560 ;
+      RECT 44.030 49.060 44.530 49.560 ;
+      RECT 45.030 49.060 45.530 49.560 ;
+      RECT 46.030 49.060 46.530 49.560 ;
+      RECT 27.640 49.210 27.940 56.500 ;
+      RECT 28.640 49.210 28.940 55.900 ;
+      RECT 29.640 49.210 29.940 51.010 ;
+      RECT 30.640 49.210 30.940 54.700 ;
+      RECT 38.130 49.560 38.430 58.350 ;
+      RECT 39.130 49.560 39.430 53.160 ;
+      RECT 40.130 49.560 40.430 59.550 ;
+      RECT 41.130 49.560 41.430 60.150 ;
+      RECT 42.130 49.560 42.430 51.360 ;
+      RECT 43.130 49.560 43.430 61.350 ;
+      RECT 44.130 49.560 44.430 58.950 ;
+      RECT 45.130 49.560 45.430 60.750 ;
+      RECT 46.130 49.560 46.430 57.750 ;
     LAYER Metal4 ;
-      RECT 27.640 47.280 27.940 47.780 ;
-      RECT 30.640 48.480 30.940 48.980 ;
+      RECT 27.640 45.440 27.940 45.940 ;
+      RECT 30.640 46.640 30.940 47.140 ;
     LAYER Metal5 ;
-      RECT 27.180 47.230 30.180 50.230 ;
-      RECT 30.480 48.420 31.100 49.040 ;
+      RECT 27.180 45.390 30.180 48.390 ;
+      RECT 30.480 46.580 31.100 47.200 ;
     LAYER TopMetal1 ;
-      RECT 28.050 47.910 31.420 49.550 ;
+      RECT 28.050 46.070 31.420 47.710 ;
   END
 END pumrect_comparator
 

@@ -9,13 +9,13 @@ MACRO pumrect_controller
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN pumrect_controller ;
-  SIZE 90.300 BY 137.570 ;
+  SIZE 90.300 BY 135.730 ;
   PIN GATE
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 86.580 119.240 90.300 119.540 ;
+        RECT 86.580 117.400 90.300 117.700 ;
     END
   END GATE
   PIN NVC
@@ -23,7 +23,7 @@ MACRO pumrect_controller
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 121.040 26.040 121.340 ;
+        RECT 0.000 119.200 26.040 119.500 ;
     END
   END NVC
   PIN VB
@@ -31,7 +31,7 @@ MACRO pumrect_controller
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 95.620 37.810 95.920 ;
+        RECT 0.000 93.780 37.810 94.080 ;
     END
   END VB
   PIN VDRV
@@ -39,8 +39,8 @@ MACRO pumrect_controller
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 84.430 130.150 84.730 137.070 ;
-        RECT 84.330 137.070 84.830 137.570 ;
+        RECT 84.430 128.310 84.730 135.230 ;
+        RECT 84.330 135.230 84.830 135.730 ;
     END
   END VDRV
   PIN VOUT
@@ -232,228 +232,220 @@ MACRO pumrect_controller
       RECT 73.750 60.460 74.010 63.860 ;
       RECT 84.130 60.460 84.390 63.860 ;
       RECT 26.530 64.860 85.910 65.160 ;
-      RECT 25.770 72.480 46.550 72.780 ;
-      RECT 25.770 72.780 26.070 93.800 ;
-      RECT 46.250 72.780 46.550 93.800 ;
-      RECT 28.930 73.780 29.190 74.980 ;
-      RECT 43.130 73.780 43.390 74.980 ;
-      RECT 12.770 74.320 20.030 74.620 ;
-      RECT 31.410 74.380 31.670 74.980 ;
-      RECT 34.340 74.380 34.600 74.980 ;
-      RECT 37.720 74.380 37.980 74.980 ;
-      RECT 40.650 74.380 40.910 74.980 ;
-      RECT 12.770 74.620 13.070 93.800 ;
-      RECT 19.730 74.620 20.030 93.800 ;
-      RECT 28.420 74.980 29.700 75.240 ;
-      RECT 30.900 74.980 32.180 75.240 ;
-      RECT 33.320 74.980 35.620 75.240 ;
-      RECT 36.700 74.980 39.000 75.240 ;
-      RECT 40.140 74.980 41.420 75.240 ;
-      RECT 42.620 74.980 43.900 75.240 ;
-      RECT 27.990 75.470 28.250 82.990 ;
-      RECT 29.870 75.470 30.130 82.990 ;
-      RECT 30.470 75.470 30.730 80.590 ;
-      RECT 32.350 75.470 32.610 81.190 ;
-      RECT 32.950 75.470 33.210 81.790 ;
-      RECT 35.730 75.470 35.990 82.390 ;
-      RECT 36.330 75.470 36.590 82.390 ;
-      RECT 39.110 75.470 39.370 81.790 ;
-      RECT 39.710 75.470 39.970 81.190 ;
-      RECT 41.590 75.470 41.850 80.590 ;
-      RECT 42.190 75.470 42.450 82.990 ;
-      RECT 44.070 75.470 44.330 82.990 ;
-      RECT 15.030 75.620 15.290 76.220 ;
-      RECT 17.510 75.620 17.770 76.220 ;
-      RECT 14.520 76.220 15.800 76.480 ;
-      RECT 17.000 76.220 18.280 76.480 ;
-      RECT 14.090 76.710 14.350 83.910 ;
-      RECT 15.970 76.710 16.230 83.310 ;
-      RECT 16.570 76.710 16.830 83.910 ;
-      RECT 18.450 76.710 18.710 83.310 ;
-      RECT 27.090 83.590 27.350 91.110 ;
-      RECT 29.870 83.590 30.130 91.110 ;
-      RECT 42.190 83.590 42.450 91.110 ;
-      RECT 44.970 83.590 45.230 91.110 ;
-      RECT 35.730 84.190 35.990 91.110 ;
-      RECT 36.330 84.190 36.590 91.110 ;
-      RECT 14.090 84.510 14.350 91.710 ;
-      RECT 16.570 84.510 16.830 91.710 ;
-      RECT 33.850 84.790 34.110 91.110 ;
-      RECT 38.210 84.790 38.470 91.110 ;
-      RECT 15.970 85.110 16.230 91.710 ;
-      RECT 18.450 85.110 18.710 91.710 ;
-      RECT 33.250 85.390 33.510 91.110 ;
-      RECT 38.810 85.390 39.070 91.110 ;
-      RECT 30.470 85.990 30.730 91.110 ;
-      RECT 41.590 85.990 41.850 91.110 ;
-      RECT 27.460 91.340 29.760 91.600 ;
-      RECT 30.840 91.340 33.140 91.600 ;
-      RECT 34.280 91.340 35.560 91.600 ;
-      RECT 36.760 91.340 38.040 91.600 ;
-      RECT 39.180 91.340 41.480 91.600 ;
-      RECT 42.560 91.340 44.860 91.600 ;
-      RECT 28.480 91.600 28.740 92.800 ;
-      RECT 31.860 91.600 32.120 92.200 ;
-      RECT 34.790 91.600 35.050 92.200 ;
-      RECT 37.270 91.600 37.530 92.200 ;
-      RECT 40.200 91.600 40.460 92.200 ;
-      RECT 43.580 91.600 43.840 92.800 ;
-      RECT 14.520 91.940 15.800 92.200 ;
-      RECT 17.000 91.940 18.280 92.200 ;
-      RECT 15.030 92.200 15.290 92.800 ;
-      RECT 17.510 92.200 17.770 92.800 ;
-      RECT 14.750 93.700 15.050 93.800 ;
-      RECT 37.510 93.700 37.810 93.800 ;
-      RECT 12.770 93.800 20.030 94.100 ;
-      RECT 25.770 93.800 46.550 94.100 ;
-      RECT 14.750 94.100 15.050 94.200 ;
-      RECT 37.510 94.100 37.810 94.200 ;
-      RECT 37.510 98.190 37.810 98.290 ;
-      RECT 2.570 98.290 70.750 98.590 ;
-      RECT 2.570 98.590 2.870 117.770 ;
-      RECT 37.510 98.590 37.810 98.690 ;
-      RECT 70.450 98.590 70.750 118.070 ;
-      RECT 9.080 99.590 9.340 100.790 ;
-      RECT 63.980 99.590 64.240 100.790 ;
-      RECT 20.060 100.190 20.320 100.790 ;
-      RECT 31.040 100.190 31.300 100.790 ;
-      RECT 42.020 100.190 42.280 100.790 ;
-      RECT 53.000 100.190 53.260 100.790 ;
-      RECT 4.320 100.790 14.100 101.050 ;
-      RECT 15.300 100.790 25.080 101.050 ;
-      RECT 26.280 100.790 36.060 101.050 ;
-      RECT 37.260 100.790 47.040 101.050 ;
-      RECT 48.240 100.790 58.020 101.050 ;
-      RECT 59.220 100.790 69.000 101.050 ;
-      RECT 3.890 101.280 4.150 107.880 ;
-      RECT 14.270 101.280 14.530 107.880 ;
-      RECT 14.870 101.280 15.130 104.880 ;
-      RECT 25.250 101.280 25.510 105.480 ;
-      RECT 25.850 101.280 26.110 105.480 ;
-      RECT 36.230 101.280 36.490 106.080 ;
-      RECT 36.830 101.280 37.090 107.280 ;
-      RECT 47.210 101.280 47.470 106.680 ;
-      RECT 47.810 101.280 48.070 106.680 ;
-      RECT 58.190 101.280 58.450 104.880 ;
-      RECT 58.790 101.280 59.050 107.880 ;
-      RECT 69.170 101.280 69.430 107.880 ;
-      RECT 88.530 107.880 88.830 107.980 ;
-      RECT 82.440 107.980 89.680 108.280 ;
-      RECT 82.440 108.280 82.740 117.770 ;
-      RECT 88.530 108.280 88.830 108.380 ;
-      RECT 89.380 108.280 89.680 117.770 ;
-      RECT 3.890 108.480 4.150 115.080 ;
-      RECT 14.270 108.480 14.530 115.080 ;
-      RECT 58.790 108.480 59.050 115.080 ;
-      RECT 69.170 108.480 69.430 115.080 ;
-      RECT 36.830 109.080 37.090 115.080 ;
-      RECT 85.680 109.280 85.940 110.740 ;
-      RECT 87.160 109.280 87.420 110.740 ;
-      RECT 47.210 109.680 47.470 115.080 ;
-      RECT 47.810 109.680 48.070 115.080 ;
-      RECT 84.200 109.880 84.460 110.740 ;
-      RECT 36.230 110.280 36.490 115.080 ;
-      RECT 25.250 110.880 25.510 115.080 ;
-      RECT 25.850 110.880 26.110 115.080 ;
-      RECT 83.760 110.970 84.020 116.770 ;
-      RECT 84.640 110.970 84.900 115.570 ;
-      RECT 85.240 110.970 85.500 116.770 ;
-      RECT 86.120 110.970 86.380 116.170 ;
-      RECT 86.720 110.970 86.980 116.770 ;
-      RECT 87.600 110.970 87.860 116.170 ;
-      RECT 14.870 111.480 15.130 115.080 ;
-      RECT 58.190 111.480 58.450 115.080 ;
-      RECT 4.320 115.310 14.100 115.570 ;
-      RECT 15.300 115.310 25.080 115.570 ;
-      RECT 26.280 115.310 36.060 115.570 ;
-      RECT 37.260 115.310 47.040 115.570 ;
-      RECT 48.240 115.310 58.020 115.570 ;
-      RECT 59.220 115.310 69.000 115.570 ;
-      RECT 9.080 115.570 9.340 116.770 ;
-      RECT 20.060 115.570 20.320 116.170 ;
-      RECT 31.040 115.570 31.300 116.170 ;
-      RECT 42.020 115.570 42.280 116.170 ;
-      RECT 53.000 115.570 53.260 116.170 ;
-      RECT 63.980 115.570 64.240 116.770 ;
-      RECT 87.730 117.670 88.030 117.770 ;
-      RECT 2.570 117.770 70.450 118.070 ;
-      RECT 82.440 117.770 89.680 118.070 ;
-      RECT 87.730 118.070 88.030 118.170 ;
-      RECT 87.730 120.360 88.030 120.460 ;
-      RECT 79.480 120.460 89.680 120.760 ;
-      RECT 79.480 120.760 79.780 130.250 ;
-      RECT 87.730 120.760 88.030 120.860 ;
-      RECT 89.380 120.760 89.680 130.550 ;
-      RECT 82.720 121.760 82.980 123.220 ;
-      RECT 84.200 121.760 84.460 123.220 ;
-      RECT 85.680 121.760 85.940 123.220 ;
-      RECT 87.160 121.760 87.420 123.220 ;
-      RECT 81.240 122.360 81.500 123.220 ;
-      RECT 39.080 122.410 39.380 122.510 ;
-      RECT 37.430 122.510 57.130 122.810 ;
-      RECT 33.590 122.760 33.890 122.860 ;
-      RECT 37.430 122.810 37.730 131.800 ;
-      RECT 39.080 122.810 39.380 122.910 ;
-      RECT 56.830 122.810 57.130 132.100 ;
-      RECT 9.880 122.860 35.540 123.160 ;
-      RECT 9.880 123.160 10.180 136.650 ;
-      RECT 33.590 123.160 33.890 123.260 ;
-      RECT 35.240 123.160 35.540 136.950 ;
-      RECT 80.800 123.450 81.060 129.250 ;
-      RECT 81.680 123.450 81.940 128.050 ;
-      RECT 82.280 123.450 82.540 129.250 ;
-      RECT 83.160 123.450 83.420 128.650 ;
-      RECT 83.760 123.450 84.020 129.250 ;
-      RECT 84.640 123.450 84.900 128.650 ;
-      RECT 85.240 123.450 85.500 129.250 ;
-      RECT 86.120 123.450 86.380 128.650 ;
-      RECT 86.720 123.450 86.980 129.250 ;
-      RECT 87.600 123.450 87.860 128.650 ;
-      RECT 55.110 123.810 55.370 127.070 ;
-      RECT 14.390 124.160 14.650 128.360 ;
-      RECT 48.880 124.410 49.140 126.810 ;
-      RECT 21.370 124.760 21.630 128.360 ;
-      RECT 42.650 125.010 42.910 127.070 ;
-      RECT 25.600 125.360 25.860 128.620 ;
-      RECT 41.170 125.610 41.430 127.070 ;
-      RECT 27.080 125.960 27.340 128.620 ;
-      RECT 39.690 126.210 39.950 127.070 ;
-      RECT 29.310 126.560 29.570 128.360 ;
-      RECT 44.120 126.810 53.900 127.070 ;
-      RECT 31.540 127.160 31.800 128.620 ;
-      RECT 39.250 127.300 39.510 128.400 ;
-      RECT 40.130 127.300 40.390 129.000 ;
-      RECT 40.730 127.300 40.990 130.800 ;
-      RECT 41.610 127.300 41.870 129.600 ;
-      RECT 42.210 127.300 42.470 130.800 ;
-      RECT 43.090 127.300 43.350 130.200 ;
-      RECT 43.690 127.300 43.950 129.000 ;
-      RECT 54.070 127.300 54.330 130.800 ;
-      RECT 54.670 127.300 54.930 130.800 ;
-      RECT 55.550 127.300 55.810 130.800 ;
-      RECT 33.020 127.760 33.280 128.620 ;
-      RECT 11.670 128.360 17.370 128.620 ;
-      RECT 18.650 128.360 24.350 128.620 ;
-      RECT 28.460 128.360 30.420 128.620 ;
-      RECT 11.200 128.850 11.460 135.650 ;
-      RECT 17.580 128.850 17.840 135.650 ;
-      RECT 18.180 128.850 18.440 135.050 ;
-      RECT 24.560 128.850 24.820 134.450 ;
-      RECT 25.160 128.850 25.420 135.050 ;
-      RECT 26.040 128.850 26.300 134.450 ;
-      RECT 26.640 128.850 26.900 133.850 ;
-      RECT 27.520 128.850 27.780 132.650 ;
-      RECT 28.120 128.850 28.380 132.650 ;
-      RECT 30.500 128.850 30.760 132.050 ;
-      RECT 31.100 128.850 31.360 133.250 ;
-      RECT 31.980 128.850 32.240 132.650 ;
-      RECT 32.580 128.850 32.840 132.050 ;
-      RECT 33.460 128.850 33.720 131.450 ;
-      RECT 84.430 130.150 84.730 130.250 ;
-      RECT 79.480 130.250 89.380 130.550 ;
-      RECT 84.430 130.550 84.730 130.650 ;
-      RECT 37.430 131.800 56.830 132.100 ;
-      RECT 9.880 136.650 35.240 136.950 ;
+      RECT 7.810 72.480 15.070 72.780 ;
+      RECT 7.810 72.780 8.110 91.960 ;
+      RECT 14.770 72.780 15.070 91.960 ;
+      RECT 10.070 73.780 10.330 74.380 ;
+      RECT 12.550 73.780 12.810 74.380 ;
+      RECT 9.560 74.380 10.840 74.640 ;
+      RECT 12.040 74.380 13.320 74.640 ;
+      RECT 9.130 74.870 9.390 82.070 ;
+      RECT 11.010 74.870 11.270 81.470 ;
+      RECT 11.610 74.870 11.870 82.070 ;
+      RECT 13.490 74.870 13.750 81.470 ;
+      RECT 20.810 79.250 51.510 79.550 ;
+      RECT 20.810 79.550 21.110 91.960 ;
+      RECT 51.210 79.550 51.510 92.260 ;
+      RECT 23.070 80.550 23.330 81.750 ;
+      RECT 48.990 80.550 49.250 81.750 ;
+      RECT 25.550 81.150 25.810 81.750 ;
+      RECT 28.480 81.150 28.740 81.750 ;
+      RECT 31.860 81.150 32.120 81.750 ;
+      RECT 34.790 81.150 35.050 81.750 ;
+      RECT 37.270 81.150 37.530 81.750 ;
+      RECT 40.200 81.150 40.460 81.750 ;
+      RECT 43.580 81.150 43.840 81.750 ;
+      RECT 46.510 81.150 46.770 81.750 ;
+      RECT 22.560 81.750 23.840 82.010 ;
+      RECT 25.040 81.750 26.320 82.010 ;
+      RECT 27.460 81.750 29.760 82.010 ;
+      RECT 30.840 81.750 33.140 82.010 ;
+      RECT 34.280 81.750 35.560 82.010 ;
+      RECT 36.760 81.750 38.040 82.010 ;
+      RECT 39.180 81.750 41.480 82.010 ;
+      RECT 42.560 81.750 44.860 82.010 ;
+      RECT 46.000 81.750 47.280 82.010 ;
+      RECT 48.480 81.750 49.760 82.010 ;
+      RECT 22.130 82.240 22.390 90.960 ;
+      RECT 24.010 82.240 24.270 90.960 ;
+      RECT 24.610 82.240 24.870 87.360 ;
+      RECT 26.490 82.240 26.750 87.960 ;
+      RECT 27.090 82.240 27.350 88.560 ;
+      RECT 29.870 82.240 30.130 89.760 ;
+      RECT 30.470 82.240 30.730 88.560 ;
+      RECT 33.250 82.240 33.510 89.760 ;
+      RECT 33.850 82.240 34.110 87.360 ;
+      RECT 35.730 82.240 35.990 87.960 ;
+      RECT 36.330 82.240 36.590 87.960 ;
+      RECT 38.210 82.240 38.470 87.360 ;
+      RECT 38.810 82.240 39.070 89.760 ;
+      RECT 41.590 82.240 41.850 88.560 ;
+      RECT 42.190 82.240 42.450 89.760 ;
+      RECT 44.970 82.240 45.230 88.560 ;
+      RECT 45.570 82.240 45.830 87.960 ;
+      RECT 47.450 82.240 47.710 87.360 ;
+      RECT 48.050 82.240 48.310 90.960 ;
+      RECT 49.930 82.240 50.190 90.960 ;
+      RECT 9.130 82.670 9.390 89.870 ;
+      RECT 11.610 82.670 11.870 89.870 ;
+      RECT 11.010 83.270 11.270 89.870 ;
+      RECT 13.490 83.270 13.750 89.870 ;
+      RECT 9.560 90.100 10.840 90.360 ;
+      RECT 12.040 90.100 13.320 90.360 ;
+      RECT 10.070 90.360 10.330 90.960 ;
+      RECT 12.550 90.360 12.810 90.960 ;
+      RECT 9.790 91.860 10.090 91.960 ;
+      RECT 37.510 91.860 37.810 91.960 ;
+      RECT 7.810 91.960 15.070 92.260 ;
+      RECT 20.810 91.960 51.210 92.260 ;
+      RECT 9.790 92.260 10.090 92.360 ;
+      RECT 37.510 92.260 37.810 92.360 ;
+      RECT 37.510 96.350 37.810 96.450 ;
+      RECT 2.570 96.450 70.750 96.750 ;
+      RECT 2.570 96.750 2.870 115.930 ;
+      RECT 37.510 96.750 37.810 96.850 ;
+      RECT 70.450 96.750 70.750 116.230 ;
+      RECT 9.080 97.750 9.340 98.950 ;
+      RECT 63.980 97.750 64.240 98.950 ;
+      RECT 20.060 98.350 20.320 98.950 ;
+      RECT 31.040 98.350 31.300 98.950 ;
+      RECT 42.020 98.350 42.280 98.950 ;
+      RECT 53.000 98.350 53.260 98.950 ;
+      RECT 4.320 98.950 14.100 99.210 ;
+      RECT 15.300 98.950 25.080 99.210 ;
+      RECT 26.280 98.950 36.060 99.210 ;
+      RECT 37.260 98.950 47.040 99.210 ;
+      RECT 48.240 98.950 58.020 99.210 ;
+      RECT 59.220 98.950 69.000 99.210 ;
+      RECT 3.890 99.440 4.150 106.040 ;
+      RECT 14.270 99.440 14.530 106.040 ;
+      RECT 14.870 99.440 15.130 103.040 ;
+      RECT 25.250 99.440 25.510 103.640 ;
+      RECT 25.850 99.440 26.110 103.640 ;
+      RECT 36.230 99.440 36.490 104.240 ;
+      RECT 36.830 99.440 37.090 105.440 ;
+      RECT 47.210 99.440 47.470 104.840 ;
+      RECT 47.810 99.440 48.070 104.840 ;
+      RECT 58.190 99.440 58.450 103.040 ;
+      RECT 58.790 99.440 59.050 106.040 ;
+      RECT 69.170 99.440 69.430 106.040 ;
+      RECT 88.530 106.040 88.830 106.140 ;
+      RECT 82.440 106.140 89.680 106.440 ;
+      RECT 82.440 106.440 82.740 115.930 ;
+      RECT 88.530 106.440 88.830 106.540 ;
+      RECT 89.380 106.440 89.680 115.930 ;
+      RECT 3.890 106.640 4.150 113.240 ;
+      RECT 14.270 106.640 14.530 113.240 ;
+      RECT 58.790 106.640 59.050 113.240 ;
+      RECT 69.170 106.640 69.430 113.240 ;
+      RECT 36.830 107.240 37.090 113.240 ;
+      RECT 85.680 107.440 85.940 108.900 ;
+      RECT 87.160 107.440 87.420 108.900 ;
+      RECT 47.210 107.840 47.470 113.240 ;
+      RECT 47.810 107.840 48.070 113.240 ;
+      RECT 84.200 108.040 84.460 108.900 ;
+      RECT 36.230 108.440 36.490 113.240 ;
+      RECT 25.250 109.040 25.510 113.240 ;
+      RECT 25.850 109.040 26.110 113.240 ;
+      RECT 83.760 109.130 84.020 114.930 ;
+      RECT 84.640 109.130 84.900 113.730 ;
+      RECT 85.240 109.130 85.500 114.930 ;
+      RECT 86.120 109.130 86.380 114.330 ;
+      RECT 86.720 109.130 86.980 114.930 ;
+      RECT 87.600 109.130 87.860 114.330 ;
+      RECT 14.870 109.640 15.130 113.240 ;
+      RECT 58.190 109.640 58.450 113.240 ;
+      RECT 4.320 113.470 14.100 113.730 ;
+      RECT 15.300 113.470 25.080 113.730 ;
+      RECT 26.280 113.470 36.060 113.730 ;
+      RECT 37.260 113.470 47.040 113.730 ;
+      RECT 48.240 113.470 58.020 113.730 ;
+      RECT 59.220 113.470 69.000 113.730 ;
+      RECT 9.080 113.730 9.340 114.930 ;
+      RECT 20.060 113.730 20.320 114.330 ;
+      RECT 31.040 113.730 31.300 114.330 ;
+      RECT 42.020 113.730 42.280 114.330 ;
+      RECT 53.000 113.730 53.260 114.330 ;
+      RECT 63.980 113.730 64.240 114.930 ;
+      RECT 87.730 115.830 88.030 115.930 ;
+      RECT 2.570 115.930 70.450 116.230 ;
+      RECT 82.440 115.930 89.680 116.230 ;
+      RECT 87.730 116.230 88.030 116.330 ;
+      RECT 87.730 118.520 88.030 118.620 ;
+      RECT 79.480 118.620 89.680 118.920 ;
+      RECT 79.480 118.920 79.780 128.410 ;
+      RECT 87.730 118.920 88.030 119.020 ;
+      RECT 89.380 118.920 89.680 128.710 ;
+      RECT 82.720 119.920 82.980 121.380 ;
+      RECT 84.200 119.920 84.460 121.380 ;
+      RECT 85.680 119.920 85.940 121.380 ;
+      RECT 87.160 119.920 87.420 121.380 ;
+      RECT 81.240 120.520 81.500 121.380 ;
+      RECT 39.080 120.570 39.380 120.670 ;
+      RECT 37.430 120.670 57.130 120.970 ;
+      RECT 33.590 120.920 33.890 121.020 ;
+      RECT 37.430 120.970 37.730 129.960 ;
+      RECT 39.080 120.970 39.380 121.070 ;
+      RECT 56.830 120.970 57.130 130.260 ;
+      RECT 9.880 121.020 35.540 121.320 ;
+      RECT 9.880 121.320 10.180 134.810 ;
+      RECT 33.590 121.320 33.890 121.420 ;
+      RECT 35.240 121.320 35.540 135.110 ;
+      RECT 80.800 121.610 81.060 127.410 ;
+      RECT 81.680 121.610 81.940 126.210 ;
+      RECT 82.280 121.610 82.540 127.410 ;
+      RECT 83.160 121.610 83.420 126.810 ;
+      RECT 83.760 121.610 84.020 127.410 ;
+      RECT 84.640 121.610 84.900 126.810 ;
+      RECT 85.240 121.610 85.500 127.410 ;
+      RECT 86.120 121.610 86.380 126.810 ;
+      RECT 86.720 121.610 86.980 127.410 ;
+      RECT 87.600 121.610 87.860 126.810 ;
+      RECT 55.110 121.970 55.370 125.230 ;
+      RECT 14.390 122.320 14.650 126.520 ;
+      RECT 48.880 122.570 49.140 124.970 ;
+      RECT 21.370 122.920 21.630 126.520 ;
+      RECT 42.650 123.170 42.910 125.230 ;
+      RECT 25.600 123.520 25.860 126.780 ;
+      RECT 41.170 123.770 41.430 125.230 ;
+      RECT 27.080 124.120 27.340 126.780 ;
+      RECT 39.690 124.370 39.950 125.230 ;
+      RECT 29.310 124.720 29.570 126.520 ;
+      RECT 44.120 124.970 53.900 125.230 ;
+      RECT 31.540 125.320 31.800 126.780 ;
+      RECT 39.250 125.460 39.510 126.560 ;
+      RECT 40.130 125.460 40.390 127.160 ;
+      RECT 40.730 125.460 40.990 128.960 ;
+      RECT 41.610 125.460 41.870 127.760 ;
+      RECT 42.210 125.460 42.470 128.960 ;
+      RECT 43.090 125.460 43.350 128.360 ;
+      RECT 43.690 125.460 43.950 127.160 ;
+      RECT 54.070 125.460 54.330 128.960 ;
+      RECT 54.670 125.460 54.930 128.960 ;
+      RECT 55.550 125.460 55.810 128.960 ;
+      RECT 33.020 125.920 33.280 126.780 ;
+      RECT 11.670 126.520 17.370 126.780 ;
+      RECT 18.650 126.520 24.350 126.780 ;
+      RECT 28.460 126.520 30.420 126.780 ;
+      RECT 11.200 127.010 11.460 133.810 ;
+      RECT 17.580 127.010 17.840 133.810 ;
+      RECT 18.180 127.010 18.440 133.210 ;
+      RECT 24.560 127.010 24.820 132.610 ;
+      RECT 25.160 127.010 25.420 133.210 ;
+      RECT 26.040 127.010 26.300 132.610 ;
+      RECT 26.640 127.010 26.900 132.010 ;
+      RECT 27.520 127.010 27.780 130.810 ;
+      RECT 28.120 127.010 28.380 130.810 ;
+      RECT 30.500 127.010 30.760 130.210 ;
+      RECT 31.100 127.010 31.360 131.410 ;
+      RECT 31.980 127.010 32.240 130.810 ;
+      RECT 32.580 127.010 32.840 130.210 ;
+      RECT 33.460 127.010 33.720 129.610 ;
+      RECT 84.430 128.310 84.730 128.410 ;
+      RECT 79.480 128.410 89.380 128.710 ;
+      RECT 84.430 128.710 84.730 128.810 ;
+      RECT 37.430 129.960 56.830 130.260 ;
+      RECT 9.880 134.810 35.240 135.110 ;
     LAYER Metal2 ;
       RECT 76.600 22.360 76.900 22.860 ;
       RECT 14.480 42.640 14.780 43.140 ;
@@ -482,108 +474,101 @@ MACRO pumrect_controller
       RECT 51.770 62.360 83.560 62.660 ;
       RECT 29.810 62.960 82.560 63.260 ;
       RECT 26.530 63.560 86.210 63.860 ;
-      RECT 25.770 73.780 46.550 74.080 ;
-      RECT 31.390 74.380 40.930 74.680 ;
-      RECT 15.010 75.620 18.050 75.920 ;
-      RECT 30.450 80.290 41.870 80.590 ;
-      RECT 32.330 80.890 39.990 81.190 ;
-      RECT 32.930 81.490 39.390 81.790 ;
-      RECT 35.710 82.090 36.810 82.390 ;
-      RECT 25.770 82.690 46.550 82.990 ;
-      RECT 15.950 83.010 18.730 83.310 ;
-      RECT 25.770 83.590 46.550 83.890 ;
-      RECT 14.070 83.610 16.850 83.910 ;
-      RECT 34.510 84.190 36.610 84.490 ;
-      RECT 14.070 84.510 16.850 84.810 ;
-      RECT 33.510 84.790 38.490 85.090 ;
-      RECT 15.950 85.110 18.730 85.410 ;
-      RECT 33.230 85.390 39.090 85.690 ;
-      RECT 30.450 85.990 41.870 86.290 ;
-      RECT 31.840 91.900 40.480 92.200 ;
-      RECT 15.010 92.500 18.050 92.800 ;
-      RECT 25.770 92.500 46.550 92.800 ;
-      RECT 14.750 93.700 15.050 94.200 ;
-      RECT 37.510 93.700 37.810 94.200 ;
-      RECT 27.590 95.020 35.810 95.320 ;
-      RECT 17.750 96.220 38.810 96.520 ;
-      RECT 1.700 96.820 33.810 97.120 ;
-      RECT 34.510 96.820 88.080 97.120 ;
-      RECT 1.555 96.825 1.700 97.115 ;
-      RECT 88.080 96.825 88.225 97.115 ;
-      RECT 37.510 97.420 88.680 97.720 ;
-      RECT 88.680 97.425 88.825 97.715 ;
-      RECT 37.510 98.190 37.810 98.690 ;
-      RECT 2.570 99.590 70.750 99.890 ;
-      RECT 20.040 100.190 53.280 100.490 ;
-      RECT 14.850 104.580 58.470 104.880 ;
-      RECT 25.230 105.180 26.130 105.480 ;
-      RECT 36.210 105.780 36.810 106.080 ;
-      RECT 47.190 106.380 48.090 106.680 ;
-      RECT 35.510 106.980 37.110 107.280 ;
-      RECT 2.570 107.580 70.750 107.880 ;
-      RECT 88.530 107.880 88.830 108.380 ;
-      RECT 2.570 108.480 70.750 108.780 ;
-      RECT 36.510 109.080 37.110 109.380 ;
-      RECT 85.660 109.280 87.440 109.580 ;
-      RECT 47.190 109.680 48.090 109.980 ;
-      RECT 84.180 109.880 85.030 110.180 ;
-      RECT 35.510 110.280 36.510 110.580 ;
-      RECT 25.230 110.880 26.130 111.180 ;
-      RECT 14.850 111.480 58.470 111.780 ;
-      RECT 84.620 115.270 86.030 115.570 ;
-      RECT 20.040 115.870 53.280 116.170 ;
-      RECT 86.100 115.870 87.880 116.170 ;
-      RECT 2.570 116.470 70.750 116.770 ;
-      RECT 82.440 116.470 89.680 116.770 ;
-      RECT 87.730 117.670 88.030 118.170 ;
-      RECT 29.590 118.640 85.180 118.940 ;
-      RECT 30.590 119.240 42.380 119.540 ;
-      RECT 1.100 119.840 32.040 120.140 ;
-      RECT 41.080 119.840 47.810 120.140 ;
-      RECT 0.955 119.845 1.100 120.135 ;
-      RECT 87.730 120.360 88.030 120.860 ;
-      RECT 15.750 120.440 24.890 120.740 ;
-      RECT 32.590 120.440 40.380 120.740 ;
-      RECT 23.590 121.640 33.890 121.940 ;
-      RECT 39.080 121.640 46.810 121.940 ;
-      RECT 82.700 121.760 87.440 122.060 ;
-      RECT 81.220 122.360 85.030 122.660 ;
-      RECT 39.080 122.410 39.380 122.910 ;
-      RECT 33.590 122.760 33.890 123.260 ;
-      RECT 37.430 123.810 57.130 124.110 ;
-      RECT 9.880 124.160 35.540 124.460 ;
-      RECT 41.080 124.410 49.160 124.710 ;
-      RECT 21.350 124.760 28.890 125.060 ;
-      RECT 42.080 125.010 42.930 125.310 ;
-      RECT 25.580 125.360 29.890 125.660 ;
-      RECT 40.080 125.610 41.450 125.910 ;
-      RECT 27.060 125.960 30.890 126.260 ;
-      RECT 36.660 126.210 40.120 126.510 ;
-      RECT 36.515 126.215 36.660 126.505 ;
-      RECT 29.290 126.560 31.890 126.860 ;
-      RECT 31.520 127.160 32.890 127.460 ;
-      RECT 81.660 127.750 86.030 128.050 ;
-      RECT 32.850 127.760 36.660 128.060 ;
-      RECT 36.660 127.765 36.805 128.055 ;
-      RECT 39.230 128.100 40.380 128.400 ;
-      RECT 83.140 128.350 87.880 128.650 ;
-      RECT 40.110 128.700 43.970 129.000 ;
-      RECT 79.480 128.950 89.680 129.250 ;
-      RECT 41.590 129.300 42.380 129.600 ;
-      RECT 42.925 129.900 43.525 130.200 ;
-      RECT 84.430 130.150 84.730 130.650 ;
-      RECT 37.430 130.500 57.130 130.800 ;
-      RECT 24.590 131.150 33.740 131.450 ;
-      RECT 30.480 131.750 32.890 132.050 ;
-      RECT 26.590 132.350 32.260 132.650 ;
-      RECT 30.590 132.950 31.380 133.250 ;
-      RECT 26.620 133.550 29.890 133.850 ;
-      RECT 24.540 134.150 26.320 134.450 ;
-      RECT 18.160 134.750 27.890 135.050 ;
-      RECT 9.880 135.350 35.540 135.650 ;
+      RECT 10.050 73.780 13.090 74.080 ;
+      RECT 20.810 80.550 51.510 80.850 ;
+      RECT 25.530 81.150 46.790 81.450 ;
+      RECT 10.990 81.170 13.770 81.470 ;
+      RECT 9.110 81.770 11.890 82.070 ;
+      RECT 9.110 82.670 11.890 82.970 ;
+      RECT 10.990 83.270 13.770 83.570 ;
+      RECT 24.590 87.060 47.730 87.360 ;
+      RECT 26.470 87.660 45.850 87.960 ;
+      RECT 27.070 88.260 45.250 88.560 ;
+      RECT 29.850 89.460 42.470 89.760 ;
+      RECT 10.050 90.660 13.090 90.960 ;
+      RECT 20.810 90.660 51.510 90.960 ;
+      RECT 9.790 91.860 10.090 92.360 ;
+      RECT 37.510 91.860 37.810 92.360 ;
+      RECT 27.590 93.180 35.810 93.480 ;
+      RECT 12.790 94.380 38.810 94.680 ;
+      RECT 1.700 94.980 33.810 95.280 ;
+      RECT 34.510 94.980 88.080 95.280 ;
+      RECT 1.555 94.985 1.700 95.275 ;
+      RECT 88.080 94.985 88.225 95.275 ;
+      RECT 37.510 95.580 88.680 95.880 ;
+      RECT 88.680 95.585 88.825 95.875 ;
+      RECT 37.510 96.350 37.810 96.850 ;
+      RECT 2.570 97.750 70.750 98.050 ;
+      RECT 20.040 98.350 53.280 98.650 ;
+      RECT 14.850 102.740 58.470 103.040 ;
+      RECT 25.230 103.340 26.130 103.640 ;
+      RECT 36.210 103.940 36.810 104.240 ;
+      RECT 47.190 104.540 48.090 104.840 ;
+      RECT 35.510 105.140 37.110 105.440 ;
+      RECT 2.570 105.740 70.750 106.040 ;
+      RECT 88.530 106.040 88.830 106.540 ;
+      RECT 2.570 106.640 70.750 106.940 ;
+      RECT 36.510 107.240 37.110 107.540 ;
+      RECT 85.660 107.440 87.440 107.740 ;
+      RECT 47.190 107.840 48.090 108.140 ;
+      RECT 84.180 108.040 85.030 108.340 ;
+      RECT 35.510 108.440 36.510 108.740 ;
+      RECT 25.230 109.040 26.130 109.340 ;
+      RECT 14.850 109.640 58.470 109.940 ;
+      RECT 84.620 113.430 86.030 113.730 ;
+      RECT 20.040 114.030 53.280 114.330 ;
+      RECT 86.100 114.030 87.880 114.330 ;
+      RECT 2.570 114.630 70.750 114.930 ;
+      RECT 82.440 114.630 89.680 114.930 ;
+      RECT 87.730 115.830 88.030 116.330 ;
+      RECT 29.590 116.800 85.180 117.100 ;
+      RECT 30.590 117.400 42.380 117.700 ;
+      RECT 1.100 118.000 32.040 118.300 ;
+      RECT 41.080 118.000 47.810 118.300 ;
+      RECT 0.955 118.005 1.100 118.295 ;
+      RECT 87.730 118.520 88.030 119.020 ;
+      RECT 10.790 118.600 24.890 118.900 ;
+      RECT 32.590 118.600 40.380 118.900 ;
+      RECT 23.590 119.800 33.890 120.100 ;
+      RECT 39.080 119.800 46.810 120.100 ;
+      RECT 82.700 119.920 87.440 120.220 ;
+      RECT 81.220 120.520 85.030 120.820 ;
+      RECT 39.080 120.570 39.380 121.070 ;
+      RECT 33.590 120.920 33.890 121.420 ;
+      RECT 37.430 121.970 57.130 122.270 ;
+      RECT 9.880 122.320 35.540 122.620 ;
+      RECT 41.080 122.570 49.160 122.870 ;
+      RECT 21.350 122.920 28.890 123.220 ;
+      RECT 42.080 123.170 42.930 123.470 ;
+      RECT 25.580 123.520 29.890 123.820 ;
+      RECT 40.080 123.770 41.450 124.070 ;
+      RECT 27.060 124.120 30.890 124.420 ;
+      RECT 36.660 124.370 40.120 124.670 ;
+      RECT 36.515 124.375 36.660 124.665 ;
+      RECT 29.290 124.720 31.890 125.020 ;
+      RECT 31.520 125.320 32.890 125.620 ;
+      RECT 81.660 125.910 86.030 126.210 ;
+      RECT 32.850 125.920 36.660 126.220 ;
+      RECT 36.660 125.925 36.805 126.215 ;
+      RECT 39.230 126.260 40.380 126.560 ;
+      RECT 83.140 126.510 87.880 126.810 ;
+      RECT 40.110 126.860 43.970 127.160 ;
+      RECT 79.480 127.110 89.680 127.410 ;
+      RECT 41.590 127.460 42.380 127.760 ;
+      RECT 42.925 128.060 43.525 128.360 ;
+      RECT 84.430 128.310 84.730 128.810 ;
+      RECT 37.430 128.660 57.130 128.960 ;
+      RECT 24.590 129.310 33.740 129.610 ;
+      RECT 30.480 129.910 32.890 130.210 ;
+      RECT 26.590 130.510 32.260 130.810 ;
+      RECT 30.590 131.110 31.380 131.410 ;
+      RECT 26.620 131.710 29.890 132.010 ;
+      RECT 24.540 132.310 26.320 132.610 ;
+      RECT 18.160 132.910 27.890 133.210 ;
+      RECT 9.880 133.510 35.540 133.810 ;
     LAYER Metal3 ;
       RECT 88.535 0.355 88.825 0.500 ;
-      RECT 88.530 0.500 88.830 108.380 ;
+      RECT 88.530 0.500 88.830 106.540 ;
       RECT 76.500 22.360 77.000 22.860 ;
       RECT 14.480 42.640 14.780 46.190 ;
       RECT 75.000 42.640 75.300 45.220 ;
@@ -600,12 +585,12 @@ MACRO pumrect_controller
       RECT 82.260 55.180 82.560 56.770 ;
       RECT 83.260 55.180 83.560 56.770 ;
       RECT 84.260 55.180 84.560 56.770 ;
-      RECT 0.955 55.655 1.245 120.135 ;
-      RECT 87.935 55.655 88.225 97.115 ;
-      RECT 0.950 55.800 0.955 119.990 ;
-      RECT 1.245 55.800 1.250 119.990 ;
-      RECT 87.930 55.800 87.935 96.970 ;
-      RECT 88.225 55.800 88.230 96.970 ;
+      RECT 0.955 55.655 1.245 118.295 ;
+      RECT 87.935 55.655 88.225 95.275 ;
+      RECT 0.950 55.800 0.955 118.150 ;
+      RECT 1.245 55.800 1.250 118.150 ;
+      RECT 87.930 55.800 87.935 95.130 ;
+      RECT 88.225 55.800 88.230 95.130 ;
       RECT 81.160 56.770 81.660 57.270 ;
       RECT 82.160 56.770 82.660 57.270 ;
       RECT 83.160 56.770 83.660 57.270 ;
@@ -613,121 +598,121 @@ MACRO pumrect_controller
       RECT 82.260 57.270 82.560 63.260 ;
       RECT 83.260 57.270 83.560 62.660 ;
       RECT 84.260 57.270 84.560 62.060 ;
-      RECT 1.555 65.215 1.845 97.115 ;
-      RECT 1.550 65.360 1.555 96.970 ;
-      RECT 1.845 65.360 1.850 96.970 ;
-      RECT 38.510 74.380 38.810 93.700 ;
-      RECT 17.750 75.620 18.050 93.700 ;
-      RECT 33.510 80.290 33.810 93.700 ;
-      RECT 34.510 80.890 34.810 93.700 ;
-      RECT 35.510 81.490 35.810 93.700 ;
-      RECT 36.510 82.090 36.810 93.700 ;
-      RECT 16.750 83.010 17.050 93.700 ;
-      RECT 15.750 83.610 16.050 93.700 ;
-      RECT 14.650 93.700 15.150 94.200 ;
-      RECT 15.650 93.700 16.150 94.200 ;
-      RECT 16.650 93.700 17.150 94.200 ;
-      RECT 17.650 93.700 18.150 94.200 ;
-      RECT 33.410 93.700 33.910 94.200 ;
-      RECT 34.410 93.700 34.910 94.200 ;
-      RECT 35.410 93.700 35.910 94.200 ;
-      RECT 36.410 93.700 36.910 94.200 ;
-      RECT 37.410 93.700 37.910 94.200 ;
-      RECT 38.410 93.700 38.910 94.200 ;
-      RECT 14.750 94.200 15.050 95.920 ;
-      RECT 15.750 94.200 16.050 120.740 ;
-      RECT 16.750 94.200 17.050 97.120 ;
-      RECT 17.750 94.200 18.050 96.520 ;
-      RECT 33.510 94.200 33.810 97.120 ;
-      RECT 34.510 94.200 34.810 96.520 ;
-      RECT 35.510 94.200 35.810 95.320 ;
-      RECT 36.510 94.200 36.810 98.190 ;
-      RECT 37.510 94.200 37.810 95.920 ;
-      RECT 38.510 94.200 38.810 96.520 ;
-      RECT 27.590 95.020 27.890 122.760 ;
-      RECT 23.590 95.620 23.890 121.940 ;
-      RECT 28.590 96.220 28.890 122.760 ;
-      RECT 35.510 96.220 35.810 98.190 ;
-      RECT 26.590 96.820 26.890 122.760 ;
-      RECT 34.510 96.820 34.810 98.190 ;
-      RECT 47.510 96.820 47.810 120.140 ;
-      RECT 37.510 97.420 37.810 98.190 ;
-      RECT 38.510 97.420 38.810 98.190 ;
-      RECT 46.510 97.420 46.810 121.940 ;
-      RECT 34.410 98.190 34.910 98.690 ;
-      RECT 35.410 98.190 35.910 98.690 ;
-      RECT 36.410 98.190 36.910 98.690 ;
-      RECT 37.410 98.190 37.910 98.690 ;
-      RECT 38.410 98.190 38.910 98.690 ;
-      RECT 34.510 98.690 34.810 116.170 ;
-      RECT 35.510 98.690 35.810 110.580 ;
-      RECT 36.510 98.690 36.810 128.060 ;
-      RECT 38.510 98.690 38.810 111.780 ;
-      RECT 85.730 109.280 86.030 117.670 ;
-      RECT 84.730 109.880 85.030 117.670 ;
-      RECT 86.730 115.870 87.030 117.670 ;
-      RECT 84.630 117.670 85.130 118.170 ;
-      RECT 85.630 117.670 86.130 118.170 ;
-      RECT 86.630 117.670 87.130 118.170 ;
-      RECT 87.630 117.670 88.130 118.170 ;
-      RECT 84.730 118.170 85.030 120.360 ;
-      RECT 85.730 118.170 86.030 120.360 ;
-      RECT 86.730 118.170 87.030 120.360 ;
-      RECT 29.590 118.640 29.890 122.760 ;
-      RECT 43.080 118.640 43.380 122.410 ;
-      RECT 30.590 119.240 30.890 122.760 ;
-      RECT 42.080 119.240 42.380 122.410 ;
-      RECT 31.590 119.840 31.890 122.760 ;
-      RECT 41.080 119.840 41.380 122.410 ;
-      RECT 40.080 120.340 40.380 122.410 ;
-      RECT 84.630 120.360 85.130 120.860 ;
-      RECT 85.630 120.360 86.130 120.860 ;
-      RECT 86.630 120.360 87.130 120.860 ;
-      RECT 87.630 120.360 88.130 120.860 ;
-      RECT 24.590 120.440 24.890 122.760 ;
-      RECT 32.590 120.440 32.890 122.760 ;
-      RECT 84.730 120.860 85.030 122.660 ;
-      RECT 85.730 120.860 86.030 128.050 ;
-      RECT 86.730 120.860 87.030 128.650 ;
-      RECT 25.590 121.040 25.890 122.760 ;
-      RECT 33.590 121.640 33.890 122.760 ;
-      RECT 39.080 121.640 39.380 122.410 ;
-      RECT 38.980 122.410 39.480 122.910 ;
-      RECT 39.980 122.410 40.480 122.910 ;
-      RECT 40.980 122.410 41.480 122.910 ;
-      RECT 41.980 122.410 42.480 122.910 ;
-      RECT 42.980 122.410 43.480 122.910 ;
-      RECT 24.490 122.760 24.990 123.260 ;
-      RECT 25.490 122.760 25.990 123.260 ;
-      RECT 26.490 122.760 26.990 123.260 ;
-      RECT 27.490 122.760 27.990 123.260 ;
-      RECT 28.490 122.760 28.990 123.260 ;
-      RECT 29.490 122.760 29.990 123.260 ;
-      RECT 30.490 122.760 30.990 123.260 ;
-      RECT 31.490 122.760 31.990 123.260 ;
-      RECT 32.490 122.760 32.990 123.260 ;
-      RECT 33.490 122.760 33.990 123.260 ;
-      RECT 40.080 122.910 40.380 128.400 ;
-      RECT 41.080 122.910 41.380 124.710 ;
-      RECT 42.080 122.910 42.380 129.600 ;
-      RECT 43.080 122.910 43.380 130.200 ;
-      RECT 24.590 123.260 24.890 131.450 ;
-      RECT 25.590 123.260 25.890 134.450 ;
-      RECT 26.590 123.260 26.890 132.650 ;
-      RECT 27.590 123.260 27.890 135.050 ;
-      RECT 28.590 123.260 28.890 125.060 ;
-      RECT 29.590 123.260 29.890 133.850 ;
-      RECT 30.590 123.260 30.890 133.250 ;
-      RECT 31.590 123.260 31.890 126.860 ;
-      RECT 32.590 123.260 32.890 132.050 ;
+      RECT 1.555 65.215 1.845 95.275 ;
+      RECT 1.550 65.360 1.555 95.130 ;
+      RECT 1.845 65.360 1.850 95.130 ;
+      RECT 12.790 73.780 13.090 91.860 ;
+      RECT 38.510 81.150 38.810 91.860 ;
+      RECT 11.790 81.170 12.090 91.860 ;
+      RECT 10.790 81.770 11.090 91.860 ;
+      RECT 33.510 87.060 33.810 91.860 ;
+      RECT 34.510 87.660 34.810 91.860 ;
+      RECT 35.510 88.260 35.810 91.860 ;
+      RECT 36.510 89.460 36.810 91.860 ;
+      RECT 9.690 91.860 10.190 92.360 ;
+      RECT 10.690 91.860 11.190 92.360 ;
+      RECT 11.690 91.860 12.190 92.360 ;
+      RECT 12.690 91.860 13.190 92.360 ;
+      RECT 33.410 91.860 33.910 92.360 ;
+      RECT 34.410 91.860 34.910 92.360 ;
+      RECT 35.410 91.860 35.910 92.360 ;
+      RECT 36.410 91.860 36.910 92.360 ;
+      RECT 37.410 91.860 37.910 92.360 ;
+      RECT 38.410 91.860 38.910 92.360 ;
+      RECT 9.790 92.360 10.090 94.080 ;
+      RECT 10.790 92.360 11.090 118.900 ;
+      RECT 11.790 92.360 12.090 95.280 ;
+      RECT 12.790 92.360 13.090 94.680 ;
+      RECT 33.510 92.360 33.810 95.280 ;
+      RECT 34.510 92.360 34.810 94.680 ;
+      RECT 35.510 92.360 35.810 93.480 ;
+      RECT 36.510 92.360 36.810 96.350 ;
+      RECT 37.510 92.360 37.810 94.080 ;
+      RECT 38.510 92.360 38.810 94.680 ;
+      RECT 27.590 93.180 27.890 120.920 ;
+      RECT 23.590 93.780 23.890 120.100 ;
+      RECT 28.590 94.380 28.890 120.920 ;
+      RECT 35.510 94.380 35.810 96.350 ;
+      RECT 26.590 94.980 26.890 120.920 ;
+      RECT 34.510 94.980 34.810 96.350 ;
+      RECT 47.510 94.980 47.810 118.300 ;
+      RECT 37.510 95.580 37.810 96.350 ;
+      RECT 38.510 95.580 38.810 96.350 ;
+      RECT 46.510 95.580 46.810 120.100 ;
+      RECT 34.410 96.350 34.910 96.850 ;
+      RECT 35.410 96.350 35.910 96.850 ;
+      RECT 36.410 96.350 36.910 96.850 ;
+      RECT 37.410 96.350 37.910 96.850 ;
+      RECT 38.410 96.350 38.910 96.850 ;
+      RECT 34.510 96.850 34.810 114.330 ;
+      RECT 35.510 96.850 35.810 108.740 ;
+      RECT 36.510 96.850 36.810 126.220 ;
+      RECT 38.510 96.850 38.810 109.940 ;
+      RECT 85.730 107.440 86.030 115.830 ;
+      RECT 84.730 108.040 85.030 115.830 ;
+      RECT 86.730 114.030 87.030 115.830 ;
+      RECT 84.630 115.830 85.130 116.330 ;
+      RECT 85.630 115.830 86.130 116.330 ;
+      RECT 86.630 115.830 87.130 116.330 ;
+      RECT 87.630 115.830 88.130 116.330 ;
+      RECT 84.730 116.330 85.030 118.520 ;
+      RECT 85.730 116.330 86.030 118.520 ;
+      RECT 86.730 116.330 87.030 118.520 ;
+      RECT 29.590 116.800 29.890 120.920 ;
+      RECT 43.080 116.800 43.380 120.570 ;
+      RECT 30.590 117.400 30.890 120.920 ;
+      RECT 42.080 117.400 42.380 120.570 ;
+      RECT 31.590 118.000 31.890 120.920 ;
+      RECT 41.080 118.000 41.380 120.570 ;
+      RECT 40.080 118.500 40.380 120.570 ;
+      RECT 84.630 118.520 85.130 119.020 ;
+      RECT 85.630 118.520 86.130 119.020 ;
+      RECT 86.630 118.520 87.130 119.020 ;
+      RECT 87.630 118.520 88.130 119.020 ;
+      RECT 24.590 118.600 24.890 120.920 ;
+      RECT 32.590 118.600 32.890 120.920 ;
+      RECT 84.730 119.020 85.030 120.820 ;
+      RECT 85.730 119.020 86.030 126.210 ;
+      RECT 86.730 119.020 87.030 126.810 ;
+      RECT 25.590 119.200 25.890 120.920 ;
+      RECT 33.590 119.800 33.890 120.920 ;
+      RECT 39.080 119.800 39.380 120.570 ;
+      RECT 38.980 120.570 39.480 121.070 ;
+      RECT 39.980 120.570 40.480 121.070 ;
+      RECT 40.980 120.570 41.480 121.070 ;
+      RECT 41.980 120.570 42.480 121.070 ;
+      RECT 42.980 120.570 43.480 121.070 ;
+      RECT 24.490 120.920 24.990 121.420 ;
+      RECT 25.490 120.920 25.990 121.420 ;
+      RECT 26.490 120.920 26.990 121.420 ;
+      RECT 27.490 120.920 27.990 121.420 ;
+      RECT 28.490 120.920 28.990 121.420 ;
+      RECT 29.490 120.920 29.990 121.420 ;
+      RECT 30.490 120.920 30.990 121.420 ;
+      RECT 31.490 120.920 31.990 121.420 ;
+      RECT 32.490 120.920 32.990 121.420 ;
+      RECT 33.490 120.920 33.990 121.420 ;
+      RECT 40.080 121.070 40.380 126.560 ;
+      RECT 41.080 121.070 41.380 122.870 ;
+      RECT 42.080 121.070 42.380 127.760 ;
+      RECT 43.080 121.070 43.380 128.360 ;
+      RECT 24.590 121.420 24.890 129.610 ;
+      RECT 25.590 121.420 25.890 132.610 ;
+      RECT 26.590 121.420 26.890 130.810 ;
+      RECT 27.590 121.420 27.890 133.210 ;
+      RECT 28.590 121.420 28.890 123.220 ;
+      RECT 29.590 121.420 29.890 132.010 ;
+      RECT 30.590 121.420 30.890 131.410 ;
+      RECT 31.590 121.420 31.890 125.020 ;
+      RECT 32.590 121.420 32.890 130.210 ;
     LAYER Metal4 ;
-      RECT 43.080 119.140 43.380 119.640 ;
-      RECT 40.080 120.340 40.380 120.840 ;
+      RECT 43.080 117.300 43.380 117.800 ;
+      RECT 40.080 118.500 40.380 119.000 ;
     LAYER Metal5 ;
-      RECT 40.840 119.090 43.840 122.090 ;
-      RECT 39.920 120.280 40.540 120.900 ;
+      RECT 40.840 117.250 43.840 120.250 ;
+      RECT 39.920 118.440 40.540 119.060 ;
     LAYER TopMetal1 ;
-      RECT 39.600 119.770 42.970 121.410 ;
+      RECT 39.600 117.930 42.970 119.570 ;
   END
 END pumrect_controller
 

@@ -177,7 +177,8 @@ def comparator(layout: db.Layout | None = None, kit: str = tech.KIT, source: Pat
     cell = layout.create_cell(NAME)
 
     # The pair's ring is its only well tie, so no other well may come near the pair.
-    pair = diffpair("pmos", width_a=3.0, width_b=4.52, length=1.5, length_b=2.4, fingers=4, layout=layout, kit=kit, pins=PAIR_PINS)
+    pair = diffpair("pmos", width_a=3.0, width_b=4.52, length=1.5, length_b=2.4, fingers=4, layout=layout, kit=kit, pins=PAIR_PINS,
+                    single_row=True, spaced=("DB",))
     sinks = mirror("nmos", 3.0, 10.0, (2, 2), diode=False, rows=2, layout=layout, kit=kit, facing=True, pins=SINK_PINS,
                    series=2)
     limit = load(layout, kit)

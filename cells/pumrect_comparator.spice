@@ -40,6 +40,12 @@ XMPL3 A G VOUT VB sg13_hv_pmos w=6u l=1.5u ng=1
 XMPL4 A G VOUT VB sg13_hv_pmos w=6u l=1.5u ng=1
 XMPS Y X A VB sg13_hv_pmos w=1u l=0.5u ng=1
 XMNS Y X B VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
+* Turn-on boost: while OUT is high (switch off), XMNO adds XMNL2, three times XMNL, to the starved
+* pull-down, so Y falls faster once X rises at turn-on. While the switch is on, OUT is low and XMNL alone
+* limits the pull-down, so the turn-off trip point stays where XMNL puts it. Neither carries current in
+* either resting state, because X is low while OUT is high.
+XMNO B OUT BB VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+XMNL2 BB NBIAS VSS VSS sg13_hv_nmos w=1.5u l=10u ng=1
 XMPU Y READY VOUT VB sg13_hv_pmos w=0.3u l=2u ng=1
 
 * output buffer

@@ -191,38 +191,45 @@ MACRO pumrect_comparator
       RECT 61.680 41.870 61.940 43.070 ;
       RECT 0.270 44.070 68.150 44.370 ;
       RECT 31.640 48.710 31.940 48.810 ;
-      RECT 13.890 48.810 33.590 49.110 ;
+      RECT 1.430 48.810 33.590 49.110 ;
       RECT 37.130 49.060 37.430 49.160 ;
-      RECT 13.890 49.110 14.190 58.100 ;
+      RECT 1.430 49.110 1.730 60.300 ;
       RECT 31.640 49.110 31.940 49.210 ;
-      RECT 33.290 49.110 33.590 58.400 ;
+      RECT 33.290 49.110 33.590 60.600 ;
       RECT 35.480 49.160 61.140 49.460 ;
       RECT 35.480 49.460 35.780 62.950 ;
       RECT 37.130 49.460 37.430 49.560 ;
       RECT 60.840 49.460 61.140 63.250 ;
-      RECT 15.650 50.110 15.910 53.370 ;
+      RECT 3.190 50.110 3.450 53.970 ;
       RECT 56.370 50.460 56.630 54.660 ;
-      RECT 21.880 50.710 22.140 53.110 ;
+      RECT 9.420 50.710 9.680 53.710 ;
+      RECT 20.400 50.710 20.660 53.710 ;
       RECT 49.390 51.060 49.650 54.660 ;
-      RECT 28.110 51.310 28.370 53.370 ;
+      RECT 26.630 51.310 26.890 53.970 ;
       RECT 45.160 51.660 45.420 54.920 ;
-      RECT 29.590 51.910 29.850 53.370 ;
+      RECT 28.110 51.910 28.370 53.970 ;
       RECT 43.680 52.260 43.940 54.920 ;
-      RECT 31.070 52.510 31.330 53.370 ;
+      RECT 29.590 52.510 29.850 53.970 ;
       RECT 41.450 52.860 41.710 54.660 ;
-      RECT 17.120 53.110 26.900 53.370 ;
+      RECT 31.070 53.110 31.330 53.970 ;
       RECT 39.220 53.460 39.480 54.920 ;
-      RECT 15.210 53.600 15.470 57.100 ;
-      RECT 16.090 53.600 16.350 57.100 ;
-      RECT 16.690 53.600 16.950 57.100 ;
-      RECT 27.070 53.600 27.330 55.300 ;
-      RECT 27.670 53.600 27.930 56.500 ;
-      RECT 28.550 53.600 28.810 57.100 ;
-      RECT 29.150 53.600 29.410 55.900 ;
-      RECT 30.030 53.600 30.290 57.100 ;
-      RECT 30.630 53.600 30.890 55.300 ;
-      RECT 31.510 53.600 31.770 54.700 ;
+      RECT 4.660 53.710 14.440 53.970 ;
+      RECT 15.640 53.710 25.420 53.970 ;
       RECT 37.740 54.060 38.000 54.920 ;
+      RECT 2.750 54.200 3.010 59.300 ;
+      RECT 3.630 54.200 3.890 59.300 ;
+      RECT 4.230 54.200 4.490 59.300 ;
+      RECT 14.610 54.200 14.870 56.900 ;
+      RECT 15.210 54.200 15.470 59.300 ;
+      RECT 25.590 54.200 25.850 58.700 ;
+      RECT 26.190 54.200 26.450 58.700 ;
+      RECT 27.070 54.200 27.330 56.900 ;
+      RECT 27.670 54.200 27.930 58.100 ;
+      RECT 28.550 54.200 28.810 59.300 ;
+      RECT 29.150 54.200 29.410 57.500 ;
+      RECT 30.030 54.200 30.290 59.300 ;
+      RECT 30.630 54.200 30.890 56.900 ;
+      RECT 31.510 54.200 31.770 56.300 ;
       RECT 40.600 54.660 42.560 54.920 ;
       RECT 46.670 54.660 52.370 54.920 ;
       RECT 53.650 54.660 59.350 54.920 ;
@@ -240,7 +247,7 @@ MACRO pumrect_comparator
       RECT 52.580 55.150 52.840 61.350 ;
       RECT 53.180 55.150 53.440 61.950 ;
       RECT 59.560 55.150 59.820 61.950 ;
-      RECT 13.890 58.100 33.290 58.400 ;
+      RECT 1.430 60.300 33.290 60.600 ;
       RECT 35.480 62.950 60.840 63.250 ;
     LAYER Metal2 ;
       RECT 57.930 1.920 60.970 2.220 ;
@@ -285,28 +292,30 @@ MACRO pumrect_comparator
       RECT 37.130 47.940 47.430 48.240 ;
       RECT 31.640 48.710 31.940 49.210 ;
       RECT 37.130 49.060 37.430 49.560 ;
-      RECT 13.890 50.110 33.590 50.410 ;
+      RECT 1.430 50.110 33.590 50.410 ;
       RECT 35.480 50.460 61.140 50.760 ;
-      RECT 21.860 50.710 29.940 51.010 ;
+      RECT 9.400 50.710 29.940 51.010 ;
       RECT 42.130 51.060 49.670 51.360 ;
-      RECT 28.090 51.310 28.940 51.610 ;
+      RECT 26.610 51.310 27.940 51.610 ;
       RECT 41.130 51.660 45.440 51.960 ;
-      RECT 29.570 51.910 30.940 52.210 ;
+      RECT 28.090 51.910 28.940 52.210 ;
       RECT 40.130 52.260 43.960 52.560 ;
-      RECT 30.900 52.510 34.360 52.810 ;
-      RECT 34.360 52.515 34.505 52.805 ;
+      RECT 29.570 52.510 30.940 52.810 ;
       RECT 39.130 52.860 41.730 53.160 ;
+      RECT 30.900 53.110 34.360 53.410 ;
+      RECT 34.360 53.115 34.505 53.405 ;
       RECT 38.130 53.460 39.500 53.760 ;
       RECT 34.360 54.060 38.170 54.360 ;
       RECT 34.215 54.065 34.360 54.355 ;
-      RECT 30.640 54.400 31.790 54.700 ;
-      RECT 27.050 55.000 30.910 55.300 ;
-      RECT 28.640 55.600 29.430 55.900 ;
-      RECT 27.495 56.200 28.095 56.500 ;
-      RECT 13.890 56.800 33.590 57.100 ;
+      RECT 30.640 56.000 31.790 56.300 ;
+      RECT 14.590 56.600 30.910 56.900 ;
+      RECT 28.640 57.200 29.430 57.500 ;
       RECT 37.280 57.450 46.430 57.750 ;
+      RECT 27.495 57.800 28.095 58.100 ;
       RECT 38.130 58.050 40.540 58.350 ;
+      RECT 25.570 58.400 26.470 58.700 ;
       RECT 38.760 58.650 44.430 58.950 ;
+      RECT 1.430 59.000 33.590 59.300 ;
       RECT 39.640 59.250 40.430 59.550 ;
       RECT 41.130 59.850 44.400 60.150 ;
       RECT 44.700 60.450 46.480 60.750 ;
@@ -387,10 +396,10 @@ MACRO pumrect_comparator
       RECT 44.030 49.060 44.530 49.560 ;
       RECT 45.030 49.060 45.530 49.560 ;
       RECT 46.030 49.060 46.530 49.560 ;
-      RECT 27.640 49.210 27.940 56.500 ;
-      RECT 28.640 49.210 28.940 55.900 ;
+      RECT 27.640 49.210 27.940 58.100 ;
+      RECT 28.640 49.210 28.940 57.500 ;
       RECT 29.640 49.210 29.940 51.010 ;
-      RECT 30.640 49.210 30.940 54.700 ;
+      RECT 30.640 49.210 30.940 56.300 ;
       RECT 38.130 49.560 38.430 58.350 ;
       RECT 39.130 49.560 39.430 53.160 ;
       RECT 40.130 49.560 40.430 59.550 ;

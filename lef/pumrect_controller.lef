@@ -382,11 +382,11 @@ MACRO pumrect_controller
       RECT 87.160 119.920 87.420 121.380 ;
       RECT 81.240 120.520 81.500 121.380 ;
       RECT 39.080 120.570 39.380 120.670 ;
-      RECT 37.430 120.670 57.130 120.970 ;
+      RECT 37.430 120.670 69.590 120.970 ;
       RECT 33.590 120.920 33.890 121.020 ;
-      RECT 37.430 120.970 37.730 129.960 ;
+      RECT 37.430 120.970 37.730 132.160 ;
       RECT 39.080 120.970 39.380 121.070 ;
-      RECT 56.830 120.970 57.130 130.260 ;
+      RECT 69.290 120.970 69.590 132.460 ;
       RECT 9.880 121.020 35.540 121.320 ;
       RECT 9.880 121.320 10.180 134.810 ;
       RECT 33.590 121.320 33.890 121.420 ;
@@ -401,29 +401,36 @@ MACRO pumrect_controller
       RECT 86.120 121.610 86.380 126.810 ;
       RECT 86.720 121.610 86.980 127.410 ;
       RECT 87.600 121.610 87.860 126.810 ;
-      RECT 55.110 121.970 55.370 125.230 ;
+      RECT 67.570 121.970 67.830 125.830 ;
       RECT 14.390 122.320 14.650 126.520 ;
-      RECT 48.880 122.570 49.140 124.970 ;
+      RECT 50.360 122.570 50.620 125.570 ;
+      RECT 61.340 122.570 61.600 125.570 ;
       RECT 21.370 122.920 21.630 126.520 ;
-      RECT 42.650 123.170 42.910 125.230 ;
+      RECT 44.130 123.170 44.390 125.830 ;
       RECT 25.600 123.520 25.860 126.780 ;
-      RECT 41.170 123.770 41.430 125.230 ;
+      RECT 42.650 123.770 42.910 125.830 ;
       RECT 27.080 124.120 27.340 126.780 ;
-      RECT 39.690 124.370 39.950 125.230 ;
+      RECT 41.170 124.370 41.430 125.830 ;
       RECT 29.310 124.720 29.570 126.520 ;
-      RECT 44.120 124.970 53.900 125.230 ;
+      RECT 39.690 124.970 39.950 125.830 ;
       RECT 31.540 125.320 31.800 126.780 ;
-      RECT 39.250 125.460 39.510 126.560 ;
-      RECT 40.130 125.460 40.390 127.160 ;
-      RECT 40.730 125.460 40.990 128.960 ;
-      RECT 41.610 125.460 41.870 127.760 ;
-      RECT 42.210 125.460 42.470 128.960 ;
-      RECT 43.090 125.460 43.350 128.360 ;
-      RECT 43.690 125.460 43.950 127.160 ;
-      RECT 54.070 125.460 54.330 128.960 ;
-      RECT 54.670 125.460 54.930 128.960 ;
-      RECT 55.550 125.460 55.810 128.960 ;
+      RECT 45.600 125.570 55.380 125.830 ;
+      RECT 56.580 125.570 66.360 125.830 ;
       RECT 33.020 125.920 33.280 126.780 ;
+      RECT 39.250 126.060 39.510 128.160 ;
+      RECT 40.130 126.060 40.390 128.760 ;
+      RECT 40.730 126.060 40.990 131.160 ;
+      RECT 41.610 126.060 41.870 129.360 ;
+      RECT 42.210 126.060 42.470 131.160 ;
+      RECT 43.090 126.060 43.350 129.960 ;
+      RECT 43.690 126.060 43.950 128.760 ;
+      RECT 44.570 126.060 44.830 130.560 ;
+      RECT 45.170 126.060 45.430 130.560 ;
+      RECT 55.550 126.060 55.810 131.160 ;
+      RECT 56.150 126.060 56.410 128.760 ;
+      RECT 66.530 126.060 66.790 131.160 ;
+      RECT 67.130 126.060 67.390 131.160 ;
+      RECT 68.010 126.060 68.270 131.160 ;
       RECT 11.670 126.520 17.370 126.780 ;
       RECT 18.650 126.520 24.350 126.780 ;
       RECT 28.460 126.520 30.420 126.780 ;
@@ -444,7 +451,7 @@ MACRO pumrect_controller
       RECT 84.430 128.310 84.730 128.410 ;
       RECT 79.480 128.410 89.380 128.710 ;
       RECT 84.430 128.710 84.730 128.810 ;
-      RECT 37.430 129.960 56.830 130.260 ;
+      RECT 37.430 132.160 69.290 132.460 ;
       RECT 9.880 134.810 35.240 135.110 ;
     LAYER Metal2 ;
       RECT 76.600 22.360 76.900 22.860 ;
@@ -535,32 +542,34 @@ MACRO pumrect_controller
       RECT 81.220 120.520 85.030 120.820 ;
       RECT 39.080 120.570 39.380 121.070 ;
       RECT 33.590 120.920 33.890 121.420 ;
-      RECT 37.430 121.970 57.130 122.270 ;
+      RECT 37.430 121.970 69.590 122.270 ;
       RECT 9.880 122.320 35.540 122.620 ;
-      RECT 41.080 122.570 49.160 122.870 ;
+      RECT 41.080 122.570 61.620 122.870 ;
       RECT 21.350 122.920 28.890 123.220 ;
-      RECT 42.080 123.170 42.930 123.470 ;
+      RECT 43.080 123.170 44.410 123.470 ;
       RECT 25.580 123.520 29.890 123.820 ;
-      RECT 40.080 123.770 41.450 124.070 ;
+      RECT 42.080 123.770 42.930 124.070 ;
       RECT 27.060 124.120 30.890 124.420 ;
-      RECT 36.660 124.370 40.120 124.670 ;
-      RECT 36.515 124.375 36.660 124.665 ;
+      RECT 40.080 124.370 41.450 124.670 ;
       RECT 29.290 124.720 31.890 125.020 ;
+      RECT 36.660 124.970 40.120 125.270 ;
+      RECT 36.515 124.975 36.660 125.265 ;
       RECT 31.520 125.320 32.890 125.620 ;
       RECT 81.660 125.910 86.030 126.210 ;
       RECT 32.850 125.920 36.660 126.220 ;
       RECT 36.660 125.925 36.805 126.215 ;
-      RECT 39.230 126.260 40.380 126.560 ;
       RECT 83.140 126.510 87.880 126.810 ;
-      RECT 40.110 126.860 43.970 127.160 ;
       RECT 79.480 127.110 89.680 127.410 ;
-      RECT 41.590 127.460 42.380 127.760 ;
-      RECT 42.925 128.060 43.525 128.360 ;
+      RECT 39.230 127.860 40.380 128.160 ;
       RECT 84.430 128.310 84.730 128.810 ;
-      RECT 37.430 128.660 57.130 128.960 ;
+      RECT 40.110 128.460 56.430 128.760 ;
+      RECT 41.590 129.060 42.380 129.360 ;
       RECT 24.590 129.310 33.740 129.610 ;
+      RECT 42.925 129.660 43.525 129.960 ;
       RECT 30.480 129.910 32.890 130.210 ;
+      RECT 44.550 130.260 45.450 130.560 ;
       RECT 26.590 130.510 32.260 130.810 ;
+      RECT 37.430 130.860 69.590 131.160 ;
       RECT 30.590 131.110 31.380 131.410 ;
       RECT 26.620 131.710 29.890 132.010 ;
       RECT 24.540 132.310 26.320 132.610 ;
@@ -692,10 +701,10 @@ MACRO pumrect_controller
       RECT 31.490 120.920 31.990 121.420 ;
       RECT 32.490 120.920 32.990 121.420 ;
       RECT 33.490 120.920 33.990 121.420 ;
-      RECT 40.080 121.070 40.380 126.560 ;
+      RECT 40.080 121.070 40.380 128.160 ;
       RECT 41.080 121.070 41.380 122.870 ;
-      RECT 42.080 121.070 42.380 127.760 ;
-      RECT 43.080 121.070 43.380 128.360 ;
+      RECT 42.080 121.070 42.380 129.360 ;
+      RECT 43.080 121.070 43.380 129.960 ;
       RECT 24.590 121.420 24.890 129.610 ;
       RECT 25.590 121.420 25.890 132.610 ;
       RECT 26.590 121.420 26.890 130.810 ;

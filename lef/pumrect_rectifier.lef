@@ -371,11 +371,11 @@ MACRO pumrect_rectifier
       RECT 89.710 121.720 89.970 123.180 ;
       RECT 83.790 122.320 84.050 123.180 ;
       RECT 41.630 122.370 41.930 122.470 ;
-      RECT 39.980 122.470 59.680 122.770 ;
+      RECT 39.980 122.470 72.140 122.770 ;
       RECT 36.140 122.720 36.440 122.820 ;
-      RECT 39.980 122.770 40.280 131.760 ;
+      RECT 39.980 122.770 40.280 133.960 ;
       RECT 41.630 122.770 41.930 122.870 ;
-      RECT 59.380 122.770 59.680 132.060 ;
+      RECT 71.840 122.770 72.140 134.260 ;
       RECT 12.430 122.820 38.090 123.120 ;
       RECT 12.430 123.120 12.730 136.610 ;
       RECT 36.140 123.120 36.440 123.220 ;
@@ -390,29 +390,36 @@ MACRO pumrect_rectifier
       RECT 88.670 123.410 88.930 128.610 ;
       RECT 89.270 123.410 89.530 129.210 ;
       RECT 90.150 123.410 90.410 128.610 ;
-      RECT 57.660 123.770 57.920 127.030 ;
+      RECT 70.120 123.770 70.380 127.630 ;
       RECT 16.940 124.120 17.200 128.320 ;
-      RECT 51.430 124.370 51.690 126.770 ;
+      RECT 52.910 124.370 53.170 127.370 ;
+      RECT 63.890 124.370 64.150 127.370 ;
       RECT 23.920 124.720 24.180 128.320 ;
-      RECT 45.200 124.970 45.460 127.030 ;
+      RECT 46.680 124.970 46.940 127.630 ;
       RECT 28.150 125.320 28.410 128.580 ;
-      RECT 43.720 125.570 43.980 127.030 ;
+      RECT 45.200 125.570 45.460 127.630 ;
       RECT 29.630 125.920 29.890 128.580 ;
-      RECT 42.240 126.170 42.500 127.030 ;
+      RECT 43.720 126.170 43.980 127.630 ;
       RECT 31.860 126.520 32.120 128.320 ;
-      RECT 46.670 126.770 56.450 127.030 ;
+      RECT 42.240 126.770 42.500 127.630 ;
       RECT 34.090 127.120 34.350 128.580 ;
-      RECT 41.800 127.260 42.060 128.360 ;
-      RECT 42.680 127.260 42.940 128.960 ;
-      RECT 43.280 127.260 43.540 130.760 ;
-      RECT 44.160 127.260 44.420 129.560 ;
-      RECT 44.760 127.260 45.020 130.760 ;
-      RECT 45.640 127.260 45.900 130.160 ;
-      RECT 46.240 127.260 46.500 128.960 ;
-      RECT 56.620 127.260 56.880 130.760 ;
-      RECT 57.220 127.260 57.480 130.760 ;
-      RECT 58.100 127.260 58.360 130.760 ;
+      RECT 48.150 127.370 57.930 127.630 ;
+      RECT 59.130 127.370 68.910 127.630 ;
       RECT 35.570 127.720 35.830 128.580 ;
+      RECT 41.800 127.860 42.060 129.960 ;
+      RECT 42.680 127.860 42.940 130.560 ;
+      RECT 43.280 127.860 43.540 132.960 ;
+      RECT 44.160 127.860 44.420 131.160 ;
+      RECT 44.760 127.860 45.020 132.960 ;
+      RECT 45.640 127.860 45.900 131.760 ;
+      RECT 46.240 127.860 46.500 130.560 ;
+      RECT 47.120 127.860 47.380 132.360 ;
+      RECT 47.720 127.860 47.980 132.360 ;
+      RECT 58.100 127.860 58.360 132.960 ;
+      RECT 58.700 127.860 58.960 130.560 ;
+      RECT 69.080 127.860 69.340 132.960 ;
+      RECT 69.680 127.860 69.940 132.960 ;
+      RECT 70.560 127.860 70.820 132.960 ;
       RECT 14.220 128.320 19.920 128.580 ;
       RECT 21.200 128.320 26.900 128.580 ;
       RECT 31.010 128.320 32.970 128.580 ;
@@ -433,7 +440,7 @@ MACRO pumrect_rectifier
       RECT 86.980 130.110 87.280 130.210 ;
       RECT 82.030 130.210 91.930 130.510 ;
       RECT 86.980 130.510 87.280 130.610 ;
-      RECT 39.980 131.760 59.380 132.060 ;
+      RECT 39.980 133.960 71.840 134.260 ;
       RECT 12.430 136.610 37.790 136.910 ;
       RECT 54.190 141.930 54.490 142.030 ;
       RECT 46.540 142.030 92.980 142.330 ;
@@ -743,32 +750,34 @@ MACRO pumrect_rectifier
       RECT 83.770 122.320 87.580 122.620 ;
       RECT 41.630 122.370 41.930 122.870 ;
       RECT 36.140 122.720 36.440 123.220 ;
-      RECT 39.980 123.770 59.680 124.070 ;
+      RECT 39.980 123.770 72.140 124.070 ;
       RECT 12.430 124.120 38.090 124.420 ;
-      RECT 43.630 124.370 51.710 124.670 ;
+      RECT 43.630 124.370 64.170 124.670 ;
       RECT 23.900 124.720 31.440 125.020 ;
-      RECT 44.630 124.970 45.480 125.270 ;
+      RECT 45.630 124.970 46.960 125.270 ;
       RECT 28.130 125.320 32.440 125.620 ;
-      RECT 42.630 125.570 44.000 125.870 ;
+      RECT 44.630 125.570 45.480 125.870 ;
       RECT 29.610 125.920 33.440 126.220 ;
-      RECT 39.210 126.170 42.670 126.470 ;
-      RECT 39.065 126.175 39.210 126.465 ;
+      RECT 42.630 126.170 44.000 126.470 ;
       RECT 31.840 126.520 34.440 126.820 ;
+      RECT 39.210 126.770 42.670 127.070 ;
+      RECT 39.065 126.775 39.210 127.065 ;
       RECT 34.070 127.120 35.440 127.420 ;
       RECT 84.210 127.710 88.580 128.010 ;
       RECT 35.400 127.720 39.210 128.020 ;
       RECT 39.210 127.725 39.355 128.015 ;
-      RECT 41.780 128.060 42.930 128.360 ;
       RECT 85.690 128.310 90.430 128.610 ;
-      RECT 42.660 128.660 46.520 128.960 ;
       RECT 82.030 128.910 92.230 129.210 ;
-      RECT 44.140 129.260 44.930 129.560 ;
-      RECT 45.475 129.860 46.075 130.160 ;
+      RECT 41.780 129.660 42.930 129.960 ;
       RECT 86.980 130.110 87.280 130.610 ;
-      RECT 39.980 130.460 59.680 130.760 ;
+      RECT 42.660 130.260 58.980 130.560 ;
+      RECT 44.140 130.860 44.930 131.160 ;
       RECT 27.140 131.110 36.290 131.410 ;
+      RECT 45.475 131.460 46.075 131.760 ;
       RECT 33.030 131.710 35.440 132.010 ;
+      RECT 47.100 132.060 48.000 132.360 ;
       RECT 29.140 132.310 34.810 132.610 ;
+      RECT 39.980 132.660 72.140 132.960 ;
       RECT 33.140 132.910 33.930 133.210 ;
       RECT 29.170 133.510 32.440 133.810 ;
       RECT 27.090 134.110 28.870 134.410 ;
@@ -967,10 +976,10 @@ MACRO pumrect_rectifier
       RECT 34.040 122.720 34.540 123.220 ;
       RECT 35.040 122.720 35.540 123.220 ;
       RECT 36.040 122.720 36.540 123.220 ;
-      RECT 42.630 122.870 42.930 128.360 ;
+      RECT 42.630 122.870 42.930 129.960 ;
       RECT 43.630 122.870 43.930 124.670 ;
-      RECT 44.630 122.870 44.930 129.560 ;
-      RECT 45.630 122.870 45.930 130.160 ;
+      RECT 44.630 122.870 44.930 131.160 ;
+      RECT 45.630 122.870 45.930 131.760 ;
       RECT 27.140 123.220 27.440 131.410 ;
       RECT 28.140 123.220 28.440 134.410 ;
       RECT 29.140 123.220 29.440 132.610 ;

@@ -121,19 +121,52 @@ def test_iq_in_the_wrong_state_fails(tmp_path: Path, old: str, new: str) -> None
         figures(replaced(IQ, old, new), tmp_path, "iq_na", vdd=3.3)
 
 
+def sink_ratio(workdir: Path, nbias: float, x: float) -> float:
+    """The input branch's sinks over the generator's diode XM1 at the same gate voltage, in a second simulation
+    of their schematic lines alone, with the sinks' drain at x."""
+    sinks = [line for line in (ROOT / "cells/pumrect_comparator.spice").read_text().splitlines() if line.startswith("XMNI")]
+    diode = [line for line in (ROOT / "cells/pumrect_bias.spice").read_text().splitlines() if line.startswith("XM1 ")]
+    assert len(sinks) >= 2 and len(diode) == 1
+    nets = {"NBIAS": "g", "X": "d", "VSS": "0"}
+    lines = [" ".join(nets.get(word, word) for word in line.split()) for line in diode + sinks]
+    body = "\n".join([
+        "* sinks against the generator's diode",
+        f"Vg g 0 dc {nbias}",
+        f"Vd d 0 dc {x}",
+        *lines,
+        ".control",
+        "op",
+        "let ratio = i(vd) / i(vg)",
+        'echo "ratio = $&ratio"',
+        ".endc",
+        ".end",
+    ])
+    return run_all(body, workdir)["ratio"][0]
+
+
 def test_nvc_current_is_the_mirrored_branch(tmp_path: Path) -> None:
-    # The input branch's sink is three fingers of the generator's diode, and the generator's current is
-    # the drop across its rppd string over the string's resistance at 260 ohm per square.
+    # The input branch's sinks are three times the generator's diode in W/L, and the generator's current is
+    # the drop across its rppd string over the string's resistance at 260 ohm per square. The sinks are
+    # stacks of 3 um fingers and the diode a single 1 um finger, so their ratio at the run's NBIAS comes
+    # from a second simulation of those devices alone, with the sinks' drain where X sits in the on state.
     probe = replaced(IQ, "let drawn =", (
         "meas tran nvc_on avg i(vnvc) from=105u to=115u\n"
         "meas tran drop_on avg v(xdut.xbias.r) from=105u to=115u\n"
+        "meas tran nbias_on avg v(xdut.nbias) from=105u to=115u\n"
+        "meas tran x_on avg v(xdut.xcomparator.x) from=105u to=115u\n"
         "let nvc_na = -nvc_on * 1e9\n"
         "let drop_mv = drop_on * 1e3\n"
         'echo "nvc_na = $&nvc_na"\n'
         'echo "drop_mv = $&drop_mv"\n'
+        'echo "nbias_v = $&nbias_on"\n'
+        'echo "x_v = $&x_on"\n'
         "let drawn ="))
-    found = run_all(probe, tmp_path, vdd=3.3, cells=CELLS)
-    branch = 3 * found["drop_mv"][0] * 1e-3 / GENERATOR_OHM * 1e9
+    found = run_all(probe, tmp_path / "iq", vdd=3.3, cells=CELLS)
+    generator = found["drop_mv"][0] * 1e-3 / GENERATOR_OHM * 1e9
+    ratio = sink_ratio(tmp_path / "ratio", found["nbias_v"][0], found["x_v"][0])
+    # three times in W/L, and within a quarter of that after the diode's narrow-width threshold
+    assert 2.25 < ratio < 3.75
+    branch = ratio * generator
     assert 60 < branch < 150
     assert found["nvc_na"][0] == pytest.approx(branch, rel=0.1)
 

@@ -64,19 +64,21 @@ def test_cells_hold_every_device_of_the_schematic(block: Built) -> None:
                 drawn.add((instance.cell.name, name))
     names = {name for _, name in drawn}
     # the sinks and the pair name their fingers by device, the rows by schematic name
-    assert {"XMPS", "XMPU", "XMP1", "XMP2", "XMPH", "XMPD", "XMPL1", "XMPL2", "XMNS", "XMN1", "XMN2", "XMNL"} <= names
+    assert {"XMPS", "XMPU", "XMP1", "XMP2", "XMPH", "XMPD", "XMNS", "XMN1", "XMN2", "XMNL"} <= names
+    assert {f"XMPL{index}" for index in range(1, 5)} <= names
     assert "XMPL" not in names
+    # each sink is two stacks of two devices, A at VSS and B at the drain
     sinks = sorted(name for cell, name in drawn if cell.startswith("pumrect_mirror"))
-    assert sinks == ["M0_1", "M0_2", "M0_3", "M1_1", "M1_2", "M1_3"]
+    assert sinks == [f"M{device}_{stack}{step}" for device in (0, 1) for stack in (1, 2) for step in "AB"]
     pair = sorted(name for cell, name in drawn if cell.startswith("pumrect_pair"))
-    assert pair == ["MA1", "MA2", "MB1", "MB2"]
-    assert len([device for device in read_schematic().devices if device.name.startswith(("XMNR", "XMNI"))]) == 6
+    assert pair == [f"M{device}{index}" for device in "AB" for index in range(1, 5)]
+    assert len([device for device in read_schematic().devices if device.name.startswith(("XMNR", "XMNI"))]) == 8
 
 
-def test_load_holds_both_pull_up_fingers(block: Built) -> None:
+def test_load_holds_every_pull_up_finger(block: Built) -> None:
     instance = next(instance for instance in block.cell.each_inst() if instance.cell.name == "pumrect_comparator_load")
     fingers = {finger.property(FINGER_PROPERTY): finger.cell.pcell_parameters_by_name() for finger in instance.cell.each_inst()}
-    assert sorted(fingers) == ["XMPL1", "XMPL2"]
+    assert sorted(fingers) == ["XMPL1", "XMPL2", "XMPL3", "XMPL4"]
     for parameters in fingers.values():
         assert (tech.to_nm(parameters["w"]), tech.to_nm(parameters["l"])) == (6000, 1500)
 
@@ -135,11 +137,14 @@ def test_x_stays_on_its_column(block: Built) -> None:
     l2n, net, layers = x_net(block)
     column = next(drop.x for drop in placed_pins(block, "pumrect_pair", PAIR_NETS) if drop.net == "X")
 
-    # all of its Metal3 is the one column, and its Metal2 stays within a few um of it
+    # all of its Metal3 is the one column, and its Metal2 outside the pair, whose drain track spans the
+    # input fingers, stays within a few um of it
     metal3 = l2n.shapes_of_net(net, layers["Metal3"], True).merged()
     assert metal3.bbox().left >= column - tech.RULES.pin_size // 2
     assert metal3.bbox().right <= column + tech.RULES.pin_size // 2
-    metal2 = l2n.shapes_of_net(net, layers["Metal2"], True).merged()
+    pair = next(instance for instance in block.cell.each_inst() if instance.cell.name.startswith("pumrect_pair"))
+    metal2 = l2n.shapes_of_net(net, layers["Metal2"], True).merged() - db.Region(pair.bbox())
+    assert not metal2.is_empty()
     assert metal2.bbox().width() < 8000
 
 
@@ -148,10 +153,13 @@ def test_sinks_have_x_on_their_centre_fingers(block: Built) -> None:
     centre = instance.bbox().center().x
     x = next(drop.x for drop in placed_pins(block, "pumrect_mirror", SINK_NETS) if drop.net == "X")
     assert abs(x - centre) < tech.RULES.pin_pitch
+    # the top device of each stack of the input branch, whose drain is X, sits next to the centre
     pitch = max(finger.bbox().width() for finger in instance.cell.each_inst())
-    for finger in instance.cell.each_inst():
-        if finger.property(FINGER_PROPERTY).startswith("M1_"):
-            assert abs(finger.bbox().transformed(instance.trans).center().x - centre) < pitch
+    tops = [finger for finger in instance.cell.each_inst() if finger.property(FINGER_PROPERTY).startswith("M1_")
+            and finger.property(FINGER_PROPERTY).endswith("B")]
+    assert len(tops) == 2
+    for finger in tops:
+        assert abs(finger.bbox().transformed(instance.trans).center().x - centre) < pitch
 
 
 def capacitor(block: Built) -> db.Instance:

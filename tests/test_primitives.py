@@ -51,6 +51,8 @@ def test_patterns():
     assert pattern(2) == ["ABBA"]
     assert pattern(4) == ["ABBA", "BAAB"]
     assert pattern(6) == ["ABBAAB", "BAABBA"]
+    assert pattern(4, single_row=True) == ["ABBAABBA"]
+    assert pattern(2, single_row=True) == ["ABBA"]
     assert interdigitate([1, 4]) == [1, 1, 0, 1, 1]
     assert interdigitate([1, 2, 2]) == [1, 2, 0, 2, 1]
     assert interdigitate([2, 2]) == [0, 1, 1, 0]
@@ -127,6 +129,30 @@ def test_mirror_in_two_rows():
     assert all(row[0].startswith("MDUM") and row[-1].startswith("MDUM") for row in drawn)
 
 
+def test_mirror_of_stacks():
+    built = mirror("nmos", 3, 10, (2, 2), diode=False, rows=2, facing=True, series=2)
+    assert built.cell.name == "pumrect_mirror_nmos_w3_l10_2to2_open_r2_s2"
+    nets = devices(built)
+    # each finger is two devices in series through a net of its own, A at the source
+    for device, drain in (("M0", "D0"), ("M1", "D1")):
+        for stack in (1, 2):
+            inner = f"{device}_{stack}_N1"
+            assert nets[f"{device}_{stack}A"][0] == (inner, "G", "S", "B")
+            assert nets[f"{device}_{stack}B"][0] == (drain, "G", inner, "B")
+    assert built.subckt.ports == ["D0", "D1", "G", "S", "B"]
+    # the second row is the first reversed, so that the two rows are cross-coupled, and with facing the
+    # drain ends of the stacks meet in the middle
+    drawn = [[name for name in row if not name.startswith("MDUM")] for row in rows(built)]
+    assert drawn == [["M0_1A", "M0_1B", "M1_1B", "M1_1A"], ["M1_2A", "M1_2B", "M0_2B", "M0_2A"]]
+
+
+def test_single_row_pair_spaces_its_drain():
+    built = diffpair("pmos", 3, 4.52, 1.5, length_b=2.4, fingers=4, single_row=True, spaced=("DB",))
+    assert built.cell.name == "pumrect_pair_pmos_gate_w3_4p52_l1p5_2p4_f4_r1"
+    drawn = [[name[:2] for name in row if not name.startswith("MDUM")] for row in rows(built)]
+    assert drawn == [["MA", "MB", "MB", "MA", "MA", "MB", "MB", "MA"]]
+
+
 def test_open_mirror_ports():
     built = mirror("nmos", 1, 1, (2, 3), diode=False)
     assert built.subckt.ports == ["D0", "D1", "G", "S", "B"]
@@ -188,6 +214,9 @@ def test_pins_along_the_top(built, request):
         (lambda layout: mirror("nmos", 2, 10, (1, 4), layout=layout, kit="nokit"), "nokit"),
         (lambda layout: mirror("nmos", 2, 10, (1, 2), rows=3, layout=layout), "row count"),
         (lambda layout: mirror("nmos", 2, 10, (1, 2), rows=0, layout=layout), "row count"),
+        (lambda layout: mirror("nmos", 2, 10, (1, 2), series=0, layout=layout), "series count"),
+        (lambda layout: mirror("nmos", 2, 10, (1, 2), series=True, layout=layout), "series count"),
+        (lambda layout: diffpair("pmos", 4, 4, 4, spaced=("X",), layout=layout), "not ports of the pair"),
         (lambda layout: device("nmos", Transistor(1, 0.4), layout=layout), "below the nmosHV minimum"),
         (lambda layout: device("pmos", Transistor(0.3, 10.005), layout=layout), "above the pmosHV maximum"),
         (lambda layout: device("pmos", [Transistor(0.3, 10), Transistor(0.3, 20)], layout=layout), "above the pmosHV maximum"),

@@ -84,14 +84,16 @@ def load(layout: db.Layout, kit: str = tech.KIT) -> Built:
 
 
 def nmos_row(layout: db.Layout, kit: str = tech.KIT) -> tuple[Built, db.Point]:
-    """The starved inverter's pull-down and its current limit and the buffer's NMOS in one row, XMNS at the
-    left end, and the point where the gate of XMNS meets its track. X comes in as in the PMOS row."""
+    """The starved inverter's pull-down, its current limit, the turn-on boost and the buffer's NMOS in one row,
+    XMNS at the left end, and the point where the gate of XMNS meets its track. X comes in as in the PMOS row."""
     # XMNS has its source and drain swapped so that B reaches XMNL over the buffer fingers only. The dummy
     # beside XMNL is short, because XMNL matches nothing.
     fingers = [
         Finger("XMNS", 300, 500, "X", "Y", "B"),
         Finger("XMN1", 500, 500, "Y", "VSS", "YB"),
         Finger("XMN2", 500, 500, "YB", "VSS", "OUT"),
+        Finger("XMNO", 500, 500, "OUT", "B", "BB"),
+        Finger("XMNL2", 1500, 10000, "NBIAS", "BB", "VSS"),
         Finger("XMNL", 500, 10000, "NBIAS", "B", "VSS"),
         Finger("", 500, 500, "VSS", "VSS", "VSS", dummy=True),
     ]

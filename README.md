@@ -61,6 +61,8 @@ These runs are part of the design's record but not of CI. Each names its page. `
 
 `signoff/rectifier.limits.toml` is a copy of the locked specification and is never edited. Our own rows and the cell list are in `signoff/rectifier.toml`.
 
+The plan once had scripts of our own measure two kit rules, the latch-up tie distance (LU.b) and the spacing of wide metal. No script or test of ours measures either one. Both are rules of the kit's DRC deck, which signoff's drc runs on every cell, and a second check of our own would re-derive the kit's rules, which the project does not do (design review, R15). signoff's drc is their only check.
+
 ## Layout
 
 | Path | Contents |

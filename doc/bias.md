@@ -15,7 +15,9 @@ The bias generator makes the controller's reference current from VOUT alone. It 
 
 XM1 is a diode-connected NMOS of 1 um / 10 um. XM2 is four such devices in parallel (XM2A to XM2D) with the same gate, and its source is degenerated to VSS by the resistor pumrect_res_rppd_w0p5_l40_s90 (90 segments of 0.5 um x 40 um in series). The PMOS mirror XM4 (diode, on P) and XM3 forces the same current into both branches. With four times the width at the same current, XM2 needs less gate-source voltage than XM1, and the resistor has to take up the difference. The current settles where I R equals Vgs(XM1) minus Vgs(XM2). In weak inversion that difference is n UT ln 4, so the current then depends only on the resistor and rises with temperature.
 
-The loop has a second stable state in which no current flows, with NBIAS at VSS and P at VOUT. The start-up circuit moves it out of that state. At power-up READY is held at VSS by XMC, an NMOS of 2 um / 4 um used as a gate capacitor to VSS. With its gate low, XMS (0.3 um / 2 um) is on and injects current from VOUT into NBIAS. This turns on XM1 and XM2, P falls, and the PMOS mirror starts to conduct. XMR is a third copy of XM4 and so carries the generator's current. It charges XMC until READY reaches VOUT, which turns XMS off.
+The loop has a second stable state in which no current flows, with NBIAS at VSS and P at VOUT. The start-up circuit moves it out of that state. At power-up READY is held at VSS by XMC, an NMOS of 2 um / 4 um used as a gate capacitor to VSS. With its gate low, XMS (1 um / 1 um) is on and injects current from VOUT into NBIAS. This turns on XM1 and XM2, P falls, and the PMOS mirror starts to conduct. XMR is a third copy of XM4 and so carries the generator's current. It charges XMC until READY reaches VOUT, which turns XMS off.
+
+XMS was 0.3 um / 2 um until the comparator's branch sinks grew to 240 um2 of gate on NBIAS (comparator, Turn-off over mismatch). READY is coupled up to about 0.65 V while VOUT rises, so at ss -40 C with VOUT at 1.4 V the small injector had only about 0.75 V of gate drive, and NBIAS had reached only 0.54 V 34 us after power-up on the extracted controller (a rerun of the ramp bench's run at ss -40 C, 1.4 V and 2.7 mV/us with NBIAS, READY and GATE printed every 5 us, on a working copy with the new sinks and the old XMS that was not committed). The ramp bench then found the switch still off when its ramp began and printed no figure. With the wider and shorter XMS the same bench gave an opening of -254 ns on that working copy.
 
 Once the generator runs, nothing flows in the start-up circuit. XMS has no gate drive, XMC is a capacitor, and XMR sits in triode with its drain at VOUT. In the comparator READY holds the starved inverter's output high through XMPU until the bias is ready.
 

@@ -16,11 +16,11 @@ The comparator decides when the active-diode switch opens and closes. It compare
 
 ## Operation
 
-The input stage is a common-gate PMOS pair. XMPR has its source at VOUT and is diode connected, so its gate G sits one Vsg below VOUT. XMPI shares that gate with its source at NVC. Both drains are loaded by equal sinks of three 1 um / 10 um fingers each, three times the bias generator's diode, so each branch carries about 97 nA at tt. When NVC is above VOUT, XMPI carries more than its sink and node X rises to NVC. When NVC falls below VOUT, X falls to ground.
+The input stage is a common-gate PMOS pair. XMPR has its source at VOUT and is diode connected, so its gate G sits one Vsg below VOUT. XMPI shares that gate with its source at NVC. Both drains are loaded by equal sinks, each two stacks of two 3 um / 10 um devices in series. In W/L that is three times the bias generator's diode, but the diode is a single 1 um finger, whose narrow width raises its threshold, so each branch carries about 3.6 times the generator's current: 113 nA at tt and 3.3 V in the iq bench's hand check (`tests/test_benches.py::test_nvc_current_is_the_mirrored_branch`, which takes the ratio from a second simulation of the diode and the sinks alone). When NVC is above VOUT, XMPI carries more than its sink and node X rises to NVC. When NVC falls below VOUT, X falls to ground.
 
-The two branches balance while NVC is still about 5 mV above VOUT. This is the early turn-off on purpose. The switch current reverses on a slow ramp of 2.7 to 5.2 mV/us, and the comparator needs most of a microsecond to answer such a ramp, so a threshold at zero would open the switch late. The offset has two parts. XMPI is a little narrower for its length than XMPR (3.7 um / 2 um against 3 um / 1.5 um, a W/L ratio of 0.925), which gives n UT ln(1/0.925) and rises with temperature. Its longer channel also gives it a higher threshold, which falls with temperature. Together they keep the offset between 4.5 and 6.1 mV over the five corners at 3.3 V, in a `signoff sim signoff/rectifier.toml offset --schematic --samples 0` run of commit 7de4f25. The same run on commit a9e621a, whose pair had 4 um / 2 um against 3.3 um / 2 um fingers and so a width ratio alone, gave 4.0 to 7.9 mV (its run at ff and -40 C stopped with Gear's time step too small). The window of the ramp row is only met with an offset that flat, because the early side is set by the largest offset at the slow slope and the late side by the smallest one at the fast slope.
+The two branches balance while NVC is still about 5 mV above VOUT. This is the early turn-off on purpose. The switch current reverses on a slow ramp of 2.7 to 5.2 mV/us, and the comparator needs most of a microsecond to answer such a ramp, so a threshold at zero would open the switch late. The offset has two parts. Each pair device has four fingers. XMPI is a little narrower for its length than XMPR (4.52 um / 2.4 um against 3 um / 1.5 um, a W/L ratio of 0.942), which gives n UT ln(1/0.942) and rises with temperature. Its longer channel also gives it a higher threshold, which falls with temperature. Together they keep the offset between 4.7 and 6.7 mV over the five corners at 3.3 V, in a `signoff sim signoff/rectifier.toml offset --schematic --samples 0 --at vdd=3.3` run of commit 3016c77. The two-finger pair of 3.7 um / 2 um against 3 um / 1.5 um fingers that it replaced gave 4.5 to 6.1 mV in the same run on commit 7de4f25. The same run on commit a9e621a, whose pair had 4 um / 2 um against 3.3 um / 2 um fingers and so a width ratio alone, gave 4.0 to 7.9 mV (its run at ff and -40 C stopped with Gear's time step too small). The window of the ramp row is only met with an offset that flat, because the early side is set by the largest offset at the slow slope and the late side by the smallest one at the fast slope.
 
-X drives a current-starved inverter. Its pull-up limit XMPL (two fingers, XMPL1 and XMPL2) mirrors twice the reference branch through G, and its pull-down limit XMNL is a sixth of a branch (about 16 nA). The weak pull-down puts the inverter's trip point close to VOUT, one Vsg of the small XMPS below it, so X has to fall by only about half a volt before the output moves. This swing, and the capacitance of X, set the lag on a slow ramp. The starved inverter carries current only while Y moves, so the wider pull-up limit costs no quiescent current. It was doubled at commit 2f4f115 to win back the lag that XCF added, and the ramp row on the extracted controller went from -1275 to +428 ns with XCF alone to -1335 to +268 ns with both (signoff runs of 7403578 and 959da8c on eight cores). Two plain inverters then give OUT with the same polarity as the starved inverter's output. XCF, a 1.8 um x 1.8 um MIM capacitor of about 5 fF from OUT back to Y, makes the edge regenerative. Without it, Y could hang at the first inverter's threshold after the switch opened, because opening lifts NVC by the last forward current times the switch resistance and so pushes X back. The first inverter's Miller charge then kicked Y back at every edge, and the buffer rang. In a rect run outside the repository, on the schematic of commit a68c9b6 with XCF taken out, the switch closed eight times in one half-period at ff and -40 C. With XCF it closes once a half-period at every corner (see the datasheet).
+X drives a current-starved inverter. Its pull-up limit XMPL (four fingers, XMPL1 to XMPL4, twice the width of XMPR) mirrors about twice the reference branch through G, and its pull-down limit XMNL is a sixth of a branch (about 16 nA). The weak pull-down puts the inverter's trip point close to VOUT, one Vsg of the small XMPS below it, so X has to fall by only about half a volt before the output moves. This swing, and the capacitance of X, set the lag on a slow ramp. The starved inverter carries current only while Y moves, so the wider pull-up limit costs no quiescent current. It was doubled at commit 2f4f115 to win back the lag that XCF added, and the ramp row on the extracted controller went from -1275 to +428 ns with XCF alone to -1335 to +268 ns with both (signoff runs of 7403578 and 959da8c on eight cores). Two plain inverters then give OUT with the same polarity as the starved inverter's output. XCF, a 1.8 um x 1.8 um MIM capacitor of about 5 fF from OUT back to Y, makes the edge regenerative. Without it, Y could hang at the first inverter's threshold after the switch opened, because opening lifts NVC by the last forward current times the switch resistance and so pushes X back. The first inverter's Miller charge then kicked Y back at every edge, and the buffer rang. In a rect run outside the repository, on the schematic of commit a68c9b6 with XCF taken out, the switch closed eight times in one half-period at ff and -40 C. With XCF it closes once a half-period at every corner (see the datasheet).
 
 While OUT is high, the PMOS switch XMPH is off and XMPI's source is fed through XMPD, a long PMOS (1 um / 6 um) whose gate is G. Stacked under XMPI, it makes the input branch much weaker, so NVC has to rise about 120 to 215 mV above VOUT before the comparator turns on again. This hysteresis keeps the switch open when the last forward current lifts NVC after an early turn-off. The turn-on threshold does not depend on VOUT, because XMPD sees G and not ground.
 
@@ -28,7 +28,7 @@ Until the bias generator runs, the starved inverter has neither pull-up nor pull
 
 ## Layout
 
-The block is drawn in three tiers around one column for X. The common-centroid pair (ABBA with dummies, its own n-well ring to VB) sits at the bottom with its pins up, and XMPL1 and XMPL2 sit in their own well to its right. The branch sinks (one cell of 3:3 fingers of 1 um / 10 um in two rows, XMNI on the centre fingers) sit upside down above the pair, so that the two X pins face each other across the lower channel. The PMOS row and the NMOS row sit at the top on either side of the column, with XMPS and XMNS at their inner ends. X runs straight up on Metal3 from the pair's drain pin through the sinks into the 1 um gap between the rows, and from there on Metal2 across each ring to the gate tracks of XMPS and XMNS. It has no track in either channel and no pin in the rows. The pair and the sinks have their pins ordered so that X is in the middle of each cluster, next to the ring's via stack. The pair's other nets rise over the sinks to the PMOS row. The pair's ring is its only n-well tie, and no other well comes within 4 um of it. The feedback capacitor XCF, a cmim of 1.8 um x 1.8 um with its size taken from the schematic, sits over the upper channel just left of Y's drop from the NMOS row. Y comes up a via stack where that drop meets its track and runs over to the top plate on TopMetal1, and OUT comes up from its own drop through the rim of the bottom plate. The kit draws the top plate of a MIM this small narrower than TM1.a allows, so we draw the lead 1.64 um wide over it. The capacitor lies inside the outline of the cells, so the block keeps its size. The generator refuses a capacitor that would reach out of the block or whose rim would miss OUT's drop, which happens above a length of 3 um. Ports are Metal2 pins at the left (NBIAS, VSS, OUT) and right (VOUT, VB, NVC, READY) edges.
+The block is drawn in three tiers around one column for X. The common-centroid pair (ABBA twice in one row, four fingers a device, with dummies and its own n-well ring to VB) sits at the bottom with its pins up, and XMPL1 to XMPL4 sit in two rows in their own well to its right. X's drain track in the pair has a free track on each side. The branch sinks (one cell of two rows, each row one stack of each branch, the second row the first reversed so that the stacks are cross-coupled, with the devices whose drain is X next to the centre) sit upside down above the pair, so that the two X pins face each other across the lower channel. The PMOS row and the NMOS row sit at the top on either side of the column, with XMPS and XMNS at their inner ends. X runs straight up on Metal3 from the pair's drain pin through the sinks into the 1 um gap between the rows, and from there on Metal2 across each ring to the gate tracks of XMPS and XMNS. It has no track in either channel and no pin in the rows. The pair and the sinks have their pins ordered so that X is in the middle of each cluster, next to the ring's via stack. The pair's other nets rise over the sinks to the PMOS row. The pair's ring is its only n-well tie, and no other well comes within 4 um of it. The feedback capacitor XCF, a cmim of 1.8 um x 1.8 um with its size taken from the schematic, sits over the upper channel just left of Y's drop from the NMOS row. Y comes up a via stack where that drop meets its track and runs over to the top plate on TopMetal1, and OUT comes up from its own drop through the rim of the bottom plate. The kit draws the top plate of a MIM this small narrower than TM1.a allows, so we draw the lead 1.64 um wide over it. The capacitor lies inside the outline of the cells, so the block keeps its size. The generator refuses a capacitor that would reach out of the block or whose rim would miss OUT's drop, which happens above a length of 3 um. Ports are Metal2 pins at the left (NBIAS, VSS, OUT) and right (VOUT, VB, NVC, READY) edges.
 
 The first layout (commit 7552fae) placed all four cells in one line under a shared channel and left 64 fF of wiring on X. On the ramp that made the extracted comparator 2.4 to 3.6 us late, in a `signoff sim signoff/rectifier.toml ramp` run of that commit with the ramp bench and row of commit c148f07 added. The three-tier floorplan brought the wiring on X down to 7.6 fF in the extraction of commit 288ca04, and XMPS and XMNS were shrunk to 1 um and 0.3 um to cut the gate load on X. With the generated bias the sinks grew to three fingers a branch, and that floorplan left 7.0 fF of wiring on X and 6.1 fF on Y in the extraction of commit ac95763, whose pair had 4 um and 3.3 um fingers. The pair of 3 um / 1.5 um and 3.7 um / 2 um fingers drawn since leaves the same 7.0 fF on X in the controller's extraction of commit 8537af0. With the feedback capacitor drawn, Y carries 6.9 fF of wiring in the extraction of commit 64343c6, against 6.1 fF on commit a68c9b6, and X keeps its 7.0 fF. Of the 0.8 fF added, 0.3 fF lies towards OUT, where it only adds to the 5.1 fF of the capacitor itself (the kit's typical model). Most of what is left on X lies inside the sinks and the pair, in the riser through both rows of the sinks beside the riser of G and in the drain columns of the input fingers.
 

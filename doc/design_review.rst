@@ -82,7 +82,7 @@ Findings of the second review
      - The ramp window was met with a fixed bias from the bench, and the generated bias falls at cold and rises at hot.
      - high
      - The ramp row runs on the controller with its own bias. The offset is made flatter over temperature, with part of it from a threshold difference that falls with temperature.
-     - Our ramp row at five corners and both slopes on the extracted controller, -1335 to +268 ns. The reverse and reverse_mismatch rows on the extracted rectifier, at most 0.189 % and 0.151 %. The late side is not held over mismatch at ss -40 C, where 2 of 20 samples of a fresh draw went over 2 % reverse charge. The ramp window is not held over mismatch either: 8 of the 80 ramp samples of the controller's draw at commit 12cecaf leave it, one late (+468 ns at tt and 5.2 mV/us) and seven early (down to -1915 ns at ff 125 C and 2.7 mV/us). No row gates either with mismatch, and both stand in the pending row ``pumrect:review:r11``. The crossing runs ran the reverse_mismatch row's 10 samples at ss -40 C and at the four crossings with the passives moved against the transistors, at most 1.25 % (ss -40 C, sample 10), and left R11 open. Our ramp row itself misses at ff 125 C with the controller at 1.4 V, -1602 ns on the slow ramp (crossing runs, Ramp against supply).
+     - Our ramp row's bench at five corners, both slopes and 1.4 and 3.3 V, in a ``signoff sim signoff/rectifier.toml ramp --samples 0 --at slope=2.7,5.2 --at vdd=1.4,3.3`` run on the extracted controller of the design of commit a714c6d: -1414 to +388 ns. The late side over mismatch is held at ss -40 C by our ramp_mismatch row (40 fixed samples, +774 ns at the latest against 780 ns) and was met by a fresh draw of 40 rect samples at each corner on the extracted rectifier, 1.383 % reverse charge at the most (R21 below). The early side is not held over mismatch: at ff 125 C, 2.7 mV/us and 1.4 V, 17 of 40 samples (seed 43002) open earlier than -1500 ns, down to -2014 ns, which costs bypass conduction and not reverse charge. No row gates the early side with mismatch, and it stands in the pending row ``pumrect:review:r11``. The ramp row now holds at ff 125 C with the controller at 1.4 V (-1414 ns, where it read -1602 ns before the mend).
    * - R12
      - A separate generator branch to feed the comparator's mirror pushed the controller past 500 nA at ff and 125 C.
      - medium
@@ -148,6 +148,31 @@ Findings of the third review
      - low
      - The active diode page says what the circuit does and records the junction current and its cost. The regulator stays as drawn.
      - ``tests/test_well.py`` runs the active diode's schematic at tt, ff 125 C and ss -40 C with NVC 0.6 V above VOUT and holds the junction current within a factor of two of the diode equation. The current in the well is 32 nA at tt, 6.8 uA at ff 125 C and 25 pA at ss -40 C. The 2.5 to 20 uA of the review is the regulator's channel current, which flows on to VOUT. A resized regulator that lets VB follow NVC was run on the schematic and costs 240 to 300 mV more bypass drop at 1 mA (active diode page, A resized regulator).
+
+Findings of the review after the rectifier layout
+-------------------------------------------------
+
+R22, R24, R25 and R26 concern the analog switch and the pre-amplifier, which are not built yet, and are taken up with those blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - One mismatch sample in 16 (612250016 of seed 20261225) went past the 2 % reverse limit at four corners, 6.05 % at ss -40 C, and a draw of 20 at ss -40 C (seed 32002) had two over it, while CI's ten fixed samples at tt stayed at 0.151 %. The random offset, about 1.5 mV, is 0.9 to 1.7 us of opening time at 3 sigma on the sensed slope.
+     - high
+     - The comparator's sinks are stacks of devices in series with four times the gate area, the pair has four fingers a device with its offset re-centred, and a turn-on boost wins back more than the PCE that the larger pair's wiring cost (comparator, Turn-off over mismatch). A CI row of ours, ramp_mismatch, holds the opening over 40 fixed samples at ss -40 C.
+     - The ramp_mismatch row on the extracted controller: +774 ns at the latest against its 780 ns. A fresh draw of 40 samples at each of the five corners on the extracted rectifier of commit a714c6d (seeds 42001 to 42005): no sample over 2 %, 1.383 % the most (ss -40 C, sample 420020040), no run stopped (rect runs report, Fresh draw of the mended turn-off). The six kept cases (``make kept-reverse``) all came inside the limit: 612250016 at 0.168 % (tt), 0.139 % (ss -40 C), 0.159 % (ss 125 C) and 0.190 % (ff -40 C), 320020008 at 0.180 % and 320020010 at 1.350 %. That run stopped one other sample of the ff -40 C draw (612250013), which is now a kept stopped run. On the ramp bench a separate draw of 40 samples at ss -40 C (seed 43001) has one sample at +814 ns, past the row's limit, so the row's fixed samples do not reach the tail either.
+   * - R23
+     - A locked row of 10 fixed samples at ss -40 C would re-run the ten draws that miss the tail, since signoff gives sample k the same seed at every corner.
+     - high
+     - No such row was locked. Our ramp_mismatch row holds the opening over 40 fixed samples at the slowest corner, and the fresh draws of 40 samples a corner are the measure at each review.
+     - The ramp_mismatch row in ``signoff/rectifier.toml`` and the fresh draw above. The row's 40 samples are still one fixed set, and a fresh draw of the ramp bench found a later sample than any of them (R21).
 
 Fault margins
 -------------

@@ -62,7 +62,7 @@ On the ramp, the late side is set at ss and -40 C on the fast slope and the earl
 
 ## Open points
 
-The turn-on edge is slow. After a 20 mV step past the turn-on threshold the input branch is still starved by XMPD, and the starved inverter's output is pulled down by only XMNL (about 16 nA), so the gate falls 1 to 3 us after the step, the longer at the higher supply. In the rectifier NVC rises through the threshold at about 0.2 V/us, which overdrives the input branch much faster, and almost no current flows until the switch closes. NVC then stands 310 mV above VOUT at tt on the schematic and 386 mV on the extracted rectifier, and the piezo capacitance and the load capacitor share that step, the rectifier's largest loss (datasheet, Extracted against schematic). A second pull-down limit of about 50 nA, switched in by OUT only while the switch is off, brought the turn-on edge from 2.4 to 1.5 us at tt and 3.3 V, and made the ramp 38 ns later, in a trial outside the repository on a copy of the schematic of commit 8b2af99 with 15 fF added on Y. It is not in the design.
+The turn-on edge was slow. After a 20 mV step past the turn-on threshold the input branch is still starved by XMPD, and the starved inverter's output was pulled down by only XMNL (about 16 nA), so the gate fell 1 to 3.6 us after the step, the longer at the higher supply. In the rectifier NVC rises through the threshold at about 0.2 V/us, which overdrives the input branch much faster, and almost no current flows until the switch closes. NVC then stood 310 mV above VOUT at tt on the schematic and 386 mV on the extracted rectifier, and the piezo capacitance and the load capacitor share that step, the rectifier's largest loss (datasheet, Extracted against schematic). The comparator now switches a second pull-down limit, three times XMNL, in beside it while the switch is off (comparator, Operation, and Turn-off over mismatch, where the delay and PCE figures before and after are given).
 
 The ramp row holds the nominal part only. Its late side has 132 ns to spare, and a sample whose offset lies 1 sigma low opens about 250 ns later on the fast slope. The reverse_mismatch row judges this at tt only. In the fresh rect draws of the rect runs report, one of 20 samples at ss -40 C gave 1.73 % reverse charge against the 2 % limit, and the worst at tt gave 0.21 %.
 

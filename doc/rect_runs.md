@@ -80,7 +80,18 @@ Fresh mismatch draws on the extracted rectifier found samples whose reverse char
 
 `make kept-reverse` builds the extracted netlist and runs `signoff sim signoff/rectifier.toml rect --samples N --seed S --corner C --at vin=2.5` for each draw, with N the highest sample listed for that draw, so that each listed sample gets the mismatch it had when found. A case passes when its own run log holds no stopped transient and a reverse_pct no higher than the max of the reverse row, which is read from `signoff/rectifier.limits.toml`. A missing log, a stopped run and a missing or garbled figure each fail the case. Unlike `make kept`, the other samples of the draw are not judged. `tests/test_kept_reverse.py` tests that judgement on run logs written by the test.
 
-The six cases make five draws with 79 runs on the extracted rectifier (74 samples and the nominal run of each draw), at roughly 70 s of processor time a run at tt, so the target runs outside CI. `make kept-reverse` has not yet been run on the mended rectifier, and its result is still to be recorded here.
+The six cases make five draws with 79 runs on the extracted rectifier (74 samples and the nominal run of each draw), at roughly 70 s of processor time a run at tt, so the target runs outside CI. `.venv/bin/python -m pumrect.kept_reverse tests/cases/kept_reverse.csv --out build/kept_reverse -j 3`, the command of `make kept-reverse CORES=3` without its build step, ran on a copy of commit a714c6d, whose netlist `make` had built. Every case came inside the limit:
+
+| Sample | Corner | When found | On the mended rectifier |
+|---|---|---|---|
+| 612250016 | tt | 3.57 % | 0.168 % |
+| 612250016 | ss -40 C | 6.05 % | 0.139 % |
+| 612250016 | ss 125 C | 2.94 % | 0.159 % |
+| 612250016 | ff -40 C | 2.62 % | 0.190 % |
+| 320020008 | ss -40 C | 2.64 % | 0.180 % |
+| 320020010 | ss -40 C | 2.192 % | 1.350 % |
+
+One other run of those draws stopped: sample 612250013 at ff -40 C, with "Timestep too small" at 1.046 ms on the piezo source's node pzn. It is listed in `tests/cases/kept_runs.csv`, and the pending row `pumrect:review:r14` names it. Its cause was not looked for.
 
 ## Processor time
 
@@ -130,3 +141,17 @@ No run of the 210 stopped. At ss -40 C two more samples went over 1 % at 2.5 V (
 At 0.8 V the draw's reverse_mismatch figure is not the turn-off's. At ff -40 C sample 320040007 printed 28.8 % reverse charge: its VOUT was still falling (0.654 V to 0.552 V over the last period, 101 mV), so the last period took only 0.45 pC forward, against 150 pC or more in the other samples, and the switch did not close in that period, where it closed in the other 20 runs at ff -40 C and 0.8 V. At ss 125 C sample 320030017 printed 2.06 %. The 0.8 V runs at ss 125 C print no start-up time, because VOUT never reaches 80 % of the peak there, and the startup row fails for want of a figure. At ff 125 C the 0.8 V samples reached at most 0.355 % reverse charge.
 
 Every run that stopped on the extracted rectifier is in `tests/cases/kept_runs.csv` with its netlist. Both are CI's own samples, and both finished in CI's run of commit bed0ac8. `make kept` was not run again with the new bench.
+
+### Fresh draw of the mended turn-off
+
+After the turn-off mend (comparator, Turn-off over mismatch), each corner ran `signoff sim signoff/rectifier.toml rect --samples 40 --seed S --corner C --at vin=2.5 -j 5` on the extracted rectifier of commit a714c6d, from a copy of that checkout, 41 runs a corner (the nominal run and 40 samples). No earlier draw used these seeds. The corners ran one after another on the eight-core machine while other runs shared it.
+
+| Corner | Seed | Runs | Stopped | Highest reverse charge (sample) | Lowest VCE (sample) | Lowest PCE (sample) | Most closings in a half-period |
+|---|---|---|---|---|---|---|---|
+| tt | 42001 | 41 | 0 | 0.670 % (420010031) | 89.30 % (420010005) | 94.97 % (420010005) | 1 |
+| ss -40 C | 42002 | 41 | 0 | 1.383 % (420020040) | 89.32 % (420020032) | 95.54 % (420020013) | 1 |
+| ss 125 C | 42003 | 41 | 0 | 0.968 % (420030021) | 89.52 % (420030021) | 93.94 % (420030016) | 1 |
+| ff -40 C | 42004 | 41 | 0 | 0.211 % (420040008) | 87.40 % (420040007) | 95.59 % (420040025) | 1 |
+| ff 125 C | 42005 | 41 | 0 | 0.229 % (420050007) | 88.27 % (420050020) | 94.57 % (420050020) | 1 |
+
+Every sample of the 200 kept the reverse charge within the 2 % limit, and only one went over 1 % (ss -40 C). The same draw had begun at commit 3016c77, before the turn-on boost, with seeds 41001 to 41005, and was stopped after its ss -40 C corner when that commit's PCE was found lower than before the mend. Its 40 samples at ss -40 C (seed 41002) reached 1.419 % at the most (410020020), and none stopped.

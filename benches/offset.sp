@@ -18,8 +18,10 @@ Xswitch nvc gate vout vb pumrect_ad_switch
 * update run away and PSP103, which limits no junction voltage, returned NaN. pivtol=1e-8 mended that
 * in Sparse. KLU factors the extracted controller and switch about two and a half times faster, with
 * the same figures, but it pivots by pivrel alone, so its own fresh draw stands in for pivtol (rect
-* runs report).
-.option klu method=trap
+* runs report). With the default pivrel of 1e-3 one run of the halved_pair fault's 120 (tt, 3.3 V,
+* sample 15) stopped at the gate edge with a time step too small, and pivrel=1e-2, which takes larger
+* pivots, finished it with the same trip point as Gear and as Sparse with pivtol=1e-8 (24.0 mV).
+.option klu method=trap pivrel=1e-2
 
 .control
 set num_threads=1

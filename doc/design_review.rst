@@ -167,7 +167,7 @@ R22, R24, R25 and R26 concern the analog switch and the pre-amplifier, which are
      - One mismatch sample in 16 (612250016 of seed 20261225) went past the 2 % reverse limit at four corners, 6.05 % at ss -40 C, and a draw of 20 at ss -40 C (seed 32002) had two over it, while CI's ten fixed samples at tt stayed at 0.151 %. The random offset, about 1.5 mV, is 0.9 to 1.7 us of opening time at 3 sigma on the sensed slope.
      - high
      - The comparator's sinks are stacks of devices in series with four times the gate area, the pair has four fingers a device with its offset re-centred, and a turn-on boost wins back more than the PCE that the larger pair's wiring cost (comparator, Turn-off over mismatch). A CI row of ours, ramp_mismatch, holds the opening over 40 fixed samples at ss -40 C.
-     - The ramp_mismatch row on the extracted controller: +774 ns at the latest against its 780 ns. A fresh draw of 40 samples at each of the five corners on the extracted rectifier of commit a714c6d (seeds 42001 to 42005): no sample over 2 %, 1.383 % the most (ss -40 C, sample 420020040), no run stopped (rect runs report, Fresh draw of the mended turn-off). The six kept cases (``make kept-reverse``) all came inside the limit: 612250016 at 0.168 % (tt), 0.139 % (ss -40 C), 0.159 % (ss 125 C) and 0.190 % (ff -40 C), 320020008 at 0.180 % and 320020010 at 1.350 %. That run stopped one other sample of the ff -40 C draw (612250013), which is now a kept stopped run. On the ramp bench a separate draw of 40 samples at ss -40 C (seed 43001) has one sample at +814 ns, past the row's limit, so the row's fixed samples do not reach the tail either.
+     - The ramp_mismatch row on the extracted controller: +774 ns at the latest against its 780 ns. A fresh draw of 40 samples at each of the five corners on the extracted rectifier of commit a714c6d (seeds 42001 to 42005): no sample over 2 %, 1.383 % the most (ss -40 C, sample 420020040), no run stopped (rect runs report, Fresh draw of the mended turn-off). 31 more samples at ss -40 C (seed 43001) reached 1.608 % (430010027). The six kept cases (``make kept-reverse``) all came inside the limit: 612250016 at 0.168 % (tt), 0.139 % (ss -40 C), 0.159 % (ss 125 C) and 0.190 % (ff -40 C), 320020008 at 0.180 % and 320020010 at 1.350 %. That run stopped one other sample of the ff -40 C draw (612250013), which is now a kept stopped run. On the ramp bench a separate draw of 40 samples at ss -40 C (seed 43001) has one sample at +814 ns, past the row's limit, so the row's fixed samples do not reach the tail either.
    * - R23
      - A locked row of 10 fixed samples at ss -40 C would re-run the ten draws that miss the tail, since signoff gives sample k the same seed at every corner.
      - high
@@ -179,7 +179,9 @@ Fault margins
 
 Both figures are from extracted netlists of commit 8537af0 unless named otherwise with 40 mismatch samples at tt, over the offset row's three supplies.
 
-The ``halved_pair`` fault halves XMPI, the device whose source is at NVC, from 3.7 um to 1.85 um a finger. It now runs on the controller. The ``signoff run signoff/rectifier.toml`` that ``.ci/run`` made on a fresh clone of that commit on two cores reports its mean plus and minus 3 sigma between 20.7 and 31.9 mV, so the nearest edge lies 5.7 mV outside the 15 mV limit (15.1 mV for the comparator alone at commit 288ca04). The shift adds to the designed positive offset, as R6 expects. At commit 959da8c, with the feedback capacitor and the wider pull-up limit, the same run on eight cores gives 20.6 to 32.2 mV, caught by 5.6 mV, and so does the two-core run of commit bed0ac8 (20.59 to 32.24 mV).
+The ``halved_pair`` fault halves XMPI, the device whose source is at NVC, from 3.7 um to 1.85 um a finger (before the turn-off mend). It now runs on the controller. The ``signoff run signoff/rectifier.toml`` that ``.ci/run`` made on a fresh clone of that commit on two cores reports its mean plus and minus 3 sigma between 20.7 and 31.9 mV, so the nearest edge lies 5.7 mV outside the 15 mV limit (15.1 mV for the comparator alone at commit 288ca04). The shift adds to the designed positive offset, as R6 expects. At commit 959da8c, with the feedback capacitor and the wider pull-up limit, the same run on eight cores gives 20.6 to 32.2 mV, caught by 5.6 mV, and so does the two-core run of commit bed0ac8 (20.59 to 32.24 mV).
+
+After the turn-off mend the input device has four fingers of 4.52 um, and the fault halves them to 2.26 um. ``signoff run signoff/rectifier.toml --only faults -j 4`` on the design of commit a714c6d with the offset bench's pivrel=1e-2 (rect runs report, Controller benches) gives mean plus and minus 3 sigma between 22.08 and 29.19 mV, so the nearest edge lies 7.1 mV outside the 15 mV limit. Before pivrel was set, one of those 120 runs stopped and the fault check failed for want of its figure.
 
 Halving XMPR instead was run once outside CI, with ``signoff sim signoff/rectifier.toml offset`` on a copy of that commit in which both XMPR fingers were 1.5 um in the schematic and the generator. The mean moved to -15.0 to -15.6 mV, and the edges of mean plus and minus 3 sigma lay between -20.5 and -10.1 mV. The row catches this fault by 5.5 mV at its worst edge, while the other edges lie inside the limit. This is the weak case that R6 describes, and it is why the NVC-side device is the planted one.
 

@@ -36,7 +36,7 @@ The first layout (commit 7552fae) placed all four cells in one line under a shar
 
 ## Figures
 
-The comparator is measured inside the controller, with the generated bias and the switch as the load, and its figures are on the controller page. The block is 68.72 um x 48.68 um (3345 um2, with 141.7 fF of wiring) in the signoff run of commit eb6cb85.
+The comparator is measured inside the controller, with the generated bias and the switch as the load, and its figures are on the controller page. The block is 68.72 um x 63.87 um (4389 um2, with 214.5 fF of wiring) in the `.ci/run` of commit c62c231 on two cores, against 68.72 um x 48.68 um (3345 um2, 141.7 fF) in the signoff run of commit eb6cb85 before the mend.
 
 ## Sizing against the turn-off tail
 
@@ -99,7 +99,7 @@ The opening over mismatch at each corner's own sensed slope, with 40 samples (se
 | ff -40 C | 2.7 mV/us | -1160 ns | -1182 ns | 457 ns | -2102 ns | -315 ns |
 | ff 125 C | 3.7 mV/us | -670 ns | -692 ns | 311 ns | -1351 ns | -105 ns |
 
-The ramp_mismatch row's own 40 fixed samples at ss -40 C reach +774 ns (sample 2), against the row's 780 ns, with a mean of +173 ns and a sigma of 320 ns. The draw above has one sample at ss -40 C past the row's limit (430010031, +814 ns; the same sample is the latest at ss 125 C, +737 ns). The ramp bench's opening is not the rectifier's: in the rect draws below, no sample came near 2 % reverse charge. On the early side, at ff 125 C, 2.7 mV/us and 1.4 V (seed 43002), 17 of 40 samples open earlier than the window's -1500 ns, down to -2014 ns, against -1414 ns without mismatch; early costs bypass conduction, not reverse charge, and no row gates it with mismatch (pending row pumrect:review:r11). The random offset on the extracted controller is in the controller's figures.
+The ramp_mismatch row's own 40 fixed samples at ss -40 C reach +774 ns (sample 2), against the row's 780 ns, with a mean of +173 ns and a sigma of 320 ns. The draw above has one sample at ss -40 C past the row's limit (430010031, +814 ns; the same sample is the latest at ss 125 C, +737 ns). A sample of the ramp bench is not the same sample of the rect bench, because signoff draws each sample's mismatch over the netlist it simulates, and the controller alone and the whole rectifier list their devices differently: the rect bench's samples 1 to 31 of the same seed at ss -40 C (`signoff sim signoff/rectifier.toml rect --samples 31 --seed 43001 --corner ss_cold --at vin=2.5`, commit a714c6d) gave 0.133 % for sample 430010031 and 1.608 % at the most (430010027), with no run stopped. The rect draws below are therefore the measure of the reverse charge, and the ramp row's samples that of the opening. On the early side, at ff 125 C, 2.7 mV/us and 1.4 V (seed 43002), 17 of 40 samples open earlier than the window's -1500 ns, down to -2014 ns, against -1414 ns without mismatch; early costs bypass conduction, not reverse charge, and no row gates it with mismatch (pending row pumrect:review:r11). The random offset on the extracted controller is 1.01 to 1.03 mV (1 sigma of the offset row's 40 samples at tt in the `.ci/run` of commit c62c231), against 1.45 mV before the mend.
 
 ### The rectifier over mismatch
 
@@ -107,7 +107,7 @@ A fresh draw of 40 samples at each corner on the extracted rectifier of commit a
 
 ### Turn-on edge and PCE
 
-The larger pair put capacitance on X that slowed the turn-on as well as the turn-off, and on commit 3016c77 the extracted rectifier's PCE fell by 0.44 points at tt (92.55 % against 92.99 %) and 0.37 points at ss -40 C. The turn-on boost (Operation) won that back and more. On the schematic it took the turn-on edge at 3.3 V from 2474 to 1796 ns at tt and from 2714 to 1654 ns at ss -40 C, and PCE from 94.19 to 95.61 % at tt and from 94.30 to 96.22 % at ss -40 C, with the ramp's nominal openings unchanged within 1 ns (`signoff sim ... delay ramp rect --schematic` on copies outside the repository). A boost twice as strong (3 um / 10 um) gained only 0.1 points more.
+The larger pair put capacitance on X that slowed the turn-on as well as the turn-off, and on commit 3016c77 the extracted rectifier's PCE fell by 0.44 points at tt (92.55 % against 92.99 %) and 0.37 points at ss -40 C. The turn-on boost (Operation) won that back and more. On the schematic it took the turn-on edge at 3.3 V from 2474 to 1796 ns at tt and from 2714 to 1654 ns at ss -40 C, and PCE from 94.19 to 95.61 % at tt and from 94.30 to 96.22 % at ss -40 C, with the ramp's nominal openings unchanged within 1 ns (`signoff sim ... delay ramp rect --schematic` on copies outside the repository). A boost twice as strong (3 um / 10 um) gained only 0.1 points more. The rect bench on the schematic at every corner (`signoff sim signoff/rectifier.toml rect --schematic --samples 0 --at vin=2.5`) gave PCE 93.41 to 94.67 % on commit 3016c77 and 94.43 to 96.27 % on commit a714c6d with the boost, VCE 87.98 to 89.82 %, reverse charge 0.122 to 0.202 % and one closing a half-period at every corner.
 
 The delay bench on the extracted controller (`signoff sim signoff/rectifier.toml delay --samples 0`, five corners at 1.4, 2.2 and 3.3 V), and the rect bench's nominal run at 2.5 V on the extracted rectifier:
 

@@ -15,13 +15,13 @@ The controller drives the gate of the active diode's switch. It holds the bias g
 
 ## Operation
 
-The bias generator makes about 32 nA at tt in its diode XM1 (the drop across its rppd string over the string's resistance, as the iq hand check takes it), and the comparator's branch sinks are three times that diode, so each branch carries about 97 nA. The comparator's output OUT goes through two more inverters to GATE. The first (4 um / 2 um) drives the second, four 4 um PMOS fingers and two 4 um NMOS fingers, which switches the 400 um switch (about 0.8 pF of gate) in a few nanoseconds. The driver has its own supply pin, VDRV. Its edge current would otherwise flow in the comparator's VOUT line, and the comparator reads VOUT as its reference, so a thin line shared with the driver would move the trip point during every gate edge.
+The bias generator makes about 32 nA at tt in its diode XM1 (the drop across its rppd string over the string's resistance, as the iq hand check takes it), and the comparator's branch sinks are three times that diode in W/L and carry about 3.6 times its current (comparator page, Operation), so each branch carries about 113 nA. The comparator's output OUT goes through two more inverters to GATE. The first (4 um / 2 um) drives the second, four 4 um PMOS fingers and two 4 um NMOS fingers, which switches the 400 um switch (about 0.8 pF of gate) in a few nanoseconds. The driver has its own supply pin, VDRV. Its edge current would otherwise flow in the comparator's VOUT line, and the comparator reads VOUT as its reference, so a thin line shared with the driver would move the trip point during every gate edge.
 
 At power-up the bias generator's READY is low, and XMPU holds the starved inverter's output Y at VOUT. After Y come four plain inverters (two in the comparator, two in the driver), so GATE then sits at VDRV and the switch is off. The bypass diode charges VOUT meanwhile. The generator starts from a VOUT of 1.4 V at every corner, READY rises to VOUT and XMPU lets go, and from then on the comparator alone decides. XMPU carries no current once READY is up, so it is weaker than the starved pull-down at every corner, and it adds nothing to the controller's current.
 
 ## Current budget
 
-The controller draws its current from VOUT and, through the comparator's input branch, from NVC. The iq bench adds both in the on state (NVC 100 mV above VOUT) and in the off state (100 mV below). The sum follows 2 Igen + 2.1 Ibranch, since the generator's two branches are its only other load and its diode is the sinks' reference. With Igen at 32 nA and Ibranch at 97 nA that is about 268 nA at tt, against 263 nA in the iq row's on state (see Figures) and under the 320 nA target. The on-state current rises 1.42 times to 374 nA at ff and 125 C, under the 500 nA limit.
+The controller draws its current from VOUT and, through the comparator's input branch, from NVC. The iq bench adds both in the on state (NVC 100 mV above VOUT) and in the off state (100 mV below). The sum follows 2 Igen + 2.1 Ibranch, since the generator's two branches are its only other load and its diode is the sinks' reference. With Igen at 31 nA and Ibranch at 113 nA that is about 300 nA at tt, against 288 nA in the iq row's on state (see Figures) and under the 320 nA target. The on-state current rises 1.38 times to 396 nA at ff and 125 C, under the 500 nA limit.
 
 ## Benches
 
@@ -37,22 +37,24 @@ Every bench powers VOUT up from 0 V in 10 us, so the bias starts as it does in t
 
 ## Figures
 
-All figures are from the `signoff run signoff/rectifier.toml -j 6` of commit 64b1a50, on the extracted controller, with 40 mismatch samples at tt for the offset row. That commit has the comparator's well on VOUT, the feedback capacitor XCF and the wider pull-up limit, and its benches set pivtol=1e-8 (see the rect runs report, Controller benches).
+All figures are from the `.ci/run` on a fresh clone of commit c62c231 on two cores (`taskset -c 0,1`), on the extracted controller, with 40 mismatch samples at tt for the offset row and 40 at ss -40 C for our ramp_mismatch row. That commit has the mended comparator (comparator page, Turn-off over mismatch) with its turn-on boost, and the bias generator's wider start-up injector. Its run failed only in the fault check, whose patch no longer applied to the comparator's generator (mended since), and every row of the specification was met.
 
 | Figure | Condition | Value | Row |
 |---|---|---|---|
-| Current, on state | five corners, 3.3 V | 199 to 374 nA (263 nA at tt, 374 nA at ff 125 C) | iq, at most 500 nA |
-| Current, off state | five corners, 3.3 V | 122 to 231 nA (162 nA at tt) | iq |
-| Turn-off offset, mean | tt, 1.4 / 2.2 / 3.3 V | 5.7 / 5.4 / 5.4 mV | |
-| Turn-off offset, 1 sigma | tt, each supply | 1.45 mV | |
-| Offset, mean plus and minus 3 sigma | tt, 1.4 to 3.3 V | 1.05 to 10.09 mV | offset, -15 to 15 mV |
-| Ramp timing, 2.7 mV/us | five corners, 3.3 V | -1335 (ff 125 C) to -275 ns (ss -40 C) | ramp, -1500 to 400 ns |
-| Ramp timing, 5.2 mV/us | five corners, 3.3 V | -412 (ff 125 C) to +268 ns (ss -40 C) | ramp |
-| Turn-on threshold | five corners, 1.4 to 3.3 V | 123 to 199 mV | turn_on, 60 to 250 mV |
-| Delay, turn-off edge | five corners, 1.4 to 3.3 V | 132 to 352 ns | delay (stretch), at most 200 ns |
-| Delay, turn-on edge | five corners, 1.4 to 3.3 V | 0.84 to 3.65 us | delay (stretch) |
-| Wiring on X, Y and GATE | extraction | 6.98, 6.87 and 8.62 fF | |
-| Area | layout | 10885 um2 (90.30 um x 120.54 um), of which the bias generator takes 5610 um2 | |
+| Current, on state | five corners, 3.3 V | 225 to 396 nA (288 nA at tt, 396 nA at ff 125 C) | iq, at most 500 nA |
+| Current, off state | five corners, 3.3 V | 135 to 243 nA (174 nA at tt) | iq |
+| Turn-off offset, mean | tt, 1.4 / 2.2 / 3.3 V | 5.63 / 5.31 / 5.32 mV | |
+| Turn-off offset, 1 sigma | tt, each supply | 1.01 to 1.03 mV | |
+| Offset, mean plus and minus 3 sigma | tt, 1.4 to 3.3 V | 2.28 to 8.71 mV | offset, -15 to 15 mV |
+| Ramp timing, 2.7 and 5.2 mV/us | five corners, 3.3 V | -1155 ns (ff -40 C, 2.7 mV/us) to +388 ns (ss -40 C, 5.2 mV/us) | ramp, -1500 to 400 ns |
+| Ramp timing over 40 mismatch samples, 3.8 mV/us | ss -40 C, 2.2 V | -646 to +774 ns | ramp_mismatch, at most 780 ns |
+| Turn-on threshold | five corners, 1.4 to 3.3 V | 144.8 to 225.6 mV | turn_on, 60 to 250 mV |
+| Delay, turn-off edge | five corners, 1.4 to 3.3 V | 192 to 462 ns | delay (stretch), at most 200 ns |
+| Delay, turn-on edge | five corners, 1.4 to 3.3 V | 0.68 to 2.27 us | delay (stretch) |
+| Wiring on X, Y and GATE | extraction | 13.12, 7.03 and 8.62 fF | |
+| Area | layout | 12256 um2 (90.30 um x 135.73 um), of which the bias generator takes 5610 um2 | |
+
+Before the mend (the `signoff run signoff/rectifier.toml -j 6` of commit 64b1a50) the on-state current was 199 to 374 nA, the offset sigma 1.45 mV, the ramp timing -1335 to +268 ns, the turn-on threshold 122.8 to 198.8 mV and the turn-on edge up to 3.65 us. The current rose because each branch now carries about 3.6 times the generator's current where it carried about 3 times (comparator page, Operation), and it stays 104 nA under the limit. The turn-on threshold rose with the larger input device and branch current.
 
 The wiring figures are the sums of the extracted capacitances that touch each net in that run's netlist.
 

@@ -1,6 +1,61 @@
 # Crossing runs
 
-The five corners of the specification move process, temperature and passives together, and the controller's rows run at 3.3 V unless they name their supplies. A part in the field also sees the corners in between: a slow and cold or fast and hot controller running from a VOUT of only 1.4 V, resistors and capacitors that moved against the transistors, and one device type slow while the other is fast. We ran every controller bench and the rect bench at these crossings on the extracted netlists, outside CI, and the binding rows hold at every one of them. Our own ramp row does not hold at ff 125 C with the controller at 1.4 V, where the switch opens 102 ns earlier than its window allows.
+The five corners of the specification move process, temperature and passives together, and the controller's rows run at 3.3 V unless they name their supplies. A part in the field also sees the corners in between: a slow and cold or fast and hot controller running from a VOUT of only 1.4 V, resistors and capacitors that moved against the transistors, and one device type slow while the other is fast. We ran every controller bench and the rect bench at these crossings on the extracted netlists, outside CI, and the binding rows hold at every one of them. Our own ramp row did not hold at ff 125 C with the controller at 1.4 V, where the switch opened 102 ns earlier than its window allows. After the turn-off mend of the comparator (comparator page, Turn-off over mismatch) the ramp bench, the controller benches without mismatch and the nominal rect runs ran again at the crossings on commit a714c6d, and our ramp row now holds at every corner and supply (After the turn-off mend, below). The other runs on this page are of the design before the mend and were not repeated.
+
+## After the turn-off mend
+
+These runs are of commit a714c6d, from a checkout of it with `--out` outside it, on the extracted netlists. They repeat the ramp against supply, the controller benches without mismatch at the ten crossings and the nominal rect runs at the eight crossings at 3.3 V. The offset row's 40 samples at each crossing, the reverse_mismatch row's samples, the weaker sources, the amplitude steps and the current over mismatch were not run again, and the sections further down give them for the design before the mend.
+
+Ramp against supply, `signoff sim signoff/crossings.toml ramp --samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot --at vdd=1.4,2.2,3.3 --at slope=2.7,5.2 -j 3`, in ns:
+
+| Corner | 2.7 mV/us, 1.4 V | 2.2 V | 3.3 V | 5.2 mV/us, 1.4 V | 2.2 V | 3.3 V |
+|---|---|---|---|---|---|---|
+| tt | -774 | -635 | -615 | +8 | +108 | +128 |
+| ss -40 C | -334 | -215 | -222 | +308 | +367 | +388 |
+| ss 125 C | -454 | -254 | -214 | +188 | +310 | +348 |
+| ff -40 C | -1274 | -1160 | -1155 | -292 | -212 | -212 |
+| ff 125 C | -1414 | -1214 | -1140 | -409 | -292 | -252 |
+| ss -40 C bcs | -674 | -535 | -543 | +68 | +148 | +148 |
+| ss 125 C bcs | -807 | -594 | -534 | -43 | +88 | +128 |
+| ff -40 C wcs | -982 | -878 | -879 | -92 | -12 | 0 |
+| ff 125 C wcs | -1134 | -939 | -875 | -232 | -112 | -52 |
+| sf -40 C | -954 | -852 | -844 | -92 | -12 | 0 |
+| sf 125 C | -1094 | -893 | -835 | -212 | -92 | -52 |
+| fs -40 C | -654 | -532 | -535 | +108 | +168 | +182 |
+| fs 125 C | -774 | -562 | -514 | -12 | +113 | +148 |
+
+Every opening lies inside the row's -1500 to +400 ns window, from -1414 ns (ff 125 C, 2.7 mV/us, 1.4 V) to +388 ns (ss -40 C, 5.2 mV/us, 3.3 V), 1802 ns of the 1900 ns. The pending row `pumrect:crossings:ramp_ff_hot_1v4` is dropped. The openings still move earlier as the supply falls, by 80 to 240 ns between 3.3 and 1.4 V, and the late edge is met by 12 ns.
+
+The controller benches without mismatch at each crossing, `signoff sim signoff/crossings.toml iq offset hysteresis delay --samples 0 --corner C -j 3`. The offset is the nominal figure at the crossing's own supply (the offset row's samples were not run), the turn-on threshold and the delays cover 1.4, 2.2 and 3.3 V.
+
+| Crossing | Controller current | Offset | Turn-on threshold | Delay, turn-off / turn-on edge, worst |
+|---|---|---|---|---|
+| ss_cold_1v4 | 212.9 nA (1.4 V) | 5.05 mV | 144.8 to 151.8 mV | 462 ns / 2184 ns |
+| ff_hot_1v4 | 381.2 nA (1.4 V) | 6.50 mV | 206.6 to 211.2 mV | 252 ns / 1363 ns |
+| ss_cold_bcs | 295.6 nA | 5.20 mV | 155.8 to 162.8 mV | 354 ns / 1965 ns |
+| ss_hot_bcs | 401.0 nA | 4.85 mV | 233.6 to 239.6 mV | 306 ns / 1880 ns |
+| ff_cold_wcs | 223.3 nA | 6.17 mV | 144.6 to 151.2 mV | 392 ns / 2209 ns |
+| ff_hot_wcs | 305.6 nA | 5.65 mV | 196.0 to 200.8 mV | 312 ns / 1637 ns |
+| sf_cold | 255.7 nA | 5.95 mV | 149.4 to 155.9 mV | 372 ns / 2069 ns |
+| sf_hot | 348.7 nA | 5.50 mV | 209.2 to 214.4 mV | 292 ns / 1603 ns |
+| fs_cold | 253.5 nA | 5.31 mV | 149.4 to 156.2 mV | 392 ns / 2110 ns |
+| fs_hot | 344.5 nA | 4.88 mV | 221.2 to 226.8 mV | 332 ns / 1922 ns |
+| Limit | at most 500 nA at 3.3 V | -15 to 15 mV (with mismatch) | 60 to 250 mV (ours) | at most 200 ns (stretch) |
+
+The controller current is at most 401.0 nA (ss 125 C with bcs passives), 21 nA more than before the mend, since each branch now carries about 3.6 times the generator's current where it carried about 3 times (comparator page, Operation). The turn-on threshold rose with the larger input device and branch current, to 239.6 mV at the most, 10.4 mV under our row's 250 mV. The slowest turn-on edge is now 2209 ns (ff -40 C with wcs passives), against 3833 ns before.
+
+The rect bench without mismatch at the eight crossings at 3.3 V, `signoff sim signoff/crossings.toml rect --samples 0 --at vin=2.5 --corner ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot -j 3`:
+
+| Row | Limit | ss -40 C bcs | ss 125 C bcs | ff -40 C wcs | ff 125 C wcs | sf -40 C | sf 125 C | fs -40 C | fs 125 C |
+|---|---|---|---|---|---|---|---|---|---|
+| VCE | at least 80 % | 89.83 % | 89.66 % | 88.99 % | 89.57 % | 89.27 % | 89.62 % | 89.78 % | 89.71 % |
+| PCE | at least 60 % | 95.75 % | 93.97 % | 95.77 % | 94.90 % | 95.95 % | 94.73 % | 95.78 % | 94.27 % |
+| Reverse charge | at most 2 % | 0.152 % | 0.187 % | 0.153 % | 0.161 % | 0.148 % | 0.169 % | 0.148 % | 0.163 % |
+| Start-up to 2.0 V | at most 500 us | 18.77 us | 18.34 us | 18.08 us | 18.25 us | 18.14 us | 18.28 us | 18.44 us | 18.29 us |
+| Drift of mean VOUT | at most 2 mV | 0.004 mV | 0.008 mV | 0.012 mV | 0.006 mV | 0.023 mV | 0.017 mV | 0.004 mV | 0.017 mV |
+| Closings in one half-period | at most 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+PCE rose by 0.9 to 3.5 points against the runs before the mend (Rectifier at 2.5 V), VCE stayed within 0.2 points of them, and no run stopped.
 
 ## Crossings
 
@@ -159,7 +214,7 @@ After the step back the controller starts again at every corner, VOUT reaches 2.
 
 ## Open items
 
-- Our ramp row misses at ff 125 C with the controller at 1.4 V: -1602 ns against -1500 ns at 2.7 mV/us. Pending as `pumrect:crossings:ramp_ff_hot_1v4`.
-- The delay stretch row's turn-on edge is slowest at ff -40 C with wcs passives, 3833 ns at 3.3 V, past the 3648 ns of the binding ss -40 C corner. The pending stretch row gives both.
-- Design review R11, the late turn-off over mismatch at ss -40 C, is unchanged by the crossings and stays pending.
+- Before the mend our ramp row missed at ff 125 C with the controller at 1.4 V (-1602 ns against -1500 ns at 2.7 mV/us). After it the opening there is -1414 ns, and the pending row is gone.
+- The delay stretch row's turn-on edge is slowest at ff -40 C with wcs passives, 2209 ns at 3.3 V after the mend (3833 ns before), past the 2184 ns of the binding ss -40 C corner.
+- Design review R11: the late turn-off over mismatch is mended (comparator page, Turn-off over mismatch), but the reverse_mismatch samples at the crossings were not run again after the mend. The early side over mismatch stays pending.
 - The controller current over mismatch is not gated by a row. At ss 125 C with bcs passives its mean plus 3 sigma is 474.6 nA, 25 nA under the limit (Controller).

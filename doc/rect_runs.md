@@ -66,6 +66,8 @@ The controller's benches now run KLU on the extracted controller. At commit 12ce
 
 The draw shows margins that the rows, which run the ramp and iq benches without mismatch, do not judge. Over the 8 samples the controller's current stays under 500 nA at every corner (414 nA the most, at ff 125 C). The ramp window does not hold: sample 330110007 at tt opens the switch 468 ns late at 5.2 mV/us, past the row's +400 ns edge, and seven samples at 2.7 mV/us open it earlier than -1500 ns, down to -1915 ns (sample 330150002 at ff 125 C). The late side is the one that costs reverse charge, and it is the same finding as the reverse charge at ss -40 C in the draw of the extracted rectifier below (design review R11).
 
+
+After the turn-off mend, the halved_pair fault's 120 offset runs on the extracted controller stopped one (tt, 3.3 V, sample 15) at 154 us, at the gate edge, with a time step too small, so the offset row gave an error in place of a failure and the fault check failed. Rerun from its run folder, the run stopped again with the bench as it was, and finished with pivrel=1e-2 (24.005 mV), with Gear (24.015 mV) and with Sparse and pivtol=1e-8 (24.000 mV). The offset bench now sets pivrel=1e-2 on KLU. With it, the offset row's 120 samples at tt on the mended design gave the same figures as before the change (sigma 1.00 to 1.03 mV, 3.84 to 8.70 mV), and a fresh draw of 20 samples at ss -40 C, ss 125 C, ff -40 C and ff 125 C at 1.4 and 3.3 V (seed 44001, 160 runs) stopped none. The other controller benches keep the default pivrel; none of their runs in this issue's draws stopped.
 ## Kept cases
 
 Every run that stopped in a draw or a screen is listed in `tests/cases/kept_runs.csv` with its seed, sample, corner, amplitude, netlist and the time at which it stopped. `make kept` reruns them outside CI with `signoff sim` on draws of 20 samples, and passes when each finished with every figure inside the range of the other samples of its draw, widened by half that range on each side. `tests/test_kept.py` tests that judgement on run logs written by the test.
@@ -154,4 +156,4 @@ After the turn-off mend (comparator, Turn-off over mismatch), each corner ran `s
 | ff -40 C | 42004 | 41 | 0 | 0.211 % (420040008) | 87.40 % (420040007) | 95.59 % (420040025) | 1 |
 | ff 125 C | 42005 | 41 | 0 | 0.229 % (420050007) | 88.27 % (420050020) | 94.57 % (420050020) | 1 |
 
-Every sample of the 200 kept the reverse charge within the 2 % limit, and only one went over 1 % (ss -40 C). The same draw had begun at commit 3016c77, before the turn-on boost, with seeds 41001 to 41005, and was stopped after its ss -40 C corner when that commit's PCE was found lower than before the mend. Its 40 samples at ss -40 C (seed 41002) reached 1.419 % at the most (410020020), and none stopped.
+Every sample of the 200 kept the reverse charge within the 2 % limit, and only one went over 1 % (ss -40 C). The same draw had begun at commit 3016c77, before the turn-on boost, with seeds 41001 to 41005, and was stopped after its ss -40 C corner when that commit's PCE was found lower than before the mend. Its 40 samples at ss -40 C (seed 41002) reached 1.419 % at the most (410020020), and none stopped. Samples 1 to 31 of seed 43001 at ss -40 C on commit a714c6d, run to compare with the ramp bench's draw of that seed (comparator page), reached 1.608 % at the most (430010027), and none stopped.

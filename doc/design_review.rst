@@ -174,6 +174,36 @@ R22, R24, R25 and R26 concern the analog switch and the pre-amplifier, which are
      - No such row was locked. Our ramp_mismatch row holds the opening over 40 fixed samples at the slowest corner, and the fresh draws of 40 samples a corner are the measure at each review.
      - The ramp_mismatch row in ``signoff/rectifier.toml`` and the fresh draw above. The row's 40 samples are still one fixed set, and a fresh draw of the ramp bench found a later sample than any of them (R21).
 
+Review of the mended comparator
+-------------------------------
+
+The turn-off mend changed the comparator's topology: a turn-on boost (XMNO and XMNL2) joined the starved pull-down, and the branch sinks became stacks in series. Issue 21 asked for one reviewer with no part in the mend to read the changed comparator page and the specification before layout. That did not happen before layout: the review ran on the laid-out design of commit 520c23c, in a copy outside the repository, on the schematic, with two cores. The reviewer ran the iq, hysteresis, offset, ramp and delay benches at five corners (``signoff sim signoff/rectifier.toml iq hysteresis offset ramp delay --schematic --samples 0 -j 2``), power-up decks with READY low and NVC 0.3 V above or below VOUT at five corners and 1.4 and 3.3 V with both sizes of XMS, and every ramp and hysteresis deck again with a check for a second gate crossing. Every row held. The boost never pulled the gate low before READY rose, XMS carried at most 37 pA after start-up, and no case re-closed the switch after turn-on. Not checked: a rect run, mismatch samples, the extracted netlist, and whether XMPU stays weaker than the starved pull-down at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At tt and 5.2 mV/us on the schematic's ramp deck, the gate crosses half supply at 52.500 us, falls back to -0.11 V at 52.518 us and rises for good at 52.748 us; the bench reports the first crossing (-192 ns). With Gear the same deck opens cleanly at -201 ns, and without XMNO at -212 ns. Under the trapezoidal rule the gate jumps from 3.20 V to 0.12 V in one step and rings 0.1 V about both rails, so the reviewer reads it as numerical ringing in the XCF loop, but did not rule out that the boost's step of pull-down current at turn-off makes the loop more prone to it. A counter of gate edges could count a false closing.
+     - low
+     - Rerun the case with a 5 ns step cap or a lower trtol to show whether the runt is numerical, and make the edge counters ignore pulses under about 50 ns or check the ramp bench for a second crossing.
+     - Open, in the pending row ``pumrect:review:m1``. Not rerun here. The rect bench's closings counted one closing a half-period in every run of the fresh draw (205 runs) and in CI's chatter and chatter_mismatch rows, and the ramp row's figure moves by 9 to 20 ns between the three decks.
+   * - M2
+     - The ramp deck at ff -40 C and 2.7 mV/us reads -1544 ns on the schematic, past the row's -1500 ns edge.
+     - low
+     - Quote the extracted figure of the design with the boost.
+     - The ramp row on the extracted controller in the ``.ci/run`` of commit c62c231: -1155 ns at ff -40 C and 2.7 mV/us, and -1154.6 to +387.8 ns over the row. The row signs off on the extracted netlist, which opens 300 to 480 ns later than the schematic (comparator page).
+   * - M3
+     - Reasoned, not run: when OUT starts to rise at turn-off, XMNO adds three times XMNL of pull-down on Y for a moment, against XCF's regeneration, and moves X's trip point by about n UT ln 4 (about 50 mV on X, well under 1 mV on NVC). The nominal ramp runs show no effect, and it was not checked over mismatch at ss -40 C.
+     - low
+     - One ramp_mismatch run with the boost in and out, comparing the late tail.
+     - Open, in the pending row ``pumrect:review:m3``. With the boost in, the ramp_mismatch row holds at +774 ns against 780 ns; the run without it was not made.
+
 Fault margins
 -------------
 

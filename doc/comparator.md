@@ -120,3 +120,5 @@ The delay bench on the extracted controller (`signoff sim signoff/rectifier.toml
 | Reverse charge at the same corners | 0.125, 0.153, 0.137, 0.156, 0.189 % | 0.154, 0.129, 0.303, 0.173, 0.200 % |
 
 PCE rose at every corner, by 1.2 to 3.4 points. The turn-off edge is 60 to 110 ns slower, since the larger XMPI and its wiring load X, and the delay stretch row still misses on both edges (pending row pumrect:stretch:delay). VCE fell by 0.31 points at ff -40 C and rose at the other corners. The before figures are the CI run's of commit bed0ac8 (datasheet, Rectifier figures) for the rect bench and a `signoff sim` run of commit 574de89 for the delay bench; the mended rect figures are the nominal runs of the fresh draw, and CI's run gives them again.
+
+The changed comparator was reviewed on the schematic by a reviewer with no part in the mend, after layout rather than before it as the issue asked. Its three findings, all of low severity, are in the design review page (Review of the mended comparator).

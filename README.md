@@ -38,7 +38,7 @@ On the 8-core development machine, `make` builds all 29 cells and the rectifier'
 
 One rect run on the extracted rectifier at 2.5 V takes about 70 s of processor time: the tt and ff 125 C runs of the CI run below, run again alone on one core each from their run folders, took 72.2 s and 67.1 s and printed the same figures. Before the rows simulated the merged netlist with KLU it took about 500 s (rect runs report, The extracted rectifier).
 
-Restricted to two cores (`taskset -c 0,1`), a whole `.ci/run` on a fresh clone of commit 1774621 took 27 min 12 s of wall time and 2603 s of processor time (2560 s user, 43 s system), set-up and tests included, with the other six cores idle but for one short `signoff sim` iq draw. `make test` took 4 min 55 s of it (374 tests). signoff's report gives 964 s for the spec check, which runs every row's benches, 354 s for the faults, 160 s each for pex and lvs and 90 s for drc. The crossing runs added no row to CI.
+Restricted to two cores (`taskset -c 0,1`), a whole `.ci/run` on a fresh clone of commit 520c23c took 32 min 22 s of wall time and 3185 s of processor time (3137 s user, 48 s system, from `/usr/bin/time`), set-up and tests included, while the other six cores ran another `.ci/run` and a reviewer's schematic runs. `make test` took 4 min 23 s of it (415 tests). signoff's report gives 1239 s for the spec check, which runs every row's benches (our ramp_mismatch row's 40 samples among them), 408 s for the faults, 250 s each for pex and lvs and 97 s for drc. Before the turn-off mend, the same run on a fresh clone of commit 1774621 took 27 min 12 s with the other cores idle.
 
 ## Runs outside CI
 

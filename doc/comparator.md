@@ -52,7 +52,7 @@ The extracted controller opens about 260 to 300 ns later than its schematic on t
 
 ## Turn-off over mismatch
 
-The sizing trials above showed that the pair alone cannot be grown far enough. The mend in the design grows the sinks and the pair together, and pays back the lag it costs where it is cheapest. It was chosen from the schematic runs below, all outside the repository on copies of the schematic (`signoff sim signoff/rectifier.toml ramp offset iq --schematic`), with the ramp at each corner's own sensed slope and 2.2 V as in the section above.
+The sizing trials above showed that the pair alone cannot be grown far enough. The mend in the design grows the sinks and the pair together, and pays back the lag it costs where it is cheapest. It was chosen from the schematic runs below, all outside the repository on copies of the schematic of commit 574de89 with the changes named in each row (`signoff sim signoff/rectifier.toml ramp offset iq --schematic`), with the ramp at each corner's own sensed slope and 2.2 V as in the section above.
 
 Where the random offset comes from, with 100 samples at tt and 3.3 V (seed 5101):
 

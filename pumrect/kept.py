@@ -9,6 +9,7 @@ import argparse
 import csv
 import subprocess
 import sys
+from collections.abc import Iterator
 from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import TypeVar
@@ -150,6 +151,17 @@ def run_draw(command: list[str]) -> None:
     subprocess.run(command, stdout=subprocess.DEVNULL, check=False)
 
 
+def run_draws(cases: list[Case], config: str, cores: int, out: Path, least: int = 0) -> Iterator[tuple[list[Case], Path, int]]:
+    """Run each draw of the cases, with at least least samples and at least its highest listed one, and give
+    its cases, its run folder and its sample count."""
+    for group in group_draws(cases).values():
+        first = group[0]
+        samples = max(least, max(case.sample for case in group))
+        folder = draw_folder(out, first)
+        run_draw(sim_command(config, first, samples, cores, folder))
+        yield group, folder, samples
+
+
 def judge_draw(out: Path, cases: list[Kept], samples: int) -> list[str]:
     """Judge the kept cases of one finished draw whose runs are under out."""
     first = cases[0]
@@ -188,11 +200,8 @@ def main(argv: list[str] | None = None) -> int:
         print(error, file=sys.stderr)
         return 1
     failures = []
-    for group in group_draws(cases).values():
+    for group, out, samples in run_draws(cases, arguments.config, arguments.cores, arguments.out, arguments.samples):
         first = group[0]
-        samples = max(arguments.samples, max(case.sample for case in group))
-        out = draw_folder(arguments.out, first)
-        run_draw(sim_command(arguments.config, first, samples, arguments.cores, out))
         failures += [f"{first.corner} vin={first.vin:g} seed {first.seed} {first.netlist}: {failure}"
                      for failure in judge_draw(out, group, samples)]
 

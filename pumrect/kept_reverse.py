@@ -7,8 +7,7 @@ import tomllib
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from pumrect.kept import (Kept, KeptError, draw_folder, group_draws, read_case, read_figures, read_rows, run_draw,
-                          run_folder, sim_command)
+from pumrect.kept import Kept, KeptError, read_case, read_figures, read_rows, run_draws, run_folder
 
 COLUMNS = ("seed", "sample", "corner", "vin", "netlist", "reverse_pct", "found")
 ROW = "reverse"
@@ -78,10 +77,7 @@ def main(argv: list[str] | None = None) -> int:
         return 1
 
     failures = 0
-    for group in group_draws(cases).values():
-        first = group[0]
-        out = draw_folder(arguments.out, first)
-        run_draw(sim_command(arguments.config, first, max(case.sample for case in group), arguments.cores, out))
+    for group, out, _ in run_draws(cases, arguments.config, arguments.cores, arguments.out):
         for case in group:
             passed, figure = judge_case(out, case, limit)
             failures += not passed

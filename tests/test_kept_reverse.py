@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from pumrect import kept_reverse
+from pumrect import kept
 from pumrect.kept import KeptError, draw_folder, run_folder
 from pumrect.kept_reverse import Reverse, judge_case, main, read_limit, read_reverse
 
@@ -84,7 +84,7 @@ def test_draw_in_either_order(tmp_path: Path, monkeypatch: pytest.MonkeyPatch, c
     (tmp_path / "kept.csv").write_text(HEADER + "".join(rows))
     (tmp_path / "limits.toml").write_text(LIMITS)
     commands: list[list[str]] = []
-    monkeypatch.setattr(kept_reverse, "run_draw", commands.append)
+    monkeypatch.setattr(kept, "run_draw", commands.append)
     arguments = [str(tmp_path / "kept.csv"), "--out", str(out), "--limits", str(tmp_path / "limits.toml")]
 
     assert main(arguments) == 1
